@@ -1,0 +1,1 @@
+"""Corner decks and measurements for the baize-clock PLL."""

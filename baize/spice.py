@@ -1,0 +1,110 @@
+"""Decks, headers and ngspice runs outside sign-off."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+from . import corners
+
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?=\s|$)")
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open input file|^Undefined parameter|Too (few|many) parameters for subcircuit", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return pathlib.Path(root)
+
+
+def header(corner, seed=None):
+    """Models, temperature and corner parameters, as sign-off's header gives them."""
+    if corner.process not in MODEL_FILES:
+        raise SimulationError(f"no ASAP7 model file for process {corner.process!r}")
+    models = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[corner.process]
+    lines = [f'.include "{models}"', f".option seed={seed or 1}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".param {name}={value}" for name, value in corner.params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    text = "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", f"osdi {osdi}"]) + "\n"
+    (pathlib.Path(folder) / ".spiceinit").write_text(text)
+
+
+def run(deck_text, folder, name="run", minutes=30):
+    """Run one deck in its own folder with one thread; raise on any error or an analysis that did not end."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    problems = [line.strip() for line in text.splitlines() if FATAL.search(line)]
+    if done.returncode != 0 or problems:
+        raise SimulationError(f"{deck}: ngspice failed ({problems[0] if problems else f'exit {done.returncode}'}); see {log}")
+    if "Doing analysis at TEMP" not in text:
+        raise SimulationError(f"{deck}: ngspice ran no analysis; see {log}")
+    return text
+
+
+def figures(text):
+    """Every 'name = number' line of a log, the last value of each name winning."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+KIT_CELL = re.compile(r"\b(\w+_ASAP7_75t_R)\b")
+
+
+def kit_cells(names):
+    """The kit's own netlists of some standard cells, devices renamed for the OSDI models."""
+    path = pdk_root() / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+    text = path.read_text()
+    found = []
+    for name in sorted(names):
+        blocks = re.findall(rf"(?ms)^\.subckt (?:PM_)?{name}\b.*?^\.ends\b", text)
+        if not blocks:
+            raise SimulationError(f"the kit has no cell {name}")
+        for block in blocks:
+            block = re.sub(r"(?m)^M(\w+)", r"NM\1", block)
+            found.append(re.sub(r"(?i) W=\S+", "", block))
+    return "\n".join(found) + "\n"
+
+
+def corner_deck(deck_path, corner_name, seed=None):
+    """A development deck with the corner's header in front, its includes made absolute."""
+    deck_path = pathlib.Path(deck_path).resolve()
+    lines = deck_path.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{deck_path} is empty")
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if match:
+            target = os.path.expandvars(match[1].replace("$ROOT", str(corners.ROOT)))
+            line = f'.include "{target if os.path.isabs(target) else (deck_path.parent / target).resolve()}"'
+        body.append(line)
+    used = {name for line in body if line[:1] in "xX" for name in KIT_CELL.findall(line)}
+    cells = kit_cells(used) if used else ""
+    return "\n".join([lines[0], header(corners.get(corner_name), seed), cells, *body]) + "\n"

@@ -23,4 +23,5 @@ def main(argv=None):
     return 0
 
 
-sys.exit(main())
+if __name__ == "__main__":
+    sys.exit(main())

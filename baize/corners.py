@@ -21,18 +21,31 @@ class Corner:
     params: dict
 
 
+KIT = "asap7"
+PARAMETERS = ("rscale", "cscale", "cwire")
+
+
 def load(path=LIMITS):
-    text = pathlib.Path(path).read_text()
-    table = tomllib.loads(text)
-    found = []
+    try:
+        table = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CornerError(f"{path}: {error}") from None
+    if table.get("kit") != KIT:
+        raise CornerError(f"{path}: kit {table.get('kit')!r}, but the decks are written for {KIT}")
+    found = {}
     for entry in table.get("corner", []):
         try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), dict(entry.get("params", {}))))
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), dict(entry["params"]))
         except KeyError as missing:
             raise CornerError(f"{path}: corner {entry.get('name', '?')} has no {missing}") from None
+        if absent := [name for name in PARAMETERS if name not in corner.params]:
+            raise CornerError(f"{path}: corner {corner.name} has no {', '.join(absent)}")
+        if corner.name in found:
+            raise CornerError(f"{path}: corner {corner.name} is given twice")
+        found[corner.name] = corner
     if not found:
         raise CornerError(f"{path}: no [[corner]]")
-    return {corner.name: corner for corner in found}
+    return found
 
 
 def get(name, path=LIMITS):

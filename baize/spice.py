@@ -10,6 +10,7 @@ from . import corners
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?=\s|$)")
+MEMORY = re.compile(r"^\s*(Stack|Library pages|Total DRAM|Current dynamic|Dynamic memory|Maximum ngspice|Shared ngspice|Text \(code\)|Data = |Total elapsed|Total CPU)", re.I)
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Undefined parameter|Too (few|many) parameters for subcircuit", re.M)
 
@@ -30,7 +31,7 @@ def header(corner, seed=None):
     if corner.process not in MODEL_FILES:
         raise SimulationError(f"no ASAP7 model file for process {corner.process!r}")
     models = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[corner.process]
-    lines = [f'.include "{models}"', f".option seed={seed or 1}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines = [f'.include "{models}"', f".option seed={1 if seed is None else seed}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     lines += [f".param {name}={value}" for name, value in corner.params.items()]
     return "\n".join(lines) + "\n"
 
@@ -68,6 +69,8 @@ def figures(text):
     """Every 'name = number' line of a log, the last value of each name winning."""
     found = {}
     for line in text.splitlines():
+        if MEMORY.match(line):
+            continue
         match = FIGURE.match(line)
         if match:
             found[match[1].lower()] = float(match[2])
@@ -105,6 +108,6 @@ def corner_deck(deck_path, corner_name, seed=None):
             target = os.path.expandvars(match[1].replace("$ROOT", str(corners.ROOT)))
             line = f'.include "{target if os.path.isabs(target) else (deck_path.parent / target).resolve()}"'
         body.append(line)
-    used = {name for line in body if line[:1] in "xX" for name in KIT_CELL.findall(line)}
+    used = {name for line in body if line[:1] in "xX+" for name in KIT_CELL.findall(line)}
     cells = kit_cells(used) if used else ""
     return "\n".join([lines[0], header(corners.get(corner_name), seed), cells, *body]) + "\n"

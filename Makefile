@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: install test loop ring pump signoff clean
+.PHONY: install test loop loop-full ring pump signoff clean
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
@@ -20,3 +20,6 @@ signoff:
 
 clean:
 	rm -rf build
+
+loop-full: install
+	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.loop --full

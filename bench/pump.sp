@@ -1,0 +1,199 @@
+* pump bench: reference spur of pfd, pump, c1 and bias in lock, with the ring's gain
+.include "../spice/pfd_dff.sp"
+.include "../spice/pfd.sp"
+.include "../spice/pump.sp"
+.include "../spice/c1.sp"
+.include "../spice/bias.sp"
+.include "../spice/delay_cell.sp"
+.include "../spice/band_bank.sp"
+.include "../spice/ring.sp"
+.include "../spice/outbuf.sp"
+* The initial operating point stalls in the kit inverters at ff without rshunt.
+* Its 10 G to ground costs C1 about 22 pA, far below the pump's own leakage.
+.options method=trap maxstep=1p rshunt=1e10
+
+* operating point and run settings
+* vc0 is the preset control voltage, vstep raises it, skew moves fb late,
+* probe loads vbp alone and runon stops the ring
+.param vc0=0.225 vstep=0 skew=0 probe=1e12 runon=1 code0=1 code1=0 band=0
+.param fref=400e6 tref={1/fref}
+
+* supply and static controls
+* hold starts high so that the initial operating point finds the flip-flops reset
+Vsupply vdd 0 {vdd}
+Vhold hold 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
+Visolate isolate 0 0
+Vrun run 0 {vdd*runon}
+Vcode0 code0 0 {vdd*code0}
+Vcode1 code1 0 {vdd*code1}
+Vband0 band0 0 {vdd*(band-2*floor(band/2))}
+Vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+Vband2 band2 0 {vdd*floor(band/4)}
+
+* reference and feedback clocks
+Vref_src ref_src 0 pulse({vdd} 0 1n 20p 20p {tref/2-20p} {tref})
+Vfb_src fb_src 0 pulse({vdd} 0 {1n+skew} 20p 20p {tref/2-20p} {tref})
+xref_inv 0 vdd ref_src ref INVx2_ASAP7_75t_R
+xfb_inv 0 vdd fb_src fb INVx2_ASAP7_75t_R
+
+* loop filter path
+xpfd ref fb up up_b dn dn_b hold vdd 0 pfd
+xpump up up_b dn dn_b vbn code0 code1 vctrl vbp isolate vdd 0 pump
+xc1 vctrl 0 c1
+xbias vctrl vbp vbn vdd 0 bias
+Rprobe vbp 0 {probe*rscale}
+
+* ring with its output stage
+xring ring_p ring_n vbp vbn band0 band1 band2 run vdd 0 ring
+xoutbuf ring_p ring_n run out vdd 0 outbuf
+Cout out 0 {5f*cscale}
+
+* wire loads
+Cw_ref ref 0 {cwire}
+Cw_fb fb 0 {cwire}
+Cw_up up 0 {cwire}
+Cw_up_b up_b 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_dn_b dn_b 0 {cwire}
+Cw_vctrl vctrl 0 {cwire}
+Cw_vbp vbp 0 {cwire}
+Cw_vbn vbn 0 {cwire}
+Cw_ring_p ring_p 0 {cwire}
+Cw_ring_n ring_n 0 {cwire}
+
+.ic v(vctrl)={vc0+vstep} v(xring.mid1_p)=0.2 v(xring.mid1_n)=0.6
+
+.control
+let tref = 2.5e-9
+let pi2f = 2*3.14159265358979/tref
+
+* run 1, aligned clocks: ripple and ring frequency at the operating point
+* The ripple window is four whole reference cycles after two of settling, and
+* the drift of vctrl over it is taken out before the 400 MHz component is found.
+tran 1p 15n
+let half = v(vdd)[0]/2
+let ring = v(ring_p) - v(ring_n)
+meas tran vctrl_first avg v(vctrl) from=5n to=7.5n
+meas tran vctrl_last avg v(vctrl) from=12.5n to=15n
+meas tran vbp_first avg v(vbp) from=5n to=7.5n
+meas tran vbp_last avg v(vbp) from=12.5n to=15n
+let slope_ctrl = (vctrl_last - vctrl_first)/(3*tref)
+let slope_vbp = (vbp_last - vbp_first)/(3*tref)
+let ripple_ctrl = v(vctrl) - slope_ctrl*time
+let ripple_vbp = v(vbp) - slope_vbp*time
+let ctrl_cos = ripple_ctrl*cos(pi2f*time)
+let ctrl_sin = ripple_ctrl*sin(pi2f*time)
+let vbp_cos = ripple_vbp*cos(pi2f*time)
+let vbp_sin = ripple_vbp*sin(pi2f*time)
+meas tran ctrl_a integ ctrl_cos from=5n to=15n
+meas tran ctrl_b integ ctrl_sin from=5n to=15n
+meas tran vbp_a integ vbp_cos from=5n to=15n
+meas tran vbp_b integ vbp_sin from=5n to=15n
+let ripple_ctrl_mv = 1e3*(2/10e-9)*sqrt(ctrl_a^2 + ctrl_b^2)
+let ripple_vbp_mv = 1e3*(2/10e-9)*sqrt(vbp_a^2 + vbp_b^2)
+meas tran vctrl_op avg v(vctrl) from=5n to=15n
+meas tran vbp_op avg v(vbp) from=5n to=15n
+meas tran vbn_op avg v(vbn) from=5n to=15n
+meas tran ring_t0 when ring=0 rise=1 td=5n
+meas tran ring_t1 when ring=0 rise=51 td=5n
+let f_op = 50/(ring_t1 - ring_t0)
+meas tran early_t0 when ring=0 rise=1 td=2.5n
+meas tran early_t1 when ring=0 rise=13 td=2.5n
+meas tran vctrl_early avg v(vctrl) from=2.5n to=5n
+meas tran vbp_early avg v(vbp) from=2.5n to=5n
+meas tran up_width trig v(up) val=$&half rise=4 targ v(up) val=$&half fall=4
+meas tran dn_width trig v(dn) val=$&half rise=4 targ v(dn) val=$&half fall=4
+let f_early = 12/(early_t1 - early_t0)
+set f_early = "$&f_early"
+set vctrl_early = "$&vctrl_early"
+set vbp_early = "$&vbp_early"
+set f_op = "$&f_op"
+set ripple_ctrl_mv = "$&ripple_ctrl_mv"
+set ripple_vbp_mv = "$&ripple_vbp_mv"
+set vctrl_op = "$&vctrl_op"
+set vbp_op = "$&vbp_op"
+set vbn_op = "$&vbn_op"
+let up_ps = 1e12*up_width
+let dn_ps = 1e12*dn_width
+set up_ps = "$&up_ps"
+set dn_ps = "$&dn_ps"
+
+* runs 2 and 3, ring stopped: the drift of vctrl with aligned clocks and with fb
+* 20 ps late gives the static phase offset. A tighter tolerance resolves the
+* microvolt drift on C1.
+option reltol=1e-5 chgtol=1e-18
+alterparam runon = 0
+reset
+tran 1p 15n
+meas tran drift_first avg v(vctrl) from=5n to=7.5n
+meas tran drift_last avg v(vctrl) from=12.5n to=15n
+let slope_aligned = (drift_last - drift_first)/(3*2.5e-9)
+set slope_aligned = "$&slope_aligned"
+let drift_uv = 1e6*(drift_last - drift_first)/3
+set drift_uv = "$&drift_uv"
+alterparam skew = 20p
+reset
+tran 1p 15n
+meas tran skew_first avg v(vctrl) from=5n to=7.5n
+meas tran skew_last avg v(vctrl) from=12.5n to=15n
+let slope_skew = (skew_last - skew_first)/(3*2.5e-9)
+let slope_aligned = $slope_aligned
+let spo_ps = 20*slope_aligned/(slope_aligned - slope_skew)
+set spo_ps = "$&spo_ps"
+option reltol=1e-3 chgtol=1e-14
+
+* run 4, control voltage 10 mV higher: ring gain to vctrl
+alterparam runon = 1
+alterparam skew = 0
+alterparam vstep = 0.01
+reset
+tran 1p 5n
+let ring = v(ring_p) - v(ring_n)
+meas tran step_t0 when ring=0 rise=1 td=2.5n
+meas tran step_t1 when ring=0 rise=13 td=2.5n
+meas tran vctrl_step avg v(vctrl) from=2.5n to=5n
+let f_step = 12/(step_t1 - step_t0)
+let kv_ctrl = (f_step - $f_early)/(vctrl_step - $vctrl_early)
+set kv_ctrl = "$&kv_ctrl"
+
+* run 5, vbp pulled down through the probe resistor: ring gain to vbp alone
+alterparam vstep = 0
+alterparam probe = 30k
+reset
+tran 1p 5n
+let ring = v(ring_p) - v(ring_n)
+meas tran probe_t0 when ring=0 rise=1 td=2.5n
+meas tran probe_t1 when ring=0 rise=13 td=2.5n
+meas tran vbp_probe avg v(vbp) from=2.5n to=5n
+let f_probe = 12/(probe_t1 - probe_t0)
+let kv_vbp = (f_probe - $f_early)/(vbp_probe - $vbp_early)
+
+* figures
+let kv_ctrl = $kv_ctrl
+let spur_ctrl = 20*log10(abs(kv_ctrl)*$ripple_ctrl_mv*1e-3/(2*400e6))
+let spur_vbp = 20*log10(abs(kv_vbp)*$ripple_vbp_mv*1e-3/(2*400e6))
+let spur = spur_ctrl
+if spur_vbp > spur_ctrl
+  let spur = spur_vbp
+end
+let f_ghz = $f_op/1e9
+let kv_ctrl_ghz = kv_ctrl/1e9
+let kv_vbp_ghz = kv_vbp/1e9
+echo "ring_f_ghz = $&f_ghz"
+echo "vctrl_v = $vctrl_op"
+echo "vbp_v = $vbp_op"
+echo "vbn_v = $vbn_op"
+echo "kv_vctrl_ghz_per_v = $&kv_ctrl_ghz"
+echo "kv_vbp_ghz_per_v = $&kv_vbp_ghz"
+echo "ripple_vctrl_mv = $ripple_ctrl_mv"
+echo "ripple_vbp_mv = $ripple_vbp_mv"
+echo "vctrl_drift_uv_per_cycle = $drift_uv"
+echo "up_pulse_ps = $up_ps"
+echo "dn_pulse_ps = $dn_ps"
+echo "static_phase_offset_ps = $spo_ps"
+echo "spur_vctrl_dbc = $&spur_ctrl"
+echo "spur_vbp_dbc = $&spur_vbp"
+echo "spur_dbc = $&spur"
+quit
+.endc
+.end

@@ -56,7 +56,7 @@ class Setup:
     netlist: pathlib.Path
 
 
-def setup(environ=os.environ):
+def setup(environ=os.environ, kind="split"):
     """Sign-off's header and cells where it runs us, else our own for the corner asked."""
     if "SIGNOFF_HEADER" in environ:
         folder = pathlib.Path(environ["SIGNOFF_DIR"])
@@ -64,7 +64,7 @@ def setup(environ=os.environ):
                                 float(environ["SIGNOFF_TEMP"]), {})
         return Setup(folder, corner, pathlib.Path(environ["SIGNOFF_HEADER"]), pathlib.Path(environ["SIGNOFF_NETLIST"]))
     corner = corners.get(environ.get("BAIZE_CORNER", "tt"))
-    folder = corners.ROOT / "build" / "loop" / corner.name
+    folder = corners.ROOT / "build" / "loop" / f"{corner.name}-{kind}"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(spice.header(corner))
@@ -376,7 +376,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m baize.loop")
     parser.add_argument("--full", action="store_true", help="the whole transistor loop for 60 cycles")
     args = parser.parse_args(argv)
-    where = setup()
+    where = setup(kind="full" if args.full else "split")
     band, vctrl, found, points = preset(where)
     if args.full:
         full_loop(where, band, vctrl, found)

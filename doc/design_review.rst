@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases by hand and reported only faults they could show. A second
-reading of the plan and the specification, again with no simulation, added R13 to R15. Each fault below is fixed in the
+reading of the plan and the specification, again with no simulation, added R13 to R15, and R16 was found while
+sizing the loop. Each fault below is fixed in the
 plan or in the circuits, and each names the test or run that covers it. Where that test or run is not built yet, it is
 named all the same and stands in ``signoff/pending``.
 
@@ -108,5 +109,12 @@ named all the same and stands in ``signoff/pending``.
      - medium
      - Each band must tune 12% plus the drift measured over the supply and temperature range, and a run must find the
        band at one extreme and hold lock at the other.
-     - drift run of the model, band found at one extreme and held at the other (pending); the ``ring`` bench prints
-       each band's tuning either side of the preset point
+     - drift run of the model, band found at one extreme and held at the other (pending). The ``ring`` bench prints
+       each band's tuning either side of the window centre (``tune_b*_up``, ``tune_b*_down``)
+   * - R16
+     - The plan writes fn² = I_cp·K_V/(2π·N·C1) with K_V in Hz/V. Its own C1 of about 35 pF follows from
+       ωn² = I_cp·K_V/(N·C1), and the first form gives a C1 2π times too large, so the loop would be far too slow.
+     - medium
+     - C1 is sized from ωn² = I_cp·K_V/(N·C1) with the measured K_V: 30 pF for an integral pump of 28 uA and
+       K_V of 36 GHz/V at tt.
+     - ``loop`` bench settling at tt (built)

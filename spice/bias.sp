@@ -46,6 +46,12 @@ Nout_pair vbp vdd out_tail vss nmos_slvt l=20n nfin=32
 Nout_tail1 out_tail vbn out_tail_mid vss nmos_lvt l=20n nfin=96
 Nout_tail2 out_tail_mid vbn vss vss nmos_lvt l=20n nfin=96
 
+* third pole
+* The proportional pump's pulse lands on vbp. Without this capacitor its 1/gm of
+* 783 ohm and 18.5 fF turned each pulse into a 0.13 V spike that the ring answered
+* nonlinearly, faster instead of slower, and the transistor loop drifted away.
+Cvbp vbp vss {1p*cscale} $ with 1/gm of 783 ohm, the third pole at 200 MHz
+
 * wire loads
 Cw_ref ref vss {cwire}
 Cw_ref_mid ref_mid vss {cwire}

@@ -33,6 +33,16 @@ Off plates coupled below ground
    5 ns, and the loop bench's preset came out 2.6% off the target. Each plate now has a 100 kohm keeper to VDD, and
    the drift after 1.5 ns is under 0.5%.
 
+Ring bench stops at ff (open)
+   In the sign-off run the ring bench at ff stops at 1.76 ns with "Timestep too small" at its ``run`` source, a pulse
+   corner where ngspice's breakpoints round to nothing. The rows ``range_low``, ``range_high`` and ``band_overlap``
+   therefore have no ff figure and stand in ``signoff/pending``. ``.options minbreak=1f``, which cured the same stop
+   in the behavioural loop decks, is the fix to try next.
+
+Pump bench operating point at ff (open)
+   The pump bench's operating point fails at ff (gmin and source stepping), so ``reference_spur`` has no ff figure.
+   The pump's dummy switches, with drain tied to source, show as singular nodes during the stepping.
+
 Uneven band steps (open)
    Adjacent bands step by 1.16 to 1.37 at tt instead of a steady 1.2. The b2 devices at the plate end of slices 5 to 7
    add their stack capacitance all at band 4. Moving b2 to the ground end of the series networks, or shrinking
@@ -42,7 +52,8 @@ No third pole on vbp
    The bias generator's ``vbp`` had 783 ohm of 1/gm and only 18.5 fF, so each proportional pulse made a 0.13 V spike.
    The ring answered it nonlinearly, faster instead of slower, and in the ten-cycle transistor run at tt the phase
    error grew from -226 to -283 ps while ``vctrl`` rose. A 1 pF capacitor on ``vbp`` puts the third pole at 200 MHz,
-   as planned, and the same run then corrects the error from -384 to -89 ps in ten cycles.
+   as planned. In the sign-off run (run ``pll``, loop bench, tt) the ten transistor cycles then take the error from
+   -224 to -56 ps with ``vctrl`` rising.
 
 A capacitor to VDD broke the loop bench's start
    The first ``vbp`` capacitor went to VDD. The loop bench starts with ``uic``, and ngspice then began ``vbp`` at

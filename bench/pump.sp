@@ -13,19 +13,23 @@
 .options method=trap maxstep=1p rshunt=1e10
 
 * operating point and run settings
-* vc0 is the preset control voltage, vstep raises it, skew moves fb late,
-* probe loads vbp alone and runon stops the ring
-.param vc0=0.225 vstep=0 skew=0 probe=1e12 runon=1 code0=1 code1=0 band=0
+* vc0 is the preset control voltage, vstep raises it, skew moves fb late, probe
+* loads vbp alone, runon lets the ring start and held ties vctrl to vc0. The pump
+* runs at its highest code, which gives the largest ripple.
+.param vc0=0.225 vstep=0 skew=0 probe=1e12 runon=1 held=1e12 code0=1 code1=1 code2=1 band=0
 .param fref=400e6 tref={1/fref}
 
 * supply and static controls
-* hold starts high so that the initial operating point finds the flip-flops reset
+* hold starts high so that the initial operating point finds the flip-flops reset.
+* The ring starts 0.1 ns into every run: a running ring has no operating point that
+* ngspice finds reliably at ff, while the stopped ring has a defined state.
 Vsupply vdd 0 {vdd}
 Vhold hold 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
 Visolate isolate 0 0
-Vrun run 0 {vdd*runon}
+Vrun run 0 pwl(0 0 0.1n 0 0.12n {vdd*runon})
 Vcode0 code0 0 {vdd*code0}
 Vcode1 code1 0 {vdd*code1}
+Vcode2 code2 0 {vdd*code2}
 Vband0 band0 0 {vdd*(band-2*floor(band/2))}
 Vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vband2 band2 0 {vdd*floor(band/4)}
@@ -38,10 +42,14 @@ xfb_inv 0 vdd fb_src fb INVx2_ASAP7_75t_R
 
 * loop filter path
 xpfd ref fb up up_b dn dn_b hold vdd 0 pfd
-xpump up up_b dn dn_b vbn code0 code1 vctrl vbp isolate vdd 0 pump
+xpump up up_b dn dn_b vbn code0 code1 code2 vctrl vbp isolate vdd 0 pump
 xc1 vctrl 0 c1
 xbias vctrl vbp vbn vdd 0 bias
 Rprobe vbp 0 {probe*rscale}
+
+* vctrl hold for the static offset runs
+Rheld vctrl held {held*rscale}
+Vheld held 0 {vc0}
 
 * ring with its output stage
 xring ring_p ring_n vbp vbn band0 band1 band2 run vdd 0 ring
@@ -60,8 +68,11 @@ Cw_vbp vbp 0 {cwire}
 Cw_vbn vbn 0 {cwire}
 Cw_ring_p ring_p 0 {cwire}
 Cw_ring_n ring_n 0 {cwire}
+Cw_held held 0 {cwire}
 
-.ic v(vctrl)={vc0+vstep} v(xring.mid1_p)=0.2 v(xring.mid1_n)=0.6
+* The PFD is reset at the operating point, so its outputs start at their idle levels.
+.nodeset v(up)=0 v(dn)=0 v(up_b)={vdd} v(dn_b)={vdd}
+.ic v(vctrl)={vc0+vstep}
 
 .control
 let tref = 2.5e-9
@@ -118,32 +129,28 @@ let dn_ps = 1e12*dn_width
 set up_ps = "$&up_ps"
 set dn_ps = "$&dn_ps"
 
-* runs 2 and 3, ring stopped: the drift of vctrl with aligned clocks and with fb
-* 20 ps late gives the static phase offset. A tighter tolerance resolves the
-* microvolt drift on C1.
-option reltol=1e-5 chgtol=1e-18
+* runs 2 and 3, ring stopped and vctrl held: the charge into vctrl over two
+* cycles with aligned clocks and with fb 20 ps late gives the static phase offset.
+* offset_charge_fc is the charge a cycle into vctrl in lock, positive when DN wins.
 alterparam runon = 0
+alterparam held = 1
 reset
-tran 1p 15n
-meas tran drift_first avg v(vctrl) from=5n to=7.5n
-meas tran drift_last avg v(vctrl) from=12.5n to=15n
-let slope_aligned = (drift_last - drift_first)/(3*2.5e-9)
-set slope_aligned = "$&slope_aligned"
-let drift_uv = 1e6*(drift_last - drift_first)/3
-set drift_uv = "$&drift_uv"
+tran 1p 11n
+meas tran q_aligned integ i(vheld) from=6n to=11n
+set q_aligned = "$&q_aligned"
 alterparam skew = 20p
 reset
-tran 1p 15n
-meas tran skew_first avg v(vctrl) from=5n to=7.5n
-meas tran skew_last avg v(vctrl) from=12.5n to=15n
-let slope_skew = (skew_last - skew_first)/(3*2.5e-9)
-let slope_aligned = $slope_aligned
-let spo_ps = 20*slope_aligned/(slope_aligned - slope_skew)
-set spo_ps = "$&spo_ps"
-option reltol=1e-3 chgtol=1e-14
+tran 1p 11n
+meas tran q_skew integ i(vheld) from=6n to=11n
+let q_aligned = $q_aligned
+let offset = 20*q_aligned/(q_aligned - q_skew)
+let offset_fc = 1e15*q_aligned/2
+set offset = "$&offset"
+set offset_fc = "$&offset_fc"
 
 * run 4, control voltage 10 mV higher: ring gain to vctrl
 alterparam runon = 1
+alterparam held = 1e12
 alterparam skew = 0
 alterparam vstep = 0.01
 reset
@@ -187,10 +194,10 @@ echo "kv_vctrl_ghz_per_v = $&kv_ctrl_ghz"
 echo "kv_vbp_ghz_per_v = $&kv_vbp_ghz"
 echo "ripple_vctrl_mv = $ripple_ctrl_mv"
 echo "ripple_vbp_mv = $ripple_vbp_mv"
-echo "vctrl_drift_uv_per_cycle = $drift_uv"
 echo "up_pulse_ps = $up_ps"
 echo "dn_pulse_ps = $dn_ps"
-echo "static_phase_offset_ps = $spo_ps"
+echo "offset_charge_fc = $offset_fc"
+echo "offset_ps = $offset"
 echo "spur_vctrl_dbc = $&spur_ctrl"
 echo "spur_vbp_dbc = $&spur_vbp"
 echo "spur_dbc = $&spur"

@@ -13,10 +13,11 @@ Vupb up_b 0 {vdd}
 Vdn dn 0 0
 Vdnb dn_b 0 {vdd}
 Vcode0 code0 0 {vdd}
-Vcode1 code1 0 0
+Vcode1 code1 0 {vdd}
+Vcode2 code2 0 {vdd}
 Visolate isolate 0 {vdd*iso}
 
-xpump up up_b dn dn_b vbn code0 code1 vctrl vbp isolate vdd 0 pump
+xpump up up_b dn dn_b vbn code0 code1 code2 vctrl vbp isolate vdd 0 pump
 xc1 vctrl 0 c1
 xbias vctrl vbp vbn vdd 0 bias
 

@@ -50,7 +50,10 @@ Nout_tail2 out_tail_mid vbn vss vss nmos_lvt l=20n nfin=96
 * The proportional pump's pulse lands on vbp. Without this capacitor its 1/gm of
 * 783 ohm and 18.5 fF turned each pulse into a 0.13 V spike that the ring answered
 * nonlinearly, faster instead of slower, and the transistor loop drifted away.
-Cvbp vbp vss {1p*cscale} $ with 1/gm of 783 ohm, the third pole at 200 MHz
+* With 1 pF a 200 ps error still gave an 81 mV spike at ff, past the 30 mV over
+* which the ring slows as vbp rises, and the loop at ff made no correction for five
+* cycles. 2 pF halves the spike and puts the pole at 97 MHz (tt) and 51 MHz (ss).
+Cvbp vbp vss {2p*cscale} $ with 1/gm of 820 ohm at tt, the third pole at 97 MHz
 
 * wire loads
 Cw_ref ref vss {cwire}

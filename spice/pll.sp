@@ -1,12 +1,12 @@
 * baize-clock top: self-biased ring PLL
-.subckt pll ref out fb early band0 band1 band2 ratio0 ratio1 ratio2 code0 code1 preset isolate run hold divrst vdd vss
+.subckt pll ref out fb early band0 band1 band2 ratio0 ratio1 ratio2 code0 code1 code2 preset isolate run hold divrst vdd vss
 
 * phase detector and lock window
 xpfd ref fb up up_b dn dn_b hold vdd vss pfd
 xlockwin up dn early vdd vss lockwin
 
 * pumps, C1 and self-bias
-xpump up up_b dn dn_b vbn code0 code1 vctrl vbp isolate vdd vss pump
+xpump up up_b dn dn_b vbn code0 code1 code2 vctrl vbp isolate vdd vss pump
 xc1 vctrl vss c1
 xbias vctrl vbp vbn vdd vss bias
 
@@ -19,14 +19,7 @@ xdiv2 out divrst half vdd vss div2
 xdivm half divrst ratio0 ratio1 ratio2 fb vdd vss divm
 
 * preset tap
-* The tap only draws current while preset is asserted, so its divider is footed by the preset switch.
-Rtap_top vdd tap {47k*rscale}
-Rtap_bottom tap tap_foot {21k*rscale}
-Nfoot tap_foot preset vss vss nmos_lvt l=20n nfin=2
-Npreset_n vctrl preset tap vss nmos_lvt l=20n nfin=2 $ passes the low tap voltage well
-Npreset_p vctrl preset_b tap vdd pmos_lvt l=20n nfin=2
-Ninv_n preset_b preset vss vss nmos_lvt l=20n nfin=1
-Ninv_p preset_b preset vdd vdd pmos_lvt l=20n nfin=1
+xtap vctrl preset vdd vss preset_tap
 
 * wire loads
 Cw_up up vss {cwire}
@@ -39,7 +32,4 @@ Cw_vbn vbn vss {cwire}
 Cw_ring_p ring_p vss {cwire}
 Cw_ring_n ring_n vss {cwire}
 Cw_half half vss {cwire}
-Cw_tap tap vss {cwire}
-Cw_tap_foot tap_foot vss {cwire}
-Cw_preset_b preset_b vss {cwire}
 .ends pll

@@ -1,77 +1,242 @@
 * baize-clock self-biased charge pump, integral and proportional
-.subckt pump up up_b dn dn_b vbn code0 code1 vctrl vbp isolate vdd vss
+.subckt pump up up_b dn dn_b vbn code0 code1 code2 vctrl vbp isolate vdd vss
 
-* reference legs at vbn
-* A unit leg is 1/32 of the ring tail (6 of its 192 stacked fins), so the
-* reference is 2 to 5 units of I_D/32 as code steps 0 to 3.
-Nref_switch_base vpr vdd ref_base vss nmos_lvt l=20n nfin=12 $ same drop as the code switches
-Nref_base1 ref_base vbn ref_base_mid vss nmos_lvt l=20n nfin=12
-Nref_base2 ref_base_mid vbn vss vss nmos_lvt l=20n nfin=12
-Nref_switch_code0 vpr code0 ref_code0 vss nmos_lvt l=20n nfin=6
-Nref_code0_1 ref_code0 vbn ref_code0_mid vss nmos_lvt l=20n nfin=6
-Nref_code0_2 ref_code0_mid vbn vss vss nmos_lvt l=20n nfin=6
-Nref_switch_code1 vpr code1 ref_code1 vss nmos_lvt l=20n nfin=12
-Nref_code1_1 ref_code1 vbn ref_code1_mid vss nmos_lvt l=20n nfin=12
-Nref_code1_2 ref_code1_mid vbn vss vss nmos_lvt l=20n nfin=12
+* switch drivers
+* Each PFD output passes two inverters of the same size, so the four paths have the
+* same stages. The up and dn drives carry the integral and proportional switches
+* (128 fins), and up_b and dn_b the steering switches and dummies (118 fins).
+Nup_in_n up_mid up vss vss nmos_lvt l=20n nfin=4 $ the PFD sees 8 fins instead of 40 to 56
+Nup_in_p up_mid up vdd vdd pmos_lvt l=20n nfin=4
+Nup_out_n up_drive up_mid vss vss nmos_lvt l=20n nfin=20
+Nup_out_p up_drive up_mid vdd vdd pmos_lvt l=20n nfin=20
+Nup_b_in_n up_b_mid up_b vss vss nmos_lvt l=20n nfin=4
+Nup_b_in_p up_b_mid up_b vdd vdd pmos_lvt l=20n nfin=4
+Nup_b_out_n up_b_drive up_b_mid vss vss nmos_lvt l=20n nfin=20
+Nup_b_out_p up_b_drive up_b_mid vdd vdd pmos_lvt l=20n nfin=20
+Ndn_in_n dn_mid dn vss vss nmos_lvt l=20n nfin=4
+Ndn_in_p dn_mid dn vdd vdd pmos_lvt l=20n nfin=4
+Ndn_out_n dn_drive dn_mid vss vss nmos_lvt l=20n nfin=20
+Ndn_out_p dn_drive dn_mid vdd vdd pmos_lvt l=20n nfin=20
+Ndn_b_in_n dn_b_mid dn_b vss vss nmos_lvt l=20n nfin=4
+Ndn_b_in_p dn_b_mid dn_b vdd vdd pmos_lvt l=20n nfin=4
+Ndn_b_out_n dn_b_drive dn_b_mid vss vss nmos_lvt l=20n nfin=20
+Ndn_b_out_p dn_b_drive dn_b_mid vdd vdd pmos_lvt l=20n nfin=20
+
+* code select
+* A slice is turned off at its current-source gates, so no series device takes
+* headroom from the sinks at the window bottom. An unselected slice is also cut
+* from vctrl like the whole pump in standby, because its switches keep toggling
+* and the charge they stir must go to the vctrl copy instead of C1.
+
+* code0
+Ncode0_inv_n code0_b code0 vss vss nmos_lvt l=20n nfin=1
+Ncode0_inv_p code0_b code0 vdd vdd pmos_lvt l=20n nfin=1
+Nsink_pass0_n sink_gate0 code0 vnb vss nmos_lvt l=20n nfin=1
+Nsink_pass0_p sink_gate0 code0_b vnb vdd pmos_lvt l=20n nfin=1
+Nsink_off0 sink_gate0 code0_b vss vss nmos_lvt l=20n nfin=1
+Nsource_pass0_n source_gate0 code0 vpb vss nmos_lvt l=20n nfin=1
+Nsource_pass0_p source_gate0 code0_b vpb vdd pmos_lvt l=20n nfin=1
+Nsource_off0 source_gate0 code0 vdd vdd pmos_lvt l=20n nfin=1
+Nenable0_code enable0_b code0 enable0_stack vss nmos_lvt l=20n nfin=2
+Nenable0_iso enable0_stack isolate_b vss vss nmos_lvt l=20n nfin=2
+Nenable0_code_p enable0_b code0 vdd vdd pmos_lvt l=20n nfin=1
+Nenable0_iso_p enable0_b isolate_b vdd vdd pmos_lvt l=20n nfin=1
+Nenable0_inv_n enable0 enable0_b vss vss nmos_lvt l=20n nfin=2
+Nenable0_inv_p enable0 enable0_b vdd vdd pmos_lvt l=20n nfin=2
+
+* code1
+Ncode1_inv_n code1_b code1 vss vss nmos_lvt l=20n nfin=1
+Ncode1_inv_p code1_b code1 vdd vdd pmos_lvt l=20n nfin=1
+Nsink_pass1_n sink_gate1 code1 vnb vss nmos_lvt l=20n nfin=1
+Nsink_pass1_p sink_gate1 code1_b vnb vdd pmos_lvt l=20n nfin=1
+Nsink_off1 sink_gate1 code1_b vss vss nmos_lvt l=20n nfin=1
+Nsource_pass1_n source_gate1 code1 vpb vss nmos_lvt l=20n nfin=1
+Nsource_pass1_p source_gate1 code1_b vpb vdd pmos_lvt l=20n nfin=1
+Nsource_off1 source_gate1 code1 vdd vdd pmos_lvt l=20n nfin=1
+Nenable1_code enable1_b code1 enable1_stack vss nmos_lvt l=20n nfin=2
+Nenable1_iso enable1_stack isolate_b vss vss nmos_lvt l=20n nfin=2
+Nenable1_code_p enable1_b code1 vdd vdd pmos_lvt l=20n nfin=1
+Nenable1_iso_p enable1_b isolate_b vdd vdd pmos_lvt l=20n nfin=1
+Nenable1_inv_n enable1 enable1_b vss vss nmos_lvt l=20n nfin=2
+Nenable1_inv_p enable1 enable1_b vdd vdd pmos_lvt l=20n nfin=2
+
+* code2
+Ncode2_inv_n code2_b code2 vss vss nmos_lvt l=20n nfin=1
+Ncode2_inv_p code2_b code2 vdd vdd pmos_lvt l=20n nfin=1
+Nsink_pass2_n sink_gate2 code2 vnb vss nmos_lvt l=20n nfin=1
+Nsink_pass2_p sink_gate2 code2_b vnb vdd pmos_lvt l=20n nfin=1
+Nsink_off2 sink_gate2 code2_b vss vss nmos_lvt l=20n nfin=1
+Nsource_pass2_n source_gate2 code2 vpb vss nmos_lvt l=20n nfin=1
+Nsource_pass2_p source_gate2 code2_b vpb vdd pmos_lvt l=20n nfin=1
+Nsource_off2 source_gate2 code2 vdd vdd pmos_lvt l=20n nfin=1
+Nenable2_code enable2_b code2 enable2_stack vss nmos_lvt l=20n nfin=2
+Nenable2_iso enable2_stack isolate_b vss vss nmos_lvt l=20n nfin=2
+Nenable2_code_p enable2_b code2 vdd vdd pmos_lvt l=20n nfin=1
+Nenable2_iso_p enable2_b isolate_b vdd vdd pmos_lvt l=20n nfin=1
+Nenable2_inv_n enable2 enable2_b vss vss nmos_lvt l=20n nfin=2
+Nenable2_inv_p enable2 enable2_b vdd vdd pmos_lvt l=20n nfin=2
+
+* reference at vbn
+* A unit is 3/128 of the ring tail's I_D, 9.4 uA at tt at vctrl = 0.216 V. By
+* ratio 18 of the tail's 192 stacked fins give 4 units, but this leg's drain sits
+* higher than the tail's and 18 fins read 5% high.
+Nref1 vpr vbn ref_mid vss nmos_lvt l=20n nfin=17 $ 4 units
+Nref2 ref_mid vbn vss vss nmos_lvt l=20n nfin=17
 
 * reference mirror
-Npr_diode1 vpr vpr pr_mid vdd pmos_lvt l=20n nfin=16
-Npr_diode2 pr_mid vpr vdd vdd pmos_lvt l=20n nfin=16
-Npr_copy1 vnb vpr pr_copy_mid vdd pmos_lvt l=20n nfin=6 $ 3/8 of the reference
-Npr_copy2 pr_copy_mid vpr vdd vdd pmos_lvt l=20n nfin=6
-Nnb_diode vnb vnb vss vss nmos_lvt l=20n nfin=8
-Cvnb vnb vss {100f*cscale} $ holds the sink gates against switching kicks
+Npr_diode1 vpr vpr pr_mid vdd pmos_lvt l=20n nfin=32 $ 8 fins a unit, as the sources
+Npr_diode2 pr_mid vpr vdd vdd pmos_lvt l=20n nfin=32
+Npr_copy1 vnb vpr pr_copy_mid vdd pmos_lvt l=20n nfin=8 $ one unit
+Npr_copy2 pr_copy_mid vpr vdd vdd pmos_lvt l=20n nfin=8
+Nnb_diode vnb vnb vss vss nmos_lvt l=20n nfin=8 $ 8 fins a unit, as the sinks
+Cvnb vnb vss {200f*cscale} $ holds the sink gates against switching kicks
 
 * integral pump
+* The current is 1 + code units from a base slice and three binary slices. Every
+* slice has its own switches and passes at the same size a unit, so the one-unit
+* replica matches every code.
 * Each source is steered to the vctrl copy while its switch is off, so its drain
-* never leaves vctrl. The off switch then leaks almost nothing at 125 C, and no
-* charge is shared with C1 at switch-on.
-Nint_sink int_sink vnb vss vss nmos_lvt l=20n nfin=16 $ x is 3/4 of the reference, one gate for headroom at 0.1 V
-Nint_source1 int_source vpb int_source_mid vdd pmos_lvt l=20n nfin=8
-Nint_source2 int_source_mid vpb vdd vdd pmos_lvt l=20n nfin=8
-Nint_up pump_out up int_sink vss nmos_lvt l=20n nfin=8
-Nint_up_steer vctrl_copy up_b int_sink vss nmos_lvt l=20n nfin=8
-Nint_dn pump_out dn_b int_source vdd pmos_lvt l=20n nfin=8
-Nint_dn_steer vctrl_copy dn int_source vdd pmos_lvt l=20n nfin=8
-Nint_up_dummy pump_out up_b pump_out vdd pmos_lvt l=20n nfin=4
-Nint_dn_dummy pump_out dn pump_out vss nmos_lvt l=20n nfin=4
+* never leaves vctrl and the off switch leaks almost nothing at 125 C.
+* UP and DN have separate passes, so the sink sees the same drop whether DN is on
+* or not, and the replica holds in lock as well as in a one-sided pulse.
+* Both switches are NMOS with their sources near vctrl, so UP and DN turn on at
+* the same gate voltage at every corner.
+* A dummy with drain tied to source left ngspice with singular internal nodes,
+* so each dummy drains into a tie node of its own.
+
+* base slice, 1 unit
+Nint_sink_base int_sink_base vnb vss vss nmos_lvt l=20n nfin=8
+Nint_source_base_1 int_source_base vpb int_source_base_mid vdd pmos_lvt l=20n nfin=8
+Nint_source_base_2 int_source_base_mid vpb vdd vdd pmos_lvt l=20n nfin=8
+Nint_up_base up_out_base up_drive int_sink_base vss nmos_lvt l=20n nfin=6
+Nint_up_steer_base vctrl_copy up_b_drive int_sink_base vss nmos_lvt l=20n nfin=6
+Nint_up_dummy_base up_out_base up_b_drive up_tie_base vss nmos_lvt l=20n nfin=3
+Nint_up_tie_base up_tie_base vdd up_out_base vss nmos_lvt l=20n nfin=3
+Niso_up_pass_n_base up_out_base isolate_b vctrl vss nmos_lvt l=20n nfin=8
+Niso_up_pass_p_base up_out_base isolate vctrl vdd pmos_lvt l=20n nfin=2
+Niso_up_hold_n_base up_out_base isolate vctrl_copy vss nmos_lvt l=20n nfin=1
+Niso_up_hold_p_base up_out_base isolate_b vctrl_copy vdd pmos_lvt l=20n nfin=1
+Nint_dn_base int_source_base dn_drive dn_out_base vss nmos_lvt l=20n nfin=6
+Nint_dn_steer_base int_source_base dn_b_drive vctrl_copy vss nmos_lvt l=20n nfin=6
+Nint_dn_dummy_base dn_out_base dn_b_drive dn_tie_base vss nmos_lvt l=20n nfin=3
+Nint_dn_tie_base dn_tie_base vdd dn_out_base vss nmos_lvt l=20n nfin=3
+Niso_dn_pass_n_base dn_out_base isolate_b vctrl vss nmos_lvt l=20n nfin=8
+Niso_dn_pass_p_base dn_out_base isolate vctrl vdd pmos_lvt l=20n nfin=2
+Niso_dn_hold_n_base dn_out_base isolate vctrl_copy vss nmos_lvt l=20n nfin=1
+Niso_dn_hold_p_base dn_out_base isolate_b vctrl_copy vdd pmos_lvt l=20n nfin=1
+
+* slice bit0, 1 unit
+Nint_sink_bit0 int_sink_bit0 sink_gate0 vss vss nmos_lvt l=20n nfin=8
+Nint_source_bit0_1 int_source_bit0 source_gate0 int_source_bit0_mid vdd pmos_lvt l=20n nfin=8
+Nint_source_bit0_2 int_source_bit0_mid source_gate0 vdd vdd pmos_lvt l=20n nfin=8
+Nint_up_bit0 up_out_bit0 up_drive int_sink_bit0 vss nmos_lvt l=20n nfin=6
+Nint_up_steer_bit0 vctrl_copy up_b_drive int_sink_bit0 vss nmos_lvt l=20n nfin=6
+Nint_up_dummy_bit0 up_out_bit0 up_b_drive up_tie_bit0 vss nmos_lvt l=20n nfin=3
+Nint_up_tie_bit0 up_tie_bit0 vdd up_out_bit0 vss nmos_lvt l=20n nfin=3
+Niso_up_pass_n_bit0 up_out_bit0 enable0 vctrl vss nmos_lvt l=20n nfin=8
+Niso_up_pass_p_bit0 up_out_bit0 enable0_b vctrl vdd pmos_lvt l=20n nfin=2
+Niso_up_hold_n_bit0 up_out_bit0 enable0_b vctrl_copy vss nmos_lvt l=20n nfin=1
+Niso_up_hold_p_bit0 up_out_bit0 enable0 vctrl_copy vdd pmos_lvt l=20n nfin=1
+Nint_dn_bit0 int_source_bit0 dn_drive dn_out_bit0 vss nmos_lvt l=20n nfin=6
+Nint_dn_steer_bit0 int_source_bit0 dn_b_drive vctrl_copy vss nmos_lvt l=20n nfin=6
+Nint_dn_dummy_bit0 dn_out_bit0 dn_b_drive dn_tie_bit0 vss nmos_lvt l=20n nfin=3
+Nint_dn_tie_bit0 dn_tie_bit0 vdd dn_out_bit0 vss nmos_lvt l=20n nfin=3
+Niso_dn_pass_n_bit0 dn_out_bit0 enable0 vctrl vss nmos_lvt l=20n nfin=8
+Niso_dn_pass_p_bit0 dn_out_bit0 enable0_b vctrl vdd pmos_lvt l=20n nfin=2
+Niso_dn_hold_n_bit0 dn_out_bit0 enable0_b vctrl_copy vss nmos_lvt l=20n nfin=1
+Niso_dn_hold_p_bit0 dn_out_bit0 enable0 vctrl_copy vdd pmos_lvt l=20n nfin=1
+
+* slice bit1, 2 units
+Nint_sink_bit1 int_sink_bit1 sink_gate1 vss vss nmos_lvt l=20n nfin=16
+Nint_source_bit1_1 int_source_bit1 source_gate1 int_source_bit1_mid vdd pmos_lvt l=20n nfin=16
+Nint_source_bit1_2 int_source_bit1_mid source_gate1 vdd vdd pmos_lvt l=20n nfin=16
+Nint_up_bit1 up_out_bit1 up_drive int_sink_bit1 vss nmos_lvt l=20n nfin=12
+Nint_up_steer_bit1 vctrl_copy up_b_drive int_sink_bit1 vss nmos_lvt l=20n nfin=12
+Nint_up_dummy_bit1 up_out_bit1 up_b_drive up_tie_bit1 vss nmos_lvt l=20n nfin=6
+Nint_up_tie_bit1 up_tie_bit1 vdd up_out_bit1 vss nmos_lvt l=20n nfin=6
+Niso_up_pass_n_bit1 up_out_bit1 enable1 vctrl vss nmos_lvt l=20n nfin=16
+Niso_up_pass_p_bit1 up_out_bit1 enable1_b vctrl vdd pmos_lvt l=20n nfin=4
+Niso_up_hold_n_bit1 up_out_bit1 enable1_b vctrl_copy vss nmos_lvt l=20n nfin=1
+Niso_up_hold_p_bit1 up_out_bit1 enable1 vctrl_copy vdd pmos_lvt l=20n nfin=1
+Nint_dn_bit1 int_source_bit1 dn_drive dn_out_bit1 vss nmos_lvt l=20n nfin=12
+Nint_dn_steer_bit1 int_source_bit1 dn_b_drive vctrl_copy vss nmos_lvt l=20n nfin=12
+Nint_dn_dummy_bit1 dn_out_bit1 dn_b_drive dn_tie_bit1 vss nmos_lvt l=20n nfin=6
+Nint_dn_tie_bit1 dn_tie_bit1 vdd dn_out_bit1 vss nmos_lvt l=20n nfin=6
+Niso_dn_pass_n_bit1 dn_out_bit1 enable1 vctrl vss nmos_lvt l=20n nfin=16
+Niso_dn_pass_p_bit1 dn_out_bit1 enable1_b vctrl vdd pmos_lvt l=20n nfin=4
+Niso_dn_hold_n_bit1 dn_out_bit1 enable1_b vctrl_copy vss nmos_lvt l=20n nfin=1
+Niso_dn_hold_p_bit1 dn_out_bit1 enable1 vctrl_copy vdd pmos_lvt l=20n nfin=1
+
+* slice bit2, 4 units
+Nint_sink_bit2 int_sink_bit2 sink_gate2 vss vss nmos_lvt l=20n nfin=32
+Nint_source_bit2_1 int_source_bit2 source_gate2 int_source_bit2_mid vdd pmos_lvt l=20n nfin=32
+Nint_source_bit2_2 int_source_bit2_mid source_gate2 vdd vdd pmos_lvt l=20n nfin=32
+Nint_up_bit2 up_out_bit2 up_drive int_sink_bit2 vss nmos_lvt l=20n nfin=24
+Nint_up_steer_bit2 vctrl_copy up_b_drive int_sink_bit2 vss nmos_lvt l=20n nfin=24
+Nint_up_dummy_bit2 up_out_bit2 up_b_drive up_tie_bit2 vss nmos_lvt l=20n nfin=12
+Nint_up_tie_bit2 up_tie_bit2 vdd up_out_bit2 vss nmos_lvt l=20n nfin=12
+Niso_up_pass_n_bit2 up_out_bit2 enable2 vctrl vss nmos_lvt l=20n nfin=32
+Niso_up_pass_p_bit2 up_out_bit2 enable2_b vctrl vdd pmos_lvt l=20n nfin=8
+Niso_up_hold_n_bit2 up_out_bit2 enable2_b vctrl_copy vss nmos_lvt l=20n nfin=1
+Niso_up_hold_p_bit2 up_out_bit2 enable2 vctrl_copy vdd pmos_lvt l=20n nfin=1
+Nint_dn_bit2 int_source_bit2 dn_drive dn_out_bit2 vss nmos_lvt l=20n nfin=24
+Nint_dn_steer_bit2 int_source_bit2 dn_b_drive vctrl_copy vss nmos_lvt l=20n nfin=24
+Nint_dn_dummy_bit2 dn_out_bit2 dn_b_drive dn_tie_bit2 vss nmos_lvt l=20n nfin=12
+Nint_dn_tie_bit2 dn_tie_bit2 vdd dn_out_bit2 vss nmos_lvt l=20n nfin=12
+Niso_dn_pass_n_bit2 dn_out_bit2 enable2 vctrl vss nmos_lvt l=20n nfin=32
+Niso_dn_pass_p_bit2 dn_out_bit2 enable2_b vctrl vdd pmos_lvt l=20n nfin=8
+Niso_dn_hold_n_bit2 dn_out_bit2 enable2_b vctrl_copy vss nmos_lvt l=20n nfin=1
+Niso_dn_hold_p_bit2 dn_out_bit2 enable2 vctrl_copy vdd pmos_lvt l=20n nfin=1
+
+* proportional bias
+* The proportional sink and source are not steered, so their drains swing by 0.2
+* to 0.4 V at each pulse. Their gates sit behind a pass and a capacitor, so the
+* kick does not reach the integral sinks and sources through vnb and vpb. With
+* shared gates the static phase offset was 2.5 ps at tt.
+Nprop_gate_n vnb_prop vdd vnb vss nmos_lvt l=20n nfin=1
+Nprop_gate_p vnb_prop vss vnb vdd pmos_lvt l=20n nfin=1
+Cvnb_prop vnb_prop vss {100f*cscale}
+Nprop_bias_n vpb_prop vdd vpb vss nmos_lvt l=20n nfin=1
+Nprop_bias_p vpb_prop vss vpb vdd pmos_lvt l=20n nfin=1
+Cvpb_prop vpb_prop vdd {100f*cscale}
 
 * proportional pump
-Nprop_sink prop_sink vnb vss vss nmos_lvt l=20n nfin=96 $ y = 6
-Nprop_source1 prop_source vpb prop_source_mid vdd pmos_lvt l=20n nfin=48
-Nprop_source2 prop_source_mid vpb vdd vdd pmos_lvt l=20n nfin=48
-Nprop_up vbp up prop_sink vss nmos_slvt l=20n nfin=32 $ slvt for the window bottom at ff
-Nprop_dn vbp dn_b prop_source vdd pmos_lvt l=20n nfin=48
-Nprop_up_dummy vbp up_b vbp vdd pmos_slvt l=20n nfin=16
-Nprop_dn_dummy vbp dn vbp vss nmos_lvt l=20n nfin=24
+Nprop_sink prop_sink vnb_prop vss vss nmos_lvt l=20n nfin=173 $ 21.6 units, half of I_D
+Nprop_source1 prop_source vpb_prop prop_source_mid vdd pmos_lvt l=20n nfin=173
+Nprop_source2 prop_source_mid vpb_prop vdd vdd pmos_lvt l=20n nfin=173
+Nprop_up vbp up_drive prop_sink vss nmos_slvt l=20n nfin=74 $ a unit's switch and pass drop, so the sinks agree at the window bottom
+Nprop_up_dummy prop_tie up_b_drive vbp vss nmos_slvt l=20n nfin=37
+Nprop_dn prop_source dn_drive vbp vss nmos_slvt l=20n nfin=74 $ NMOS, as the integral switches
+Nprop_dn_dummy prop_tie dn_b_drive vbp vss nmos_slvt l=20n nfin=37
+Nprop_tie prop_tie vdd vbp vss nmos_lvt l=20n nfin=8 $ returns the dummies' charge to vbp
 
-* replica branch
-* Half an integral pump with its switches and isolation pass devices held on.
+* replica slice
+* One unit of integral pump with its switches and both isolation passes held on.
 * The servo below sets vpb so that this branch balances with its middle at
 * vctrl, which matches DN to UP across the window.
-Nrep_source1 rep_source vpb rep_source_mid vdd pmos_lvt l=20n nfin=4
-Nrep_source2 rep_source_mid vpb vdd vdd pmos_lvt l=20n nfin=4
-Nrep_dn rep_dn vss rep_source vdd pmos_lvt l=20n nfin=4
+Nrep_source1 rep_source vpb rep_source_mid vdd pmos_lvt l=20n nfin=8
+Nrep_source2 rep_source_mid vpb vdd vdd pmos_lvt l=20n nfin=8
+Nrep_dn rep_source vdd rep_dn vss nmos_lvt l=20n nfin=6
 Nrep_dn_pass_n rep_dn vdd rep vss nmos_lvt l=20n nfin=8
 Nrep_dn_pass_p rep_dn vss rep vdd pmos_lvt l=20n nfin=2
 Nrep_up_pass_n rep_up vdd rep vss nmos_lvt l=20n nfin=8
 Nrep_up_pass_p rep_up vss rep vdd pmos_lvt l=20n nfin=2
-Nrep_up rep_up vdd rep_sink vss nmos_lvt l=20n nfin=4
+Nrep_up rep_up vdd rep_sink vss nmos_lvt l=20n nfin=6
 Nrep_sink rep_sink vnb vss vss nmos_lvt l=20n nfin=8
 
 * source bias
-* vpb is a diode like the sources. Half its current comes from vnb and the rest
-* from the trim device, which the servo amplifier moves until the replica
+* vpb is a diode like the sources. A third of its current comes from vnb and the
+* rest from the trim device, which the servo amplifier moves until the replica
 * middle sits at vctrl.
-Nsource_diode1 vpb vpb source_diode_mid vdd pmos_lvt l=20n nfin=8
-Nsource_diode2 source_diode_mid vpb vdd vdd pmos_lvt l=20n nfin=8
-Nsource_base vpb vnb vss vss nmos_lvt l=20n nfin=8
-Nsource_trim vpb servo_out vss vss nmos_slvt l=20n nfin=24 $ gate sits near the servo diode voltage
-Cvpb vpb vdd {50f*cscale} $ holds the source gates against switching kicks
+Nsource_diode1 vpb vpb source_diode_mid vdd pmos_lvt l=20n nfin=24 $ 3 units, so the trim keeps range where the sinks enter triode
+Nsource_diode2 source_diode_mid vpb vdd vdd pmos_lvt l=20n nfin=24
+Nsource_base vpb vnb vss vss nmos_lvt l=20n nfin=8 $ one unit
+Nsource_trim vpb servo_out vss vss nmos_slvt l=20n nfin=32 $ gate sits near the servo diode voltage
+Cvpb vpb vdd {100f*cscale} $ holds the source gates against switching kicks
 
 * servo amplifier
-Nservo_tail1 servo_tail vpr servo_tail_mid vdd pmos_lvt l=20n nfin=2
-Nservo_tail2 servo_tail_mid vpr vdd vdd pmos_lvt l=20n nfin=2
+Nservo_tail1 servo_tail vpr servo_tail_mid vdd pmos_lvt l=20n nfin=4 $ half a unit
+Nservo_tail2 servo_tail_mid vpr vdd vdd pmos_lvt l=20n nfin=4
 Nservo_ctrl servo_diode vctrl servo_tail vdd pmos_slvt l=20n nfin=4
 Nservo_rep servo_out rep servo_tail vdd pmos_slvt l=20n nfin=4
 Nservo_diode servo_diode servo_diode vss vss nmos_slvt l=20n nfin=8 $ low and wide, to leave the pair room at vctrl = 0.1 V
@@ -79,52 +244,96 @@ Nservo_mirror servo_out servo_diode vss vss nmos_slvt l=20n nfin=8
 Cservo servo_out vss {500f*cscale} $ dominant pole of the servo loop
 
 * vctrl buffer
-Nbuf_tail1 buf_tail vpr buf_tail_mid vdd pmos_lvt l=20n nfin=2
-Nbuf_tail2 buf_tail_mid vpr vdd vdd pmos_lvt l=20n nfin=2
-Nbuf_in buf_diode vctrl buf_tail vdd pmos_slvt l=20n nfin=4
-Nbuf_fb vctrl_copy vctrl_copy buf_tail vdd pmos_slvt l=20n nfin=4
-Nbuf_diode buf_diode buf_diode vss vss nmos_slvt l=20n nfin=4 $ slvt so the copy reaches 0.1 V
-Nbuf_mirror vctrl_copy buf_diode vss vss nmos_slvt l=20n nfin=4
-Cbuf vctrl_copy vss {200f*cscale} $ takes the steered current while one switch is on
+Nbuf_tail1 buf_tail vpr buf_tail_mid vdd pmos_lvt l=20n nfin=8 $ one unit, for the steering mismatch of nine
+Nbuf_tail2 buf_tail_mid vpr vdd vdd pmos_lvt l=20n nfin=8
+Nbuf_in buf_diode vctrl buf_tail vdd pmos_slvt l=20n nfin=8
+Nbuf_fb vctrl_copy vctrl_copy buf_tail vdd pmos_slvt l=20n nfin=8
+Nbuf_diode buf_diode buf_diode vss vss nmos_slvt l=20n nfin=8 $ slvt so the copy reaches 0.1 V
+Nbuf_mirror vctrl_copy buf_diode vss vss nmos_slvt l=20n nfin=8
+Cbuf vctrl_copy vss {400f*cscale} $ takes the steered current while one switch is on
 
-* isolation
-Niso_inv_n isolate_b isolate vss vss nmos_lvt l=20n nfin=1
-Niso_inv_p isolate_b isolate vdd vdd pmos_lvt l=20n nfin=1
-Niso_pass_n pump_out isolate_b vctrl vss nmos_lvt l=20n nfin=16 $ wide, its drop eats headroom at the window bottom
-Niso_pass_p pump_out isolate vctrl vdd pmos_lvt l=20n nfin=4
-Niso_hold_n pump_out isolate vctrl_copy vss nmos_lvt l=20n nfin=1
-Niso_hold_p pump_out isolate_b vctrl_copy vdd pmos_lvt l=20n nfin=1
+* isolation control
+Niso_inv_n isolate_b isolate vss vss nmos_lvt l=20n nfin=4 $ drives the base passes and the slice enables
+Niso_inv_p isolate_b isolate vdd vdd pmos_lvt l=20n nfin=4
 
 * wire loads
+Cw_up_mid up_mid vss {cwire}
+Cw_up_drive up_drive vss {cwire}
+Cw_up_b_mid up_b_mid vss {cwire}
+Cw_up_b_drive up_b_drive vss {cwire}
+Cw_dn_mid dn_mid vss {cwire}
+Cw_dn_drive dn_drive vss {cwire}
+Cw_dn_b_mid dn_b_mid vss {cwire}
+Cw_dn_b_drive dn_b_drive vss {cwire}
+Cw_code0_b code0_b vss {cwire}
+Cw_sink_gate0 sink_gate0 vss {cwire}
+Cw_source_gate0 source_gate0 vss {cwire}
+Cw_enable0 enable0 vss {cwire}
+Cw_enable0_b enable0_b vss {cwire}
+Cw_enable0_stack enable0_stack vss {cwire}
+Cw_code1_b code1_b vss {cwire}
+Cw_sink_gate1 sink_gate1 vss {cwire}
+Cw_source_gate1 source_gate1 vss {cwire}
+Cw_enable1 enable1 vss {cwire}
+Cw_enable1_b enable1_b vss {cwire}
+Cw_enable1_stack enable1_stack vss {cwire}
+Cw_code2_b code2_b vss {cwire}
+Cw_sink_gate2 sink_gate2 vss {cwire}
+Cw_source_gate2 source_gate2 vss {cwire}
+Cw_enable2 enable2 vss {cwire}
+Cw_enable2_b enable2_b vss {cwire}
+Cw_enable2_stack enable2_stack vss {cwire}
 Cw_vpr vpr vss {cwire}
 Cw_vnb vnb vss {cwire}
 Cw_vpb vpb vss {cwire}
-Cw_ref_base ref_base vss {cwire}
-Cw_ref_base_mid ref_base_mid vss {cwire}
-Cw_ref_code0 ref_code0 vss {cwire}
-Cw_ref_code0_mid ref_code0_mid vss {cwire}
-Cw_ref_code1 ref_code1 vss {cwire}
-Cw_ref_code1_mid ref_code1_mid vss {cwire}
+Cw_ref_mid ref_mid vss {cwire}
 Cw_pr_mid pr_mid vss {cwire}
 Cw_pr_copy_mid pr_copy_mid vss {cwire}
-Cw_int_sink int_sink vss {cwire}
-Cw_int_source int_source vss {cwire}
-Cw_int_source_mid int_source_mid vss {cwire}
-Cw_pump_out pump_out vss {cwire}
+Cw_int_sink_base int_sink_base vss {cwire}
+Cw_int_source_base int_source_base vss {cwire}
+Cw_int_source_base_mid int_source_base_mid vss {cwire}
+Cw_up_out_base up_out_base vss {cwire}
+Cw_dn_out_base dn_out_base vss {cwire}
+Cw_up_tie_base up_tie_base vss {cwire}
+Cw_dn_tie_base dn_tie_base vss {cwire}
+Cw_int_sink_bit0 int_sink_bit0 vss {cwire}
+Cw_int_source_bit0 int_source_bit0 vss {cwire}
+Cw_int_source_bit0_mid int_source_bit0_mid vss {cwire}
+Cw_up_out_bit0 up_out_bit0 vss {cwire}
+Cw_dn_out_bit0 dn_out_bit0 vss {cwire}
+Cw_up_tie_bit0 up_tie_bit0 vss {cwire}
+Cw_dn_tie_bit0 dn_tie_bit0 vss {cwire}
+Cw_int_sink_bit1 int_sink_bit1 vss {cwire}
+Cw_int_source_bit1 int_source_bit1 vss {cwire}
+Cw_int_source_bit1_mid int_source_bit1_mid vss {cwire}
+Cw_up_out_bit1 up_out_bit1 vss {cwire}
+Cw_dn_out_bit1 dn_out_bit1 vss {cwire}
+Cw_up_tie_bit1 up_tie_bit1 vss {cwire}
+Cw_dn_tie_bit1 dn_tie_bit1 vss {cwire}
+Cw_int_sink_bit2 int_sink_bit2 vss {cwire}
+Cw_int_source_bit2 int_source_bit2 vss {cwire}
+Cw_int_source_bit2_mid int_source_bit2_mid vss {cwire}
+Cw_up_out_bit2 up_out_bit2 vss {cwire}
+Cw_dn_out_bit2 dn_out_bit2 vss {cwire}
+Cw_up_tie_bit2 up_tie_bit2 vss {cwire}
+Cw_dn_tie_bit2 dn_tie_bit2 vss {cwire}
+Cw_vnb_prop vnb_prop vss {cwire}
+Cw_vpb_prop vpb_prop vss {cwire}
 Cw_prop_sink prop_sink vss {cwire}
 Cw_prop_source prop_source vss {cwire}
 Cw_prop_source_mid prop_source_mid vss {cwire}
+Cw_prop_tie prop_tie vss {cwire}
 Cw_rep rep vss {cwire}
 Cw_rep_dn rep_dn vss {cwire}
 Cw_rep_up rep_up vss {cwire}
 Cw_rep_source rep_source vss {cwire}
 Cw_rep_source_mid rep_source_mid vss {cwire}
 Cw_rep_sink rep_sink vss {cwire}
+Cw_source_diode_mid source_diode_mid vss {cwire}
 Cw_servo_tail servo_tail vss {cwire}
 Cw_servo_tail_mid servo_tail_mid vss {cwire}
 Cw_servo_diode servo_diode vss {cwire}
 Cw_servo_out servo_out vss {cwire}
-Cw_source_diode_mid source_diode_mid vss {cwire}
 Cw_buf_tail buf_tail vss {cwire}
 Cw_buf_tail_mid buf_tail_mid vss {cwire}
 Cw_buf_diode buf_diode vss {cwire}

@@ -1,0 +1,99 @@
+# pll_ctrl
+
+`pll_ctrl` is the control logic of baize-clock. It runs on the 400 MHz reference, starts the bias, finds the ring's band
+by counting `fb` against the reference, loads the integral pump code for N and the band found, and then watches lock.
+Every wait in it is bounded, so it either locks or raises `cal_fail`. It is synthesisable SystemVerilog with one module
+a file.
+
+| Module | File | Function |
+|---|---|---|
+| `pll_ctrl` | `pll_ctrl.sv` | Top, reset synchronizer and input synchronizers |
+| `ctrl_sequencer` | `ctrl_sequencer.sv` | Start-up sequence, band search, release, lock wait and failure |
+| `fb_counter` | `fb_counter.sv` | Gray-coded count of `fb` edges in the `fb` domain, cleared by `divrst` |
+| `fb_sampler` | `fb_sampler.sv` | Samples the Gray count on the falling reference edge and gives `fb` edges per cycle |
+| `lock_detector` | `lock_detector.sv` | Lock and loss of lock from `early` and the edge count |
+| `ctrl_registers` | `ctrl_registers.sv` | Register block and the writable pump-code table |
+| `sync2` | `sync2.sv` | Two-flop synchronizer |
+| `pump_table` (package) | `pump_table.sv` | Reset values of the pump-code table, generated from `model/pump_table.toml` by `baize/table.py` |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `ref_clk` | in | 400 MHz reference, clocks everything but `fb_counter` |
+| `rst_n` | in | Asserts at once, releases on the second rising reference edge |
+| `fb_clk` | in | Divided output |
+| `early` | in | Lock window: high when UP or DN outlasted the other by more than about 40 ps |
+| `standby` | in | Stored and readable, no effect yet |
+| `reg_addr[2:0]`, `reg_wdata[7:0]`, `reg_write` | in | Register bus, sampled on the rising reference edge |
+| `reg_rdata[7:0]` | out | Read data, combinational from `reg_addr` |
+| `band[2:0]` | out | Band code, 0 is fastest |
+| `ratio[2:0]` | out | Divider code N/2 - 4, changed only while `divrst` is high |
+| `code[2:0]` | out | Integral pump code, loaded at the release |
+| `preset`, `isolate`, `run`, `hold`, `divrst` | out | Loop controls, each straight from a flop |
+| `locked`, `cal_fail` | out | Status |
+
+## Sequence
+
+The sequence below runs from reset. All counts are reference cycles of 2.5 ns, and every length is a parameter of
+`pll_ctrl` with the default shown.
+
+| Step | Cycles | Outputs |
+|---|---|---|
+| Reset synchronizer | 2 | `preset`, `isolate`, `hold`, `divrst` and `run` high, `band` 0 |
+| Bias wait | 20 | as in reset |
+| Preset wait | 40 | as in reset, `vctrl` settles on the tap |
+| Band bit 2, 1, 0, then the final count | 4 × 77 | `band` with the bit under test set, `divrst` high for 8 cycles while the ring settles, then low for 5 + 64 |
+| Release | 1 | `preset` and `isolate` low, `divrst` high, `code` loaded from the table |
+| Lock wait | up to 400 | `hold` and `divrst` low on the same edge, `locked` rises on lock |
+
+A bit is kept when its count reaches 58, so the band found is the slowest band whose preset frequency is at least
+58/64 of the target. For example, on the tt band table at N = 16 (6.43 GHz in band 2, 5.21 GHz in band 3) the counts
+are about 43 for band 4 (refused), 64 for band 2 (kept) and 52 for band 3 (refused), so the search ends on band 2. The counter waits 5 cycles after each
+release because the sampler is three flops deep and the window should open after the first `fb` edge. The final
+count must lie in CAL_LOW..CAL_HIGH (48..102 at reset), or `cal_fail` rises at once and the loop stays parked on the
+tap. Otherwise the loop is released, and `cal_fail` rises if lock has not come 400 cycles (1 us) later, with the loop
+left running. The count saturates at 255, so a band far too fast can never wrap into range.
+
+In the smoke run, where `fb` already tracks the reference and `rst_n` rises at 11.25 ns, `preset` falls at 935.0 ns,
+`hold` at 937.5 ns, and `locked` rises at 985.0 ns. A cold lock therefore spends 50 ns on the bias, 100 ns on the
+preset and 770 ns on the search before the loop's own settling, against the specification's 2 us.
+
+Lock is 16 cycles in a row with `early` low and exactly one `fb` edge. Once locked, 4 cycles in a row with `early` high,
+or a running slip of 2 edges between `fb` and the reference, drop `locked` and start the 400-cycle wait again. The
+`fb` count crosses into the reference domain in Gray code, sampled on the falling edge, which in lock lies far from
+any `fb` edge. A sample taken during a change reads the old or the new count, and the slip rule absorbs that.
+
+Any legal write of RATIO restarts the sequence at the preset wait with `locked` and `cal_fail` low, even when it
+writes the same N. This is the way out of the failed state without a reset. A write during the bias wait only sets N.
+
+## Registers
+
+The register address is 3 bits and the data 8 bits.
+
+| Address | Name | Access | Contents | Reset |
+|---|---|---|---|---|
+| 0 | STATUS | read | `locked` [0], `cal_fail` [1], `ratio_refused` [2], `searching` [3], `band` [6:4] | |
+| 1 | RATIO | read/write | N. An odd N or one outside 8..16 is refused, N is kept and `ratio_refused` set until the next legal write | 16 |
+| 2 | BAND | read | `band` [2:0] and `code` [6:4] in use | |
+| 3 | CONTROL | read/write | standby request [0], `standby` pin [1] (read only). Neither has an effect yet | 0 |
+| 4 | TABLE_INDEX | read/write | Ratio code [5:3] and band [2:0] of a pump-table entry | 0 |
+| 5 | TABLE_DATA | read/write | Pump code [2:0] at TABLE_INDEX. Indices 40 to 63 read 0 and ignore writes | `model/pump_table.toml` |
+| 6 | CAL_LOW | read/write | Lowest final count accepted | 48 |
+| 7 | CAL_HIGH | read/write | Highest final count accepted | 102 |
+
+A table entry is read at the release, so a write to TABLE_DATA acts at the next search.
+
+## Checks
+
+`make rtl` regenerates `pump_table.sv`, lints with `verilator --lint-only -Wall` and synthesises with yosys through
+`read_slang`, failing on any latch. `make reset-test` runs `bench/logic/reset_tb.sv` in Icarus. It asserts `rst_n` with
+every input driven, checks every output for x or z during and after reset (also in the middle of a count) and after
+every register read, checks that the table reads back its generated values, and prints `unknown_outputs`. It fails
+on any unknown bit.
+
+In ngspice the logic runs through XSPICE `d_cosim`. `bench/logic/pll_ctrl_cosim.sv` packs the ports into one input
+and one output vector, because vlnggen orders ports by itself, and `python3 -m baize.logic build FOLDER` builds the
+library into FOLDER. `make logic-smoke` runs `bench/logic/smoke.sp` with `fb` at the reference frequency and prints
+the search windows, the band found and the lock time. `make logic CASES=DIR` runs the logic bench on a folder of
+cases (see `tests/cases/logic/README.md`) and prints one line a case and `failures`.

@@ -1,0 +1,80 @@
+# Logic bench cases
+
+Each TOML file here is one case of the logic bench. The bench builds `pll_ctrl` through d_cosim, closes it around
+the behavioural loop `pll_model` (or, in clock mode, around an `fb` clock that the case describes), plays the case's
+register accesses, and judges the run from the logic's digital outputs. `make logic CASES=DIR` runs every `*.toml`
+in DIR and prints a line a case (`pass`, or `miss` with the reasons) and then `failures`. A case that cannot be read
+or run counts as a failure.
+
+## Format
+
+```toml
+source = "where the band table comes from"   # required, also in clock mode
+n = 12                  # N; other than 16, it is written to RATIO as the first access after reset
+stop_ns = 2400
+release_ns = 10         # rst_n rises at the first falling reference edge after this (default 10)
+max_step_ps = 10        # largest time step (default 10)
+
+[bands]                 # band 0 first; needed unless fb is a clock
+f0_ghz = [...]          # frequency at the preset vctrl, falling from band to band
+gain_ghz_per_v = [...]  # size of df/dvctrl
+fmin_ghz = [...]        # tuning range over the control window, around f0
+fmax_ghz = [...]
+
+[fb]                    # optional; without it fb and early come from pll_model
+mode = "clock"
+early_window_ps = 40    # early is high beyond this offset, or while the period differs from the reference
+segments = [{ from_ns = 0, offset_ps = 0, period_ps = 2500 }]
+
+[[write]]               # one reference cycle from a falling edge; accesses never overlap
+at_ns = 2000
+register = "RATIO"      # name or address
+data = 16
+
+[[read]]
+at_ns = 2100
+register = "STATUS"
+expect = 0x02
+mask = 0x0f             # default 0xff
+
+[[check]]               # values at a time
+at_ns = 2000
+locked = 1
+band = 2
+code = "table"          # the entry of model/pump_table.toml at the check's n (or the case's) and band
+
+[[check]]               # values held over a window, such as no loss of lock
+from_ns = 2000
+to_ns = 2400
+locked = 1
+
+[[check]]               # values held whenever a one-bit output is high
+while = "preset"
+hold = 1
+```
+
+A check can name `band`, `ratio`, `n`, `code`, `preset`, `isolate`, `run`, `hold`, `divrst`, `locked` and
+`cal_fail`. An unknown output never matches.
+
+In model mode `pll_model` takes the fitted parameters in `loop_tt.json`, which `python3 -m baize.logic record` writes
+from a model bench's `fits.json` at tt. The case's band table is written after them as `vco_f0_B`, `vco_fmin_B` and
+`vco_fmax_B` (Hz), and each band keeps its fitted split of gain between `vbp` and `vbn`, scaled to the case's gain to
+`vctrl`. The reference is a 400 MHz pulse with its crossings on multiples of
+2.5 ns. In clock mode an `fb` segment starts on the first reference edge at or after `from_ns`.
+
+## Cases
+
+| Case | What it shows | Needs pll_model |
+|---|---|---|
+| `cold_n{8,12,16}_{tt,ss,ff}` | cold lock with the band tables of the schematic ring bench | yes |
+| `centre_100`, `centre_104`, `centre_106`, `centre_126` | band 2 at 1.00, 1.04, 1.06 and 1.26 of 6.4 GHz: bands 2, 2, 2 and 3 are found | yes |
+| `fastest_086` | band 0 at 0.86 of the target and out of reach: `cal_fail` from the 1 us time-out | yes |
+| `band_080_held` | band 3 at 0.80 of 3.2 GHz with the PFD held during the counts: band 2 is found | yes |
+| `ratio_8_16_8` | N = 8, 16 and 8 again through RATIO | yes |
+| `fb_sweep` | `fb` from -40 to +40 ps of the reference in 5 ps steps without loss of lock | no |
+| `failed_rewrite` | the failed state after a time-out, left by writing the same N | no |
+| `count_low` | a final count under CAL_LOW: `cal_fail` at the end of the search | no |
+| `cal_bounds_written` | CAL_HIGH written down fails a good count, written back it passes | no |
+| `refused_ratio` | odd and out-of-range N refused without a restart | no |
+| `loss_relock` | `early` high for 100 ns drops lock, and lock comes back | no |
+| `lockwin_ff` | the lock window at ff's 35 ps: `fb` 30 ps late keeps lock, 45 ps late drops it | no |

@@ -1,16 +1,13 @@
-"""Closed-loop phase step of the PLL at N = 16 at one corner.
-
-The whole transistor loop takes longer than 30 minutes a corner, so sign-off runs the two shorter runs that the
-specification allows: the settling run with a behavioural oscillator and dividers fitted at the corner, and ten
-reference cycles on transistors alone. `--full` runs the whole transistor loop instead.
-"""
+"""Closed-loop phase step of the PLL at N = 16 at one corner, on the whole transistor loop."""
 
 import argparse
 import dataclasses
 import math
 import os
 import pathlib
+import re
 import sys
+import tomllib
 
 import numpy as np
 
@@ -18,21 +15,26 @@ from . import corners, measure, spice, wave
 
 F_REF = 400e6
 T_REF = 1 / F_REF
-RATIO = 4  # divm code for M = 8
 N = 16
 F_TARGET = N * F_REF
 CYCLES = 60
-CHECK_CYCLES = 10
 STEP = 200e-12
+STEP_TOLERANCE = 5e-12
 BOUND = 20e-12
 LAST = 10
 Q = 1.2
-CODE = 1  # pump code at N = 16: x = 0.070, so x·y = 0.42 with y = 6
+# At tt the phase error 10 cycles after the step read 23.3 ps with steps of at most 3 ps, 15.9 ps with 2 ps and
+# 12.0 ps with 1 ps, so 3 ps was too coarse for the reworked pump's edges. 2 ps (78 steps a 6.4 GHz cycle) keeps a
+# corner under 30 CPU minutes.
+MAX_STEP = 2e-12
 
-CELLS = ["pfd_dff", "pump", "c1", "bias", "delay_cell", "band_bank", "outbuf", "div2", "divm", "lockwin"]
+CELLS = ["pfd_dff", "pump", "c1", "bias", "delay_cell", "band_bank", "outbuf", "div2", "divm", "lockwin", "preset_tap"]
 KIT = ["INVx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 LEVELS = ["pfd.sp", "ring.sp", "pll.sp"]
-BEHAVIOURAL = ["ring", "outbuf", "div2", "divm"]
+TOP = corners.ROOT / "spice" / "pll.sp"
+TAP = corners.ROOT / "spice" / "preset_tap.sp"
+TABLE = corners.ROOT / "model" / "pump_table.toml"
+KEEP = 58 / 64  # the band search keeps a bit at 58 counts of 64
 
 # control timing
 RUN_AT = 0.1e-9
@@ -40,8 +42,12 @@ RELEASE_AT = 2.0e-9
 FIRST_FB_BY = RELEASE_AT + 1.5 * T_REF
 SETTLE = 2.5e-9
 TREND = 1.0e-9
-TAP = 21 / 68  # preset tap of spice/pll.sp as a share of vdd
-FIT_STEP = 0.02  # vctrl step for the oscillator's gain
+FIT_STEP = 0.02  # vctrl step of the preset search
+
+# A sine through tanh gives the reference 20 ps edges (10 to 90%) with no breakpoints. The corners of a pulse
+# source stopped ngspice with "Timestep too small" in the reference inverters at ff.
+EDGE = 20e-12
+EDGE_WIDTH = EDGE * 2 * math.pi * F_REF / (2 * math.atanh(0.8))
 
 
 class LoopError(RuntimeError):
@@ -56,7 +62,7 @@ class Setup:
     netlist: pathlib.Path
 
 
-def setup(environ=os.environ, kind="split"):
+def setup(environ=os.environ, kind="loop"):
     """Sign-off's header and cells where it runs us, else our own for the corner asked."""
     if "SIGNOFF_HEADER" in environ:
         folder = pathlib.Path(environ["SIGNOFF_DIR"])
@@ -64,7 +70,7 @@ def setup(environ=os.environ, kind="split"):
                                 float(environ["SIGNOFF_TEMP"]), {})
         return Setup(folder, corner, pathlib.Path(environ["SIGNOFF_HEADER"]), pathlib.Path(environ["SIGNOFF_NETLIST"]))
     corner = corners.get(environ.get("BAIZE_CORNER", "tt"))
-    folder = corners.ROOT / "build" / "loop" / f"{corner.name}-{kind}"
+    folder = corners.ROOT / "build" / kind / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(spice.header(corner))
@@ -73,34 +79,103 @@ def setup(environ=os.environ, kind="split"):
     return Setup(folder, corner, header, netlist)
 
 
+# top-level facts
+
+def top_ports(path=TOP):
+    """Port names of the PLL top, in order."""
+    text = pathlib.Path(path).read_text()
+    match = re.search(r"(?mi)^\.subckt\s+pll\s+([^\n]+)", text)
+    if not match:
+        raise LoopError(f"{path}: no .subckt pll line")
+    return match[1].split()
+
+
+def tap_ratio(path=TAP):
+    """The preset tap's resistor ratio, a first guess of its voltage as a share of vdd."""
+    text = pathlib.Path(path).read_text()
+    values = {}
+    for name in ("Rtap_top", "Rtap_bottom"):
+        match = re.search(rf"(?mi)^{name}\s+\S+\s+\S+\s+{{?\s*([0-9.]+[a-z]*)\s*\*\s*rscale\s*}}?", text)
+        if not match:
+            raise LoopError(f"{path}: no {name} scaled by rscale")
+        values[name] = spice.number(match[1])
+    return values["Rtap_bottom"] / (values["Rtap_top"] + values["Rtap_bottom"])
+
+
+def preset_voltage(where):
+    """vctrl with preset high, from the operating point of the preset tap loaded by C1 and the bias generator."""
+    lines = ["* baize-clock preset tap", f'.include "{where.header}"', f'.include "{where.netlist}"',
+             "Vsupply vdd 0 {vdd}", "Vpreset preset 0 {vdd}", "xtap vctrl preset vdd 0 preset_tap", "xc1 vctrl 0 c1",
+             "xbias vctrl vbp vbn vdd 0 bias", ".control", "op", "print v(vctrl)", "quit", ".endc", ".end"]
+    text = spice.run("\n".join(lines) + "\n", where.folder / "preset_tap", "preset_tap", minutes=5)
+    match = re.search(r"(?m)^v\(vctrl\)\s*=\s*(\S+)", text)
+    if not match:
+        raise LoopError("the preset tap's operating point printed no v(vctrl)")
+    vctrl = float(match[1])
+    if not 0.05 < vctrl < 0.5 * where.corner.vdd:
+        raise LoopError(f"the preset tap gives {vctrl:g} V, outside the control window")
+    return vctrl
+
+
+def pump_code(n, band, path=TABLE):
+    """The integral pump code that the register block's table gives for N and the band found."""
+    try:
+        table = tomllib.loads(pathlib.Path(path).read_text())["code"]
+        codes = table[str(n)]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise LoopError(f"{path}: no code table for N = {n}: {error}") from None
+    if len(codes) != 8 or not all(isinstance(code, int) and 0 <= code <= 7 for code in codes):
+        raise LoopError(f"{path}: the codes for N = {n} are not eight integers from 0 to 7: {codes}")
+    return codes[band]
+
+
+def ratio_code(n):
+    if n % 2 or not 8 <= n <= 16:
+        raise LoopError(f"N = {n} is not an even ratio from 8 to 16")
+    return n // 2 - 4
+
+
 # decks
 
-def controls(vdd, band, closed):
-    bits = lambda value, width: [(value >> bit) & 1 for bit in range(width)]
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def controls(vdd, band, code, hold_release=None):
+    """Static codes, run, the divider reset and hold (released at hold_release, or held throughout)."""
+    ports = top_ports()
     levels = {f"band{bit}": on for bit, on in enumerate(bits(band, 3))}
-    levels |= {f"ratio{bit}": on for bit, on in enumerate(bits(RATIO, 3))}
-    levels |= {f"code{bit}": on for bit, on in enumerate(bits(CODE, 2))}
+    levels |= {f"ratio{bit}": on for bit, on in enumerate(bits(ratio_code(N), 3))}
+    code_width = sum(1 for port in ports if re.fullmatch(r"code\d", port))
+    if code >= 2 ** code_width:
+        raise LoopError(f"pump code {code} does not fit the top's {code_width} code bits")
+    levels |= {f"code{bit}": on for bit, on in enumerate(bits(code, code_width))}
     levels |= {"preset": 0, "isolate": 0}
     lines = ["* static controls"] + [f"V{name} {name} 0 {vdd * on:g}" for name, on in levels.items()]
     lines += ["", "* run, divider reset and hold",
               f"Vrun run 0 pwl(0 0 {RUN_AT:g} 0 {RUN_AT + 20e-12:g} {vdd:g})",
               f"Vdivrst divrst 0 pwl(0 {vdd:g} {RELEASE_AT:g} {vdd:g} {RELEASE_AT + 20e-12:g} 0)"]
-    if closed:
-        lines.append(f"Vhold hold 0 pwl(0 {vdd:g} {RELEASE_AT:g} {vdd:g} {RELEASE_AT + 20e-12:g} 0)")
-    else:
+    if hold_release is None:
         lines.append(f"Vhold hold 0 {vdd:g}")
+    else:
+        lines.append(f"Vhold hold 0 pwl(0 {vdd:g} {hold_release:g} {vdd:g} {hold_release + 20e-12:g} 0)")
     return lines
 
 
-def reference(vdd, start):
-    """The reference with 20 ps edges, through a source resistance and two kit inverters."""
-    return ["* reference through two kit inverters",
-            f"Vref ref_source 0 pulse(0 {vdd:g} {start:g} 20p 20p {T_REF / 2 - 20e-12:g} {T_REF:g})",
-            "Rref ref_source ref_in 200", "xref1 0 vdd_aux ref_in ref_b INVx2_ASAP7_75t_R",
+def reference(vdd, edge):
+    """The reference, rising at the PFD a chain delay after edge plus whole periods, through three kit inverters.
+
+    The first inverter stands for the clock's driver, so the source's impedance is a real gate's. A 200 ohm
+    resistor in its place left a node of about 0.1 ps time constant, on which trap rang at 3 ps steps until ngspice
+    stopped with "Timestep too small" at ff.
+    """
+    return ["* reference through a kit driver and two kit inverters",
+            f"Bref ref_source 0 V = {vdd / 2:g}*(1 - tanh(sin({2 * math.pi * F_REF:.9g}*(time - {edge:.6g}))/{EDGE_WIDTH:.6g}))",
+            "xref0 0 vdd_aux ref_source ref_in INVx2_ASAP7_75t_R", "xref1 0 vdd_aux ref_in ref_b INVx2_ASAP7_75t_R",
             "xref2 0 vdd_aux ref_b ref INVx2_ASAP7_75t_R"]
 
 
-def wrap(where, body, stop, save, models=(), uic=False):
+def wrap(where, body, stop, save, models=(), uic=False, max_step=1e-12):
     """Header, cells and levels around a body, and a transient that writes the saved vectors."""
     lines = ["* baize-clock loop bench", f'.include "{where.header}"']
     # ngspice keeps the first definition of a subcircuit, so behavioural blocks go ahead of the cells.
@@ -111,51 +186,44 @@ def wrap(where, body, stop, save, models=(), uic=False):
     # and its 70 pA moves C1 by under 0.4 mV in a whole run.
     lines += [".options method=trap rshunt=1e10", "", "* supplies", "Vsupply vdd 0 {vdd}", "Vauxiliary vdd_aux 0 {vdd}", ""]
     lines += body
-    lines += ["", ".control", "save " + " ".join(save), f"tran 0.5p {stop:g} 0 1p" + " uic" * uic,
+    lines += ["", ".control", "save " + " ".join(save), f"tran 0.5p {stop:g} 0 {max_step:g}" + " uic" * uic,
               "set wr_vecnames", "set wr_singlescale", "wrdata waves.txt " + " ".join(save), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ring_deck(where, *, band, vctrl, dividers, stop):
-    """Bias, ring, output buffer and dividers with vctrl from a source: the oscillator as the loop sees it."""
+def ring_deck(where, *, band, vctrl, stop):
+    """Bias, ring, output buffer and div2 with vctrl from a source: the oscillator as the loop sees it."""
     vdd = where.corner.vdd
-    body = controls(vdd, band, closed=False)
+    body = controls(vdd, band, 0)
     body += ["", "* control voltage", f"Vctrl vctrl_source 0 {vctrl:.6g}", "Rctrl vctrl_source vctrl 1k", "Cctrl vctrl 0 1p",
              "", "* oscillator and its loads", "xbias vctrl vbp vbn vdd 0 bias",
              "xring ring_p ring_n vbp vbn band0 band1 band2 run vdd 0 ring", "xoutbuf ring_p ring_n run out vdd 0 outbuf",
              "xdiv2 out divrst half vdd 0 div2", "xload 0 vdd_aux out out_load BUFx4_ASAP7_75t_R", "Cwire out 0 5f",
-             "Cload out_load 0 1f"]
+             "Cload out_load 0 1f", "Chalf half 0 0.5f"]
     save = ["v(out)", "v(vbp)"]
-    if dividers:
-        body += ["xdivm half divrst ratio0 ratio1 ratio2 fb vdd 0 divm", "Cfb fb 0 1f", ""] + reference(vdd, RELEASE_AT)
-        body += ["Cref ref 0 1f"]
-        save += ["v(fb)", "v(ref_source)", "v(ref)"]
-    else:
-        body.append("Chalf half 0 0.5f")
     return wrap(where, body, stop, save), save
 
 
-def pll_deck(where, *, band, vctrl, bias, ref_start, stop, save, closed=True, models=(), params=None):
+def pll_deck(where, *, band, code, vctrl, bias, ref_edge, hold_release, stop, save, models=(), max_step=MAX_STEP):
     """The PLL top with the reference, its output load, a preset vctrl and the bias generator's operating point.
 
-    The whole PLL's operating point does not converge (the lock window's latches and the pump's dummies leave gmin
-    and source stepping nowhere to go), so the run starts with uic from the bias state of the ring run at the same
-    vctrl, with the ring, the dividers and the PFD held until the bias has settled.
+    The whole PLL's operating point does not converge (the lock window's latches leave gmin and source stepping
+    nowhere to go), so the run starts with uic from the pump's and the bias generator's operating point at the same
+    vctrl, with the ring, the dividers and the PFD held until the ring has started.
     """
     vdd = where.corner.vdd
-    body = controls(vdd, band, closed) + [""] + reference(vdd, ref_start)
-    body += ["", "* PLL and its output load",
-             "xpll ref out fb early band0 band1 band2 ratio0 ratio1 ratio2 code0 code1 preset isolate run hold divrst vdd 0 pll",
+    body = controls(vdd, band, code, hold_release) + [""] + reference(vdd, ref_edge)
+    ports = " ".join("0" if port == "vss" else port for port in top_ports())
+    body += ["", "* PLL and its output load", f"xpll {ports} pll",
              "xload 0 vdd_aux out out_load BUFx4_ASAP7_75t_R", "Cwire out 0 5f", "Cload out_load 0 1f",
              f".ic v(xpll.vctrl)={vctrl:.6g}"]
     body += [f".ic v(xpll.{node})={value:.6g}" for node, value in bias.items()]
-    body += [f".param {name}={value:.6g}" for name, value in (params or {}).items()]
-    return wrap(where, body, stop, save, models, uic=True)
+    return wrap(where, body, stop, save, models, uic=True, max_step=max_step)
 
 
-def simulate(where, name, text, names):
+def simulate(where, name, text, names, minutes=55):
     folder = where.folder / name
-    spice.run(text, folder, name, minutes=55)
+    spice.run(text, folder, name, minutes=minutes)
     return wave.read(folder / "waves.txt", names)
 
 
@@ -173,60 +241,64 @@ def mean_over(time, value, start):
 class Oscillation:
     frequency: float
     vbp: float
-    bias_state: dict = dataclasses.field(default_factory=dict)
-    first_fb: float = None
-    latency: float = None  # from the out edge that ends a count to its fb edge
-    chain: float = None  # reference source to the PFD input
 
 
-def oscillator(where, name, *, band, vctrl, dividers=False):
-    stop = FIRST_FB_BY + 0.2e-9 if dividers else RUN_AT + SETTLE + TREND
-    text, save = ring_deck(where, band=band, vctrl=vctrl, dividers=dividers, stop=stop)
+def oscillator(where, name, *, band, vctrl):
+    stop = RUN_AT + SETTLE + TREND
+    text, save = ring_deck(where, band=band, vctrl=vctrl, stop=stop)
     data = simulate(where, name, text, save)
-    half = where.corner.vdd / 2
-    rises = measure.crossings(data["time"], data["v(out)"], half, "rise")
+    rises = measure.crossings(data["time"], data["v(out)"], where.corner.vdd / 2, "rise")
     late = rises[rises > stop - TREND]
     if len(late) < 4:
         raise LoopError(f"{name}: the ring gave {len(late)} edges in the last {TREND * 1e9:g} ns, so it does not oscillate")
-    found = Oscillation((len(late) - 1) / (late[-1] - late[0]), mean_over(data["time"], data["v(vbp)"], stop - TREND))
-    found.bias_state = bias_state((where.folder / name / f"{name}.log").read_text())
-    if dividers:
-        fb = measure.crossings(data["time"], data["v(fb)"], half, "rise")
-        fb = fb[fb > RELEASE_AT]
-        source = measure.crossings(data["time"], data["v(ref_source)"], half, "rise")
-        arrival = measure.crossings(data["time"], data["v(ref)"], half, "rise")
-        if not len(fb) or not len(source) or not len(arrival):
-            raise LoopError(f"{name}: no fb edge after the dividers' release, or no reference edge")
-        found.first_fb, found.chain = fb[0], arrival[0] - source[0]
-        found.latency = fb[0] - rises[rises < fb[0]][-1]
-    return found
+    return Oscillation((len(late) - 1) / (late[-1] - late[0]), mean_over(data["time"], data["v(vbp)"], stop - TREND))
 
 
-def bias_state(log):
-    """The bias generator's operating point, from the table that ngspice prints before a transient."""
-    table = log.split("Initial Transient Solution", 1)
-    if len(table) < 2:
-        raise LoopError("the ring run printed no operating point")
+def node_voltages(text, prefixes):
+    """Node voltages that ngspice's 'print all' gave after an operating point, for nodes under the prefixes."""
     state = {}
-    for line in table[1].split("No. of Data", 1)[0].splitlines():
+    for line in text.splitlines():
         words = line.split()
-        if len(words) == 2 and (words[0] in ("vbp", "vbn") or words[0].startswith("xbias.")) and "#" not in words[0]:
-            state[words[0]] = float(words[1])
-    if "vbn" not in state or "vbp" not in state:
-        raise LoopError("the ring run's operating point has no vbn or vbp")
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and words[0].startswith(prefixes):
+            try:
+                state[words[0]] = float(words[2])
+            except ValueError:
+                raise LoopError(f"unreadable node voltage: {line.strip()}") from None
+    return state
+
+
+def block_state(where, vctrl, code):
+    """The pump's and the bias generator's operating point at vctrl with the PFD held.
+
+    The whole PLL's operating point does not converge, so the step runs start with uic. Their pump and bias then
+    start from this state, since a pump that starts from zero settles for tens of nanoseconds and kicks vctrl.
+    """
+    vdd = where.corner.vdd
+    lines = ["* baize-clock pump and bias state", f'.include "{where.header}"', f'.include "{where.netlist}"',
+             "Vsupply vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.6g}", "Vup up 0 0", "Vup_b up_b 0 {vdd}", "Vdn dn 0 0",
+             "Vdn_b dn_b 0 {vdd}", "Visolate isolate 0 0"]
+    lines += [f"Vcode{bit} code{bit} 0 {vdd * on:g}" for bit, on in enumerate(bits(code, 3))]
+    lines += ["xpump up up_b dn dn_b vbn code0 code1 code2 vctrl vbp isolate vdd 0 pump", "xbias vctrl vbp vbn vdd 0 bias",
+              ".control", "op", "print all", "quit", ".endc", ".end"]
+    text = spice.run("\n".join(lines) + "\n", where.folder / "block_state", "block_state", minutes=5)
+    state = node_voltages(text, ("xpump.", "xbias.", "vbp", "vbn"))
+    if "vbp" not in state or "vbn" not in state or not any(node.startswith("xpump.") for node in state):
+        raise LoopError("the pump and bias operating point has no vbp, vbn or pump node")
     return state
 
 
 def choose_band(where, tap):
-    """The band whose frequency at the preset tap lies nearest the target, by ratio."""
+    """The band that the band search finds: the slowest whose frequency at the preset is 58/64 of the target or more."""
     found = {}
     for band in range(8):
         found[band] = oscillator(where, f"band{band}", band=band, vctrl=tap)
         print(f"preset_band{band}_ghz = {found[band].frequency / 1e9:.4f}")
-        if found[band].frequency < F_TARGET / Q:
+        if found[band].frequency < KEEP * F_TARGET:
             break
-    best = min(found, key=lambda band: abs(math.log(found[band].frequency / F_TARGET)))
-    return best, found[best]
+    kept = [band for band in found if found[band].frequency >= KEEP * F_TARGET]
+    if not kept:
+        raise LoopError(f"no band reaches {KEEP * F_TARGET / 1e9:.3f} GHz at the preset {tap:.4f} V")
+    return kept[-1], found[kept[-1]]
 
 
 def find_vctrl(where, band, start, at_start):
@@ -247,149 +319,132 @@ def find_vctrl(where, band, start, at_start):
     return points
 
 
-def preset(where):
-    """Band, vctrl and the first fb edge at the target frequency, on transistors, and the search's points."""
-    vdd = where.corner.vdd
-    band, at_tap = choose_band(where, TAP * vdd)
-    points = find_vctrl(where, band, TAP * vdd, at_tap)
-    vctrl = min(points, key=lambda point: abs(point[1].frequency - F_TARGET))[0]
-    found = oscillator(where, "dividers", band=band, vctrl=vctrl, dividers=True)
+@dataclasses.dataclass
+class Preset:
+    band: int
+    code: int
+    vctrl: float
+    bias: dict
+
+
+def preset(where, code=None):
+    """Band, pump code and vctrl at the target frequency, on the transistor oscillator."""
+    tap = preset_voltage(where)
+    print(f"preset_tap_v = {tap:.5f}")
+    band, at_tap = choose_band(where, tap)
+    points = find_vctrl(where, band, tap, at_tap)
+    vctrl, found = min(points, key=lambda point: abs(point[1].frequency - F_TARGET))
+    code = pump_code(N, band) if code is None else code
     print(f"band = {band}")
+    print(f"pump_code = {code}")
     print(f"vctrl_preset_v = {vctrl:.5f}")
     print(f"f_preset_ghz = {found.frequency / 1e9:.5f}")
-    print(f"reference_chain_ps = {found.chain * 1e12:.3f}")
-    print(f"divider_latency_ps = {found.latency * 1e12:.3f}")
-    return band, vctrl, found, [point for _, point in points]
+    return Preset(band, code, vctrl, block_state(where, vctrl, code))
 
 
-# phase-step runs
+# phase step
 
-def errors_of(where, data, count):
-    half = where.corner.vdd / 2
-    ref = measure.crossings(data["time"], data["v(ref)"], half, "rise")
-    fb = measure.crossings(data["time"], data["v(fb)"], half, "rise")
-    ref = ref[ref > RELEASE_AT][:count]
-    if len(ref) < count:
-        raise LoopError(f"the run gave {len(ref)} reference edges of {count}")
+def rising(where, data, name, after=0.0):
+    edges = measure.crossings(data["time"], data[name], where.corner.vdd / 2, "rise")
+    return edges[edges > after]
+
+
+def align(where, start, name, models=(), max_step=MAX_STEP):
+    """The first fb edge after the dividers' release and the reference chain's delay, from the PLL deck itself.
+
+    The PFD is held throughout, so no pump moves and the fb edges are those of the step run up to its first
+    comparison.
+    """
+    save = ["v(ref_source)", "v(ref)", "v(fb)"]
+    text = pll_deck(where, band=start.band, code=start.code, vctrl=start.vctrl, bias=start.bias, ref_edge=RELEASE_AT + T_REF / 4,
+                    hold_release=None, stop=FIRST_FB_BY + 0.2e-9, save=save, models=models,
+                    max_step=max_step)
+    data = simulate(where, name, text, save)
+    fb = rising(where, data, "v(fb)", RELEASE_AT)
+    # the source is inverted, since three inverters stand between it and the PFD
+    source = measure.crossings(data["time"], data["v(ref_source)"], where.corner.vdd / 2, "fall")
+    source = source[source > RELEASE_AT]
+    arrival = rising(where, data, "v(ref)", RELEASE_AT)
+    if not len(fb) or not len(source) or not len(arrival):
+        raise LoopError(f"{name}: no fb edge after the dividers' release, or no reference edge")
+    before = source[source < arrival[0]]
+    chain = arrival[0] - before[-1] if len(before) else -1.0
+    if not 0 < chain < T_REF / 4:
+        raise LoopError(f"{name}: the reference chain's delay came out {chain * 1e12:.1f} ps")
+    return fb[0], chain
+
+
+def step_errors(where, data, ref_first):
+    ref = rising(where, data, "v(ref)", ref_first - T_REF / 4)[:CYCLES]
+    if len(ref) < CYCLES:
+        raise LoopError(f"the run gave {len(ref)} reference edges of {CYCLES}")
+    fb = rising(where, data, "v(fb)", RELEASE_AT)
     return ref, measure.phase_errors(ref, fb, T_REF)
 
 
-def report_settling(errors, run):
+def step_run(where, start, run, models=(), max_step=MAX_STEP):
+    """The reference moved 200 ps late against the first fb edge, then CYCLES reference cycles."""
+    first_fb, chain = align(where, start, f"{run}_align", models, max_step)
+    ref_first = first_fb + STEP
+    save = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vbp)", "i(vsupply)"]
+    text = pll_deck(where, band=start.band, code=start.code, vctrl=start.vctrl, bias=start.bias,
+                    ref_edge=ref_first - chain, hold_release=ref_first - 0.4 * T_REF,
+                    stop=ref_first + CYCLES * T_REF + 0.1e-9, save=save, models=models, max_step=max_step)
+    data = simulate(where, run, text, save)
+    ref, errors = step_errors(where, data, ref_first)
+    if abs(abs(errors[0]) - STEP) > STEP_TOLERANCE:
+        raise LoopError(f"{run}: the first phase error is {errors[0] * 1e12:.1f} ps, not {STEP * 1e12:g} ps")
+    return ref, errors, data
+
+
+def report(errors, run):
     print(f"{run}_initial_error_ps = {errors[0] * 1e12:.3f}")
     for index in range(0, len(errors), 5):
         print(f"{run}_error_cycle{index}_ps = {errors[index] * 1e12:.3f}")
+    print(f"{run}_overshoot_ps = {measure.overshoot(errors) * 1e12:.3f}")
+
+
+def transistor_loop(where, start, max_step=MAX_STEP):
+    ref, errors, data = step_run(where, start, "transistor", max_step=max_step)
+    report(errors, "transistor")
+    print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
     print(f"final_error_ps = {measure.final_error(errors, LAST) * 1e12:.3f}")
-    try:
-        print(f"settle_cycles = {measure.settle_cycles(errors, BOUND)}")
-    except measure.MeasureError as error:
-        print(f"note: settle_cycles not measured in the {run} run: {error}")
-
-
-def power(where, data, start):
-    return where.corner.vdd * -mean_over(data["time"], data["i(vsupply)"], start)
-
-
-def full_loop(where, band, vctrl, found):
-    """The whole transistor loop for 60 reference cycles after the step."""
-    ref_first = found.first_fb + STEP
-    save = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "i(vsupply)"]
-    text = pll_deck(where, band=band, vctrl=vctrl, bias=found.bias_state, ref_start=ref_first - found.chain,
-                    stop=ref_first + CYCLES * T_REF + 0.1e-9, save=save)
-    data = simulate(where, "loop", text, save)
-    ref, errors = errors_of(where, data, CYCLES)
-    report_settling(errors, "transistor")
-    print(f"power_mw = {power(where, data, ref[-LAST]) * 1e3:.4f}")
+    print(f"power_mw = {where.corner.vdd * -mean_over(data['time'], data['i(vsupply)'], ref[-LAST]) * 1e3:.4f}")
     print(f"vctrl_final_v = {data['v(xpll.vctrl)'][-1]:.5f}")
+    print(f"settle_cycles = {measure.settle_cycles(errors, BOUND)}")
+    return errors
 
 
-def fitted_oscillator(found, points):
-    """Behavioural ring and dividers fitted to the transistor oscillator at this corner.
+def model_agreement(where, start, transistor):
+    """The model, fitted at this corner to its own transistor block runs, on the same step from the same preset."""
+    from . import fits, model  # they import this module
 
-    The gain to vbp is the slope of a straight line through the search's points, all within a few percent of the
-    target, and the line is centred on the preset run.
-    """
-    slope = np.polyfit([point.vbp for point in points], [point.frequency for point in points], 1)[0]
-    gain = -slope
-    if not gain > 0:
-        raise LoopError(f"the ring's gain to vbp came out {gain:g} Hz/V, not positive")
-    # Two bridges, two flops and two DAC half-edges stand between out and fb in the behavioural dividers.
-    clk_to_q = max((found.latency - 18e-12) / 2, 1e-12)
-    print(f"fit_kv_vbp_ghz_per_v = {gain / 1e9:.4f}")
-    print(f"fit_vbp_v = {found.vbp:.5f}")
-    print(f"fit_clk_to_q_ps = {clk_to_q * 1e12:.3f}")
-    return {"f_center": found.frequency, "v_center": found.vbp, "kv_hz_per_v": gain, "q_band": 1.0,
-            "div2_clk_to_q": clk_to_q, "divm_clk_to_q": clk_to_q}
-
-
-def settling_run(where, band, vctrl, params, found):
-    """The loop with the fitted behavioural oscillator and dividers, 60 cycles after the step."""
-    names = ["v(fb)"]
-    text = pll_deck(where, band=band, vctrl=vctrl, bias=found.bias_state, ref_start=10.0, stop=FIRST_FB_BY + 0.2e-9, save=names,
-                    closed=False, models=BEHAVIOURAL, params=params)
-    data = simulate(where, "settling_preset", text, names)
-    fb = measure.crossings(data["time"], data["v(fb)"], where.corner.vdd / 2, "rise")
-    fb = fb[fb > RELEASE_AT]
-    if not len(fb):
-        raise LoopError("the behavioural dividers gave no fb edge after their release")
-    ref_first = fb[0] + STEP
-    save = ["v(ref)", "v(fb)", "v(xpll.vctrl)"]
-    text = pll_deck(where, band=band, vctrl=vctrl, bias=found.bias_state, ref_start=ref_first - found.chain, stop=ref_first + CYCLES * T_REF + 0.1e-9,
-                    save=save, models=BEHAVIOURAL, params=params)
-    data = simulate(where, "settling", text, save)
-    _, errors = errors_of(where, data, CYCLES)
-    report_settling(errors, "settling")
-    print(f"settling_vctrl_final_v = {data['v(xpll.vctrl)'][-1]:.5f}")
-
-
-def transistor_check(where, band, vctrl, found):
-    """Ten cycles on transistors alone after the step: the right count, and a correction of the right sign."""
-    ref_first = found.first_fb + STEP
-    save = ["v(ref)", "v(fb)", "v(out)", "v(xpll.vctrl)", "i(vsupply)"]
-    text = pll_deck(where, band=band, vctrl=vctrl, bias=found.bias_state, ref_start=ref_first - found.chain,
-                    stop=ref_first + CHECK_CYCLES * T_REF + 0.1e-9, save=save)
-    data = simulate(where, "check", text, save)
-    ref, errors = errors_of(where, data, CHECK_CYCLES)
-    half = where.corner.vdd / 2
-    fb = measure.crossings(data["time"], data["v(fb)"], half, "rise")
-    fb = fb[(fb > ref[0] - T_REF / 2) & (fb < ref[-1] + T_REF / 2)]
-    out = measure.crossings(data["time"], data["v(out)"], half, "rise")
-    counts = [int(np.sum((out > start) & (out <= end))) for start, end in zip(fb[:-1], fb[1:])]
-    vctrl_trace = data["v(xpll.vctrl)"]
-    # The reference is late, so the ring must slow down, which takes vctrl up.
-    moved = vctrl_trace[-1] - vctrl
-    print(f"check_first_error_ps = {errors[0] * 1e12:.3f}")
-    print(f"check_last_error_ps = {errors[-1] * 1e12:.3f}")
-    print(f"check_out_edges_min = {min(counts)}")
-    print(f"check_out_edges_max = {max(counts)}")
-    print(f"check_vctrl_move_mv = {moved * 1e3:.4f}")
-    print(f"power_mw = {power(where, data, ref[-3]) * 1e3:.4f}")
-    problems = []
-    if min(counts) != N or max(counts) != N:
-        problems.append(f"the dividers counted {min(counts)} to {max(counts)} out edges a fb period, not {N}")
-    if not (abs(errors[-1]) < abs(errors[0]) and moved > 0):
-        problems.append("the phase error did not shrink with vctrl rising, so the correction has the wrong sign")
-    if problems:
-        raise LoopError("; ".join(problems))
+    result = fits.fit(where, bands=[start.band])
+    errors = model.step(where, result, start)
+    report(errors, "model")
+    difference = np.abs(np.asarray(errors) - np.asarray(transistor))
+    worst = int(np.argmax(difference))
+    print(f"model_error_worst_cycle = {worst}")
+    print(f"model_error_pct = {100 * difference[worst] / STEP:.3f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m baize.loop")
-    parser.add_argument("--full", action="store_true", help="the whole transistor loop for 60 cycles")
+    parser.add_argument("--max-step", type=spice.number, default=MAX_STEP,
+                        help="largest time step of the phase-step run (default 3p)")
+    parser.add_argument("--code", type=int, choices=range(8), help="a pump code in place of the table's (by hand only)")
     args = parser.parse_args(argv)
-    where = setup(kind="full" if args.full else "split")
-    band, vctrl, found, points = preset(where)
-    if args.full:
-        full_loop(where, band, vctrl, found)
-        return 0
-    params = fitted_oscillator(found, points)
-    settling_run(where, band, vctrl, params, found)
-    transistor_check(where, band, vctrl, found)
+    where = setup()
+    start = preset(where, args.code)
+    errors = transistor_loop(where, start, args.max_step)
+    model_agreement(where, start, errors)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LoopError, spice.SimulationError, measure.MeasureError, wave.WaveError, corners.CornerError) as error:
+    except (LoopError, spice.SimulationError, measure.MeasureError, wave.WaveError, corners.CornerError,
+            RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -112,6 +112,14 @@ def settle_cycles(errors, bound):
     return int(outside[-1] + 1) if outside.size else 0
 
 
+def overshoot(errors):
+    """Largest error of the sign opposite to the first, as a magnitude; zero where the error never crosses."""
+    errors = _errors(errors)
+    if errors[0] == 0:
+        raise MeasureError("the first error is zero, so it has no sign to overshoot")
+    return float(max(0.0, np.max(-np.sign(errors[0]) * errors)))
+
+
 def final_error(errors, last=10):
     """Largest abs(error) over the last cycles of the record."""
     errors = _errors(errors)

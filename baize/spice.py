@@ -19,6 +19,18 @@ class SimulationError(RuntimeError):
     pass
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", re.I)
+
+
+def number(text):
+    """A SPICE value such as 47k, 3p or 1.5meg."""
+    match = VALUE.fullmatch(text.strip())
+    if not match:
+        raise SimulationError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -3,20 +3,14 @@ import pytest
 
 from baize import loop
 
-LOG = """Initial Transient Solution
---------------------------
-
-Node                                   Voltage
-----                                   -------
-vctrl                                 0.216176
-xbias.ref                             0.271631
-vbn                                   0.331354
-vbp                                   0.217734
-xring.mid1_p                          0.7
-vsupply#branch                       -0.00132808
-
-
-No. of Data Rows : 2038
+PRINT_ALL = """
+n.xpump.nbuf_diode#di = 3.0710645244e-09
+vbn = 3.0031167779e-01
+vbp = 2.1686109689e-01
+vctrl = 2.1600000000e-01
+xbias.ref = 2.5410937927e-01
+xpump.vpb = 4.1000000000e-01
+vsupply#branch = -1.2e-03
 """
 
 
@@ -38,16 +32,64 @@ def test_mean_over_empty_window_fails():
         loop.mean_over(np.array([0.0, 1e-9]), np.array([1.0, 1.0]), 2e-9)
 
 
-def test_bias_state_takes_the_bias_nodes_only():
-    state = loop.bias_state(LOG)
-    assert state == {"xbias.ref": 0.271631, "vbn": 0.331354, "vbp": 0.217734}
+def test_node_voltages_take_the_prefixed_nodes_only():
+    state = loop.node_voltages(PRINT_ALL, ("xpump.", "xbias.", "vbp", "vbn"))
+    assert state == {"vbn": 0.30031167779, "vbp": 0.21686109689, "xbias.ref": 0.25410937927, "xpump.vpb": 0.41}
 
 
-def test_bias_state_without_table_fails():
+def test_node_voltages_garbled_value_fails():
     with pytest.raises(loop.LoopError):
-        loop.bias_state("Doing analysis at TEMP = 25\n")
+        loop.node_voltages("xpump.vpb = 0.4x\n", ("xpump.",))
 
 
-def test_bias_state_without_vbn_fails():
+def test_top_ports_read_from_the_netlist(tmp_path):
+    top = tmp_path / "pll.sp"
+    top.write_text("* top\n.subckt pll ref fb code0 code1 code2 vdd vss\n.ends\n")
+    assert loop.top_ports(top) == ["ref", "fb", "code0", "code1", "code2", "vdd", "vss"]
+    top.write_text("* no top\n")
     with pytest.raises(loop.LoopError):
-        loop.bias_state(LOG.replace("vbn ", "vbx "))
+        loop.top_ports(top)
+
+
+def test_the_deck_drives_every_code_bit_of_the_top():
+    lines = loop.controls(0.7, band=5, code=6)
+    assert "Vcode0 code0 0 0" in lines and "Vcode1 code1 0 0.7" in lines and "Vcode2 code2 0 0.7" in lines
+    assert "Vband0 band0 0 0.7" in lines and "Vband2 band2 0 0.7" in lines
+    with pytest.raises(loop.LoopError):
+        loop.controls(0.7, band=0, code=8)
+
+
+def test_pump_code_comes_from_the_table(tmp_path):
+    table = tmp_path / "table.toml"
+    table.write_text("[code]\n16 = [7, 6, 5, 4, 3, 2, 1, 0]\n8 = [0, 1, 2, 3, 4, 5, 6, 7]\n")
+    assert loop.pump_code(16, 1, table) == 6
+    assert loop.pump_code(8, 1, table) == 1
+    with pytest.raises(loop.LoopError):
+        loop.pump_code(12, 1, table)
+    table.write_text("[code]\n16 = [7, 6, 5]\n")
+    with pytest.raises(loop.LoopError):
+        loop.pump_code(16, 1, table)
+
+
+def test_the_preset_tap_ratio_is_read_from_its_block(tmp_path):
+    block = tmp_path / "preset_tap.sp"
+    block.write_text("Rtap_top head tap {1.5k*rscale}\nRtap_bottom tap foot {0.5k*rscale}\n")
+    assert loop.tap_ratio(block) == pytest.approx(0.25)
+    block.write_text("Rtap_top head tap 1.5k\n")
+    with pytest.raises(loop.LoopError):
+        loop.tap_ratio(block)
+
+
+def test_the_preset_voltage_is_simulated_from_the_block(tmp_path, monkeypatch):
+    # The loop bench and the model take the preset from the tap block's own operating point, not from a number.
+    monkeypatch.setenv("BAIZE_CORNER", "tt")
+    where = loop.setup(environ={"BAIZE_CORNER": "tt"}, kind="test")
+    vctrl = loop.preset_voltage(where)
+    assert 0.95 * loop.tap_ratio() * 0.7 < vctrl < 1.1 * loop.tap_ratio() * 0.7
+
+
+def test_reference_edge_is_twenty_picoseconds():
+    import math
+    # tanh(sin(x)/w) passes 10 to 90% of its swing while sin(x) moves from -w*atanh(0.8) to +w*atanh(0.8)
+    spread = 2 * loop.EDGE_WIDTH * math.atanh(0.8) / (2 * math.pi * loop.F_REF)
+    assert spread == pytest.approx(20e-12, rel=1e-3)

@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CORNER ?= tt
+CASES ?= tests/cases/logic
 
-.PHONY: install test loop loop-full ring pump signoff clean
+.PHONY: install test loop model noise ring pump logic logic-smoke rtl reset-test table signoff clean
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
@@ -9,17 +10,48 @@ install:
 test: install
 	$(PYTHON) -m pytest -q
 
+# sign-off benches at one corner
+ring pump:
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
 loop: install
 	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.loop
 
-ring pump:
-	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+model: install
+	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.model --step
+
+noise: install
+	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.noise
 
 signoff:
 	signoff run signoff/pll.toml
 
+# the pump-code table from the model's fits at the three corners (run make model at each first)
+table: install
+	$(PYTHON) -m baize.codes build/model/tt/fits.json build/model/ss/fits.json build/model/ff/fits.json
+	$(PYTHON) -m baize.table
+
+# control logic
+RTL_FILES = $(addprefix rtl/,pump_table.sv sync2.sv fb_counter.sv fb_sampler.sv lock_detector.sv ctrl_sequencer.sv \
+	ctrl_registers.sv pll_ctrl.sv)
+SYNTH_CHECK = read_slang $(RTL_FILES) --top pll_ctrl; hierarchy -check -top pll_ctrl; proc; \
+	select -assert-none t:$$dlatch t:$$adlatch t:$$sr; synth -top pll_ctrl; check -assert
+
+rtl:
+	$(PYTHON) -m baize.table
+	verilator --lint-only -Wall --top-module pll_ctrl $(RTL_FILES)
+	yosys -q -p '$(SYNTH_CHECK)'
+
+reset-test:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_tb.vvp -s reset_tb $(RTL_FILES) bench/logic/reset_tb.sv
+	vvp -n build/logic/reset_tb.vvp
+
+logic: install
+	$(PYTHON) -m baize.logic cases $(CASES)
+
+logic-smoke: install
+	$(PYTHON) -m baize.logic smoke
+
 clean:
 	rm -rf build
-
-loop-full: install
-	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.loop --full

@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases by hand and reported only faults they could show. A second
 reading of the plan and the specification, again with no simulation, added R13 to R15, and R16 was found while
-sizing the loop. Each fault below is fixed in the
-plan or in the circuits, and each names the test or run that covers it. Where that test or run is not built yet, it is
-named all the same and stands in ``signoff/pending``.
+sizing the loop. R17 to R24 come from the review of the first transistor loop, which read every netlist, the benches,
+the loop bench's code and the sign-off logs, and ran the whole transistor loop at tt, ss and ff. R25 to R29 come from a
+reviewer who was given the specification, the architecture and the plan for the control logic and the model before
+either was built, and who worked concrete cases through it. Each fault below is fixed in the plan or in the circuits,
+and each names the test or run that covers it. Where that test or run is not built yet, it is named all the same and
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -118,3 +121,92 @@ named all the same and stands in ``signoff/pending``.
      - C1 is sized from ωn² = I_cp·K_V/(N·C1) with the measured K_V: 30 pF for an integral pump of 28 uA and
        K_V of 36 GHz/V at tt.
      - ``loop`` bench settling at tt (built)
+   * - R17
+     - The lock rows at ss and ff were met on a settling run whose behavioural ring answered ``vbp`` with the gain
+       to ``vctrl``, so its proportional path was about twice the transistor ring's (13.1 of 35.9 GHz/V reach
+       ``vbp`` alone at tt). It settled without overshoot where the transistor loop overshot.
+     - high
+     - The whole transistor loop runs at every corner, with steps of at most 3 ps (50 a 6.4 GHz cycle). The lock,
+       settling and power rows come from it, and the fitted model is used only for the model's own rows.
+     - ``loop`` bench at tt, ss and ff
+   * - R18
+     - The step was not 200 ps at every corner: the ten-cycle check started at -97 ps at ss and -338 ps at ff,
+       because the first ``fb`` edge came from a separate divider run.
+     - high
+     - The reference is placed from the first ``fb`` edge of the same PLL deck with the PFD held. The bench prints
+       ``initial_error_ps`` and fails unless it lies within 5 ps of 200 ps.
+     - ``loop`` bench at tt, ss and ff
+   * - R19
+     - The damping moved with the corner: the whole transistor loop overshot 32% at ff and not at all at ss. The
+       product zeta*wn held (4.1 to 4.6e7 /s) but wn did not (2.5e7 /s at ss in band 0, 5.9e7 /s at ff in band 5),
+       because wn follows the ring's node capacitance, which the band found sets, and C1's spread.
+     - high
+     - The proportional current is fixed by the self-biased relation. The integral current has a 3-bit code of 1 to 8
+       units, which the control logic takes from N and the band found by a table that the model writes from its fits
+       at tt, ss and ff (``model/pump_table.toml``, one source for the logic, the model and the loop bench).
+     - ``loop`` bench overshoot and settling at tt, ss and ff; ``model`` bench bandwidth and peaking at every N
+   * - R20
+     - No ff figure for range, overlap and spur: the ring bench stopped with "Timestep too small" and the pump bench's
+       operating point failed, and the whole transistor loop stopped at 3 ps steps in the reference chain.
+     - high
+     - The ring bench's runs end on a stop condition, never at a computed stop time. Each pump dummy drains into a tie
+       node of its own. The loop bench's reference is a smooth source into a kit inverter, with no 200 ohm node for
+       trap to ring on.
+     - ``ring``, ``pump`` and ``loop`` benches at ff
+   * - R21
+     - Static phase offset of -3.4 ps at tt against a 2 ps budget, and UP/DN mismatch over 3% at ``vctrl`` = 0.10 V.
+     - medium
+     - Local switch drivers of equal delay inside the pump, NMOS integral switches on both sides, separate isolation
+       passes for UP and DN, and unselected slices cut from ``vctrl``.
+     - ``pump`` bench ``offset_ps`` at every corner; ``bench/pump_iv.sp`` for every code
+   * - R22
+     - The pending list said that adjacent bands step by 1.16 to 1.37 at tt, while the ring bench measured 1.20 to
+       1.24, and the search's keep threshold assumed 1.2.
+     - low
+     - The stale entry is withdrawn. The keep threshold stays at 58 of 64 for the measured steps, and the
+       ``cal_fail`` bounds follow the end bands' tuning (R26).
+     - ``ring`` bench ``band_step_min`` and ``band_step_max``; logic bench cases R2 and R6
+   * - R23
+     - The ring bench took about 25 minutes at ss, too long for the band-slice fault that reruns it at every corner.
+     - medium
+     - Every band at the two window ends only, after 5 ns of settling.
+     - ``ring`` bench time in the README
+   * - R24
+     - The preset tap's ratio was written in the loop bench as well as in the top netlist.
+     - low
+     - The tap is its own block, ``preset_tap``, and the loop bench and the model take the preset voltage from its
+       simulated operating point.
+     - ``tests/test_loop.py`` runs the tap block and reads its resistors from the block alone
+   * - R25
+     - ``vctrl`` was not at the tap while the band search counted. The 47k/21k tap charged C1 with a time constant of
+       560 ns at tt and 860 ns at ss, so the first count ran at 0.03 to 0.08 V and kept band 4 where band 2 holds
+       6.4 GHz.
+     - high
+     - A 2 kohm tap block powered only during preset, with an NMOS pass, settles C1 to 2 mV in 135 ns at ss. Preset is
+       high through the 50 ns bias wait and the 100 ns preset wait before the first count.
+     - tap bench at tt, ss and ff (recorded in ``doc/failures.rst``); model cold lock from C1 at 0 V
+   * - R26
+     - A ``cal_fail`` upper bound of 80 (one step above 64) rejected N = 8 at ff, where band 7 counts 78 to 102 and
+       still reaches 3.2 GHz with margin.
+     - high
+     - The bounds follow what the end bands can tune to, 48 to 102, and are registers whose reset values come from
+       the ring bench. The 1 us time-out stays as the backstop.
+     - logic bench cases at N = 8 with the ff table, and the count-bound cases
+   * - R27
+     - The logic bench would need about 22 us of simulation around a 6.4 GHz behavioural ring, about 115 CPU minutes.
+     - high
+     - The model's oscillator gives ``fb`` directly and never the 6.4 GHz waveform, so its time step follows the
+       400 MHz edges.
+     - logic bench time in the README
+   * - R28
+     - ``model_error_pct`` over 60 cycles needs the whole transistor loop at every corner.
+     - medium
+     - The loop bench runs the whole transistor loop at every corner (R17) and the model's step after it, from the same
+       preset.
+     - ``loop`` bench at tt, ss and ff
+   * - R29
+     - After a time-out the sequencer parked in its failed state, and rewriting the same N did nothing.
+     - low
+     - Any legal write of RATIO, the same N included, restarts the sequence.
+     - logic bench case ``failed_rewrite``
+

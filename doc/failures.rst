@@ -33,20 +33,36 @@ Off plates coupled below ground
    5 ns, and the loop bench's preset came out 2.6% off the target. Each plate now has a 100 kohm keeper to VDD, and
    the drift after 1.5 ns is under 0.5%.
 
-Ring bench stops at ff (open)
-   In the sign-off run the ring bench at ff stops at 1.76 ns with "Timestep too small" at its ``run`` source, a pulse
-   corner where ngspice's breakpoints round to nothing. The rows ``range_low``, ``range_high`` and ``band_overlap``
-   therefore have no ff figure and stand in ``signoff/pending``. ``.options minbreak=1f``, which cured the same stop
-   in the behavioural loop decks, is the fix to try next.
+Ring bench stops at ff
+   The ring bench stopped at ff, band 4, with "Timestep too small" on ``vrun``, a DC source. Each run's stop time
+   came from the last period through ``$&``, which rounds to six digits, and at 1.76264 ns it fell on one of the
+   run's time points, so the last step was a sliver that could not converge. The runs now end on a stop condition
+   once three periods are recorded, never at a computed stop time.
 
-Pump bench operating point at ff (open)
-   The pump bench's operating point fails at ff (gmin and source stepping), so ``reference_spur`` has no ff figure.
-   The pump's dummy switches, with drain tied to source, show as singular nodes during the stepping.
+Ring bench read before the plates settled
+   The start kick holds the ring nodes near the rails, and the off slice plates recover through their keepers with a
+   time constant of about 2 ns. After 0.5 ns of settling the fast end of bands 4 to 6 read up to 3% low at tt and ss.
+   The bench now settles 5 ns (0.36% low at ss, band 4, against a 12 ns run).
 
-Uneven band steps (open)
-   Adjacent bands step by 1.16 to 1.37 at tt instead of a steady 1.2. The b2 devices at the plate end of slices 5 to 7
-   add their stack capacitance all at band 4. Moving b2 to the ground end of the series networks, or shrinking
-   slice 4, is the fix that is still to be made.
+Oversized slice 7 stops the ring
+   Slice 7's switches keep the loss low only near its 21.5 fF. From about 150 fF (ss) the slice is lossy, and band 7
+   stops oscillating before it separates from band 6, so no mis-size of this slice alone gives a measured overlap
+   under 10%.
+
+Band steps read at the window centre (withdrawn)
+   Adjacent bands were recorded as stepping by 1.16 to 1.37 at tt, from the window centre with the unsettled start
+   above. The settled ring bench measures 1.17 to 1.25 at tt, 1.19 to 1.26 at ss and 1.15 to 1.24 at ff at the
+   window ends, so the band bank was left as it is.
+
+Preset tap too slow
+   The 47k/21k tap charged C1 with a time constant of 560 ns at tt and 860 ns at ss, so ``vctrl`` was still near
+   ground during the first band count and the search kept a band far too slow. The tap is now its own block with a
+   2 kohm divider powered only during preset, which settles to 2 mV in 135 ns at ss.
+
+Preset tap leaked into vctrl
+   A PMOS pass switch sees the idle tap near VDD on its source and its gate at VDD, so it leaked 10 nA (first tap) to
+   40 nA (first try at the stiffer tap) into ``vctrl`` at 125 °C. The pass is now an NMOS alone, which leaks 0.3 nA
+   there.
 
 No third pole on vbp
    The bias generator's ``vbp`` had 783 ohm of 1/gm and only 18.5 fF, so each proportional pulse made a 0.13 V spike.
@@ -87,9 +103,11 @@ Lock window broke the loop's operating point
    converge, so the loop bench starts with ``uic`` from the bias generator's operating point, taken from a ring run at
    the same ``vctrl``.
 
-Lock window threshold at ff (open)
-   The redrawn window switches at 35 ps at ff against 37 to 41 ps at tt and ss. The window's own bench shows it, and
-   no row reads it yet.
+Lock window threshold at ff
+   The redrawn window switches at 35 ps at ff against 37 to 41 ps at tt and ss (the model bench fits 37 and 35 ps
+   there, UP and DN first). The window was left as it is, since the lock detector only needs it well above the static
+   offset and well below a cycle slip. The logic bench's ``lockwin_ff`` case holds lock with ``fb`` 30 ps late and
+   drops it at 45 ps with early turning at 35 ps.
 
 Charge pump
 -----------
@@ -106,10 +124,70 @@ Reference legs followed the wrong tail
    The delay cell's tail grew from 32 to 192 fins while the pump's legs still assumed 32, so x fell six times. The legs
    are now 6 fins a unit, and they must follow the tail whenever it changes.
 
-Static phase offset and mismatch at the window bottom (open)
-   The pump bench reads -3.4 ps of static phase offset at tt against the 2 ps budget, and the UP/DN mismatch passes 3%
-   at ``vctrl`` = 0.10 V, where the sinks enter triode. The PFD's 3-fin outputs drive 40 to 56 fins of switch gate,
-   so slow edges meet unequal switch thresholds. Larger PFD drivers or local pump drivers are the next step.
+Pump bench operating point at ff
+   Dummies with drain tied to source closed a loop through ngspice's 1 mohm internal drain and source resistances,
+   which made their internal nodes singular, and let DC sweeps converge with up to 28 uA of false current. Each dummy
+   now drains into its own tie node, and the bench starts each run with the ring stopped and the PFD outputs given as
+   nodesets.
+
+Static offset from the PFD driving the switches
+   The PFD's 3-fin outputs drove 40 to 56 fins of switch gate, so the edges were slow and met unequal thresholds, and
+   the pump bench read -3.4 ps at tt. Each of up, up_b, dn and dn_b now passes two local inverters of equal size
+   inside the pump.
+
+Static offset from proportional kicks
+   The unsteered proportional drains swing 0.2 to 0.4 V and kicked the shared mirror gates, which raised the integral
+   DN current during the pulse and gave 2.5 ps at tt. The proportional gates now sit behind a pass and 100 fF.
+
+Offset from the switch type
+   A PMOS DN switch turns at a different gate voltage than the NMOS UP switch, which gave -1.2 ps at ss where the
+   edges are slow. Both integral switches are now NMOS with their sources near ``vctrl``.
+
+Offset at low codes
+   Unselected slices kept toggling and stirred about 0.08 fC a cycle into C1, 5 ps at code 0. An unselected slice is
+   now cut from ``vctrl`` like the whole pump in standby.
+
+Mismatch at the window bottom
+   With one isolation pass for both sides, the sink in lock lost the pass drop that the replica assumed, so the
+   mismatch reached 10 to 15% at 0.10 V while the one-sided figure read 0.5%. UP and DN now have separate passes,
+   and the ``vpb`` diode takes a quarter of its current from ``vnb`` so the servo trim keeps its range where the
+   sinks enter triode.
+
+Leaky slvt switches in the one-sided measurement
+   With one side on, the other side's steered current drives the ``vctrl`` copy to a rail, and slvt switches then
+   leaked enough at ss for 7% of apparent mismatch at 0.35 V. The integral switches are lvt.
+
+Ripple on vbp (open)
+   The 400 MHz ripple on ``vbp`` is 0.40 mV at tt, 0.25 mV at ss and 0.60 mV at ff at code 7, against the 0.15 mV
+   budget, about twice the first pump's. The proportional drains are not steered, so each pulse dumps node charge
+   into ``vbp``. The spur row is met at every corner (worst -36.9 dBc at ff). Steering the proportional pump or
+   cutting its drain capacitance is the fix still to make.
+
+Damping moved with the band found
+   The first loop overshot 32% at ff and not at all at ss (whole transistor loop, 3 ps steps, pump code 1). The
+   self-biased product zeta*wn held at 4.1 to 4.6e7 /s at every corner, but wn^2 = I_int*Kc/(N*C1) follows the
+   ring's node capacitance, which the band found sets, and C1's spread: wn was 2.5e7 /s at ss (band 0) and 5.9e7 /s
+   at ff (band 5). The integral pump now has a 3-bit code from 1 to 8 units that the control logic takes from N and
+   the band found, while the proportional current stays fixed.
+
+Loop bench
+----------
+
+Reference edges stopped the ff run
+   A pulse source's corners, and later a 200 ohm source resistor into the first kit inverter, stopped the whole
+   transistor loop at ff with "Timestep too small" at 3 ps steps. The resistor and the gate's input made a node with a
+   time constant of about 0.1 ps, on which trap rang. The reference is now a smooth sine-through-tanh source with
+   20 ps edges into a kit inverter that stands for the clock driver.
+
+Step run started with the pump unsettled
+   The step runs start with ``uic``, and the reworked pump's bias nodes started at zero. They settled over about
+   15 ns while the pump drew charge from C1, so at ss the error grew from -200 to -228 ps before the loop turned.
+   The runs now start the pump and the bias generator from their joint operating point at the preset ``vctrl``.
+
+First error off the step
+   The first ``fb`` edge came from a separate divider run, so the ten-cycle check started at -97 ps at ss and
+   -338 ps at ff instead of -200 ps. The reference is now placed from the first ``fb`` edge of the same PLL deck with
+   the PFD held, and the bench fails unless the first error is within 5 ps of 200 ps.
 
 Dividers and output buffer
 --------------------------
@@ -121,6 +199,64 @@ First fb edge two VCO cycles early
 Output duty at ss
    A 4-fin driver gave a slow loaded edge and 47.3% duty at ss. A 3-fin predriver and a 9P/8N-fin driver give 50.4 to
    50.6% at every corner.
+
+Model
+-----
+
+The ring's answer to a kick bends over
+   At tt in band 2, raising ``vbp`` by 20 mV slows the ring by 0.12 GHz while lowering it by 20 mV speeds it up by
+   0.22 GHz, and the slowing turns around about 30 mV up. A large DN kick of the proportional pump therefore does
+   little, and a linear law put the ring's gain to ``vbp`` 30 to 40% wrong. The model's oscillator carries a bend
+   term fitted to kicks of both signs. No design change has been made.
+
+The ring settles for nanoseconds after it starts
+   At ss, band 4 speeds up by 2.8% over about 2 ns after the ring starts, as the off band-bank plates recover through
+   their 100 kohm keepers (0.1 to 0.5% at tt). The fit carries a decaying drift term. This eats into the 5 ns that
+   the relock budget gives the ring's restart, so stiffer keepers are the fix to try with the standby work.
+
+The dividers' operating point fails at ff
+   The dividers' dynamic nodes have no DC solution at ff, so the model bench starts their latency run from zero with
+   the reset held.
+
+Logic
+-----
+
+vlnggen named the library after a hidden file
+   vlnggen names the library after its one ``.v`` argument. With only ``.sv`` sources it wrote a file called ``.so``
+   and exited 0. The wrapper is now copied in as ``pll_ctrl.v`` and built with ``-sv``, and the build is judged by
+   whether the library exists.
+
+d_source dropped early changes
+   ngspice 45's d_source dropped a change at 100 ps and refused a file with repeated times. Reset is now asserted at
+   1 ns, and changes at one time are merged into one line.
+
+Reset from time zero was not seen
+   A reset held low from time zero has no falling edge, so the asynchronous reset only took effect at the first
+   clock edge, and the first reset test counted 23 unknown bits. The testbench now asserts ``rst_n`` as an edge after
+   every input is driven.
+
+Count window started too early
+   With the search's count starting 2 cycles after the dividers' release, the three-flop sampler read 63 for an
+   ``fb`` exactly on target. The count now starts 5 cycles after the release.
+
+Noise estimate
+--------------
+
+Bias generator noise over its share (open)
+   The replica amplifier's noise is about 13 nV/sqrt(Hz) referred to ``vctrl``, about 320 Hz/sqrt(Hz) through the
+   ring's gain, which alone is about 2.4 ps at tt against the 0.8 ps share of pumps and bias. More current in the
+   amplifier's input pair and loads, or filtering of ``vbn`` and ``vbp`` inside the loop, is the fix still to make.
+   The jitter row is met (model estimate).
+
+Run gate adds noise on the tail bias (open)
+   The 4+4-fin gate between ``vbn`` and the ring's tails is about 2 kohm and adds about 6 nV/sqrt(Hz) on every tail
+   gate, which raises the tt pumps-and-bias line from 2.40 to 3.05 ps. A much wider gate is the fix, since it carries
+   no DC current.
+
+Ring over its jitter share (open)
+   The ring gives 1.85 ps at tt and 2.2 ps at ss against its 1.5 ps share. Its noise is white and comes from the pair,
+   tail and loads on a node charge of only 9.5 fC. More node capacitance with proportionally more current buys about
+   3 dB for each doubling of ring power.
 
 Measurement code
 ----------------

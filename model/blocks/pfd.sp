@@ -1,5 +1,4 @@
 * pfd, behavioural: two flip-flops and a delayed reset
-.param pfd_reset_ps=50
 .param pfd_edge=20p
 
 .subckt pfd ref fb up up_b dn dn_b hold vdd vss
@@ -8,8 +7,9 @@
 .model pfd_dac dac_bridge(out_low=0 out_high={vdd} t_rise={pfd_edge} t_fall={pfd_edge})
 .model pfd_one d_pullup(load=0)
 .model pfd_flop d_dff(clk_delay=5p set_delay=1p reset_delay=4p rise_delay=1p fall_delay=1p ic=0)
-* The AND gate carries the reset-path delay less the 9 ps that the OR gate and the flop reset add.
-.model pfd_and d_and(rise_delay={(pfd_reset_ps-9)*1p} fall_delay=1p)
+* The AND gate carries the reset-path delay less the 10 ps that the OR gate, the flop reset and the
+* bridges add, so the UP and DN width for aligned inputs is pfd_reset_ps.
+.model pfd_and d_and(rise_delay={(pfd_reset_ps-10)*1p} fall_delay=1p)
 .model pfd_or d_or(rise_delay=5p fall_delay=1p)
 .model pfd_buffer d_buffer(rise_delay=1p fall_delay=1p)
 .model pfd_inverter d_inverter(rise_delay=1p fall_delay=1p)

@@ -1,0 +1,2 @@
+[code
+8 = [7, 7, 7, 7, 5, 3, 1, 0]

@@ -4,102 +4,136 @@ baize-clock is a self-biased charge-pump ring PLL for ASAP7 at 0.7 V. It multipl
 16 in even steps, so it gives 3.2 to 6.4 GHz. It follows Maneatis's self-biased loop: the ring, both charge pumps and
 the loop resistor take their bias from one replica-feedback bias generator, and the loop resistor is the 1/gm of the
 bias generator's `vbp` output, into which the proportional pump injects its current. A 3-bit band bank absorbs the
-process spread. The IP is a pre-layout design on the kit's predictive models, in hand-written SPICE.
+process spread, and a small controller in the reference domain finds the band, picks the integral pump current for
+N and the band found, and watches lock. The IP is a pre-layout design on the kit's predictive models, in hand-written
+SPICE and synthesisable SystemVerilog.
 
 ```
             up, up_b   ┌────────────┐  vctrl (C1)  ┌──────────┐ vbp, vbn ┌───────────────┐ ring_p/n ┌────────┐
  ref ──►┌─────┐───────►│ pump       │─────────────►│ bias     │─────────►│ ring + 6 band │─────────►│ outbuf │──► out
         │ pfd │ dn,dn_b│ integral + │─────────────►│ replica  │          │ banks         │          └───┬────┘
- fb ───►│     │───────►│ proportional  prop → vbp  └──────────┘          └───────────────┘              │
-        └──┬──┘        └────────────┘                                                                 ▼
-           │ up, dn    ┌─────────┐                                                             ┌──────┐  ┌──────┐
-           └──────────►│ lockwin │──► early                                           fb ◄─────│ divm │◄─│ div2 │
-                       └─────────┘                                                             └──────┘  └──────┘
+ fb ───►│     │───────►│ proportional  prop → vbp  └──────────┘          └───────▲───────┘              │
+        └──┬──┘        └─────▲──────┘       ▲ preset_tap                         │ band                 ▼
+           │ up, dn          │ code         │                                  │               ┌──────┐  ┌──────┐
+           ▼                 │              │                                  │       fb ◄────│ divm │◄─│ div2 │
+      ┌─────────┐       ┌────┴──────────────┴──────────────────────────────────┴──┐    └──────┘  └──────┘
+      │ lockwin │─early►│ pll_ctrl: sequencer, band search, lock detector, registers │◄── fb
+      └─────────┘       └──────────────────────────────────────────────────────────┘
 ```
 
 ## Results
 
-Every figure below comes from the schematic (transistors, or transistors with a fitted behavioural oscillator where
-the run says so), never from an extracted layout, since the IP has none yet. The sign-off figures come from
-`signoff run signoff/pll.toml` (run `pll`), whose benches are `ring` (`bench/ring.sp`), `pump` (`bench/pump.sp`) and
-`loop` (`python3 -m baize.loop`). The behavioural model, the control logic and its flow are not built yet, so their
-rows stand in `signoff/pending` and the verdict is `SIGNOFF OPEN`. At ff the ring bench stops with "Timestep too
-small" on its `run` source and the pump bench's operating point does not converge, so those rows have no ff figure
-and stand in `signoff/pending` too.
+RESULTS
 
-| Row | Limit | Worst figure | Corner | Run | Source |
-|---|---|---|---|---|---|
-| range_low | 3.2 GHz or less | 1.01 GHz (tt), 0.73 GHz (ss), no figure at ff | tt, ss | `ring` bench | transistors |
-| range_high | 6.4 GHz or more | 8.84 GHz (ss), 14.3 GHz (tt), no figure at ff | tt, ss | `ring` bench | transistors |
-| band_overlap | 10% or more | 84.6% (ss), 88.9% (tt), no figure at ff | tt, ss | `ring` bench | transistors |
-| lock_typical | 20 ps or less | 6.3 ps | tt | `loop` bench, settling run | transistor PFD, pumps, bias, C1 and lock window; fitted behavioural ring and dividers |
-| lock | 20 ps or less | 12.5 ps | ss | `loop` bench, settling run | as above |
-| settling | 40 cycles or less | 12 cycles | ss | `loop` bench, settling run | as above |
-| power | 20 mW or less | 1.44 mW | tt | `loop` bench, ten-cycle run | transistors |
-| reference_spur | -30 dBc or less | -49.1 dBc (tt), -65.0 dBc (ss), no figure at ff | tt, ss | `pump` bench | transistors |
-| model rows, logic, flow | | not built | | | see `signoff/pending` |
+## How the loop is held across corners
 
-The whole transistor loop was also run once at tt with `make loop-full`, from an earlier revision of `bias.sp` in
-which the 1 pF `vbp` capacitor went to VDD. With `uic` that capacitor started `vbp` far too high, so the first error
-was -384 ps instead of -200 ps. The loop still locked: the error crossed zero by cycle 15, peaked at +47 ps at
-cycle 20 and decayed to 7.8 ps over the last ten cycles (`final_error_ps` = 7.8, `settle_cycles` = 40 from the larger
-step), at 1.45 mW. Its settling is slower than the settling run's, which suggests that the fitted oscillator misses
-some of the ring's dynamics at `vbp`. The model-agreement row, still pending, is the place where this will be
-measured.
+The self-biased product zeta*wn holds by itself: the proportional current follows the ring's tail current and its
+kick lands on the 1/gm of `vbp`, so zeta*wn came out at 4.1 to 4.6e7 /s at tt, ss and ff. The natural frequency does
+not, because wn^2 = I_int*Kc/(N*C1) follows the ring's node capacitance, and that is set by the band the search finds:
+6.4 GHz lands in band 0 at ss, band 2 at tt and band 4 or 5 at ff. The first loop, with one pump code everywhere,
+overshot 32% at ff and not at all at ss.
+
+The integral pump therefore has a 3-bit code of 1 to 8 units (a unit is 3/128 of the ring's tail current), while the
+proportional current stays fixed at about half a tail current. The controller loads the code from a table of N and
+the band found, since the band found at a given N tells the process. The table (`model/pump_table.toml`) is written by
+`python3 -m baize.codes` from the model's fits at tt, ss and ff: each entry that a corner reaches takes the code whose
+two-pole damping lies nearest 1.2, with code 2 as the least. `rtl/pump_table.sv` is generated from it, and the loop
+bench and the model read the same file.
+
+The proportional kick is larger than the ring's linear range for the first cycles of the 200 ps step. At ff with a
+1 pF `vbp` capacitor a 200 ps error gave an 81 mV spike, beyond the 30 mV over which the ring slows as `vbp` rises,
+and the loop made no correction for five cycles with the least integral current. `vbp` now carries 2 pF, and the
+table never goes under 3 units.
 
 ## The loop bench
 
-The whole transistor loop took 35.8 CPU minutes at tt (`make loop-full`, of which about 4 minutes are the oscillator
-runs that find the band and `vctrl`), over the 30 minutes that the specification allows a corner. Sign-off therefore
-runs the two shorter runs that the specification names in its place, at every corner:
+`python3 -m baize.loop` (bench `loop`) runs the whole transistor loop at every corner, as the specification asks of
+a run that fits in 30 minutes a corner:
 
-1. The band whose frequency at the preset tap lies nearest 6.4 GHz is found, and `vctrl` is searched on the
-   transistor oscillator (bias, ring, output buffer and dividers). The search's points give the ring's gain to
-   `vbp`, and a divider run gives the dividers' latency.
-2. The settling run closes the loop at N = 16 with the transistor PFD, pumps, bias, C1 and lock window, and a
-   behavioural ring and dividers (`model/blocks/`) fitted to step 1 at that corner. The reference is moved 200 ps
-   late and the run lasts 60 reference cycles. It gives `final_error_ps` and `settle_cycles`.
-3. Ten reference cycles on transistors alone, started from the same preset with the same step, must show 16 output
-   edges for every `fb` period and a phase error that shrinks while `vctrl` rises. The bench fails otherwise. This
-   run gives `power_mw`.
+1. The preset tap's own operating point gives the preset `vctrl` (`preset_tap_v`). Each band is run on the
+   transistor oscillator (bias, ring, output buffer, div2 and its loads) at that voltage, and the band that the
+   search would find is kept: the slowest whose frequency is at least 58/64 of 6.4 GHz. A secant search then finds
+   the `vctrl` that gives 6.4 GHz in it, and the pump code comes from the table.
+2. A run of the whole PLL with the PFD held gives the first `fb` edge after the dividers' release and the reference
+   chain's delay. The step run places the reference 200 ps after that edge, so the first error is 200 ps at every
+   corner; the bench prints `initial_error_ps` and fails if it is off by more than 5 ps.
+3. The whole transistor loop runs 60 reference cycles at N = 16 with trap steps of at most 3 ps (50 a 6.4 GHz
+   cycle). It gives `final_error_ps` (the largest error over the last 10 cycles), `settle_cycles`, the overshoot and
+   `power_mw` (supply power over the last 10 cycles).
+4. The model is fitted at the corner to its own transistor block runs, runs the same step from the same preset, and
+   gives `model_error_pct`.
 
-The whole PLL's operating point does not converge in ngspice (the lock window's latches and the pump's dummy switches
-leave gmin and source stepping without a path), so the loop runs start with `uic` from the bias generator's operating
-point, taken from the oscillator run at the same `vctrl`.
+The whole PLL's operating point does not converge in ngspice (the lock window's latches leave gmin and source
+stepping without a path), so the runs start with `uic` from the pump's and bias generator's joint operating point at
+the preset `vctrl`. The reference is a smooth source with 20 ps edges into a kit inverter that stands for the clock
+driver, then two more kit inverters.
 
-Each loop bench is one single-threaded ngspice process at a time, so its wall time is its CPU time. In run `pll` the
-loop bench took 20.0 minutes at tt, 19.4 at ss and 23.0 at ff, and the ring bench, the longest, took about 23
-minutes at ss. In a fresh clone with an empty HOME, `.ci/run` took 21.7 minutes of wall time on 8 cores (125 CPU minutes), within
-the 30 minutes that CI aims at, and ended with `SIGNOFF OPEN`.
+The step run's largest time step was checked once at tt, on the design before `vbp` went to 2 pF, by running the same
+step with steps of at most 3, 2 and 1 ps. The errors did not agree within 0.5 ps, as they had on the first pump:
+
+| Cycle | 0 | 5 | 10 | 15 | 20 | 30 | 40 | 50 | Overshoot | Settling | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 3 ps | -199.6 | -40.3 | 23.3 | 34.4 | 32.3 | 22.9 | 16.6 | 12.2 | 34.7 ps | 35 cycles | 16 min |
+| 2 ps | -199.7 | -47.9 | 15.9 | 28.5 | 27.8 | 20.4 | 14.6 | 10.7 | 29.0 ps | 31 cycles | 21 min |
+| 1 ps | -204.1 | -53.9 | 12.0 | 25.7 | 25.5 | 18.8 | 13.5 | 10.0 | 26.3 ps | 29 cycles | 40 min |
+
+The errors are in ps. The 1 ps run placed its reference from a 3 ps alignment run, so its first error is 4 ps larger.
+The reworked pump's sharp switch edges make the coarse step overstate the overshoot, so the bench runs at 2 ps, which
+lies within 6 ps of the 1 ps run on every fifth cycle and within 3 ps from cycle 15 on. The CPU minutes are those of
+the step run alone, with other runs sharing the machine.
+
+## The model
+
+`python3 -m baize.model` (bench `model`) measures every block on transistors at the corner and fits the behavioural
+loop of `model/` to them: a Verilog-A ring and divider compiled by OpenVAF (`model/va/vco.va`), behavioural PFD,
+pumps, bias and lock window, and a linear phase-domain loop for `.ac`. It prints each N's band, code, zeta, fn,
+bandwidth and peaking, the cold lock with `pll_ctrl` through XSPICE `d_cosim` and Verilator from reset at N = 16 with
+C1 empty, the jitter estimate and the area. `model/README.md` gives the equations.
+
+The jitter is an estimate, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from
+36 charge kicks of 0.25 and 0.5 fC in one transistor transient, its device noise from `.noise` at 16 frozen bias
+points of a stage, the pumps' and bias generator's noise from `.noise` in their lock state, the dividers' and PFD's
+from the edge rate and noise of their last stages, and the reference is a white -150 dBc/Hz floor at 400 MHz. Each is
+shaped by the model's closed-loop transfers and integrated from 10 kHz to 200 MHz (`baize/noise.py`). The kit's
+model cards carry no noise parameters, so the defaults of BSIM-CMG apply.
+
+## The control logic
+
+`rtl/` holds `pll_ctrl`, clocked from the reference; `rtl/README.md` gives its ports, sequence and registers. The
+bench `logic` (`python3 -m baize.logic bench`) runs the Icarus reset test, which counts outputs that are unknown during
+or after reset, and then every case in `tests/cases/logic/` through `d_cosim` around the behavioural loop with the
+recorded tt fit (`tests/cases/logic/loop_tt.json`) and each case's own band table. `make logic CASES=DIR` runs any
+folder of cases.
 
 ## Running it
 
-The project needs ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT` (`asap7/models` and
-`asap7/netlist`), Python 3.11 with NumPy, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from
-`signoff run signoff/pll.toml` is signed off. `SIGNOFF OPEN` means that every miss stands in `signoff/pending`.
-
-Two commands do all the set-up on a fresh machine. The first runs the loop bench at tt and prints its lock figures,
-and the second passes the unit tests:
+The project needs ngspice 45 with OSDI support and `vlnggen`, OpenVAF, Verilator, Icarus Verilog, Yosys with
+`read_slang`, g++, the ASAP7 kit under `$PDK_ROOT` (`asap7/models` and `asap7/netlist`), Python 3.11 with NumPy, and
+the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/pll.toml` is signed off.
+`SIGNOFF OPEN` means that every miss stands in `signoff/pending`.
 
 ```
-make loop
-make test
+make test                # unit tests
+make rtl                 # pump table, lint and synthesis check of pll_ctrl
+make loop CORNER=ss      # the loop bench at one corner
+make model CORNER=ff     # the model bench, with the model's own step
+make ring pump           # those sign-off benches at one corner
+make table               # the pump table from build/model/{tt,ss,ff}/fits.json
 ```
 
-`make loop` runs the two shorter runs that sign-off uses (see below). `make loop-full` runs the whole transistor loop
-for 60 reference cycles, and `make ring` and `make pump` run those benches at one corner (`CORNER=ss`, for example).
-`python3 -m baize DECK --corner tt` runs any development deck by hand, with the corner's models and parameters.
-`.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and
-prints `signoff/pending`.
+`python3 -m baize DECK --corner tt` runs any development deck by hand with the corner's models and parameters.
+`.ci/run` installs what it uses, builds the logic, runs `make test`, runs `signoff run` on every configuration in
+`signoff/`, and prints `signoff/pending`.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file: `pfd_dff`, `pfd`, `lockwin`, `pump`, `c1`, `bias`, `delay_cell`, `band_bank`, `ring`, `outbuf`, `div2`, `divm` and the top `pll` |
-| `bench/` | the sign-off decks `ring.sp` and `pump.sp`, and each block's development benches |
-| `baize/` | the corner runner, waveform reader, measurements and the loop bench (`python3 -m baize.loop`) |
-| `model/` | the behavioural blocks, with the same names and ports as the transistor blocks |
+| `spice/` | one block a file: `pfd_dff`, `pfd`, `lockwin`, `pump`, `c1`, `bias`, `preset_tap`, `delay_cell`, `band_bank`, `ring`, `outbuf`, `div2`, `divm` and the top `pll` |
+| `rtl/` | `pll_ctrl` and its modules, and the generated pump table |
+| `bench/` | the sign-off decks `ring.sp` and `pump.sp`, each block's development benches, and the logic's reset test and `d_cosim` wrapper in `bench/logic/` |
+| `baize/` | the corner runner, waveform reader and measurements, and the loop, model, noise, logic and table commands |
+| `model/` | the behavioural loop, its Verilog-A oscillator, the phase-domain loop and the pump table |
 | `signoff/` | `pll.toml`, the locked `pll.limits.toml` and the pending list |
 | `doc/` | the design review and the design failures met so far |
-| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
+| `tests/` | unit tests, their inputs and the logic cases in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -1,56 +1,184 @@
-# Behavioural blocks and loop
+# Behavioural loop
 
-Every analog block of the PLL has a behavioural twin in `blocks/`, with the same subcircuit name and the same ports as its transistor version in `spice/`. A deck can therefore include `spice/pll.sp` and take any mix of `model/blocks/X.sp` and `spice/X.sp`, one block at a time. The digital blocks are XSPICE flip-flops and gates between ADC and DAC bridges. The analog blocks are B-sources. Every XSPICE gate and bridge has its delay set in picoseconds, because the default is 1 ns.
+`pll_model.sp` is the whole PLL in behavioural form, with the same control ports as the transistor top. We use it
+where the transistor loop is too slow: the loop bench's phase step, the `.ac` figures over N, cold lock, relock and
+the logic bench, which closes `pll_ctrl` around it through d_cosim. Its parameters are measured on the transistor
+blocks at the corner being judged, by `python3 -m baize.model`, so the model carries no numbers from another corner.
+Only a few shapes are fixed by hand: the 20 ps edges, the bend limit of the ring and the tap switches.
 
-The ring is a phase integrator. A B-source current equal to the ring frequency charges a 1 pF capacitor, so the node voltage is the phase in cycles, and the outputs are smooth functions of that phase. There is no XSPICE oscillator and no `cross` or `timer`. The ring tunes by `vbp` alone (which the bias holds at `vctrl`), and each band step divides the frequency by `q_band`. The gain is scaled with the band, since a symmetric-load ring has K_V close to f/(VDD - vctrl - |Vtp|). For example, band 4 near 3.2 GHz has 20/1.2^4 = 9.6 GHz/V.
+## Blocks
 
-## Blocks and parameters
-
-Each parameter is a global `.param` in its block file. A deck can change one by writing its own `.param` after the includes, because ngspice keeps the last definition.
-
-| Block | What it models | Parameters (default) |
+| Block | File | Form |
 |---|---|---|
-| `pfd` | Two D flip-flops with D high, reset by AND of UP and DN or by `hold`. The reset pulse is the UP and DN width for aligned inputs. | `pfd_reset_ps` (50), `pfd_edge` (20 ps output edges) |
-| `pfd_dff` | One D flip-flop with D high and asynchronous reset | `pfd_dff_clk_to_q` (10 ps), `pfd_dff_reset_to_q` (10 ps) |
-| `lockwin` | `early` is high when UP rose more than the window before DN, or DN before UP. Two flops clocked by UP and DN hold the verdict until the next comparison. | `lockwin_window` (40 ps) |
-| `pump` | Integral current x·I_D into `vctrl` and proportional current y·x·I_D into `vbp`. UP sinks and DN sources. The code gives x = 0.5, 0.75, 1.0 or 1.25 of the unit, I_D is square law in `vbn`, and each source fades within the headroom of its rail. `isolate` opens the path to `vctrl`. | `idrain` (0.45 mA at `pump_vbn_ref`), `pump_x_unit` (0.1), `pump_y` (5.6), `pump_vbn_ref` (0.43 V), `pump_vth` (0.25 V), `pump_headroom` (60 mV) |
-| `c1` | Ideal capacitor, scaled by `cscale` | `c1_farad` (35 pF placeholder, the loop decks set 21.6 pF) |
-| `bias` | `vbp` follows `vctrl` through 1/gm into a node capacitance. `vbn` is a square-law replica of `vctrl`. No current is drawn from `vctrl`. | `bias_rout` (356 ohm, not scaled by `rscale`), `bias_cvbp` (2.2 pF), `bias_vtn` (0.25 V), `bias_vtp` (0.25 V), `bias_kratio` (0.8) |
-| `ring` | f = f_center/q^b · (1 + kv_hz_per_v/f_center · (v_center - v(vbp))), outputs from VDD down to `vbp`. With `run` low the phase is pulled to a fixed state, so a restart begins from a known phase. | `f_center` (6.4 GHz, band 0), `v_center` (0.225 V), `kv_hz_per_v` (20 GHz/V in band 0), `q_band` (1.2), `ring_shape` (3), `ring_stop_rate` (5 GHz), `ring_stop_phase` (0.25 cycle) |
-| `delay_cell` | Differential pair with a square-law tail in `vbn` and linear loads that pass the whole tail at a swing of VDD - `vbp` | `cell_idrain` (0.45 mA), `cell_vbn_ref` (0.43 V), `cell_vth` (0.25 V), `cell_vsoft` (60 mV), `cell_cnode` (48 fF) |
-| `band_bank` | bank_cnode·(q^b - 1) of extra node capacitance for band code b, scaled by `cscale` | `bank_cnode` (48 fF), `bank_q` (1.2) |
-| `outbuf` | Comparator on `in_p - in_n` to a CMOS level, low when `run` is low | `outbuf_vsoft` (20 mV), `outbuf_rout` (1 kohm), `outbuf_cout` (10 fF) |
-| `div2` | Toggle flop, reset high holds `q` low | `div2_clk_to_q` (15 ps) |
-| `divm` | One-hot ring of eight flops, the loop length M = ratio + 4 (codes 5 to 7 give 8). Reset high holds `fb` low, and the first `fb` edge comes M clocks after release. | `divm_clk_to_q` (15 ps) |
+| `pfd` | `blocks/pfd.sp` | XSPICE flip-flops and a delayed reset, so aligned inputs give UP and DN pulses of `pfd_reset_ps` |
+| `lockwin` | `blocks/lockwin.sp` | XSPICE flops that flag UP ahead of DN by more than `lockwin_up_ps`, or DN ahead by more than `lockwin_dn_ps` |
+| `pump` | `blocks/pump.sp` | B-sources, integral current by code into `vctrl`, proportional current into `vbp` |
+| `c1` | `blocks/c1.sp` | ideal capacitor `c1_farad` scaled by `cscale` |
+| `bias` | `blocks/bias.sp` | static maps of the replica loop, a lag on `vbn`, and the 1/gm and capacitance of `vbp` |
+| `vco` | `va/vco.va` | Verilog-A ring, output buffer and both dividers, giving `fb` directly |
+| preset tap | `pll_model.sp` | the tap block's measured voltage behind its Thevenin resistance, switched in by `preset` through an ideal 10 ohm switch |
 
-Only the supply and `cscale` follow the corner, since none of these values is fitted yet. They are to be fitted to the transistor benches at each corner.
+The XSPICE gates and bridges carry every delay in ps, because their default is 1 ns.
 
-## Loop sizing
+### Oscillator and dividers
 
-We size the loop at N = 16 with ζ·fn = x·y·f_ref/8π and ωn² = I_cp·K_V/(N·C1), with K_V in Hz/V. Note that the second form is the one that gives C1 near 35 pF with the figures of the architecture, and that fn² = I_cp·K_V/(2π·N·C1) gives a C1 larger by 2π. The 1/gm of `vbp` follows from the self-biased relation I_D·K_V·(1/gm) = f_out/2, which is 356 ohm at 6.4 GHz. Together with 2.2 pF on `vbp` it puts the third pole at 203 MHz.
+The ring's frequency in band b is
 
-| N | Band | vctrl (V) | K_V (GHz/V) | I_D (mA) | Code | x | y | x·y | I_cp (uA) | C1 (pF) | fn (MHz) | ζ |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 16 | 0 | 0.225 | 20.0 | 0.450 | 1 | 0.075 | 5.6 | 0.42 | 33.8 | 21.6 | 7.03 | 0.95 |
-| 8 | 4 | 0.2132 | 9.65 | 0.498 | 3 | 0.125 | 6.0 | 0.75 | 62.3 | 21.6 | 9.38 | 1.36 |
+    f = f0_b + kp_b*dp + kn_b*dn + kq_b*bend^2
+    dp = vbp - vbp0_b,  dn = vbn - vbn0_b
+    bend = bend_limit*tanh((dp - vbp_per_vbn*dn)/bend_limit)
 
-With y fixed at 5.6, no code gives x·y = 0.75 at N = 8 (code 3 gives 0.70). The N = 8 deck therefore sets `pump_y` to 6 to run the loop table's N = 8 point.
+smoothly clamped to [fmin_b, fmax_b]. Here `vbp_per_vbn` is the slope of the bias's own map from `vbn` to `vbp`, so
+`bend` is the distance of `vbp` from the level that the bias would give with the present `vbn`. Along the bias maps
+`bend` stays near zero and the ring follows `kp` and `kn`. A proportional kick moves `vbp` alone, and there the
+ring is far from linear. At tt in band 2, pulling `vbp` 20 mV down speeds the ring by 0.22 GHz, while pushing it
+20 mV up slows it by only 0.12 GHz, and beyond about 30 mV up the ring speeds up again. The `kq` term carries that
+bend, and a kick that slows the ring counts for less than one that speeds it up. `bend_limit` (100 mV) keeps the
+square law to the size of a kick, so that large static moves of `vctrl`, where the bias maps bend, do not run away.
 
-## Phase-step decks
+A kick is over in a few hundred ps, and the ring answers it with a smaller slope and a sharper bend than a held
+current shows. At ff in band 4 a held current gives -9.3 GHz/V and 117 GHz/V², and kicks give -8.1 GHz/V and
+249 GHz/V², which turns the slowing around 16 mV up instead of 40 mV. Fitted to held currents, the model moved the
+ring's phase 2.5 times as far as the transistors did for a 200 ps DN kick. The band that 6.4 GHz uses therefore
+takes `kp`, `kq` and `f0` from the kick run (see Fits), and its `kn` moves with `kp` so that a static `vctrl`
+keeps the gain that the held run measured. The other bands keep the held run's law.
 
-`loop_behavioural.sp` (N = 16) and `loop_behavioural_n8.sp` (N = 8) run the top `spice/pll.sp` on the behavioural blocks. The reference enters through a kit inverter (INVx2_ASAP7_75t_R), so the decks need the device models and run by hand with `python3 -m baize model/loop_behavioural.sp --corner tt`. The ring starts from phase 0 at the preset `vctrl`, and the divider reset is released so that its first `fb` edge falls at 5.0 ns. `hold` is released after the stepped reference edge before it. The reference is then 200 ps late. `ref_align` (56.2 ps) cancels the divider latency against the reference inverter, which was found with `ref_step` set to zero.
+The divided phase is integrated on an internal node, one volt to one `fb` cycle:
 
-Each deck prints the phase error of every comparison (`errorNN`, fb minus ref, in seconds), `initial_error_ps`, `final_error_ps` (the largest error over the last 10 of 58 comparisons) and `settle_cycles` (the first comparison after which the error stays under 20 ps, counting the stepped one as 0).
+    d(phase)/dt = run * f / N,  N = 2*min(ratio + 4, 8)
 
-| Deck | Corner | initial_error_ps | Peak overshoot (ps) | settle_cycles | final_error_ps | CPU (s) |
-|---|---|---|---|---|---|---|
-| `loop_behavioural.sp` | tt | -199.5 | 31.5 | 28 | 3.7 | 94 |
-| `loop_behavioural_n8.sp` | tt | -199.8 | 19.5 | 4 | 2.2 | 93 |
-| `loop_behavioural.sp` | ss | -200.2 | 34.8 | 39 | 11.1 | 91 |
-| `loop_behavioural.sp` | ff | -198.8 | 30.7 | 21 | 1.0 | 110 |
+`fb` rises at each whole cycle of the phase with 20 ps edges, from `vss` to `vdd`. While `divrst` is high the phase
+is held at `-latency*f/N`, so the first `fb` edge comes N ring cycles plus the dividers' latency after the release.
+`run` low stops the phase. No 6.4 GHz waveform is made, so the time step follows the 400 MHz edges, and the model
+bounds its own step near each `fb` edge to keep the edge within 1 ps. Decks load the compiled oscillator with
+`pre_osdi`, and `baize.model.build_vco(folder)` compiles it into a run folder.
 
-These figures come from the behavioural model, not from transistors. At N = 8 the overshoot stays just under 20 ps, so the count stops early. The ss and ff rows use the tt parameters, so only the supply and `cscale` move. At ss the lower supply lowers `vbn` at fixed thresholds, which cuts I_D by 29% while K_V and 1/gm stay put, and C1 is 20% high. That breaks the self-biased tracking that a fitted model would keep, so these two rows show the loop's sensitivity and are no corner figures. `check_blocks.sp` checks the blocks on their own (reset pulse, lock window at 30 and 50 ps, divider ratios, a ring of `delay_cell` and `band_bank`) and runs in about 3 CPU seconds.
+### Pump and bias
 
-## Simulator notes
+Each pump current is the value measured at the preset `vctrl` and fades toward its rail as
 
-With a pulse source and XSPICE bridges in one deck, ngspice stopped with "Timestep too small" at 6.24 ns, on a pulse corner, with a step of 6e-25 s. This looks like rounding at a breakpoint. The decks set `.options minbreak=1f`, which merges such breakpoints, and the run then goes through. An ADC bridge places an edge on a time step, so the measured errors move in steps of about 0.5 ps.
+    I(h) = I_preset * (1 + tanh((h - half)/width)) / (1 + tanh((h_preset - half)/width))
+
+where `h` is the output's headroom to the rail (`vctrl` or `vbp` for UP, which sinks, and VDD minus it for DN,
+which sources), `half` is the headroom at which the measured current falls to half, and `width` comes from its 25%
+and 75% points. The sources fall off a cliff about 0.26 V below VDD at tt, so a step fits them where a gentler
+curve does not. The integral current has a value for each code, UP and DN apart. The proportional current into
+`vbp` is one value for UP and one for DN. `isolate` cuts the integral path only.
+
+A pump drives its output only while one switch is on alone. While both are on, as for the reset pulse of every
+cycle, it delivers its lock charge instead:
+
+    I_out = I_dn*[DN alone] - I_up*[UP alone] + I_dn*(t_lock/t_reset)*[both]
+
+`t_lock` is the net charge of one cycle in lock, written as the time that the DN current would take to deliver it,
+and `t_reset` is `pfd_reset_ps`. The lock charge comes from the unsteered proportional drains, which dump their
+charge into `vbp` at every pulse, and from the integral switches' charge. It is 1.6 fC into `vbp` and 0.17 fC into
+`vctrl` at ff, and the latter is what sets the loop's static phase offset of about 4 ps.
+
+The currents that a pulse delivers are not the DC currents. The proportional DN source delivers 10% more at ff,
+because its drain falls at each pulse and pulls its gate, which sits behind a pass and 100 fF, down with it. The
+integral pump delivers 6% less. The proportional currents and `t_lock` of both pumps come from the kick run, and the
+integral current of every code is scaled by the kick run's share of the DC current at the loop's own code.
+
+In the bias, `vbn` is the static map of a lagged `vctrl`, and `vbp` is the static map of `vctrl` behind `bias_rgm`
+into `bias_cvbp`, the node that the proportional pump kicks. The lag `bias_tau` is timed at the ring's own tail gates,
+which see `vbn` through the ring's run switches. Both maps are tables on a 20 mV grid from 0.04 to 0.60 V.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `ref`, `fb` | in, out | reference and divided output at the PFD |
+| `early` | out | lock window verdict |
+| `band0`..`band2`, `ratio0`..`ratio2`, `code0`..`code2` | in | band, divider ratio (N = 2*(ratio + 4), at most 16) and integral pump code |
+| `preset` | in | connects `vctrl` to the tap |
+| `isolate`, `run`, `hold`, `divrst` | in | as on the transistor top |
+| `vdd`, `vss` | supply | |
+
+## Parameters
+
+A deck sets each of these with `.param` ahead of `pll_model.sp`. The corner header must also give `vdd`, `rscale`
+and `cscale`. `baize.fits.Fits.parameters()` gives the whole set from a fit.
+
+| Parameter | Unit | Measured by |
+|---|---|---|
+| `vco_f0_B`, `vco_vbp0_B`, `vco_vbn0_B` (B = 0 to 7) | Hz, V | ring run of band B, settled at the preset `vctrl`; for the band that 6.4 GHz uses, the kick run at its own `vctrl` |
+| `vco_kp_B`, `vco_kn_B`, `vco_kq_B` | Hz/V, Hz/V² | the same run, least squares over all its parts; for the band that 6.4 GHz uses, `kp` and `kq` from the kick run and `kn` moved with `kp` |
+| `vco_fmin_B`, `vco_fmax_B` | Hz | the same run at `vctrl` of 0.35 and 0.10 V |
+| `vco_vbp_per_vbn`, `vco_bend_limit` | | slopes of the bias maps at the preset, and 100 mV |
+| `vco_latency` | s | dividers from a 6.4 GHz source, out edge to the first `fb` edge |
+| `pump_int_up_C`, `pump_int_dn_C` (C = 0 to 7) | A | DC sweeps of the pump output with the bias at the preset, scaled by the kick run's share at the loop's code |
+| `pump_prop_up`, `pump_prop_dn` | A | kick run, charge against lead over its cycles |
+| `pump_prop_lock`, `pump_int_lock` | s | kick run, charge of a cycle in lock over the DN current |
+| `pump_int_sink_half`, `pump_int_sink_width`, and the same for `int_source`, `prop_sink` and `prop_source`; `pump_vpreset` | V | the same sweeps at the highest code, from the 25, 50 and 75% points |
+| `bias_vbp_MMM`, `bias_vbn_MMM` (MMM = 040 to 600 mV) | V | DC sweep of the bias |
+| `bias_rgm`, `bias_cvbp` | ohm, F | `.ac` of the bias with the ring as load, at the preset |
+| `bias_tau` | s | median over the ring runs of the 63% time of the ring's tail gates after a `vctrl` step |
+| `pfd_reset_ps` | ps | transistor PFD with aligned inputs |
+| `lockwin_up_ps`, `lockwin_dn_ps` | ps | transistor PFD and lock window, `fb` walking 2 ps a cycle across the window |
+| `c1_farad` | F | the value in the `c1` netlist |
+| `tap_v`, `tap_ohm` | V, ohm | the preset voltage from the tap block's own operating point, and its divider's Thevenin resistance |
+
+The logic bench can put its own band table over the fitted one by setting `vco_f0_B`, `vco_fmin_B` and
+`vco_fmax_B` after the fitted set, since ngspice keeps the last definition of a parameter.
+
+## Fits
+
+Each ring run has the bias, the ring and the ring's real loads (output buffer, `div2`, a kit BUFx4 input and 5 fF of
+wire) with `vctrl` from a source. After 3 ns to settle, the run pulls 40 uA from `vbp` and then pushes 40 uA into
+it, which moves `vbp` alone, since the bias amplifier senses only its own replica. It then steps `vctrl` 15 mV up and
+down, which moves `vbp` and `vbn` together, and last visits both ends of the control window. Every whole period of
+the ring, one starting at each differential crossing, is a sample, with the mean `vbp` and the mean voltage of the
+ring's tail gates over it. One least-squares fit takes all of them, with a decaying drift beside the gains, because
+the band bank's off plates recover through their keepers for several ns after the ring starts (2.8% of the
+frequency with a 2 ns time constant in band 4 at ss). A fit that finds `kq` below zero is redone without the bend.
+A band fails the bench when the fit leaves more than 1% rms of the frequency unexplained, or when the ring stops.
+The window ends are counted 2.5 ns after each step, when `vbp` has come within 5% of its final value.
+
+At ss the ring's answer to a step has a slow part that the law leaves out. There the fit leaves 0.1 to 0.7% rms,
+against under 0.1% at tt, and in bands 1 to 7 it finds no bend, where a slow ramp of the injected current shows
+a weak one (about 30 GHz/V² in band 4 at ss, against 90 to 130 GHz/V² in the fast bands at tt).
+
+Every fit prints what it measured (`f0_b2_ghz`, `kp_b2_ghz_per_v`, `pump_int_up_code3_ua`, `bias_rgm_ohm` and so on),
+and `fits.json` in the run folder keeps the whole set.
+
+## Known limits
+
+The fit sees the ring's answer averaged over about 1 ns after each move of `vbp`, while a proportional kick is over
+in a few hundred ps. A 200 ps kick of 170 uA into `vbp` at tt in band 2 moves the transistor ring's phase by 0.83 of
+what the model gives when it raises `vbp`, and by 1.09 when it lowers it (0.89 and 1.12 for 118 uA at ss in band 0).
+The model therefore corrects the first cycles of a large phase step faster than the transistors do. Fitting `kp`
+and `kq` to kicks of both signs, instead of to held currents, is the next step here.
+
+## Phase-domain loop
+
+`phase_loop.sp` is the loop linearised about lock. The phase error drives I_int/2π into C1 and I_prop/2π into
+`bias_rgm` and `bias_cvbp`. `vbn` and the drive of `vbp` follow `vctrl` through the slopes of the bias maps, `vbn`
+behind `bias_tau`, and the ring's phase is 2π(kp·vbp + kn·vbn)/s, divided by N. For each N the band is the one the
+band search finds (the slowest band whose preset frequency is at least 58/64 of the target), the code comes from
+`pump_table.toml`, and the lock `vctrl` is where the fitted band gives the target. The bench prints the closed
+loop's -3 dB bandwidth and peaking for each N, and their extremes as `bw_min_mhz`, `bw_max_mhz` and `peaking_db`.
+It also prints ζ and fn of the two-pole loop,
+
+    ωn² = I_int·|Kc|/(N·C1),  ζ·ωn = I_prop·R·|kp|/(2N),  Kc = kp·dvbp/dvctrl + kn·dvbn/dvctrl
+
+which leaves out the `vbp` pole and the lag.
+
+## Area
+
+`area_um2` counts fins and capacitors through every instance under `pll`. A fin is taken at 0.00304 um², the area of
+the kit's INVx8 (0.54 by 0.27 um) over its 48 fins, which is the densest the kit's own layout reaches, so the figure
+is a floor for analog blocks that will need guard rings and spacing. Capacitors are taken at 10 fF/um², as C1.
+Wire loads are estimates, not devices, and are left out. Resistors are left out as well, because the kit has no
+resistor device to size them by.
+
+## Running it
+
+`python3 -m baize.model` runs at the corner in `BAIZE_CORNER` (tt by default), or at sign-off's corner through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It fits every block, prints the loop figures and the area, and exits
+non-zero when any run or fit fails. A corner takes 4 to 6 CPU minutes, most of it in the eight ring runs. `--step` adds the 200 ps phase step at N = 16 from the model's own preset, and
+`--fits build/model/tt/fits.json` takes the fits of an earlier run instead of fitting again, which runs the `.ac`
+and the step by hand in seconds. The loop bench calls `baize.model.step(where, fits, start)` with its transistor
+preset, which places the reference from the model's own first `fb` edge as the transistor run does and returns the
+phase error of each of the 60 reference cycles. The step needs the ring in one band only, and
+`baize.fits.fit(where, bands=[band])` fits just that band, which saves most of the bench's time.

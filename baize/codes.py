@@ -9,12 +9,16 @@ import sys
 from . import fits, model
 from .corners import ROOT
 
-ZETA = 1.2  # the two-pole zeta that each entry aims at
+# The two-pole zeta that each entry aims at. The two-pole figure leaves out the vbp pole and the replica lag, which
+# cost phase: at ff and N = 16 the .ac read 2.01 dB of peaking where the two-pole form gave 1.89 dB at zeta 0.76.
+# An aim of 1.3 keeps tt's and ss's codes at N = 16 and moves ff to two units.
+ZETA = 1.3
 
 # The least code in the table. With one unit the whole transistor loop at ff (band 4) made no correction over the
-# first five cycles of the 200 ps step, since its proportional kicks run past the ring's linear range there and the
-# integral path then does the work alone; three units settled in 31 cycles.
-LEAST = 2
+# first five cycles of the 200 ps step when vbp carried 1 pF, since its proportional kicks ran past the ring's linear
+# range. With 2 pF on vbp, two units (code 1) settle the ff loop in 36 cycles with 52 ps of overshoot, and three units
+# in 30 cycles with 61 ps, but at 2.01 dB of peaking; one unit leaves a slow tail (the model's step settles in 52).
+LEAST = 1
 TABLE = ROOT / "model" / "pump_table.toml"
 
 HEADER = """\

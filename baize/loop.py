@@ -218,7 +218,23 @@ def pll_deck(where, *, band, code, vctrl, bias, ref_edge, hold_release, stop, sa
              "xload 0 vdd_aux out out_load BUFx4_ASAP7_75t_R", "Cwire out 0 5f", "Cload out_load 0 1f",
              f".ic v(xpll.vctrl)={vctrl:.6g}"]
     body += [f".ic v(xpll.{node})={value:.6g}" for node, value in bias.items()]
+    # With uic every node left out of .ic starts at 0 V, supplies too, so a capacitor tied to vdd (the pump's
+    # source gates hold theirs on 100 fF to vdd) would start a whole supply away from its operating point and
+    # take nanoseconds to come back through its pass device. At ss the proportional source was still off at the
+    # first comparison. The supplies and the static controls therefore start at their own levels.
+    starts = {"vdd": vdd, "vdd_aux": vdd} | source_starts(body)
+    body += [f".ic v({node})={value:.6g}" for node, value in starts.items()]
     return wrap(where, body, stop, save, models, uic=True, max_step=max_step)
+
+
+def source_starts(lines):
+    """Each independent voltage source's node to ground and its value at time 0, from `Vname node 0 value` or a pwl."""
+    starts = {}
+    for line in lines:
+        match = re.fullmatch(r"V\w+ (\w+) 0 (?:pwl\(0 )?([-+0-9.eE]+)\b.*", line)
+        if match:
+            starts[match.group(1)] = float(match.group(2))
+    return starts
 
 
 def simulate(where, name, text, names, minutes=55):
@@ -431,13 +447,16 @@ def model_agreement(where, start, transistor):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m baize.loop")
     parser.add_argument("--max-step", type=spice.number, default=MAX_STEP,
-                        help="largest time step of the phase-step run (default 3p)")
+                        help="largest time step of the phase-step run (default 2p)")
     parser.add_argument("--code", type=int, choices=range(8), help="a pump code in place of the table's (by hand only)")
     args = parser.parse_args(argv)
     where = setup()
     start = preset(where, args.code)
     errors = transistor_loop(where, start, args.max_step)
     model_agreement(where, start, errors)
+    from .model import cpu_minutes  # it imports this module
+
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

@@ -158,10 +158,11 @@ Leaky slvt switches in the one-sided measurement
    leaked enough at ss for 7% of apparent mismatch at 0.35 V. The integral switches are lvt.
 
 Ripple on vbp (open)
-   The 400 MHz ripple on ``vbp`` is 0.40 mV at tt, 0.25 mV at ss and 0.60 mV at ff at code 7, against the 0.15 mV
-   budget, about twice the first pump's. The proportional drains are not steered, so each pulse dumps node charge
-   into ``vbp``. The spur row is met at every corner (worst -36.9 dBc at ff). Steering the proportional pump or
-   cutting its drain capacitance is the fix still to make.
+   The 400 MHz ripple on ``vbp`` at the highest code was 0.40 mV at tt, 0.25 mV at ss and 0.60 mV at ff with 1 pF on
+   ``vbp``, against the 0.15 mV budget, about twice the first pump's. The proportional drains are not steered, so each
+   pulse dumps node charge into ``vbp``. With 2 pF the pump bench reads 0.21 mV at tt, 0.13 mV at ss and 0.38 mV at
+   ff, so tt and ff still miss. The spur row is met at every corner (worst -41.0 dBc at ff). Steering the
+   proportional pump or cutting its drain capacitance is the fix still to make.
 
 Damping moved with the band found
    The first loop overshot 32% at ff and not at all at ss (whole transistor loop, 3 ps steps, pump code 1). The
@@ -169,6 +170,18 @@ Damping moved with the band found
    ring's node capacitance, which the band found sets, and C1's spread: wn was 2.5e7 /s at ss (band 0) and 5.9e7 /s
    at ff (band 5). The integral pump now has a 3-bit code from 1 to 8 units that the control logic takes from N and
    the band found, while the proportional current stays fixed.
+
+Peaking at ff once the model took the kick law
+   With the ring's gain to ``vbp`` fitted to single kicks (-8.05 GHz/V in band 4 at ff, 13% under the held run's),
+   the model read 2.01 dB of peaking at ff and N = 16 with three units of integral current, over the 2 dB row, and the
+   whole transistor loop overshot the 200 ps step by 61 ps and settled in 30 cycles. The table now aims at a two-pole
+   zeta of 1.3 with two units as the least, which gives ff's band at N = 16 two units: the transistor loop then
+   overshoots by 52 ps and settles in 36 cycles, inside the 40-cycle row but over the 34-cycle design aim. The
+   overshoot stays near a quarter of the step at every code, and the model's step gives it with the ring's bend
+   removed as well (46 ps with two units), which points to the loop's extra poles rather than the kicks' size; that
+   has not been tested apart. No
+   change that holds both 34 cycles and 1.8 dB at ff has been found; a larger ``vbp`` capacitor moved neither figure
+   in the model (1.5 and 2 times: 35 cycles, 1.51 to 1.55 dB).
 
 Loop bench
 ----------
@@ -183,6 +196,14 @@ Step run started with the pump unsettled
    The step runs start with ``uic``, and the reworked pump's bias nodes started at zero. They settled over about
    15 ns while the pump drew charge from C1, so at ss the error grew from -200 to -228 ps before the loop turned.
    The runs now start the pump and the bias generator from their joint operating point at the preset ``vctrl``.
+
+Step run started with the proportional source off
+   With ``uic`` ngspice starts every node that has no initial condition at 0 V, the supplies included. The pump's
+   proportional source gate sits on 100 fF to VDD behind a one-fin pass, so it started a whole supply above its
+   operating point and came back over several nanoseconds. At ss it was still at 0.65 V (against 0.40 V) at the first
+   comparison, the first two DN pulses moved ``vbp`` down instead of up, and the error grew from -200 to -215 ps before
+   the loop turned, which the model's first cycles could not follow (43% apart at ss). The step runs now give the
+   supplies and every static control an initial condition at its own level.
 
 First error off the step
    The first ``fb`` edge came from a separate divider run, so the ten-cycle check started at -97 ps at ss and

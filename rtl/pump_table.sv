@@ -3,11 +3,11 @@ package pump_table;
 
   // one octal digit a band with band 7 leftmost, N = 16 in the top row
   localparam logic [119:0] PUMP_CODES = {
-    24'o22222257,  // N = 16
-    24'o22222277,  // N = 14
-    24'o22222577,  // N = 12
-    24'o22225777,  // N = 10
-    24'o23357777   // N = 8
+    24'o11112257,  // N = 16
+    24'o11122377,  // N = 14
+    24'o11223577,  // N = 12
+    24'o12235777,  // N = 10
+    24'o12357777   // N = 8
   };
 
   // ratio is the divider code N/2 - 4

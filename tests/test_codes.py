@@ -27,15 +27,15 @@ class Loop:
 
 
 def test_best_code_aims_at_zeta(monkeypatch):
-    corner = Loop(band=2, zeta0=1.2, code0=4)
+    corner = Loop(band=2, zeta0=codes.ZETA, code0=4)
     monkeypatch.setattr(codes, "zeta_of", lambda result, n, code: (result.band,
                         result.zeta0 * ((1 + result.code0) / (1 + code)) ** 0.5))
     assert codes.best_code(corner, 16) == (2, 4)
     # a loop twice as damped wants four times the integral current, which the table cannot give past code 7
-    assert codes.best_code(Loop(2, 0.6, 4), 16) == (2, codes.LEAST)
-    assert codes.best_code(Loop(2, 2.4, 1), 16) == (2, 7)
+    assert codes.best_code(Loop(2, codes.ZETA / 2, 4), 16) == (2, codes.LEAST)
+    assert codes.best_code(Loop(2, codes.ZETA * 2, 1), 16) == (2, 7)
 
 
 def test_best_code_never_goes_under_the_least(monkeypatch):
-    monkeypatch.setattr(codes, "zeta_of", lambda result, n, code: (0, 1.2 * ((1 + 0) / (1 + code)) ** 0.5))
+    monkeypatch.setattr(codes, "zeta_of", lambda result, n, code: (0, codes.ZETA * ((1 + 0) / (1 + code)) ** 0.5))
     assert codes.best_code(object(), 16) == (0, codes.LEAST)

@@ -93,3 +93,24 @@ def test_reference_edge_is_twenty_picoseconds():
     # tanh(sin(x)/w) passes 10 to 90% of its swing while sin(x) moves from -w*atanh(0.8) to +w*atanh(0.8)
     spread = 2 * loop.EDGE_WIDTH * math.atanh(0.8) / (2 * math.pi * loop.F_REF)
     assert spread == pytest.approx(20e-12, rel=1e-3)
+
+
+def test_source_starts_read_each_control_at_time_zero():
+    starts = loop.source_starts(loop.controls(0.7, 2, 5, hold_release=4e-9))
+    assert starts["band1"] == 0.7 and starts["band0"] == 0.0
+    assert starts["code0"] == 0.7 and starts["code1"] == 0.0 and starts["code2"] == 0.7
+    # run rises later and divrst and hold fall later, so time zero finds run low and the others high
+    assert starts["run"] == 0.0 and starts["divrst"] == 0.7 and starts["hold"] == 0.7
+
+
+def test_source_starts_skip_lines_that_are_not_grounded_sources():
+    lines = ["Bref ref_source 0 V = 0.35*(1 + tanh(sin(time)))", "Vsupply vdd vss 0.7", "* V comment", "Vx x 0 pwl(1n 0.7)"]
+    assert loop.source_starts(lines) == {}
+
+
+def test_step_decks_start_supplies_and_capacitors_tied_to_them_at_their_levels(tmp_path):
+    where = loop.Setup(tmp_path, loop.corners.get("tt"), tmp_path / "header.spice", tmp_path / "cells.spice")
+    text = loop.pll_deck(where, band=2, code=3, vctrl=0.22, bias={"vbp": 0.23}, ref_edge=4e-9, hold_release=3e-9,
+                         stop=10e-9, save=["v(fb)"])
+    assert ".ic v(vdd)=0.7" in text and ".ic v(vdd_aux)=0.7" in text
+    assert ".ic v(hold)=0.7" in text and ".ic v(run)=0" in text and ".ic v(xpll.vbp)=0.23" in text

@@ -23,7 +23,56 @@ SPICE and synthesisable SystemVerilog.
 
 ## Results
 
-RESULTS
+Every row of `signoff/pll.limits.toml` at each corner. "Transistors" is the schematic netlist of every block on the
+kit's models, "model" the behavioural loop fitted at the same corner to that corner's transistor block runs, and
+"estimate" the model's noise budget. No layout has been drawn, so no figure is extracted. The figures come from the
+development runs of each bench at each corner on the design as committed: `signoff sim signoff/pll.toml ring|pump
+--corner C` for the two decks, and `python3 -m baize.loop`, `python3 -m baize.model --step` and
+`python3 -m baize.logic bench` for the command benches, which sign-off runs in the same way.
+
+| Row | Limit | tt | ss | ff | Bench, source |
+|---|---|---|---|---|---|
+| range_low | ≤ 3.2 GHz | 1.01 | 0.740 | 1.78 | `ring`, transistors |
+| range_high | ≥ 6.4 GHz | 14.26 | 8.83 | 23.38 | `ring`, transistors |
+| band_overlap | ≥ 10% | 88.9 | 84.7 | 90.1 | `ring`, transistors |
+| lock_typical | ≤ 20 ps | 8.01 | | | `loop`, transistors |
+| lock | ≤ 20 ps | 8.01 | 4.65 | 9.26 | `loop`, transistors |
+| settling | ≤ 40 cycles | 7 | 7 | 36 | `loop`, transistors |
+| model_agreement | ≤ 20% | 1.38 | 2.61 | 2.41 | `loop`, model against transistors |
+| power | ≤ 20 mW | 1.451 | (0.981) | (2.069) | `loop`, transistors; the row is judged at tt |
+| reference_spur | ≤ -30 dBc | -48.9 | -56.0 | -41.0 | `pump`, transistors |
+| relock | ≤ 150 ns | not built | not built | not built | waits for the standby controller (`signoff/pending`) |
+| cold_lock | ≤ 2000 ns | 1134 | 1096 | 1036 | `model`, model with `pll_ctrl` through d_cosim |
+| bandwidth_low | ≥ 10 MHz | 23.9 | 28.9 | 19.8 | `model`, model `.ac` over N = 8 to 16 |
+| bandwidth_high | ≤ 40 MHz | 29.5 | 35.1 | 27.3 | `model`, model `.ac` over N = 8 to 16 |
+| peaking | ≤ 2 dB | 1.00 | 1.05 | 1.48 | `model`, model `.ac` over N = 8 to 16 |
+| jitter | ≤ 5 ps | 3.91 | 4.30 | 4.01 | `model`, estimate |
+| area (stretch) | reported | 3452 µm² | 3452 µm² | 3452 µm² | `model`, estimate from device and capacitor sizes |
+| duty_low, duty_high (stretch) | 48 to 52% | not built | not built | not built | `mismatch` bench (`signoff/pending`) |
+| supply_ripple (stretch) | ≤ 1 ps | not built | not built | not built | `ripple` bench (`signoff/pending`) |
+| logic_bench | 0 cases | 0 of 23 | | | `logic`, RTL through Verilator around the model |
+| reset_test | 0 outputs | 0 | | | `logic`, RTL in Icarus |
+| flow_violations, flow_slack | 0, ≥ 0 ps | not built | | | `flow` bench (`signoff/pending`) |
+
+The transistor loop's overshoot on the 200 ps step was 18.1 ps at tt, 10.2 ps at ss and 51.7 ps at ff. At ff it
+settles in 36 cycles, inside the 40-cycle row but over the 34-cycle design aim (see "How the loop is held across
+corners"). The architecture's block budgets that are missed, while the rows they protect are met, are listed in
+`signoff/pending`: the `vbp` ripple at tt and ff, the ring's and the pumps' and bias's shares of the jitter, and the
+cold-lock total.
+
+Minutes of each bench at each corner, each one single-threaded ngspice process at a time. The model bench's are the
+CPU minutes it prints (`cpu_minutes`); the loop bench prints them too, but the runs above were timed by the wall
+clock, with up to eight runs sharing 8 cores; the deck benches are timed from their run folders.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `ring` | 5.7 | 6.2 | 5.9 |
+| `pump` | 4.9 | 4.8 | 5.1 |
+| `model` (with the model's own step) | 12.4 | 11.5 | 14.7 |
+| `loop` (wall clock) | 24.0 | 21.6 | 22.2 |
+| `logic` (no corners) | 5.0 | | |
+
+The wall time of `.ci/run` on a clean clone is recorded here after each such run.
 
 ## How the loop is held across corners
 
@@ -37,13 +86,16 @@ The integral pump therefore has a 3-bit code of 1 to 8 units (a unit is 3/128 of
 proportional current stays fixed at about half a tail current. The controller loads the code from a table of N and
 the band found, since the band found at a given N tells the process. The table (`model/pump_table.toml`) is written by
 `python3 -m baize.codes` from the model's fits at tt, ss and ff: each entry that a corner reaches takes the code whose
-two-pole damping lies nearest 1.2, with code 2 as the least. `rtl/pump_table.sv` is generated from it, and the loop
-bench and the model read the same file.
+two-pole damping lies nearest 1.3, with code 1 (two units) as the least. `rtl/pump_table.sv` is generated from it,
+and the loop bench and the model read the same file.
 
 The proportional kick is larger than the ring's linear range for the first cycles of the 200 ps step. At ff with a
 1 pF `vbp` capacitor a 200 ps error gave an 81 mV spike, beyond the 30 mV over which the ring slows as `vbp` rises,
-and the loop made no correction for five cycles with the least integral current. `vbp` now carries 2 pF, and the
-table never goes under 3 units.
+and the loop made no correction for five cycles with one unit of integral current. `vbp` now carries 2 pF. At ff the
+step still overshoots by about a quarter whatever the code: on the whole transistor loop, two units give 52 ps of
+overshoot and 36 cycles to settle, and three units 61 ps and 30 cycles but 2.01 dB of peaking in the model, so the
+table gives ff's band at N = 16 two units. The model's step, which follows the transistor loop within 3% there,
+settles in 52 cycles with one unit and 26 with four.
 
 ## The loop bench
 
@@ -57,11 +109,12 @@ a run that fits in 30 minutes a corner:
 2. A run of the whole PLL with the PFD held gives the first `fb` edge after the dividers' release and the reference
    chain's delay. The step run places the reference 200 ps after that edge, so the first error is 200 ps at every
    corner; the bench prints `initial_error_ps` and fails if it is off by more than 5 ps.
-3. The whole transistor loop runs 60 reference cycles at N = 16 with trap steps of at most 3 ps (50 a 6.4 GHz
+3. The whole transistor loop runs 60 reference cycles at N = 16 with trap steps of at most 2 ps (78 a 6.4 GHz
    cycle). It gives `final_error_ps` (the largest error over the last 10 cycles), `settle_cycles`, the overshoot and
    `power_mw` (supply power over the last 10 cycles).
 4. The model is fitted at the corner to its own transistor block runs, runs the same step from the same preset, and
-   gives `model_error_pct`.
+   gives `model_error_pct`. The ring's law in the band found and the pump's charges per pulse come from a transistor
+   run of single proportional kicks of both signs at that band's 6.4 GHz `vctrl` (`model/README.md`).
 
 The whole PLL's operating point does not converge in ngspice (the lock window's latches leave gmin and source
 stepping without a path), so the runs start with `uic` from the pump's and bias generator's joint operating point at
@@ -69,7 +122,8 @@ the preset `vctrl`. The reference is a smooth source with 20 ps edges into a kit
 driver, then two more kit inverters.
 
 The step run's largest time step was checked once at tt, on the design before `vbp` went to 2 pF, by running the same
-step with steps of at most 3, 2 and 1 ps. The errors did not agree within 0.5 ps, as they had on the first pump:
+step with steps of at most 3, 2 and 1 ps (that run also predates the initial conditions on the supplies, see
+`doc/failures.rst`). The errors did not agree within 0.5 ps, as they had on the first pump:
 
 | Cycle | 0 | 5 | 10 | 15 | 20 | 30 | 40 | 50 | Overshoot | Settling | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|

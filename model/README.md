@@ -144,11 +144,15 @@ and `fits.json` in the run folder keeps the whole set.
 
 ## Known limits
 
-The fit sees the ring's answer averaged over about 1 ns after each move of `vbp`, while a proportional kick is over
-in a few hundred ps. A 200 ps kick of 170 uA into `vbp` at tt in band 2 moves the transistor ring's phase by 0.83 of
-what the model gives when it raises `vbp`, and by 1.09 when it lowers it (0.89 and 1.12 for 118 uA at ss in band 0).
-The model therefore corrects the first cycles of a large phase step faster than the transistors do. Fitting `kp`
-and `kq` to kicks of both signs, instead of to held currents, is the next step here.
+The held run sees the ring's answer averaged over about 1 ns after each move of `vbp`, while a proportional kick is
+over in a few hundred ps. Fitted to held currents alone, a 200 ps kick of 170 uA into `vbp` at tt in band 2 moved the
+transistor ring's phase by 0.83 of what the model gave when it raised `vbp`, and by 1.09 when it lowered it. Only the
+band that 6.4 GHz uses takes the kick run's law, so the other bands, which the `.ac` figures use at N = 8 to 14, keep
+the held law. At ff the kick run's `kp` in band 4 is 13% below the held run's (-8.05 against -9.3 GHz/V), so the
+`.ac` damping at those N is likely overstated by about as much.
+
+With the kick law, the loop bench's `model_error_pct` on the 200 ps step at N = 16 came out 1.4% at tt, 2.6% at ss and
+2.4% at ff (loop bench runs at each corner, schematic against model).
 
 ## Phase-domain loop
 
@@ -176,7 +180,7 @@ resistor device to size them by.
 
 `python3 -m baize.model` runs at the corner in `BAIZE_CORNER` (tt by default), or at sign-off's corner through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It fits every block, prints the loop figures and the area, and exits
-non-zero when any run or fit fails. A corner takes 4 to 6 CPU minutes, most of it in the eight ring runs. `--step` adds the 200 ps phase step at N = 16 from the model's own preset, and
+non-zero when any run or fit fails. A corner took 12.4 CPU minutes at tt, 11.5 at ss and 14.7 at ff with `--step` (`cpu_minutes`), most of it in the eight ring runs, the kick run and the noise runs. `--step` adds the 200 ps phase step at N = 16 from the model's own preset, and
 `--fits build/model/tt/fits.json` takes the fits of an earlier run instead of fitting again, which runs the `.ac`
 and the step by hand in seconds. The loop bench calls `baize.model.step(where, fits, start)` with its transistor
 preset, which places the reference from the model's own first `fb` edge as the transistor run does and returns the

@@ -279,6 +279,13 @@ Ring over its jitter share (open)
    tail and loads on a node charge of only 9.5 fC. More node capacitance with proportionally more current buys about
    3 dB for each doubling of ring power.
 
+Ring kicks not linear at 125 C (open)
+   Sign-off runs the model bench at 125 C at every corner for the relock row. At tt and ff devices the jitter
+   estimate stopped there, because the ring's phase shift per unit charge from kicks of the two sizes on a stage
+   output differed by 117% at tt and 6% at ff (sign-off run of a clean clone). At ss, whose corner is 125 C, they agree.
+   The cause has not been looked into; the relock work, which needs the model at 125 C, comes with the standby
+   controller.
+
 Measurement code
 ----------------
 

@@ -25,10 +25,13 @@ SPICE and synthesisable SystemVerilog.
 
 Every row of `signoff/pll.limits.toml` at each corner. "Transistors" is the schematic netlist of every block on the
 kit's models, "model" the behavioural loop fitted at the same corner to that corner's transistor block runs, and
-"estimate" the model's noise budget. No layout has been drawn, so no figure is extracted. The figures come from the
-development runs of each bench at each corner on the design as committed: `signoff sim signoff/pll.toml ring|pump
---corner C` for the two decks, and `python3 -m baize.loop`, `python3 -m baize.model --step` and
-`python3 -m baize.logic bench` for the command benches, which sign-off runs in the same way.
+"estimate" the model's noise budget. No layout has been drawn, so no figure is extracted. The figures are those of the
+sign-off run `pll` of a clean clone (`.ci/run`), and the development runs of each bench at each corner
+(`signoff sim signoff/pll.toml ring|pump --corner C`, `python3 -m baize.loop`, `python3 -m baize.model --step` and
+`python3 -m baize.logic bench`) gave the same figures to the digits shown. The sign-off run also planted the three
+faults of `signoff/pll.toml` and each failed its row: `band_slice` stops the ring in band 7, so `band_overlap` has
+no value at any corner; `prop_legs` raises the model's peaking to 2.96, 3.00 and 3.88 dB at tt, ss and ff; and
+`search_compare` fails 21 logic cases.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -60,19 +63,25 @@ corners"). The architecture's block budgets that are missed, while the rows they
 `signoff/pending`: the `vbp` ripple at tt and ff, the ring's and the pumps' and bias's shares of the jitter, and the
 cold-lock total.
 
-Minutes of each bench at each corner, each one single-threaded ngspice process at a time. The model bench's are the
-CPU minutes it prints (`cpu_minutes`); the loop bench prints them too, but the runs above were timed by the wall
-clock, with up to eight runs sharing 8 cores; the deck benches are timed from their run folders.
+CPU minutes of each bench at each corner in the sign-off run of a clean clone (`.ci/run`), each bench one
+single-threaded ngspice process at a time. The command benches print `cpu_minutes`; the deck benches are timed from
+their run folders, and the logic bench by the sum of its cases.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `ring` | 5.7 | 6.2 | 5.9 |
-| `pump` | 4.9 | 4.8 | 5.1 |
-| `model` (with the model's own step) | 12.4 | 11.5 | 14.7 |
-| `loop` (wall clock) | 24.0 | 21.6 | 22.2 |
-| `logic` (no corners) | 5.0 | | |
+| `ring` | 5.3 | 5.7 | 5.6 |
+| `pump` | 4.4 | 4.2 | 4.8 |
+| `model` | 12.3 | 11.2 | 13.8 |
+| `loop` | 21.1 | 19.3 | 21.9 |
+| `logic` (no corners) | 4.6 | | |
 
-The wall time of `.ci/run` on a clean clone is recorded here after each such run.
+Sign-off also runs the model bench at each corner at 125 °C for the `relock` row, which it cannot yet print. There
+the bench stopped at tt and ff in the jitter estimate (`signoff/pending`, `model_at_125c`).
+
+In a fresh clone with an empty HOME, `.ci/run` took 64.0 minutes of wall time on 8 cores and ended with
+`SIGNOFF OPEN`, twice the 30 minutes that CI aims at. The rows took 29.5 minutes and the three planted faults 34.0
+minutes after them, since each fault reruns its row's bench at every corner: the ring bench, the model bench and the
+logic bench. The loop bench at each corner (about 21 CPU minutes) sets the rows' part.
 
 ## How the loop is held across corners
 

@@ -89,8 +89,7 @@ def simulate(where, name, text, minutes=15):
     return folder, log
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width)]
+bits = loop.bits
 
 
 def subckt_ports(text, name):

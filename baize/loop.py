@@ -7,11 +7,10 @@ import os
 import pathlib
 import re
 import sys
-import tomllib
 
 import numpy as np
 
-from . import corners, measure, spice, wave
+from . import corners, measure, spice, table, wave
 
 F_REF = 400e6
 T_REF = 1 / F_REF
@@ -32,7 +31,6 @@ CELLS = ["pfd_dff", "pump", "c1", "bias", "delay_cell", "band_bank", "outbuf", "
 KIT = ["INVx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 LEVELS = ["pfd.sp", "ring.sp", "pll.sp"]
 TOP = corners.ROOT / "spice" / "pll.sp"
-TAP = corners.ROOT / "spice" / "preset_tap.sp"
 TABLE = corners.ROOT / "model" / "pump_table.toml"
 KEEP = 58 / 64  # the band search keeps a bit at 58 counts of 64
 
@@ -90,18 +88,6 @@ def top_ports(path=TOP):
     return match[1].split()
 
 
-def tap_ratio(path=TAP):
-    """The preset tap's resistor ratio, a first guess of its voltage as a share of vdd."""
-    text = pathlib.Path(path).read_text()
-    values = {}
-    for name in ("Rtap_top", "Rtap_bottom"):
-        match = re.search(rf"(?mi)^{name}\s+\S+\s+\S+\s+{{?\s*([0-9.]+[a-z]*)\s*\*\s*rscale\s*}}?", text)
-        if not match:
-            raise LoopError(f"{path}: no {name} scaled by rscale")
-        values[name] = spice.number(match[1])
-    return values["Rtap_bottom"] / (values["Rtap_top"] + values["Rtap_bottom"])
-
-
 def preset_voltage(where):
     """vctrl with preset high, from the operating point of the preset tap loaded by C1 and the bias generator."""
     lines = ["* baize-clock preset tap", f'.include "{where.header}"', f'.include "{where.netlist}"',
@@ -120,13 +106,9 @@ def preset_voltage(where):
 def pump_code(n, band, path=TABLE):
     """The integral pump code that the register block's table gives for N and the band found."""
     try:
-        table = tomllib.loads(pathlib.Path(path).read_text())["code"]
-        codes = table[str(n)]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise LoopError(f"{path}: no code table for N = {n}: {error}") from None
-    if len(codes) != 8 or not all(isinstance(code, int) and 0 <= code <= 7 for code in codes):
-        raise LoopError(f"{path}: the codes for N = {n} are not eight integers from 0 to 7: {codes}")
-    return codes[band]
+        return table.load(path)[n][band]
+    except table.TableError as error:
+        raise LoopError(str(error)) from None
 
 
 def ratio_code(n):

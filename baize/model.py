@@ -9,15 +9,14 @@ import re
 import resource
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
-from . import corners, fits, loop, measure, spice, wave
+from . import corners, fits, loop, measure, spice, table, wave
 
 MODEL = corners.ROOT / "model"
 TABLE = MODEL / "pump_table.toml"
-RATIOS = (8, 10, 12, 14, 16)
+RATIOS = table.RATIOS
 KEEP = 58 / 64  # the band search keeps a bit at 58 counts of 64
 HALF_POWER_DB = -10 * math.log10(2)
 
@@ -85,17 +84,9 @@ def choose_band(preset_frequencies, target):
 
 def load_table(path=TABLE):
     try:
-        table = tomllib.loads(pathlib.Path(path).read_text())["code"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise ModelError(f"{path}: no pump code table ({error})") from None
-    found = {}
-    for n in RATIOS:
-        codes = table.get(str(n))
-        if not isinstance(codes, list) or len(codes) != fits.BANDS or not all(
-                isinstance(code, int) and 0 <= code < fits.CODES for code in codes):
-            raise ModelError(f"{path}: N = {n} needs {fits.BANDS} codes from 0 to {fits.CODES - 1}, not {codes!r}")
-        found[n] = codes
-    return found
+        return table.load(path)
+    except table.TableError as error:
+        raise ModelError(str(error)) from None
 
 
 # phase-domain loop
@@ -151,10 +142,10 @@ def lock_vctrl(result, band, target, points=251):
     return (low + high) / 2
 
 
-def loop_values(result, table, n):
+def loop_values(result, codes, n):
     target = n * loop.F_REF
     band = choose_band([fit.f0 for fit in result.bands], target)
-    code = table[n][band]
+    code = codes[n][band]
     vctrl = lock_vctrl(result, band, target)
     fit = result.bands[band]
     pump = result.pump
@@ -238,10 +229,10 @@ def second_order(zeta, fn):
     return bw, 10 * math.log10(peak)
 
 
-def loop_figures(folder, result, table, report=print):
+def loop_figures(folder, result, codes, report=print):
     figures = {}
     for n in RATIOS:
-        values = loop_values(result, table, n)
+        values = loop_values(result, codes, n)
         frequency, gain_db = closed_loop(folder, values)
         zeta, fn = values.natural()
         figures[n] = (bandwidth(frequency, gain_db), peaking(gain_db))
@@ -422,12 +413,12 @@ def jitter(where, result, values, report=print):
     return found
 
 
-def model_preset(result, table):
+def model_preset(result, codes):
     """Band, code, vctrl and bias state at 6.4 GHz on the model itself, for a step run by hand."""
     target = loop.F_TARGET
     band = choose_band([fit.f0 for fit in result.bands], target)
     vctrl = lock_vctrl(result, band, target)
-    return loop.Preset(band, table[loop.N][band], vctrl, {"vbp": result.bias.map("vbp", vctrl), "vbn": result.bias.map("vbn", vctrl)})
+    return loop.Preset(band, codes[loop.N][band], vctrl, {"vbp": result.bias.map("vbp", vctrl), "vbn": result.bias.map("vbn", vctrl)})
 
 
 # bench
@@ -444,7 +435,7 @@ def main(argv=None):
                         help="take the fits from the fits.json of an earlier run instead of fitting again (by hand only)")
     args = parser.parse_args(argv)
     where = loop.setup(kind="model")
-    table = load_table()
+    codes = load_table()
 
     if args.fits:
         try:
@@ -455,7 +446,7 @@ def main(argv=None):
         result = fits.fit(where)
         (where.folder / "fits.json").write_text(json.dumps(result.to_json(), indent=1))
 
-    loop_figures(where.folder, result, table)
+    loop_figures(where.folder, result, codes)
 
     texts = [pathlib.Path(where.netlist).read_text()] + [(corners.ROOT / "spice" / level).read_text() for level in loop.LEVELS]
     fins, farad, total = area(texts)
@@ -470,10 +461,10 @@ def main(argv=None):
     print(f"cold_lock_cal_fail = {failed}")
     print(f"cold_lock_ns = {cold_ns:.1f}")
 
-    jitter(where, result, loop_values(result, table, loop.N))
+    jitter(where, result, loop_values(result, codes, loop.N))
 
     if args.step:
-        start = model_preset(result, table)
+        start = model_preset(result, codes)
         errors = step(where, result, start, library)
         print(f"model_band = {start.band}")
         print(f"model_code = {start.code}")

@@ -173,15 +173,15 @@ Damping moved with the band found
 
 Peaking at ff once the model took the kick law
    With the ring's gain to ``vbp`` fitted to single kicks (-8.05 GHz/V in band 4 at ff, 13% under the held run's),
-   the model read 2.01 dB of peaking at ff and N = 16 with three units of integral current, over the 2 dB row, and the
-   whole transistor loop overshot the 200 ps step by 61 ps and settled in 30 cycles. The table now aims at a two-pole
+   the model bench at ff read 2.01 dB of peaking at N = 16 with three units of integral current, over the 2 dB row,
+   and the loop bench at ff (schematic) overshot the 200 ps step by 61 ps and settled in 30 cycles. The table now aims at a two-pole
    zeta of 1.3 with two units as the least, which gives ff's band at N = 16 two units: the transistor loop then
    overshoots by 52 ps and settles in 36 cycles, inside the 40-cycle row but over the 34-cycle design aim. The
-   overshoot stays near a quarter of the step at every code, and the model's step gives it with the ring's bend
-   removed as well (46 ps with two units), which points to the loop's extra poles rather than the kicks' size; that
-   has not been tested apart. No
-   change that holds both 34 cycles and 1.8 dB at ff has been found; a larger ``vbp`` capacitor moved neither figure
-   in the model (1.5 and 2 times: 35 cycles, 1.51 to 1.55 dB).
+   overshoot stays near a quarter of the step at every code. In development runs of the model's step and ``.ac`` on
+   the ff fits, changed by hand outside the benches, the overshoot stayed with the ring's bend removed (46 ps with two
+   units), which points to the loop's extra poles rather than the kicks' size; that has not been tested apart. No
+   change that holds both 34 cycles and 1.8 dB at ff has been found: in the same runs a ``vbp`` capacitor 1.5 and 2
+   times larger gave 35 cycles and 1.51 to 1.55 dB.
 
 Loop bench
 ----------
@@ -200,8 +200,8 @@ Step run started with the pump unsettled
 Step run started with the proportional source off
    With ``uic`` ngspice starts every node that has no initial condition at 0 V, the supplies included. The pump's
    proportional source gate sits on 100 fF to VDD behind a one-fin pass, so it started a whole supply above its
-   operating point and came back over several nanoseconds. At ss it was still at 0.65 V (against 0.40 V) at the first
-   comparison, the first two DN pulses moved ``vbp`` down instead of up, and the error grew from -200 to -215 ps before
+   operating point and came back over several nanoseconds. In a rerun of the loop bench's ss step deck with more nodes
+   saved (schematic), it was still at 0.65 V (against 0.40 V) at the first comparison, the first two DN pulses moved ``vbp`` down instead of up, and the error grew from -200 to -215 ps before
    the loop turned, which the model's first cycles could not follow (43% apart at ss). The step runs now give the
    supplies and every static control an initial condition at its own level.
 
@@ -228,7 +228,9 @@ The ring's answer to a kick bends over
    At tt in band 2, raising ``vbp`` by 20 mV slows the ring by 0.12 GHz while lowering it by 20 mV speeds it up by
    0.22 GHz, and the slowing turns around about 30 mV up. A large DN kick of the proportional pump therefore does
    little, and a linear law put the ring's gain to ``vbp`` 30 to 40% wrong. The model's oscillator carries a bend
-   term fitted to kicks of both signs. No design change has been made.
+   term fitted to kicks of both signs. No design change has been made. With the law fitted to held currents, the loop
+   bench's ``model_error_pct`` read 26.7% at tt, 36.2% at ss and 16.8% at ff (development runs); with the band's law
+   and the pump's charges from the kick run it reads 1.4%, 2.6% and 2.4% (sign-off run of a clean clone).
 
 The ring settles for nanoseconds after it starts
    At ss, band 4 speeds up by 2.8% over about 2 ns after the ring starts, as the off band-bank plates recover through

@@ -52,8 +52,9 @@ Nout_tail2 out_tail_mid vbn vss vss nmos_lvt l=20n nfin=96
 * nonlinearly, faster instead of slower, and the transistor loop drifted away.
 * With 1 pF a 200 ps error still gave an 81 mV spike at ff, past the 30 mV over
 * which the ring slows as vbp rises, and the loop at ff made no correction for five
-* cycles. 2 pF halves the spike and puts the pole at 97 MHz (tt) and 51 MHz (ss).
-Cvbp vbp vss {2p*cscale} $ with 1/gm of 820 ohm at tt, the third pole at 97 MHz
+* cycles. 2 pF halves the spike and puts the pole at 94 MHz (tt) and 51 MHz (ss), from
+* the 1/gm that the model bench fits: 843 ohm at tt and 1288 ohm at ss.
+Cvbp vbp vss {2p*cscale} $ third pole at 94 MHz at tt, over 3 times the loop bandwidth (24 to 29 MHz)
 
 * wire loads
 Cw_ref ref vss {cwire}

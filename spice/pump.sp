@@ -4,10 +4,10 @@
 * switch drivers
 * Each PFD output passes two inverters of the same size, so the four paths have the
 * same stages. The up and dn drives carry the integral and proportional switches
-* (128 fins), and up_b and dn_b the steering switches and dummies (118 fins).
+* (122 fins), and up_b and dn_b the steering switches and dummies (109 fins).
 Nup_in_n up_mid up vss vss nmos_lvt l=20n nfin=4 $ the PFD sees 8 fins instead of 40 to 56
 Nup_in_p up_mid up vdd vdd pmos_lvt l=20n nfin=4
-Nup_out_n up_drive up_mid vss vss nmos_lvt l=20n nfin=20
+Nup_out_n up_drive up_mid vss vss nmos_lvt l=20n nfin=20 $ fanout of 6 into the switch gates, 5 from the 4-fin stage
 Nup_out_p up_drive up_mid vdd vdd pmos_lvt l=20n nfin=20
 Nup_b_in_n up_b_mid up_b vss vss nmos_lvt l=20n nfin=4
 Nup_b_in_p up_b_mid up_b vdd vdd pmos_lvt l=20n nfin=4

@@ -61,31 +61,26 @@ def test_the_deck_drives_every_code_bit_of_the_top():
 
 def test_pump_code_comes_from_the_table(tmp_path):
     table = tmp_path / "table.toml"
-    table.write_text("[code]\n16 = [7, 6, 5, 4, 3, 2, 1, 0]\n8 = [0, 1, 2, 3, 4, 5, 6, 7]\n")
+    rows = {8: [0, 1, 2, 3, 4, 5, 6, 7], 10: [1] * 8, 12: [2] * 8, 14: [3] * 8, 16: [7, 6, 5, 4, 3, 2, 1, 0]}
+    table.write_text("[code]\n" + "".join(f"{n} = {row}\n" for n, row in rows.items()))
     assert loop.pump_code(16, 1, table) == 6
     assert loop.pump_code(8, 1, table) == 1
-    with pytest.raises(loop.LoopError):
-        loop.pump_code(12, 1, table)
-    table.write_text("[code]\n16 = [7, 6, 5]\n")
+    assert loop.pump_code(12, 5, table) == 2
+    rows[16] = [7, 6, 5]
+    table.write_text("[code]\n" + "".join(f"{n} = {row}\n" for n, row in rows.items()))
     with pytest.raises(loop.LoopError):
         loop.pump_code(16, 1, table)
-
-
-def test_the_preset_tap_ratio_is_read_from_its_block(tmp_path):
-    block = tmp_path / "preset_tap.sp"
-    block.write_text("Rtap_top head tap {1.5k*rscale}\nRtap_bottom tap foot {0.5k*rscale}\n")
-    assert loop.tap_ratio(block) == pytest.approx(0.25)
-    block.write_text("Rtap_top head tap 1.5k\n")
     with pytest.raises(loop.LoopError):
-        loop.tap_ratio(block)
+        loop.pump_code(16, 1, tmp_path / "absent.toml")
 
 
 def test_the_preset_voltage_is_simulated_from_the_block(tmp_path, monkeypatch):
     # The loop bench and the model take the preset from the tap block's own operating point, not from a number.
+    # At tt its 1.41k/0.63k divider gives 0.216 V, and the drops of its head and foot switches lift it a little.
     monkeypatch.setenv("BAIZE_CORNER", "tt")
     where = loop.setup(environ={"BAIZE_CORNER": "tt"}, kind="test")
     vctrl = loop.preset_voltage(where)
-    assert 0.95 * loop.tap_ratio() * 0.7 < vctrl < 1.1 * loop.tap_ratio() * 0.7
+    assert 0.21 < vctrl < 0.24
 
 
 def test_reference_edge_is_twenty_picoseconds():

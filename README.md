@@ -86,10 +86,11 @@ logic bench. The loop bench at each corner (about 21 CPU minutes) sets the rows'
 ## How the loop is held across corners
 
 The self-biased product zeta*wn holds by itself: the proportional current follows the ring's tail current and its
-kick lands on the 1/gm of `vbp`, so zeta*wn came out at 4.1 to 4.6e7 /s at tt, ss and ff. The natural frequency does
-not, because wn^2 = I_int*Kc/(N*C1) follows the ring's node capacitance, and that is set by the band the search finds:
-6.4 GHz lands in band 0 at ss, band 2 at tt and band 4 or 5 at ff. The first loop, with one pump code everywhere,
-overshot 32% at ff and not at all at ss.
+kick lands on the 1/gm of `vbp`, so zeta*wn came out at 4.1 to 4.6e7 /s at tt, ss and ff on the first loop (from its
+review, R19 in `doc/design_review.rst`). The natural frequency does not hold, because wn^2 = I_int*Kc/(N*C1) follows the
+ring's node capacitance, and that is set by the band the search finds: 6.4 GHz lands in band 0 at ss, band 2 at tt
+and band 4 at ff (loop bench, schematic). The first loop, with one pump code everywhere, overshot 32% at ff and not at
+all at ss (whole transistor loop, same review).
 
 The integral pump therefore has a 3-bit code of 1 to 8 units (a unit is 3/128 of the ring's tail current), while the
 proportional current stays fixed at about half a tail current. The controller loads the code from a table of N and
@@ -100,11 +101,14 @@ and the loop bench and the model read the same file.
 
 The proportional kick is larger than the ring's linear range for the first cycles of the 200 ps step. At ff with a
 1 pF `vbp` capacitor a 200 ps error gave an 81 mV spike, beyond the 30 mV over which the ring slows as `vbp` rises,
-and the loop made no correction for five cycles with one unit of integral current. `vbp` now carries 2 pF. At ff the
-step still overshoots by about a quarter whatever the code: on the whole transistor loop, two units give 52 ps of
-overshoot and 36 cycles to settle, and three units 61 ps and 30 cycles but 2.01 dB of peaking in the model, so the
-table gives ff's band at N = 16 two units. The model's step, which follows the transistor loop within 3% there,
-settles in 52 cycles with one unit and 26 with four.
+and the loop made no correction for five cycles with one unit of integral current (loop bench development run,
+schematic). `vbp` now carries 2 pF. At ff the
+step still overshoots by about a quarter whatever the code. In development runs of the loop bench at ff (schematic),
+two units gave 52 ps of overshoot and 36 cycles to settle, and three units 61 ps and 30 cycles; the model bench at ff
+read 2.01 dB of peaking with three units and 1.48 dB with two. The table therefore gives ff's band at N = 16 two
+units. The model's step (`baize.model.step` on the ff fits of the model bench, with the code set by hand; a
+development run outside the benches), which follows the transistor loop within 3% there, settles in 52 cycles with
+one unit and 26 with four.
 
 ## The loop bench
 

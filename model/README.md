@@ -146,10 +146,11 @@ and `fits.json` in the run folder keeps the whole set.
 
 The held run sees the ring's answer averaged over about 1 ns after each move of `vbp`, while a proportional kick is
 over in a few hundred ps. Fitted to held currents alone, a 200 ps kick of 170 uA into `vbp` at tt in band 2 moved the
-transistor ring's phase by 0.83 of what the model gave when it raised `vbp`, and by 1.09 when it lowered it. Only the
+transistor ring's phase by 0.83 of what the model gave when it raised `vbp`, and by 1.09 when it lowered it (a
+development kick run at tt, schematic against model). Only the
 band that 6.4 GHz uses takes the kick run's law, so the other bands, which the `.ac` figures use at N = 8 to 14, keep
-the held law. At ff the kick run's `kp` in band 4 is 13% below the held run's (-8.05 against -9.3 GHz/V), so the
-`.ac` damping at those N is likely overstated by about as much.
+the held law. In the model bench at ff the kick run's `kp` in band 4 is 13% below the held run's (-8.05 against
+-9.3 GHz/V), so the `.ac` damping at those N is likely overstated by about as much.
 
 With the kick law, the loop bench's `model_error_pct` on the 200 ps step at N = 16 came out 1.4% at tt, 2.6% at ss and
 2.4% at ff (loop bench runs at each corner, schematic against model).

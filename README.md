@@ -63,25 +63,27 @@ corners"). The architecture's block budgets that are missed, while the rows they
 `signoff/pending`: the `vbp` ripple at tt and ff, the ring's and the pumps' and bias's shares of the jitter, and the
 cold-lock total.
 
-CPU minutes of each bench at each corner in the sign-off run of a clean clone (`.ci/run`), each bench one
-single-threaded ngspice process at a time. The command benches print `cpu_minutes`; the deck benches are timed from
-their run folders, and the logic bench by the sum of its cases.
+Minutes of each bench at each corner in two sign-off runs of clean clones (`.ci/run`), each bench one
+single-threaded ngspice process at a time, with up to eight benches sharing 8 cores. The command benches print
+`cpu_minutes`; the deck benches are timed by the wall clock from their run folders, and the logic bench by the sum of its cases.
+The two runs gave the same figures, but the second took 38 to 50% more time for the same work, so the time depends
+on what shares the machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `ring` | 5.3 | 5.7 | 5.6 |
-| `pump` | 4.4 | 4.2 | 4.8 |
-| `model` | 12.3 | 11.2 | 13.8 |
-| `loop` | 21.1 | 19.3 | 21.9 |
-| `logic` (no corners) | 4.6 | | |
+| `ring` | 5.3, 7.3 | 5.7, 7.9 | 5.6, 7.8 |
+| `pump` | 4.4, 6.6 | 4.2, 6.4 | 4.8, 7.0 |
+| `model` | 12.3, 17.0 | 11.2, 15.6 | 13.8, 19.4 |
+| `loop` | 21.1, 30.5 | 19.3, 28.2 | 21.9, 31.5 |
+| `logic` (no corners) | 4.6, 6.6 | | |
 
 Sign-off also runs the model bench at each corner at 125 °C for the `relock` row, which it cannot yet print. There
 the bench stopped at tt and ff in the jitter estimate (`signoff/pending`, `model_at_125c`).
 
-In a fresh clone with an empty HOME, `.ci/run` took 64.0 minutes of wall time on 8 cores and ended with
-`SIGNOFF OPEN`, twice the 30 minutes that CI aims at. The rows took 29.5 minutes and the three planted faults 34.0
-minutes after them, since each fault reruns its row's bench at every corner: the ring bench, the model bench and the
-logic bench. The loop bench at each corner (about 21 CPU minutes) sets the rows' part.
+In fresh clones with an empty HOME, `.ci/run` took 64.0 and 71.0 minutes of wall time on 8 cores and ended with
+`SIGNOFF OPEN` both times, over twice the 30 minutes that CI aims at. The rows took 29.5 and 42.6 minutes and the three
+planted faults 34.0 and 27.5 minutes after them, since each fault reruns its row's bench at every corner: the ring
+bench, the model bench and the logic bench. The loop bench at each corner (21 to 32 CPU minutes) sets the rows' part.
 
 ## How the loop is held across corners
 

@@ -24,14 +24,16 @@ PRESETS = {"tt": (2, 0.216), "ss": (0, 0.205), "ff": (5, 0.212)}
 # kicked transient
 RUN_AT = 0.1e-9
 DIVIDER_RELEASE = 2.0e-9
-FIRST_KICK = 2.5e-9
+# The ring's bias settles with a time constant of about 1.5 ns at 125 C, so the kicks wait for it.
+FIRST_KICK = 8e-9
 MAX_STEP = 0.75e-12  # 208 steps a 6.4 GHz cycle
 STEPS_PER_CYCLE = 200
 KICK_RISE = 1e-12
 KICK_FLAT = 2e-12
 KICK_CYCLES = 4  # from kick to kick, plus an equal share of the cycle
 SETTLE = 2.5  # cycles from a kick to its reading window
-PERIOD_RUN = 3.5e-9
+PERIOD_RUN = FIRST_KICK + 1e-9
+STEADY = 5e-4  # largest change of the period between the two halves of its reading
 
 # The ring's nodes hold only about 10 fC of charge swing (37 fF over 0.27 V at tt), and the tail node 2 fC, so the
 # kicks stay well under a fC. A 1.5 fC kick moved an output node by 40 mV and an edge by 4.6 ps.
@@ -372,7 +374,8 @@ def linearity(phase, sensitivity, charges, isf):
     repeats = np.flatnonzero(charges[1:] > 1.5 * charges[:-1]) + 1
     if repeats.size == 0:
         raise NoiseError("no kick is repeated at a larger charge")
-    small = sensitivity[repeats - 1] + isf.slope(phase[repeats - 1]) * (phase[repeats] - phase[repeats - 1])
+    apart = np.mod(phase[repeats] - phase[repeats - 1] + np.pi, 2 * np.pi) - np.pi
+    small = sensitivity[repeats - 1] + isf.slope(phase[repeats - 1]) * apart
     return float(np.sum(sensitivity[repeats] * small) / np.sum(small ** 2) - 1)
 
 
@@ -468,6 +471,19 @@ class KickResult:
     kicks: list
 
 
+def steady_period(rises, limit=STEADY):
+    """Mean period of a run of rising edges, which must not drift between its first and second half."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.size < 8:
+        raise NoiseError(f"the ring gave {rises.size} rising edges in the last 3 ns of its period run, so it does not oscillate")
+    half = rises.size // 2
+    first = (rises[half] - rises[0]) / half
+    second = (rises[-1] - rises[half]) / (rises.size - 1 - half)
+    if abs(second - first) > limit * first:
+        raise NoiseError(f"the ring's period still moves by {(second - first) / first * 100:.3f}% before the first kick")
+    return (rises[-1] - rises[0]) / (rises.size - 1)
+
+
 def kicked_ring(where, clock, *, band, vctrl):
     """The ISF of a ring output node and a tail node, and the first stage's bias points over one cycle."""
     stage = StageNets.find(RING.read_text())
@@ -479,10 +495,7 @@ def kicked_ring(where, clock, *, band, vctrl):
     clock.run("period", wrap(where, body, control, f"ring period, band {band}, vctrl {vctrl:g} V", kit), folder)
     data = wave.read(folder / "waves.txt", save)
     rises = both_crossings(data["time"], data["v(quiet_ring_p)"] - data["v(quiet_ring_n)"])[0]
-    rises = rises[rises > FIRST_KICK - 1e-9]
-    if rises.size < 4:
-        raise NoiseError(f"the ring gave {rises.size} cycles in the last ns of its period run, so it does not oscillate")
-    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    period = steady_period(rises[rises > FIRST_KICK - 2e-9])
 
     kicks = schedule(period)
     stop = kicks[-1].start + (KICK_CYCLES + 1) * period

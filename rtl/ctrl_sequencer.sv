@@ -1,9 +1,10 @@
 // Start-up sequencer and binary band search, clocked from the reference.
 // After the bias and preset waits, each band bit from the top down is set, the dividers are
 // reset while the ring settles, and fb edges are counted over COUNT_CYCLES reference cycles.
-// A bit is kept while the slower band still counts KEEP_COUNT, a fourth count checks the band
-// found against the CAL_LOW and CAL_HIGH bounds, and the loop is then released with the pump
-// code from the table. Every wait is bounded and a failure parks the sequencer with cal_fail.
+// A bit is kept while the slower band still counts KEEP_COUNT. The band found is checked against
+// the CAL_LOW and CAL_HIGH bounds on the count it already made, or on a fourth count when it is
+// band 0, which no step counts, and the loop is then released with the pump code from the table.
+// Every wait is bounded and a failure parks the sequencer with cal_fail.
 module ctrl_sequencer #(
   parameter int BIAS_CYCLES = 20,
   parameter int PRESET_CYCLES = 40,
@@ -52,6 +53,11 @@ module ctrl_sequencer #(
   logic [7:0] total;
   logic [2:0] trial;
   logic expired;
+  logic keep;
+  logic [7:0] found;
+  logic found_valid;
+  logic [7:0] checked;
+  logic check_now;
 
   // count saturates, so a very fast band can never wrap into range
   assign sum = {1'b0, count} + {1'b0, fb_delta};
@@ -59,6 +65,11 @@ module ctrl_sequencer #(
 
   assign trial = 3'b100 >> step;
   assign expired = timer == '0;
+  assign keep = total >= 8'(KEEP_COUNT);
+
+  // The band found is the last band kept, with the lower bits clear, so its count is already in.
+  assign check_now = step == 2'd3 || (step == 2'd2 && (keep || found_valid));
+  assign checked = step == 2'd3 || keep ? total : found;
 
   assign searching = state == PRESET || state == SETTLE || state == START || state == COUNT;
   assign detect = state == ACQUIRE || state == LOCKED;
@@ -69,6 +80,8 @@ module ctrl_sequencer #(
       timer <= TIMER_BITS'(BIAS_CYCLES - 1);
       step <= '0;
       count <= '0;
+      found <= '0;
+      found_valid <= 1'b0;
       band <= '0;
       ratio <= RATIO_RESET;
       code <= '0;
@@ -84,6 +97,7 @@ module ctrl_sequencer #(
       state <= PRESET;
       timer <= TIMER_BITS'(PRESET_CYCLES - 1);
       step <= '0;
+      found_valid <= 1'b0;
       band <= '0;
       ratio <= ratio_setting;
       preset <= 1'b1;
@@ -133,12 +147,18 @@ module ctrl_sequencer #(
           count <= total;
           if (expired) begin
             if (step != 2'd3) begin
-              band <= (total >= 8'(KEEP_COUNT) ? band : band & ~trial) | (trial >> 1);
+              band <= (keep ? band : band & ~trial) | (trial >> 1);
+              if (keep) begin
+                found <= total;
+                found_valid <= 1'b1;
+              end
+            end
+            if (!check_now) begin
               step <= step + 2'd1;
               state <= SETTLE;
               timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
               divrst <= 1'b1;
-            end else if (total < cal_low || total > cal_high) begin
+            end else if (checked < cal_low || checked > cal_high) begin
               // park with vctrl on the tap, since no band can reach the target
               state <= FAILED;
               cal_fail <= 1'b1;

@@ -139,6 +139,31 @@ def test_linearity_of_two_kick_sizes():
         noise.linearity(phase, sensitivity, np.full(16, 1e-16), isf)
 
 
+def test_linearity_across_the_cycle_end():
+    # the last repeat, 0.04 rad on, lands past 2 pi and reads its phase near zero
+    phase = np.repeat(2 * np.pi * np.arange(8) / 8 + 0.75, 2) + np.tile([0.0, 0.04], 8)
+    charges = np.tile([1e-16, 2e-16], 8)
+    isf = noise.Isf.fit(phase, np.cos(phase), 2)
+    wrapped = np.mod(phase, 2 * np.pi)
+    assert wrapped[15] < wrapped[14]
+    sensitivity = np.cos(phase) * np.where(charges > 1e-16, 1.1, 1.0)
+    assert noise.linearity(wrapped, sensitivity, charges, isf) == pytest.approx(0.1, abs=2e-3)
+    assert noise.linearity(wrapped, np.cos(phase), charges, isf) == pytest.approx(0.0, abs=2e-3)
+
+
+def test_steady_period():
+    period = 156e-12
+    rises = 5e-9 + period * np.arange(19)
+    assert noise.steady_period(rises) == pytest.approx(period, rel=1e-12)
+    drifting = 5e-9 + np.cumsum(np.linspace(period, 1.002 * period, 19))
+    with pytest.raises(noise.NoiseError, match="still moves"):
+        noise.steady_period(drifting)
+    with pytest.raises(noise.NoiseError, match="still moves"):
+        noise.steady_period(drifting[::-1][0] - (drifting - drifting[0])[::-1])
+    with pytest.raises(noise.NoiseError, match="does not oscillate"):
+        noise.steady_period(rises[:5])
+
+
 def test_isf_slope():
     isf = noise.Isf(np.array([0.1, 0.8, 0.0, 0.0, 0.2]), 1.0)
     phase = np.linspace(0, 2 * np.pi, 9)

@@ -31,15 +31,16 @@ register = "STATUS"
 expect = 0x01
 mask = 0x0f
 
-# the release comes at 937.5 ns and the time-out 400 cycles later
+# Band 7 is the last band kept, so its count stands as the check: the release comes at 745 ns
+# and the time-out 400 cycles later, at 1745 ns.
 [[check]]
-at_ns = 1900
+at_ns = 1700
 cal_fail = 0
 hold = 0
 band = 7
 
 [[check]]
-from_ns = 1950
+from_ns = 1800
 to_ns = 2200
 cal_fail = 1
 locked = 0
@@ -56,7 +57,8 @@ locked = 1
 cal_fail = 0
 band = 7
 
+# the restart from the write takes the preset wait, three counts and the lock count
 [[check]]
 from_ns = 0
-to_ns = 3100
+to_ns = 2900
 locked = 0

@@ -43,21 +43,24 @@ The sequence below runs from reset. All counts are reference cycles of 2.5 ns, a
 | Reset synchronizer | 2 | `preset`, `isolate`, `hold`, `divrst` and `run` high, `band` 0 |
 | Bias wait | 20 | as in reset |
 | Preset wait | 40 | as in reset, `vctrl` settles on the tap |
-| Band bit 2, 1, 0, then the final count | 4 × 77 | `band` with the bit under test set, `divrst` high for 8 cycles while the ring settles, then low for 5 + 64 |
+| Band bit 2, 1, 0, and a fourth count when the search ends on band 0 | 3 × 77, or 4 × 77 | `band` with the bit under test set, `divrst` high for 8 cycles while the ring settles, then low for 5 + 64 |
 | Release | 1 | `preset` and `isolate` low, `divrst` high, `code` loaded from the table |
 | Lock wait | up to 400 | `hold` and `divrst` low on the same edge, `locked` rises on lock |
 
 A bit is kept when its count reaches 58, so the band found is the slowest band whose preset frequency is at least
 58/64 of the target. For example, on the tt band table at N = 16 (6.43 GHz in band 2, 5.21 GHz in band 3) the counts
 are about 43 for band 4 (refused), 64 for band 2 (kept) and 52 for band 3 (refused), so the search ends on band 2. The counter waits 5 cycles after each
-release because the sampler is three flops deep and the window should open after the first `fb` edge. The final
-count must lie in CAL_LOW..CAL_HIGH (48..102 at reset), or `cal_fail` rises at once and the loop stays parked on the
-tap. Otherwise the loop is released, and `cal_fail` rises if lock has not come 400 cycles (1 us) later, with the loop
+release because the sampler is three flops deep and the window should open after the first `fb` edge. The band found
+is the last band kept, with the lower bits clear, so the step that kept it has already counted it, and that count is
+the one checked. Only band 0 is never counted by a step, so a search that keeps no bit counts band 0 a fourth time.
+The count checked must lie in CAL_LOW..CAL_HIGH (48..102 at reset), or `cal_fail` rises at once and the loop stays
+parked on the tap. Otherwise the loop is released, and `cal_fail` rises if lock has not come 400 cycles (1 us) later, with the loop
 left running. The count saturates at 255, so a band far too fast can never wrap into range.
 
-In the smoke run, where `fb` already tracks the reference and `rst_n` rises at 11.25 ns, `preset` falls at 935.0 ns,
-`hold` at 937.5 ns, and `locked` rises at 985.0 ns. A cold lock therefore spends 50 ns on the bias, 100 ns on the
-preset and 770 ns on the search before the loop's own settling, against the specification's 2 us.
+In the smoke run (`make logic-smoke`), where `fb` already tracks the reference and `rst_n` rises at 11.25 ns, the
+search keeps every bit and ends on band 7, `preset` falls at 742.5 ns, `hold` at 745.0 ns, and `locked` rises at
+792.5 ns. A cold lock therefore spends 50 ns on the bias, 100 ns on the preset and 577.5 ns on the search (770 ns
+when it ends on band 0) before the loop's own settling, against the specification's 2 us.
 
 Lock is 16 cycles in a row with `early` low and exactly one `fb` edge. Once locked, 4 cycles in a row with `early` high,
 or a running slip of 2 edges between `fb` and the reference, drop `locked` and start the 400-cycle wait again. The

@@ -20,11 +20,22 @@ loop: install
 model: install
 	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.model --step
 
+# each block's shortest bench at the crossings of the specification's ranges, then the drift run; not in CI
+# (about 2.5 CPU hours on two cores; finished runs under build/crossings are kept)
+.PHONY: crossings
+crossings: install
+	$(PYTHON) -m baize.crossings
+
 noise: install
 	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.noise
 
 signoff:
 	signoff run signoff/pll.toml
+
+# every margin at cwire = 0.15 and 0.30 fF into doc/wire_loads.rst; not in CI (about 7 CPU hours on three cores)
+.PHONY: wireloads
+wireloads: install
+	$(PYTHON) -m baize.wireloads
 
 # the pump-code table from the model's fits at the three corners (run make model at each first)
 table: install
@@ -52,6 +63,11 @@ logic: install
 
 logic-smoke: install
 	$(PYTHON) -m baize.logic smoke
+
+# pll_ctrl through the stock OpenROAD flow into build/flow/run, timed at the slow and fast corners
+.PHONY: flow
+flow: install
+	$(PYTHON) -m baize.flow
 
 clean:
 	rm -rf build

@@ -258,6 +258,14 @@ Reset from time zero was not seen
    clock edge, and the first reset test counted 23 unknown bits. The testbench now asserts ``rst_n`` as an edge after
    every input is driven.
 
+A fourth count on every search
+   The search counted each of the three bits and then counted the band found a fourth time to check it against the
+   calibration bounds, so the search took 770 ns of the 960 ns cold-lock budget, which gives it 570 ns. The band found
+   is the last band kept with its lower bits clear, which is exactly the band that the step keeping it counted, so
+   that count is now the one checked. Only band 0 is never counted by a step, so a search that keeps no bit still
+   counts it. With the fits of the last sign-off run, the model's cold lock fell from 1134 to 939 ns at tt and from
+   1036 to 846 ns at ff (development runs). At ss, where 6.4 GHz lies in band 0, it stays at 1096 ns.
+
 Count window started too early
    With the search's count starting 2 cycles after the dividers' release, the three-flop sampler read 63 for an
    ``fb`` exactly on target. The count now starts 5 cycles after the release.
@@ -281,12 +289,17 @@ Ring over its jitter share (open)
    tail and loads on a node charge of only 9.5 fC. More node capacitance with proportionally more current buys about
    3 dB for each doubling of ring power.
 
-Ring kicks not linear at 125 C (open)
+Ring kicks read as not linear at 125 C
    Sign-off runs the model bench at 125 C at every corner for the relock row. At tt and ff devices the jitter
    estimate stopped there, because the ring's phase shift per unit charge from kicks of the two sizes on a stage
-   output differed by 117% at tt and 6% at ff (sign-off run of a clean clone). At ss, whose corner is 125 C, they agree.
-   The cause has not been looked into; the relock work, which needs the model at 125 C, comes with the standby
-   controller.
+   output seemed to differ by 117% at tt and 6% at ff (sign-off run of a clean clone of 5218ef3). Two faults in the
+   measurement, not the ring, gave this. The ring's bias settles with a time constant of about 1.5 ns at 125 C, and
+   the period was read from 1.5 to 3.5 ns, 1.3% off the settled period at ff, so each repeated kick landed up to
+   0.39 rad away from the kick it repeats. At tt one repeat crossed the end of the cycle, and the phase difference
+   between the two kicks was taken as -6.17 rad instead of +0.11 rad. The difference is now wrapped into one
+   half-cycle either side, the first kick waits until 8 ns, and the period is read from 6 to 9 ns and must agree
+   between the halves of that window within 0.05%. On the same sign-off runs' fits (``--fits``, development runs)
+   the estimate then runs through at 125 C: 3.84 ps at tt and 3.13 ps at ff.
 
 Measurement code
 ----------------

@@ -7,10 +7,17 @@ module fb_counter #(
   output logic [WIDTH-1:0] gray
 );
 
+  localparam int LOW = WIDTH / 2;
+  localparam int HIGH = WIDTH - LOW;
+
   logic [WIDTH-1:0] count;
   logic [WIDTH-1:0] next;
+  logic carry;
 
-  assign next = count + WIDTH'(1);
+  // The carry out of the low half is registered one edge ahead, so no increment path crosses the
+  // whole count. At the fastest fb (340 ps) the full carry chain missed setup at the slow corner.
+  assign next[LOW-1:0] = count[LOW-1:0] + LOW'(1);
+  assign next[WIDTH-1:LOW] = count[WIDTH-1:LOW] + HIGH'(carry);
 
   // Gray comes straight from flops, so the reference domain never sees a decode glitch. clear
   // is released while the dividers it also resets are quiet, so no fb edge comes near it.
@@ -18,9 +25,11 @@ module fb_counter #(
     if (clear) begin
       count <= '0;
       gray <= '0;
+      carry <= 1'b0;
     end else begin
       count <= next;
       gray <= next ^ (next >> 1);
+      carry <= &next[LOW-1:0];
     end
   end
 

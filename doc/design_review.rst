@@ -26,14 +26,15 @@ stands in ``signoff/pending``.
      - high
      - Pumps sized from ζ·fn = x·y·f_ref/8π: x·y = 0.75 at N = 8 and 0.42 at N = 16, an integral pump of 30 to
        60 uA, C1 from fn² = I_cp·K_V/(2π·N·C1) with the measured K_V.
-     - ``loop`` bench settling at tt (built); model ``.ac`` at N = 8 and 16 (pending)
+     - ``loop`` bench settling at tt; model ``.ac`` over N = 8 to 16 (``model`` bench)
    * - R2
      - A 16-cycle count with its threshold at 16 keeps the band one step too fast, so ``vctrl`` rails with no
        ``cal_fail``.
      - high
      - Count 64 reference cycles and keep a bit at 58 (64/√q). The band found is within half a step of the target,
        and each band tunes 15% either side of its preset point.
-     - logic bench cases at 1.00, 1.04, 1.06 and 1.26 of the target; model cold lock at ss and ff (both pending)
+     - logic bench cases at 1.00, 1.04, 1.06 and 1.26 of the target (``tests/cases/logic/centre_*.toml``); model
+       cold lock at ss and ff (``model`` bench)
    * - R3
      - The range budget read each band at the wrong end of the window, since frequency falls as ``vctrl`` rises.
      - high
@@ -52,18 +53,20 @@ stands in ``signoff/pending``.
      - At ff with C1 20% low and N = 16 the damping falls to 0.76 and peaking reaches 2.0 dB.
      - high
      - ζ = 0.95 at N = 16 at tt, which keeps 0.85 or more at every corner.
-     - model peaking at ff for N = 14 and 16, and tt devices with C1 20% low (pending)
+     - model peaking at ff for N = 14 and 16 (``model`` bench), and tt devices with the capacitors 20% low
+       (``make crossings``: 0.88 dB at N = 14 and 0.99 dB at N = 16)
    * - R6
      - ``cal_fail`` passed a band 14% below target, so the sequencer waited for lock forever.
      - high
      - ``cal_fail`` when the final count is more than one band step from 64, or when lock has not come 1 us after the
        search.
-     - logic bench case with the fastest band at 0.86 of the target; model cold lock at ss (both pending)
+     - logic bench case with the fastest band at 0.86 of the target (``fastest_086.toml``); model cold lock at ss
+       (``model`` bench)
    * - R7
      - A 12 MHz bandwidth floor at N = 16 leaves ±20 ps only after 40.6 cycles.
      - medium
      - Every corner within 14 to 38 MHz and settling within 34 cycles.
-     - model step at the lowest-bandwidth corner (pending); ``loop`` bench ``settling`` row at ss (pending at ss)
+     - model step at every corner (``model`` bench with ``--step``); ``loop`` bench ``settling`` row at ss
    * - R8
      - A ring gain of 5 to 9 GHz/V contradicts the symmetric load's tuning law, so the spur, noise and droop budgets
        were optimistic.
@@ -81,7 +84,7 @@ stands in ``signoff/pending``.
        ``locked``.
      - medium
      - Gray-coded ``fb`` count sampled on the falling reference edge, and a slip only on a difference of 2 or more.
-     - logic bench with ``fb`` swept over ±40 ps (pending)
+     - logic bench with ``fb`` swept over ±40 ps (``fb_sweep.toml``)
    * - R11
      - The relock budget left out the lock count and took the droop at nominal C1 with one leakage path.
      - medium
@@ -91,7 +94,7 @@ stands in ``signoff/pending``.
      - The reference's jitter share was about 12 times what a -150 dBc/Hz floor gives through the closed loop.
      - low
      - The reference line is computed through the closed-loop transfer.
-     - unit test of the noise budget against the closed form (pending)
+     - unit test of the noise budget against the closed form (``tests/test_noise.py``)
    * - R13
      - During band search ``hold`` was the only divider reset, so the PFD ran while ``fb`` was counted. ``preset``
        holds ``vctrl`` but not ``vbp``, so the proportional pump pulled the ring by up to x·y/2. At N = 8 a band at
@@ -99,21 +102,24 @@ stands in ``signoff/pending``.
      - high
      - The top has a divider reset ``divrst`` apart from ``hold``. During the search ``hold`` and ``isolate`` stay
        asserted with the dividers running, and the PFD and the dividers are released together on a reference edge.
-     - ``divrst`` port in ``spice/pll.sp`` (built); logic bench case with a band at 0.80 of the target (pending)
+     - ``divrst`` port in ``spice/pll.sp``; logic bench case with a band at 0.80 of the target
+       (``band_080_held.toml``)
    * - R14
      - A write that changed N never started a band search, so a loop found at N = 8 could not reach 6.4 GHz, and
        reset restored N = 8.
      - high
      - A write that changes N reruns preset, band search and pump-code selection, with ``locked`` low meanwhile.
-     - logic bench case from N = 8 to 16 and back through the registers (pending)
+     - logic bench case from N = 8 to 16 and back through the registers (``ratio_8_16_8.toml``)
    * - R15
      - A band found 12% slow at 0.70 V has only 3% of tuning left for drift. At 0.665 V the same swing needs
        ``vctrl`` below the window, and temperature drift was not budgeted at all.
      - medium
      - Each band must tune 12% plus the drift measured over the supply and temperature range, and a run must find the
        band at one extreme and hold lock at the other.
-     - drift run of the model, band found at one extreme and held at the other (pending). The ``ring`` bench prints
-       each band's tuning either side of the window centre (``tune_b*_up``, ``tune_b*_down``)
+     - drift run of the model, band found at one extreme and held at the other (``make crossings``,
+       ``doc/crossings.rst``; a sudden move loses lock in two of four, ``crossing_drift_sudden`` in
+       ``signoff/pending``). Each band's tuning either side of its preset point comes from the model bench's fits
+       (``doc/crossings.rst``)
    * - R16
      - The plan writes fn² = I_cp·K_V/(2π·N·C1) with K_V in Hz/V. Its own C1 of about 35 pF follows from
        ωn² = I_cp·K_V/(N·C1), and the first form gives a C1 2π times too large, so the loop would be far too slow.

@@ -244,6 +244,19 @@ The dividers' operating point fails at ff
 Logic
 -----
 
+fb counter too slow for the fastest fb
+   The flow holds ``fb_clk`` to 340 ps, the fastest band at ff (23.38 GHz) divided by the least ratio of 8. The 8-bit
+   increment and Gray encode in one ``fb`` cycle, after a flop with an asynchronous clear (96 ps clock to output),
+   missed setup at the slow corner by 7.6 ps, and by 164 ps with the platform's half-adder map. The carry out of the
+   low four bits is now registered one edge ahead, and the flow leaves the adder map out, which gives +40.3 ps.
+
+Planted fast-corner fault not caught (open)
+   With the flow's repair given the slow corner alone, the routed block still held +15.77 ps of hold slack at the fast
+   corner, against +24.71 ps with both. The tightest hold paths are the register-bus inputs, whose clock latency and
+   hold buffers shrink in step from the slow to the fast Liberty corner, so buffers sized at slow still hold at fast.
+   The fault stays as a listed miss.
+
+
 vlnggen named the library after a hidden file
    vlnggen names the library after its one ``.v`` argument. With only ``.sv`` sources it wrote a file called ``.so``
    and exited 0. The wrapper is now copied in as ``pll_ctrl.v`` and built with ``-sv``, and the build is judged by
@@ -300,6 +313,53 @@ Ring kicks read as not linear at 125 C
    half-cycle either side, the first kick waits until 8 ns, and the period is read from 6 to 9 ns and must agree
    between the halves of that window within 0.05%. On the same sign-off runs' fits (``--fits``, development runs)
    the estimate then runs through at 125 C: 3.84 ps at tt and 3.13 ps at ff.
+
+Doubled wire loads and crossings
+--------------------------------
+
+These were found by ``make wireloads`` (``doc/wire_loads.rst``) and ``make crossings`` (``doc/crossings.rst``), and
+none is mended yet. Each stands in ``signoff/pending``.
+
+Runts on fb with doubled wire loads (open)
+   ``divm``'s output register pulls ``fb_b`` down until ``eval3`` has fallen, so ``fb`` carries a runt at each
+   ``div2`` edge. With 0.30 fF on every net, ``eval3`` falls in 21 ps instead of 16 ps at ss, and the runts reach
+   0.42 V against the PFD's 0.33 V threshold (0.18 V at 0.15 fF), so the PFD counts them and the loop bench loses
+   lock. A faster pull-down on ``eval3`` and a keeper from ``fb`` on ``fb_b`` are the fix to try.
+
+Lock window moves with its wire load (open)
+   The lock window is a 60 kohm ramp into a gate, so the wire load on its three ramp nodes moves its threshold: from
+   41, 39 and 37 ps (tt, ss, ff) at 0.15 fF to 55, 59 and 45 ps at 0.30 fF, and past 50 ps with ss devices at -40 C.
+   The model bench's fit sweeps 30 to 50 ps and stops there. A drawn ramp capacitor large enough to swamp the wire
+   load, with ``Rramp`` and ``Cstop`` trimmed again, is the fix to try.
+
+PFD reset pulse grows with its wire load (open)
+   The reset delay is four one-fin inverters with a wire load on each node, so the UP pulse in lock grows from 49.5
+   to 68.5 ps at tt and from 68.1 to 96.0 ps at ss when the load doubles, past the 60 and 80 ps budgets. The
+   ``vbp`` ripple follows the pulse.
+
+Lock window widens when cold (open)
+   With ss devices at 0.665 V and -40 C the lock window's threshold is 52 ps with UP first (44 ps with DN first),
+   past its 30 to 50 ps, because the ramp's resistor and the stop delay follow different temperature laws. The model
+   bench's fit sweeps 30 to 50 ps and stops. Trimming ``Rramp`` against temperature is the fix to try, and a wider
+   sweep in the fit would report the figure instead of stopping.
+
+Fastest band slow at the preset when cold (open)
+   With ss devices at 0.665 V and -40 C, band 0 gives 5.61 GHz at the 0.212 V preset, under 58/64 of 6.4 GHz. The
+   controller then keeps band 0, as it keeps no bit, but the model and loop benches take the slowest band that reaches
+   the keep count and find none. They should take the band that the search keeps.
+
+Pump bench gain run too short when cold (open)
+   The pump bench counts 13 edges between 2.5 and 5 ns, which needs 4.8 GHz, and band 0 at 0.235 V is slower with ss
+   devices at -40 C, so the bench stops. Ending the run on a count of edges, as the ring bench does, is the fix.
+
+Band 7 fit stops on its time step (open)
+   With ff devices and the passives 20% high, the model bench's band 7 ring run stopped with "Timestep too small" at
+   ``vbp`` 0.66 ns in, under trap with a 4 ps largest step. With 2 ps it runs through, and the ring bench runs through
+   at that crossing.
+
+Cold lock at nominal supply and passives (open)
+   The model's cold-lock deck sets the supply to 0.7 V and ``rscale`` and ``cscale`` to 1 and reads no corner header,
+   so the supply, C1 and the preset tap are nominal in the cold lock at every corner. The model's other runs take the corner's passives.
 
 Measurement code
 ----------------

@@ -26,12 +26,14 @@ SPICE and synthesisable SystemVerilog.
 Every row of `signoff/pll.limits.toml` at each corner. "Transistors" is the schematic netlist of every block on the
 kit's models, "model" the behavioural loop fitted at the same corner to that corner's transistor block runs, and
 "estimate" the model's noise budget. No layout has been drawn, so no figure is extracted. The figures are those of the
-sign-off run `pll` of a clean clone (`.ci/run`), and the development runs of each bench at each corner
-(`signoff sim signoff/pll.toml ring|pump --corner C`, `python3 -m baize.loop`, `python3 -m baize.model --step` and
-`python3 -m baize.logic bench`) gave the same figures to the digits shown. The sign-off run also planted the three
-faults of `signoff/pll.toml` and each failed its row: `band_slice` stops the ring in band 7, so `band_overlap` has
-no value at any corner; `prop_legs` raises the model's peaking to 2.96, 3.00 and 3.88 dB at tt, ss and ff; and
-`search_compare` fails 21 logic cases.
+sign-off run `pll` of a clean clone of commit e8b6475 (`.ci/run`). The 0.15 fF runs of the wire-load study
+(`signoff sim` of the ring, pump, loop and model benches at each corner, on commit 565cfdc, whose circuits are the
+same; `doc/wire_loads.rst`) gave the same figures for every row to the digits shown. The sign-off run also planted the four faults of
+`signoff/pll.toml`. `band_slice` stops the ring in band 7, so `band_overlap` has no value at any corner, and
+`prop_legs` raises the model's peaking to 2.96, 3.00 and 3.88 dB at tt, ss and ff. `flow_fast_corner`, which gives
+the flow's repair the slow corner alone, is not caught: `flow_slack` stays at +15.77 ps (`signoff/pending`). The patch
+of `search_compare` no longer applied to the sequencer as rewritten in this commit, so the faults check stopped there
+and the run ended with `SIGNOFF FAIL`. The patch has since been written again for the new sequencer (see below).
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -45,45 +47,53 @@ no value at any corner; `prop_legs` raises the model's peaking to 2.96, 3.00 and
 | power | ≤ 20 mW | 1.451 | (0.981) | (2.069) | `loop`, transistors; the row is judged at tt |
 | reference_spur | ≤ -30 dBc | -48.9 | -56.0 | -41.0 | `pump`, transistors |
 | relock | ≤ 150 ns | not built | not built | not built | waits for the standby controller (`signoff/pending`) |
-| cold_lock | ≤ 2000 ns | 1134 | 1096 | 1036 | `model`, model with `pll_ctrl` through d_cosim |
+| cold_lock | ≤ 2000 ns | 938.8 | 1096 | 846.3 | `model`, model with `pll_ctrl` through d_cosim |
 | bandwidth_low | ≥ 10 MHz | 23.9 | 28.9 | 19.8 | `model`, model `.ac` over N = 8 to 16 |
 | bandwidth_high | ≤ 40 MHz | 29.5 | 35.1 | 27.3 | `model`, model `.ac` over N = 8 to 16 |
 | peaking | ≤ 2 dB | 1.00 | 1.05 | 1.48 | `model`, model `.ac` over N = 8 to 16 |
-| jitter | ≤ 5 ps | 3.91 | 4.30 | 4.01 | `model`, estimate |
+| jitter | ≤ 5 ps | 3.92 | 4.30 | 4.02 | `model`, estimate |
 | area (stretch) | reported | 3452 µm² | 3452 µm² | 3452 µm² | `model`, estimate from device and capacitor sizes |
 | duty_low, duty_high (stretch) | 48 to 52% | not built | not built | not built | `mismatch` bench (`signoff/pending`) |
 | supply_ripple (stretch) | ≤ 1 ps | not built | not built | not built | `ripple` bench (`signoff/pending`) |
 | logic_bench | 0 cases | 0 of 23 | | | `logic`, RTL through Verilator around the model |
 | reset_test | 0 outputs | 0 | | | `logic`, RTL in Icarus |
-| flow_violations, flow_slack | 0, ≥ 0 ps | not built | | | `flow` bench (`signoff/pending`) |
+| flow_violations | 0 | 0 | | | `flow`, routed logic (stock OpenROAD flow) |
+| flow_slack | ≥ 0 ps | 24.71 | | | `flow`, worst of setup and hold at the slow and fast corners, 5% derate |
 
 The transistor loop's overshoot on the 200 ps step was 18.1 ps at tt, 10.2 ps at ss and 51.7 ps at ff. At ff it
 settles in 36 cycles, inside the 40-cycle row but over the 34-cycle design aim (see "How the loop is held across
 corners"). The architecture's block budgets that are missed, while the rows they protect are met, are listed in
-`signoff/pending`: the `vbp` ripple at tt and ff, the ring's and the pumps' and bias's shares of the jitter, and the
-cold-lock total.
+`signoff/pending`: the `vbp` ripple at tt and ff, the jitter's total (1.7 ps) and the shares of the ring, of the
+pumps and bias and of the reference, and the cold-lock total at ss. Each has its attempts so far in
+`doc/attempts.rst`. Two of them, a steered proportional pump and a 3 pF `vbp` capacitor, meet the ripple budget at
+every corner and the settling aim at ff in development runs, but have not yet been through the model, the loop
+bench at tt and ss and a sign-off run, so the design above is without them.
 
-Minutes of each bench at each corner in two sign-off runs of clean clones (`.ci/run`), each bench one
-single-threaded ngspice process at a time, with up to eight benches sharing 8 cores. The command benches print
-`cpu_minutes`; the deck benches are timed by the wall clock from their run folders, and the logic bench by the sum of its cases.
-The two runs gave the same figures, but the second took 38 to 50% more time for the same work, so the time depends
-on what shares the machine.
+Minutes of each bench at each corner in the sign-off run of a clean clone of e8b6475 (`.ci/run`), each bench one
+single-threaded ngspice process at a time, with up to eight benches sharing 8 cores and two development studies
+running beside them. The command benches print `cpu_minutes`, the deck benches are timed by the wall clock from their
+run folders, and the logic bench by the sum of its cases. The flow uses two threads.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `ring` | 5.3, 7.3 | 5.7, 7.9 | 5.6, 7.8 |
-| `pump` | 4.4, 6.6 | 4.2, 6.4 | 4.8, 7.0 |
-| `model` | 12.3, 17.0 | 11.2, 15.6 | 13.8, 19.4 |
-| `loop` | 21.1, 30.5 | 19.3, 28.2 | 21.9, 31.5 |
-| `logic` (no corners) | 4.6, 6.6 | | |
+| `ring` | 7.2 | 7.8 | 7.8 |
+| `pump` | 6.2 | 6.0 | 6.0 |
+| `model` | 17.3 | 15.9 | 16.9 |
+| `model` at 125 °C | 17.3 | 16.3 | 18.7 |
+| `loop` | 25.1 | 23.3 | 26.1 |
+| `logic` (no corners) | 5.0 | | |
+| `flow` (no corners) | 10.5 (6.6 wall) | | |
 
-Sign-off also runs the model bench at each corner at 125 °C for the `relock` row, which it cannot yet print. There
-the bench stopped at tt and ff in the jitter estimate (`signoff/pending`, `model_at_125c`).
+Sign-off also runs the model bench at each corner at 125 °C for the `relock` row, which it cannot yet print. It now
+runs through there at every corner (jitter 3.84, 4.30 and 3.13 ps, cold lock 1039, 1096 and 1019 ns at tt, ss and ff).
 
-In fresh clones with an empty HOME, `.ci/run` took 64.0 and 71.0 minutes of wall time on 8 cores and ended with
-`SIGNOFF OPEN` both times, over twice the 30 minutes that CI aims at. The rows took 29.5 and 42.6 minutes and the three
-planted faults 34.0 and 27.5 minutes after them, since each fault reruns its row's bench at every corner: the ring
-bench, the model bench and the logic bench. The loop bench at each corner (21 to 32 CPU minutes) sets the rows' part.
+In a fresh clone of e8b6475 with an empty HOME, `.ci/run` took 81.3 minutes of wall time on 8 cores, over twice the
+30 minutes that CI aims at. The rows took 42.8 minutes and passed 18 of 19 (`relock` waits for the standby controller),
+and the four planted faults 38.2 minutes after them, since each fault reruns its row's bench at every corner. It ended
+with `SIGNOFF FAIL`, because the `search_compare` patch no longer applied to the rewritten sequencer. The patch now
+flips the sequencer's `keep` comparison, which is the same slip on the new code. With it applied, the logic bench
+fails 21 cases (`signoff sim signoff/pll.toml logic` on a patched copy). `.ci/run` has not been run again on the
+commit that carries the new patch.
 
 ## How the loop is held across corners
 
@@ -174,11 +184,42 @@ or after reset, and then every case in `tests/cases/logic/` through `d_cosim` ar
 recorded tt fit (`tests/cases/logic/loop_tt.json`) and each case's own band table. `make logic CASES=DIR` runs any
 folder of cases.
 
+## The logic's layout flow
+
+`flow/` takes `pll_ctrl` through the kit's stock OpenROAD-flow-scripts flow for asap7 (`$FLOW_HOME`), by
+`flow/flow.sh` and `flow/config.mk`. Synthesis uses the slow libraries, repair sees both the slow and the fast corner,
+and the routed block (30 x 30 um, 43% of its core) is then timed by `flow/timing.tcl` at each corner alone, on the
+kit's slow and fast Liberty with a 5% derate and the flow's extracted parasitics. `flow/constraint.sdc` holds the
+400 MHz reference clock, the `fb` clock at the fastest `fb` the band search can see (23.38 GHz at ff divided by 8, so
+340 ps), bounds of one `fb` period on the Gray count and the counter's clear across the two domains, and the
+register-bus and loop-control budgets. The bench `flow` (`python3 -m baize.flow`) prints the routed block's
+violations (the router's last DRC count, antenna nets and the finish report's slew, capacitance and fanout counts)
+and the worst setup or hold slack over both corners. At the fastest `fb` the counter's 8-bit increment missed setup at
+the slow corner, so its low half's carry is registered one edge ahead (`doc/failures.rst`).
+
+## Doubled wire loads and crossings
+
+No block is drawn yet, so two studies stand where a layout would. `make wireloads` runs the ring, pump, loop and
+model benches at tt, ss and ff with `cwire` at 0.15 and at 0.30 fF and writes `doc/wire_loads.rst`, with every
+row's margin at both loads and the runs named. At 0.15 fF every row is met. At 0.30 fF the ring and pump rows barely
+move, but the loop bench stops at every corner (runts on `fb` at ss, the lock window's threshold at tt and ff), the
+model bench stops in the lock window's fit, and the PFD's reset pulse and the `vbp` ripple pass their budgets. These
+stand in `signoff/pending` as `wire_loads_*`.
+
+`make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (ss
+devices at 0.665 V and -40 °C, ff devices at 0.665 V and 125 °C, and the passives 20% against the devices' corner),
+the tt crossing with the capacitors 20% low (review R5), and the drift run of review R15, and writes
+`doc/crossings.rst`. No row is missed where a figure was measured, but four runs stop (the lock window and the pump
+bench with ss devices at -40 °C, a ring run of the model bench with ff devices and passives 20% high, and the jitter
+estimate with ss devices at 0.735 V and -40 °C), and a sudden move between the extremes of supply and temperature
+loses lock in two of four cases, while a slow drift holds. These stand in `signoff/pending` as `crossing_*`. Neither
+study is part of CI.
+
 ## Running it
 
 The project needs ngspice 45 with OSDI support and `vlnggen`, OpenVAF, Verilator, Icarus Verilog, Yosys with
-`read_slang`, g++, the ASAP7 kit under `$PDK_ROOT` (`asap7/models` and `asap7/netlist`), Python 3.11 with NumPy, and
-the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/pll.toml` is signed off.
+`read_slang`, g++, the ASAP7 kit under `$PDK_ROOT` (`asap7/models` and `asap7/netlist`), OpenROAD and KLayout with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with NumPy, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/pll.toml` is signed off.
 `SIGNOFF OPEN` means that every miss stands in `signoff/pending`.
 
 ```
@@ -188,6 +229,9 @@ make loop CORNER=ss      # the loop bench at one corner
 make model CORNER=ff     # the model bench, with the model's own step
 make ring pump           # those sign-off benches at one corner
 make table               # the pump table from build/model/{tt,ss,ff}/fits.json
+make flow                # the logic's OpenROAD flow and its timing at both corners
+make wireloads           # doc/wire_loads.rst (about 7 CPU hours)
+make crossings           # doc/crossings.rst (about 2.5 CPU hours)
 ```
 
 `python3 -m baize DECK --corner tt` runs any development deck by hand with the corner's models and parameters.
@@ -201,8 +245,9 @@ make table               # the pump table from build/model/{tt,ss,ff}/fits.json
 | `spice/` | one block a file: `pfd_dff`, `pfd`, `lockwin`, `pump`, `c1`, `bias`, `preset_tap`, `delay_cell`, `band_bank`, `ring`, `outbuf`, `div2`, `divm` and the top `pll` |
 | `rtl/` | `pll_ctrl` and its modules, and the generated pump table |
 | `bench/` | the sign-off decks `ring.sp` and `pump.sp`, each block's development benches, and the logic's reset test and `d_cosim` wrapper in `bench/logic/` |
-| `baize/` | the corner runner, waveform reader and measurements, and the loop, model, noise, logic and table commands |
+| `baize/` | the corner runner, waveform reader and measurements, and the loop, model, noise, logic, table, flow, wire-load, crossing and drift commands |
 | `model/` | the behavioural loop, its Verilog-A oscillator, the phase-domain loop and the pump table |
 | `signoff/` | `pll.toml`, the locked `pll.limits.toml` and the pending list |
-| `doc/` | the design review and the design failures met so far |
+| `flow/` | the logic's OpenROAD flow: configuration, constraints, the run script and the timing script |
+| `doc/` | the design review, the design failures met so far, the records of attempts at open items, and the wire-load and crossing studies |
 | `tests/` | unit tests, their inputs and the logic cases in `tests/cases/`, and the planted faults in `tests/faults/` |

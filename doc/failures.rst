@@ -247,12 +247,13 @@ Logic
 fb counter too slow for the fastest fb
    The flow holds ``fb_clk`` to 340 ps, the fastest band at ff (23.38 GHz) divided by the least ratio of 8. The 8-bit
    increment and Gray encode in one ``fb`` cycle, after a flop with an asynchronous clear (96 ps clock to output),
-   missed setup at the slow corner by 7.6 ps, and by 164 ps with the platform's half-adder map. The carry out of the
-   low four bits is now registered one edge ahead, and the flow leaves the adder map out, which gives +40.3 ps.
+   missed setup at the slow corner by 7.6 ps, and by 164 ps with the platform's half-adder map (development runs of the
+   flow). The carry out of the low four bits is now registered one edge ahead, and the flow leaves the adder map out,
+   which gives +40.3 ps (sign-off run of a clean clone of e8b6475).
 
 Planted fast-corner fault not caught (open)
    With the flow's repair given the slow corner alone, the routed block still held +15.77 ps of hold slack at the fast
-   corner, against +24.71 ps with both. The tightest hold paths are the register-bus inputs, whose clock latency and
+   corner, against +24.71 ps with both (sign-off run of a clean clone of e8b6475 and its planted fault). The tightest hold paths are the register-bus inputs, whose clock latency and
    hold buffers shrink in step from the slow to the fast Liberty corner, so buffers sized at slow still hold at fast.
    The fault stays as a listed miss.
 
@@ -338,13 +339,15 @@ PFD reset pulse grows with its wire load (open)
    ``vbp`` ripple follows the pulse.
 
 Lock window widens when cold (open)
-   With ss devices at 0.665 V and -40 C the lock window's threshold is 52 ps with UP first (44 ps with DN first),
+   With ss devices at 0.665 V and -40 C the lock window's threshold is 52 ps with UP first (44 ps with DN first; a
+   development run of the schematic with the fit's sweep widened),
    past its 30 to 50 ps, because the ramp's resistor and the stop delay follow different temperature laws. The model
    bench's fit sweeps 30 to 50 ps and stops. Trimming ``Rramp`` against temperature is the fix to try, and a wider
    sweep in the fit would report the figure instead of stopping.
 
 Fastest band slow at the preset when cold (open)
-   With ss devices at 0.665 V and -40 C, band 0 gives 5.61 GHz at the 0.212 V preset, under 58/64 of 6.4 GHz. The
+   With ss devices at 0.665 V and -40 C, band 0 gives 5.61 GHz at the 0.212 V preset, under 58/64 of 6.4 GHz (model
+   bench's ring fit, schematic, ``make crossings``). The
    controller then keeps band 0, as it keeps no bit, but the model and loop benches take the slowest band that reaches
    the keep count and find none. They should take the band that the search keeps.
 

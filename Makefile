@@ -20,6 +20,12 @@ loop: install
 model: install
 	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.model --step
 
+# standby and wake of the whole transistor loop at N = 16, beside the model on the same pins; not in CI
+# (about 11 CPU minutes at tt; it reads build/model/CORNER/fits.json, so run make model at the corner first)
+.PHONY: wake
+wake: install
+	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.wake
+
 # each block's shortest bench at the crossings of the specification's ranges, then the drift run; not in CI
 # (about 2.5 CPU hours on two cores; finished runs under build/crossings are kept)
 .PHONY: crossings
@@ -68,6 +74,21 @@ logic-smoke: install
 .PHONY: flow
 flow: install
 	$(PYTHON) -m baize.flow
+
+# ring frequency against vctrl in every band at tt, ss and ff for the tuning plot; not in CI
+# (one ngspice run at a time, about an hour of CPU in all)
+.PHONY: tuning
+tuning:
+	for corner in tt ss ff; do \
+		$(PYTHON) -m baize bench/tuning.sp --corner $$corner --out build/tuning/$$corner || exit 1; \
+	done
+
+# PNGs under doc/plots from a sign-off run folder, the tuning runs and the wake run
+RUNS ?= build/signoff/pll
+.PHONY: plots
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[plots]'
+	$(PYTHON) -m baize.plots --runs $(RUNS)
 
 clean:
 	rm -rf build

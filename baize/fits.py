@@ -883,6 +883,46 @@ def corner_parameter(where, name):
     raise FitError(f"the corner's header sets no {name}")
 
 
+# standby and the ring's restart
+
+@dataclasses.dataclass
+class Standby:
+    """The loop parked on transistors for a standby. Currents out of vctrl are positive, as is a falling vctrl."""
+    vctrl: float
+    code: int
+    stay: float
+    droop: float
+    leak_pump: float
+    leak_bias: float
+    leak_tap: float
+    supply: float
+    vbn_move: float
+    vbp_move: float
+
+    @property
+    def leak(self):
+        return self.leak_pump + self.leak_bias + self.leak_tap
+
+
+@dataclasses.dataclass
+class Restart:
+    """The transistor ring's restart after a long stop, and the supply currents of the stopped ring and the bias."""
+    band: int
+    vctrl: float
+    delay: float
+    drift: float
+    tau: float
+    settle: float
+    final: float
+    residual: float
+    ring_supply: float
+    bias_supply: float
+
+
+# A ring that restarts at once with no drift, for a record that holds no restart run.
+RESTART_TAU = 1e-9
+
+
 # all fits
 
 @dataclasses.dataclass
@@ -902,6 +942,8 @@ class Fits:
     tap: tuple
     vbp_per_vbn: float
     kick: Kick = None
+    standby: Standby = None
+    restart: Restart = None
 
     def tau_vbn(self):
         return float(np.median([fit.tau_vbn for fit in self.bands if fit]))
@@ -922,6 +964,12 @@ class Fits:
         values["vco_latency"] = self.latency
         values["vco_vbp_per_vbn"] = self.vbp_per_vbn
         values["vco_bend_limit"] = BEND_LIMIT
+        restart = self.restart
+        values["vco_restart"] = restart.delay if restart else 0.0
+        values["vco_restart_drift"] = restart.drift if restart else 0.0
+        values["vco_restart_tau"] = restart.tau if restart else RESTART_TAU
+        values["vco_running_step"] = 0.0
+        values["vctrl_leak"] = self.standby.leak if self.standby else 0.0
         values["pfd_reset_ps"] = self.pfd_reset * 1e12
         values["lockwin_up_ps"] = self.lockwin_up * 1e12
         values["lockwin_dn_ps"] = self.lockwin_dn * 1e12
@@ -954,6 +1002,10 @@ class Fits:
             table["tap"] = tuple(table["tap"])
             if table.get("kick"):
                 table["kick"] = Kick(**table["kick"])
+            if table.get("standby"):
+                table["standby"] = Standby(**table["standby"])
+            if table.get("restart"):
+                table["restart"] = Restart(**table["restart"])
             found = cls(**table)
         except (KeyError, TypeError) as error:
             raise FitError(f"the fits record is incomplete or garbled: {error}") from None

@@ -1,6 +1,7 @@
 """pll_ctrl in ngspice through d_cosim and Verilator: the library build, the smoke run and the logic bench."""
 
 import argparse
+import bisect
 import dataclasses
 import json
 import math
@@ -170,11 +171,19 @@ def falling_edge(ns):
     return math.ceil((ps - T_REF_PS / 2) / T_REF_PS - 1e-9) * T_REF_PS + T_REF_PS // 2
 
 
-def schedule(accesses, release_ns):
+@dataclasses.dataclass(frozen=True)
+class Standby:
+    """The standby pin going to level at the first falling reference edge at or after at_ns."""
+    at_ns: float
+    level: int
+
+
+def schedule(accesses, release_ns, standby=()):
     """Bus states in time as (ps, {bus bit: value}), and each read with the ps at which it is sampled.
 
     Every access takes one reference cycle from a falling edge, in time order, so two accesses
-    given at the same time go out on successive cycles.
+    given at the same time go out on successive cycles. The standby pin changes on falling edges too,
+    so it is never sampled on the edge at which it moves.
     """
     state = {name: 0 for name in BUS}
     state["rst_n"] = 1
@@ -203,7 +212,20 @@ def schedule(accesses, release_ns):
         state["reg_write"] = 0
         events.append((start + T_REF_PS, dict(state)))
         free = start + T_REF_PS
-    return events, reads
+    return _with_pin(events, standby), reads
+
+
+def _with_pin(events, standby):
+    """The bus events with the standby pin's level merged in at its own times."""
+    pins = sorted((falling_edge(event.at_ns), event.level) for event in standby)
+    if not pins:
+        return events
+    merged = []
+    for ps in sorted({ps for ps, _ in events} | {ps for ps, _ in pins}):
+        bus = next(state for time, state in reversed(events) if time <= ps)
+        level = next((value for time, value in reversed(pins) if time <= ps), 0)
+        merged.append((ps, {**bus, "standby": level}))
+    return merged
 
 
 def bus_source(events, path):
@@ -305,6 +327,14 @@ class Check:
 
 
 @dataclasses.dataclass(frozen=True)
+class SlipCheck:
+    from_ns: float
+    to_ns: float
+    slips: int
+    locks: int | None = None
+
+
+@dataclasses.dataclass(frozen=True)
 class Case:
     name: str
     source: str
@@ -317,6 +347,8 @@ class Case:
     early_window_ps: float
     accesses: tuple
     checks: tuple
+    standby: tuple = ()
+    slips: tuple = ()
 
     @property
     def clock(self):
@@ -324,7 +356,9 @@ class Case:
 
 
 BAND_FIELDS = ("f0_ghz", "gain_ghz_per_v", "fmin_ghz", "fmax_ghz")
-CASE_KEYS = {"source", "n", "stop_ns", "release_ns", "max_step_ps", "bands", "fb", "write", "read", "check"}
+CASE_KEYS = {"source", "n", "stop_ns", "release_ns", "max_step_ps", "bands", "fb", "write", "read", "check", "standby",
+             "slips"}
+STOP_LIMIT_NS = 50000
 
 
 def _number(where, value, low=-math.inf, high=math.inf):
@@ -403,6 +437,52 @@ def _check(where, entry, stop_ns):
     raise CaseError(f"{where} needs at_ns, from_ns and to_ns, or while")
 
 
+def _standby(where, entries, stop_ns):
+    """Pin changes from single levels (at_ns, level) and trains of high pulses (at_ns, width_ns, count, period_ns)."""
+    if not isinstance(entries, list):
+        raise CaseError(f"{where} must be an array of tables")
+    events = []
+    for index, entry in enumerate(entries):
+        label = f"{where}[{index}]"
+        _only(label, entry, ("at_ns", "level", "width_ns", "count", "period_ns"))
+        at = _number(f"{label}.at_ns", entry.get("at_ns"), 0, stop_ns)
+        if "level" in entry:
+            if {"width_ns", "count", "period_ns"} & set(entry):
+                raise CaseError(f"{label}: give level or a pulse (width_ns), not both")
+            events.append(Standby(at, _integer(f"{label}.level", entry["level"], 0, 1)))
+            continue
+        if "width_ns" not in entry:
+            raise CaseError(f"{label} needs level or width_ns")
+        width = _number(f"{label}.width_ns", entry["width_ns"], T_REF_PS / 1000, stop_ns)
+        count = _integer(f"{label}.count", entry.get("count", 1), 1, 1000)
+        period = 0.0
+        if count > 1:
+            if "period_ns" not in entry:
+                raise CaseError(f"{label}: a train of pulses needs period_ns")
+            period = _number(f"{label}.period_ns", entry["period_ns"], width + T_REF_PS / 1000, stop_ns)
+        for pulse in range(count):
+            events += [Standby(at + pulse * period, 1), Standby(at + pulse * period + width, 0)]
+
+    # two changes on one falling edge would leave only the second
+    edges = [falling_edge(event.at_ns) for event in events]
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise CaseError(f"{where}: pin changes must rise in time, on different reference cycles")
+    if edges and edges[-1] > stop_ns * 1000:
+        raise CaseError(f"{where}: the last pin change comes after stop_ns")
+    return tuple(events)
+
+
+def _slip_check(where, entry, stop_ns):
+    _only(where, entry, ("from_ns", "to_ns", "slips", "locks"))
+    start = _number(f"{where}.from_ns", entry.get("from_ns"), 0, stop_ns)
+    end = _number(f"{where}.to_ns", entry.get("to_ns"), start, stop_ns)
+    if "slips" not in entry:
+        raise CaseError(f"{where} needs slips")
+    slips = _integer(f"{where}.slips", entry["slips"], 0, 100000)
+    locks = _integer(f"{where}.locks", entry["locks"], 0, 100000) if "locks" in entry else None
+    return SlipCheck(start, end, slips, locks)
+
+
 def load_case(path):
     """Read and check one case file; any fault raises CaseError."""
     path = pathlib.Path(path)
@@ -419,7 +499,7 @@ def load_case(path):
         n = data.get("n")
         if n not in table.RATIOS:
             raise CaseError(f"{where}: n = {n!r} is not one of {', '.join(map(str, table.RATIOS))}")
-        stop_ns = _number(f"{where}.stop_ns", data.get("stop_ns"), 10, 20000)
+        stop_ns = _number(f"{where}.stop_ns", data.get("stop_ns"), 10, STOP_LIMIT_NS)
         release_ns = _number(f"{where}.release_ns", data.get("release_ns", 10), 1, stop_ns)
         max_step_ps = _number(f"{where}.max_step_ps", data.get("max_step_ps", 10), 1, 100)
 
@@ -468,14 +548,17 @@ def load_case(path):
             accesses.append(Access(release_ns, REGISTERS["RATIO"], n))
 
         checks = tuple(_check(f"{where}.check[{index}]", entry, stop_ns) for index, entry in enumerate(data.get("check", [])))
-        if not checks and not any(not access.write for access in accesses):
+        standby = _standby(f"{where}.standby", data.get("standby", []), stop_ns)
+        slips = tuple(_slip_check(f"{where}.slips[{index}]", entry, stop_ns)
+                      for index, entry in enumerate(data.get("slips", [])))
+        if not checks and not slips and not any(not access.write for access in accesses):
             raise CaseError(f"{where}: a case needs at least one check or read")
     except CaseError:
         raise
     except (TypeError, AttributeError) as error:
         raise CaseError(f"{where}: malformed case ({error})") from None
     return Case(path.stem, source, n, stop_ns, release_ns, max_step_ps, bands, segments, early_window_ps,
-                tuple(accesses), checks)
+                tuple(accesses), checks, standby, slips)
 
 
 # decks
@@ -597,20 +680,23 @@ def reference(vdd=VDD):
 END = ("let run_end_ns = time[length(time) - 1] * 1e9", "print run_end_ns")
 
 
-def record(path="outputs.vcd"):
-    return f"eprvcd {' '.join(f'd_{name}' for name in OUTPUTS)} > {path}"
+def record(path="outputs.vcd", inputs=()):
+    return f"eprvcd {' '.join(f'd_{name}' for name in (*OUTPUTS, *inputs))} > {path}"
 
 
-def case_deck(case, cosim_text, bus_text, loop=PLACEHOLDER_LOOP, vdd=VDD):
+def case_deck(case, cosim_text, bus_text, loop=PLACEHOLDER_LOOP, vdd=VDD, saves=None):
+    """The deck of one case. saves, when given, names the only analog vectors kept, which long runs need."""
     lines = [f"* logic case {case.name}", f".param vdd={vdd:g}", "Vdd vdd 0 {vdd}", "Vss vss 0 0", reference(vdd)]
     if case.clock:
         lines.append(clock_sources(case, vdd))
     else:
         lines += [*loop.lines(case.bands), f"xloop {' '.join(MODEL_PORTS)} pll_model", ""]
     osdi = [f"pre_osdi {pathlib.Path(loop.library).resolve()}"] if loop.library and not case.clock else []
+    clocks = ("ref_clk", "fb_clk") if case.slips else ()
+    keep = [f"save {' '.join(saves)}"] if saves else []
     lines += [cosim_text, bus_text, ".options method=trap minbreak=1f",
-              f".tran 1p {case.stop_ns:g}n 0 {case.max_step_ps:g}p", ".control", *osdi, "run", *END, record(),
-              "rusage time", ".endc", ".end", ""]
+              f".tran 1p {case.stop_ns:g}n 0 {case.max_step_ps:g}p", ".control", *osdi, *keep, "run", *END,
+              record(inputs=clocks), "rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -644,12 +730,12 @@ def simulate(deck_text, folder, name, stop_ns, minutes=30):
     return text, cpu
 
 
-def run_case(case, folder, cosim_text, loop=PLACEHOLDER_LOOP):
+def run_case(case, folder, cosim_text, loop=PLACEHOLDER_LOOP, saves=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    events, reads = schedule(case.accesses, case.release_ns)
+    events, reads = schedule(case.accesses, case.release_ns, case.standby)
     bus = bus_source(events, folder / "bus.txt")
-    _, cpu = simulate(case_deck(case, cosim_text, bus, loop), folder, case.name, case.stop_ns)
+    _, cpu = simulate(case_deck(case, cosim_text, bus, loop, saves=saves), folder, case.name, case.stop_ns)
     vcd = folder / "outputs.vcd"
     if not vcd.is_file():
         raise LogicError(f"{case.name}: the run wrote no outputs.vcd")
@@ -662,6 +748,67 @@ def _expected(case, check, key, codes):
     if key == "code" and value == "table":
         return codes[check.values.get("n", case.n)][check.values["band"]]
     return value
+
+
+def rises(changes, level=1):
+    """Times at which a recorded bit changes to level (its first recorded value is not a change)."""
+    return [time for (_, before), (time, value) in zip(changes, changes[1:]) if value == level and before != level]
+
+
+def high_windows(changes, start, end):
+    """The spans inside start..end (ps) over which a bit is 1."""
+    windows = []
+    opened = None
+    for time, value in changes:
+        if value == 1 and opened is None:
+            opened = time
+        elif value != 1 and opened is not None:
+            windows.append((opened, time))
+            opened = None
+    if opened is not None:
+        windows.append((opened, math.inf))
+    return [(max(a, start), min(b, end)) for a, b in windows if a < end and b > start]
+
+
+def count_slips(ref, fb, windows):
+    """Cycle slips of fb against the reference over windows [(start_ps, end_ps)], as (slips, cycles).
+
+    ref and fb are each clock's (ps, level) changes. In every window the count of fb rising edges less
+    reference rising edges since the window opened is read on each falling reference edge, which in lock
+    lies half a cycle from both rising edges, and every step of that count is one slip. cycles is the
+    number of readings.
+    """
+    ref_rises, ref_falls, fb_rises = rises(ref), rises(ref, 0), rises(fb)
+    slips = cycles = 0
+    for start, end in windows:
+        readings = [time for time in ref_falls if start < time <= end]
+        counts = [(bisect.bisect_right(fb_rises, time) - bisect.bisect_right(fb_rises, start))
+                  - (bisect.bisect_right(ref_rises, time) - bisect.bisect_right(ref_rises, start)) for time in readings]
+        slips += sum(abs(later - earlier) for earlier, later in zip(counts, counts[1:]))
+        cycles += len(readings)
+    return slips, cycles
+
+
+def judge_slips(check, trace):
+    """The misses of one slip check, counted over the spans in its window where locked is high."""
+    clocks = {}
+    for name in ("ref_clk", "fb_clk", "locked"):
+        if not trace.changes.get(name):
+            raise LogicError(f"the run recorded no {name}")
+        clocks[name] = trace.changes[name]
+    start, end = check.from_ns * 1000, check.to_ns * 1000
+    windows = high_windows(clocks["locked"], start, end)
+    slips, cycles = count_slips(clocks["ref_clk"], clocks["fb_clk"], windows)
+    span = f"from {check.from_ns:g} to {check.to_ns:g} ns"
+    misses = []
+    if not cycles:
+        misses.append(f"no locked cycle {span} to count slips over")
+    elif slips != check.slips:
+        misses.append(f"{slips} slips over {cycles} locked cycles {span}, expected {check.slips}")
+    locks = len([time for time in rises(clocks["locked"]) if start < time <= end])
+    if check.locks is not None and locks != check.locks:
+        misses.append(f"locked rose {locks} times {span}, expected {check.locks}")
+    return misses
 
 
 def judge(case, trace, reads=(), codes=None):
@@ -706,6 +853,9 @@ def judge(case, trace, reads=(), codes=None):
                 if wrong:
                     misses.append(f"{', '.join(wrong)} wrong at {ps / 1000:g} ns while {check.when} is high")
                     break
+
+    for check in case.slips:
+        misses += judge_slips(check, trace)
     return misses
 
 
@@ -742,7 +892,9 @@ def run_cases(paths, folder, loop=None, builder=build, out=print):
     for case in runnable:
         try:
             codes = codes if codes is not None else table.load()
-            trace, reads, cpu = run_case(case, folder / case.name, cosim_text, loop or PLACEHOLDER_LOOP)
+            # The bench judges digital events only, so it keeps one analog vector: a 30 us model case
+            # that kept every node took over 1.5 GB.
+            trace, reads, cpu = run_case(case, folder / case.name, cosim_text, loop or PLACEHOLDER_LOOP, saves=("ref",))
             misses = judge(case, trace, reads, codes)
         except (LogicError, table.TableError) as error:
             results[case.name] = f"miss: cannot run: {error}"
@@ -777,8 +929,7 @@ def smoke(folder):
 
 def _edges_of(trace, name, state):
     """Times at which a bit changes to state (not its first value)."""
-    events = trace.changes.get(name, [])
-    return [time for (_, before), (time, value) in zip(events, events[1:]) if value == state and before != state]
+    return rises(trace.changes.get(name, []), state)
 
 
 def sequence(trace):

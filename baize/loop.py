@@ -157,7 +157,7 @@ def reference(vdd, edge):
             "xref2 0 vdd_aux ref_b ref INVx2_ASAP7_75t_R"]
 
 
-def wrap(where, body, stop, save, models=(), uic=False, max_step=1e-12):
+def wrap(where, body, stop, save, models=(), uic=False, max_step=1e-12, supply="{vdd}"):
     """Header, cells and levels around a body, and a transient that writes the saved vectors."""
     lines = ["* baize-clock loop bench", f'.include "{where.header}"']
     # ngspice keeps the first definition of a subcircuit, so behavioural blocks go ahead of the cells.
@@ -166,7 +166,7 @@ def wrap(where, body, stop, save, models=(), uic=False, max_step=1e-12):
     lines += [f'.include "{corners.ROOT / "spice" / level}"' for level in LEVELS if level[:-3] not in models]
     # rshunt is a solver aid: 10 Gohm on every node lets the ring's operating point converge by gmin stepping,
     # and its 70 pA moves C1 by under 0.4 mV in a whole run.
-    lines += [".options method=trap rshunt=1e10", "", "* supplies", "Vsupply vdd 0 {vdd}", "Vauxiliary vdd_aux 0 {vdd}", ""]
+    lines += [".options method=trap rshunt=1e10", "", "* supplies", f"Vsupply vdd 0 {supply}", "Vauxiliary vdd_aux 0 {vdd}", ""]
     lines += body
     lines += ["", ".control", "save " + " ".join(save), f"tran 0.5p {stop:g} 0 {max_step:g}" + " uic" * uic,
               "set wr_vecnames", "set wr_singlescale", "wrdata waves.txt " + " ".join(save), "quit", ".endc", ".end"]
@@ -186,7 +186,8 @@ def ring_deck(where, *, band, vctrl, stop):
     return wrap(where, body, stop, save), save
 
 
-def pll_deck(where, *, band, code, vctrl, bias, ref_edge, hold_release, stop, save, models=(), max_step=MAX_STEP):
+def pll_deck(where, *, band, code, vctrl, bias, ref_edge, hold_release, stop, save, models=(), max_step=MAX_STEP,
+             supply="{vdd}"):
     """The PLL top with the reference, its output load, a preset vctrl and the bias generator's operating point.
 
     The whole PLL's operating point does not converge (the lock window's latches leave gmin and source stepping
@@ -206,7 +207,7 @@ def pll_deck(where, *, band, code, vctrl, bias, ref_edge, hold_release, stop, sa
     # first comparison. The supplies and the static controls therefore start at their own levels.
     starts = {"vdd": vdd, "vdd_aux": vdd} | source_starts(body)
     body += [f".ic v({node})={value:.6g}" for node, value in starts.items()]
-    return wrap(where, body, stop, save, models, uic=True, max_step=max_step)
+    return wrap(where, body, stop, save, models, uic=True, max_step=max_step, supply=supply)
 
 
 def source_starts(lines):

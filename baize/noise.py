@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import json
 import math
 import pathlib
 import re
@@ -1039,6 +1040,30 @@ def budget(transfers, *, ring=None, pumps=None, edges=None, reference=None, n=N,
     return found
 
 
+SPECTRA = "spectra.json"
+
+
+def write_spectra(path, transfers, *, ring=None, pumps=None, edges=None, reference=None, n=N, f_ref=F_REF, band=BAND,
+                  points=161, extra=None):
+    """Each source's output phase noise L(f) over the band and the jitter it integrates to, as JSON for a plot."""
+    found = budget(transfers, ring=ring, pumps=pumps, edges=edges, reference=reference, n=n, f_ref=f_ref, band=band)
+    frequency = np.geomspace(band[0], band[1], points)
+    spectra = output_spectra(transfers, frequency, ring=ring, pumps=pumps, edges=edges, reference=reference, n=n,
+                             f_ref=f_ref)
+    spectra["total"] = sum(spectra.values())
+    # L(f) is half the single-sided phase spectrum; the floor keeps a silent source out of log(0)
+    table = {"estimate": "ring ISF, device .noise at frozen bias points and the loop's transfers; "
+                         "ngspice has no periodic noise analysis",
+             "carrier_hz": n * f_ref, "band_hz": list(band),
+             "frequency_hz": [float(f"{value:.6g}") for value in frequency],
+             "l_dbc_per_hz": {name: [round(float(value), 2) for value in 10 * np.log10(np.maximum(spectrum / 2, 1e-30))]
+                              for name, spectrum in spectra.items()},
+             "jitter_ps": {name: round(value * 1e12, 4) for name, value in found.items()}}
+    table |= extra or {}
+    pathlib.Path(path).write_text(json.dumps(table, indent=1) + "\n")
+    return found
+
+
 @dataclasses.dataclass
 class LoopParameters:
     i_int: float
@@ -1096,6 +1121,8 @@ def main(argv=None):
             parser.add_argument(f"--{name.replace('_', '-')}", type=float, default=value)
     parser.add_argument("--kn", type=float, help="ring gain to vbn alone (Hz/V); from kc, kp and the bias if omitted")
     parser.add_argument("--reference-dbc", type=float, default=REFERENCE_FLOOR, help="reference floor at 400 MHz (dBc/Hz)")
+    parser.add_argument("--spectra", action="store_true",
+                        help=f"also write each source's spectrum to {SPECTRA} in the run folder")
     args = parser.parse_args(argv)
 
     where = loop.setup(kind="noise")
@@ -1157,6 +1184,10 @@ def main(argv=None):
     figure("jitter_divider_pfd_ps", found["divider_pfd"] * 1e12)
     figure("jitter_reference_ps", found["reference"] * 1e12)
     figure("jitter_ps", found["total"] * 1e12)
+    if args.spectra:
+        write_spectra(where.folder / SPECTRA, transfers, ring=ring, pumps=pumps, edges=edges,
+                      reference=Reference(args.reference_dbc), extra={"corner": where.corner.name, "band": args.band,
+                                                                      "code": args.code, "vctrl_v": args.vctrl})
     for name, seconds in clock.seconds.items():
         print(f"cpu_{name}_minutes = {seconds / 60:.2f}")
     print(f"cpu_minutes = {sum(clock.seconds.values()) / 60:.2f}")

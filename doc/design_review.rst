@@ -47,8 +47,9 @@ stands in ``signoff/pending``.
      - high
      - C1 and the bias input share ``vctrl`` at all times. The isolation switch sits between the pump outputs and
        ``vctrl`` with its pump side driven to ``vctrl``.
-     - circuit as built in ``spice/pll.sp`` and ``spice/pump.sp``; 5 us standby run of pump, C1 and bias at 125 °C
-       (pending)
+     - circuit as built in ``spice/pll.sp`` and ``spice/pump.sp``; 5 us standby run of pump, C1, bias, preset tap,
+       PFD and lock window at 125 °C at every corner (``model`` bench: droop 0.03 to 0.07 mV, leakage 0.16 to 0.34 nA);
+       logic bench case ``standby_wake`` (``isolate`` falls a cycle before ``hold`` and ``divrst``)
    * - R5
      - At ff with C1 20% low and N = 16 the damping falls to 0.76 and peaking reaches 2.0 dB.
      - high
@@ -78,7 +79,8 @@ stands in ``signoff/pending``.
        steady lock.
      - medium
      - Reset pulse 40 to 60 ps at tt and under 80 ps at ss, pump sources of 8 fins or more, static offset under 2 ps.
-     - PFD reset bench at tt and ss (built); mismatch bench over fixed seeds (pending)
+     - PFD reset bench at tt and ss (built); ``mismatch`` bench over 20 fixed seeds at every corner (built; the
+       offset misses its budget, ``signoff/pending``)
    * - R10
      - The lock detector sampled the ``fb`` count as it changed, so a locked loop read 15, 16 or 17 and dropped
        ``locked``.
@@ -89,7 +91,8 @@ stands in ``signoff/pending``.
      - The relock budget left out the lock count and took the droop at nominal C1 with one leakage path.
      - medium
      - Relock of 108 ns including an 8-cycle count, and all leakage on ``vctrl`` under 17 nA at 125 °C.
-     - model relock at ff and 125 °C with C1 20% low and the measured leakage (pending)
+     - model relock at ff and 125 °C, whose C1 is 20% low, with the measured leakage and with its sign reversed
+       (``model`` bench, the ``relock`` row); logic bench case ``standby_relock`` for the 8-cycle count
    * - R12
      - The reference's jitter share was about 12 times what a -150 dBc/Hz floor gives through the closed loop.
      - low

@@ -284,6 +284,75 @@ Count window started too early
    With the search's count starting 2 cycles after the dividers' release, the three-flop sampler read 63 for an
    ``fb`` exactly on target. The count now starts 5 cycles after the release.
 
+Standby and relock
+------------------
+
+The relock budget left out the logic's latency
+   The architecture's relock budget (restart 5, reconnect 2.5, settling 80 and an 8-cycle count of 20 ns) has no room
+   for the controller itself. The pin's synchronizer and the first wake step take 6.25 ns, and the ``fb`` sampler and
+   the lock flop add 10 ns before an 8-cycle count can end, so a perfect loop locks 38.75 ns after the pin falls
+   against the 27.5 ns that the budget gives (logic bench case ``standby_wake``, model at tt). No design change was
+   made, since the whole relock is 47 to 50 ns against the 150 ns row (model bench at 125 °C).
+
+Standby power over its budget (open)
+   With the ring stopped, the PFD held and the dividers reset, the IP still draws 0.545 mW at tt and 25 °C and
+   0.930 mW at ff and 125 °C against the architecture's 0.5 mW for the bias alone (model bench's standby and restart
+   runs, schematic). The bias draws 0.53 mW by itself at ff and 125 °C, the stopped ring 148 to 365 uA through the
+   band bank's 100 kohm plate resistors on every slice that is switched on, and the pump's reference, servo and
+   ``vctrl`` buffer stay on in standby. Cutting the plate-resistor current and the pump's servo and buffer in standby
+   is the fix to try. None has been made.
+
+The leakage budget does not protect relock
+   The architecture allows 17 nA of leakage on ``vctrl`` at 125 °C. At ff and 125 °C, 17 nA gives a 3.5 mV droop
+   over 5 us and about 2% of frequency error at wake, and the model then relocks in 135 to 150 ns, or 160 ns with the
+   ring's phase one output period late at the release (by-hand relock runs on the model bench's ff fits at 125 °C).
+   The measured leakage is 0.31 to 0.34 nA, so the row holds with a wide margin, but the budget should be derived
+   again from the relock model.
+
+The model starts its dividers' count late after a release (open)
+   The oscillator holds the divided phase at -latency·f/N while ``divrst`` is high, so the model's first ``fb`` edge
+   comes N output periods and the latency after the release. The transistor ``div2`` starts on the first output edge
+   after the release, which came 113 ps later rather than a whole 156 ps period. In the wake run at tt the model's
+   first phase error was 112.4 ps against the transistors' 65.5 ps (``make wake``, schematic against model). The fix
+   is to keep the ring's phase running while ``divrst`` is high and start the count on the next whole ring cycle. Until
+   then the model's wake is the worst case over the ring's phase, which costs up to 7.5 ns of relock at ff and 125 °C.
+
+Wake bench pins glitched at time zero
+   With ``uic`` the inner nodes of the kit inverters that drive the wake bench's control pins start at 0 V, so every
+   pin crossed half the supply for about 6 ps at the start, and the first wake run failed its own pin check. The bench
+   now leaves out pin crossings in the first 50 ps. The glitch moved ``vctrl`` by 40 uV.
+
+Long logic cases ran out of memory
+   With every vector saved, the 100-cycle standby case went past 1.5 GB. The logic bench now saves only the
+   reference, which it needs, and reads the logic's outputs from its own trace.
+
+Mismatch
+--------
+
+The lock window's load skews the pump's switches (open)
+   Without mismatch the static phase offset is 4.1 to 4.8 ps against the 2 ps budget (mismatch bench's nominal
+   seed, development runs at tt, ss and ff), because the lock window loads ``up`` and ``dn`` but not ``up_b`` and
+   ``dn_b``, so each switch drive is skewed against its complement. Without the lock window it is 1.16 ps at tt, and
+   with a second lock window on ``up_b`` and ``dn_b`` -0.57 ps. A matching dummy load or buffered lock-window inputs
+   is the fix to try, and the pump bench should carry the lock window, since it reads 0.95 ps without it.
+
+Pump offset under mismatch (open)
+   With 12 mV at one fin over sqrt(fins) the static offset has a sigma of 7.6 to 15.7 ps against the 2 ps budget
+   (review R9), 57% of its variance from the replica's one-unit 8-fin sink and most of the rest from the integral
+   sinks, which run at about 9 uA per 8 fins near weak inversion. No seed in 20 raised ``early``, but the least margin
+   is 9.5 ps at ss, so the tail of a population would. Units in stronger inversion or a replica sized to the active
+   code are the fixes to try, since area alone cannot reach 2 ps.
+
+Output duty under mismatch (open)
+   The output buffer's duty cycle has a sigma of 2.1 to 2.5% (mismatch bench, 20 seeds), 92% of it from the two
+   amplifiers' 2-fin input pairs and mirror loads. Meeting 48 to 52% at three sigma needs about 0.67%, which is about
+   11 times the fins on those eight devices and would load the ring. A duty-cycle corrector is the alternative.
+
+Charge tolerance above a fin's charge
+   ngspice's default ``chgtol`` of 10 fC lies far above the charge on a fin or a 0.15 fF wire load, so in the first
+   offset runs the largest step alone set the accuracy, and the offset moved by 0.24 ps between 1 and 2 ps steps.
+   With ``chgtol=1e-18`` runs with 1 to 10 ps steps agree with a 0.5 ps run within 0.01 ps.
+
 Noise estimate
 --------------
 

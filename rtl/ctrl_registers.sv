@@ -14,12 +14,14 @@ module ctrl_registers #(
   input  logic       locked,
   input  logic       cal_fail,
   input  logic       searching,
+  input  logic       parked,
   input  logic [2:0] band,
   input  logic [2:0] code,
   input  logic       standby_pin,
 
   output logic [2:0] ratio_setting,
   output logic       restart,
+  output logic       standby_request,
   output logic [7:0] cal_low,
   output logic [7:0] cal_high,
 
@@ -41,7 +43,6 @@ module ctrl_registers #(
   localparam int ENTRIES = 40;
 
   logic [7:0] divide;
-  logic standby_request;
   logic ratio_refused;
   logic [5:0] table_index;
   logic [3*ENTRIES-1:0] entries;
@@ -89,7 +90,7 @@ module ctrl_registers #(
   // read mux
   always_comb begin
     case (addr)
-      STATUS: rdata = {1'b0, band, searching, ratio_refused, cal_fail, locked};
+      STATUS: rdata = {parked, band, searching, ratio_refused, cal_fail, locked};
       RATIO: rdata = divide;
       BAND: rdata = {1'b0, code, 1'b0, band};
       CONTROL: rdata = {6'd0, standby_pin, standby_request};

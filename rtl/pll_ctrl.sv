@@ -1,7 +1,8 @@
 // Control logic of baize-clock, clocked from the reference.
 // It starts the bias, finds the band by counting fb against the reference, loads the pump
-// code for N and the band found, and then watches lock. The register block sets N and the
-// pump-code table and reads back every state; standby is stored but has no effect yet.
+// code for N and the band found, and then watches lock. Standby, from the pin or the CONTROL
+// register, stops the ring and dividers with the codes and vctrl kept, and a wake from lock
+// relocks on a shorter count. The register block sets N and the pump-code table.
 module pll_ctrl #(
   parameter int BIAS_CYCLES = 20,
   parameter int PRESET_CYCLES = 40,
@@ -11,6 +12,7 @@ module pll_ctrl #(
   parameter int KEEP_COUNT = 58,
   parameter int LOCK_TIMEOUT = 400,
   parameter int LOCK_CYCLES = 16,
+  parameter int RELOCK_CYCLES = 8,
   parameter int LOSS_CYCLES = 4,
   parameter logic [7:0] N_RESET = 8'd16,
   parameter logic [7:0] CAL_LOW_RESET = 8'd48,
@@ -50,6 +52,10 @@ module pll_ctrl #(
   logic [2:0] table_code;
   logic searching;
   logic detect;
+  logic relock;
+  logic parked;
+  logic standby_request;
+  logic sleep;
 
   // reset asserts at once and releases on the reference
   sync2 reset_sync (
@@ -82,15 +88,20 @@ module pll_ctrl #(
 
   lock_detector #(
     .LOCK_CYCLES(LOCK_CYCLES),
+    .RELOCK_CYCLES(RELOCK_CYCLES),
     .LOSS_CYCLES(LOSS_CYCLES)
   ) lock_detect (
     .clk(ref_clk),
     .rst_n(reset_n),
     .enable(detect),
+    .relock(relock),
     .fb_delta(fb_delta),
     .early(early_sync),
     .lock(lock)
   );
+
+  // both sources are flops in the reference domain
+  assign sleep = standby_sync || standby_request;
 
   ctrl_sequencer #(
     .BIAS_CYCLES(BIAS_CYCLES),
@@ -105,6 +116,7 @@ module pll_ctrl #(
     .clk(ref_clk),
     .rst_n(reset_n),
     .restart(restart),
+    .sleep(sleep),
     .ratio_setting(ratio_setting),
     .fb_delta(fb_delta),
     .lock(lock),
@@ -122,7 +134,9 @@ module pll_ctrl #(
     .locked(locked),
     .cal_fail(cal_fail),
     .searching(searching),
-    .detect(detect)
+    .detect(detect),
+    .relock(relock),
+    .parked(parked)
   );
 
   ctrl_registers #(
@@ -139,11 +153,13 @@ module pll_ctrl #(
     .locked(locked),
     .cal_fail(cal_fail),
     .searching(searching),
+    .parked(parked),
     .band(band),
     .code(code),
     .standby_pin(standby_sync),
     .ratio_setting(ratio_setting),
     .restart(restart),
+    .standby_request(standby_request),
     .cal_low(cal_low),
     .cal_high(cal_high),
     .lookup_ratio(ratio),

@@ -112,10 +112,46 @@ def test_a_case_at_another_n_writes_it_first():
     (CLOCK_CASE.replace("stop_ns", "stop_time") % 7, "stop_time"),
     (CLOCK_CASE.replace("mode = \"clock\"", "mode = \"clocks\"") % 7, "mode"),
     (CLOCK_CASE.replace("band = %d", "code = \"table\""), "needs the band"),
+    (CLOCK_CASE % 7 + "[[standby]]\nat_ns = 500\nlevel = 2\n", "level"),
+    (CLOCK_CASE % 7 + "[[standby]]\nat_ns = 500\n", "needs level or width_ns"),
+    (CLOCK_CASE % 7 + "[[standby]]\nat_ns = 500\nlevel = 1\nwidth_ns = 50\n", "not both"),
+    (CLOCK_CASE % 7 + "[[standby]]\nat_ns = 500\nwidth_ns = 50\ncount = 3\n", "needs period_ns"),
+    (CLOCK_CASE % 7 + "[[standby]]\nat_ns = 500\nwidth_ns = 50\ncount = 3\nperiod_ns = 40\n", "period_ns"),
+    (CLOCK_CASE % 7 + "[[standby]]\nat_ns = 500\nlevel = 1\n[[standby]]\nat_ns = 501\nlevel = 0\n",
+     "different reference cycles"),
+    (CLOCK_CASE % 7 + "[[standby]]\nat_ns = 600\nlevel = 1\n[[standby]]\nat_ns = 500\nlevel = 0\n", "rise in time"),
+    (CLOCK_CASE % 7 + "[[standby]]\nat_ns = 500\nlevle = 1\n", "levle"),
+    (CLOCK_CASE % 7 + "[[standby]]\nat_ns = 1150\nwidth_ns = 100\n", "after stop_ns"),
+    ("standby = 1\n" + CLOCK_CASE % 7, "array of tables"),
+    (CLOCK_CASE % 7 + "[[slips]]\nfrom_ns = 500\nto_ns = 1000\n", "needs slips"),
+    (CLOCK_CASE % 7 + "[[slips]]\nfrom_ns = 500\nto_ns = 1000\nslips = -1\n", "slips"),
+    (CLOCK_CASE % 7 + "[[slips]]\nfrom_ns = 500\nto_ns = 400\nslips = 0\n", "to_ns"),
+    (CLOCK_CASE % 7 + "[[slips]]\nfrom_ns = 500\nto_ns = 1000\nslips = 0\nlock = 1\n", "lock"),
 ])
 def test_a_garbled_case_fails(tmp_path, body, message):
     with pytest.raises(logic.CaseError, match=message):
         logic.load_case(write(tmp_path, "garbled", body))
+
+
+def test_a_train_of_standby_pulses_reads_as_pin_changes():
+    case = logic.load_case(CASES / "standby_100.toml")
+    assert len(case.standby) == 200
+    assert case.standby[:3] == (logic.Standby(1200, 1), logic.Standby(1350, 0), logic.Standby(1500, 1))
+    assert case.standby[-1] == logic.Standby(1200 + 99 * 300 + 150, 0)
+    assert case.slips == (logic.SlipCheck(1000, 31300, 0, 100),)
+
+
+def test_single_pin_changes_and_slip_checks_read_back(tmp_path):
+    body = CLOCK_CASE % 7 + "[[standby]]\nat_ns = 900\nlevel = 1\n[[standby]]\nat_ns = 1000\nlevel = 0\n" \
+        "[[slips]]\nfrom_ns = 800\nto_ns = 1200\nslips = 0\n"
+    case = logic.load_case(write(tmp_path, "pin", body))
+    assert case.standby == (logic.Standby(900, 1), logic.Standby(1000, 0))
+    assert case.slips == (logic.SlipCheck(800, 1200, 0, None),)
+
+
+def test_a_case_with_only_a_slip_check_loads(tmp_path):
+    body = CLOCK_CASE.split("[[check]]")[0] + "[[slips]]\nfrom_ns = 800\nto_ns = 1200\nslips = 0\n"
+    assert logic.load_case(write(tmp_path, "slips", body)).checks == ()
 
 
 def test_a_missing_case_fails(tmp_path):
@@ -145,6 +181,24 @@ def test_bus_resets_then_writes_on_falling_edges():
 def test_the_first_access_waits_for_the_reset_synchronizer():
     events, _ = logic.schedule([logic.Access(10, 1, 8)], 10)
     assert events[3][0] == 11250 + 3 * 2500
+
+
+def test_the_standby_pin_moves_on_falling_edges_between_accesses():
+    pins = (logic.Standby(100, 1), logic.Standby(200, 0))
+    events, reads = logic.schedule([logic.Access(150, 3, 1)], 10, pins)
+    level = {ps: state["standby"] for ps, state in events}
+    assert level[1000] == 0 and level[11250] == 0
+    assert level[101250] == 1 and level[201250] == 0
+
+    # the write at 151.25 ns keeps the pin high, and the pin changes nothing on the bus
+    write_start = next(state for ps, state in events if ps == 151250)
+    assert write_start["standby"] == 1 and write_start["reg_write"] == 1
+    assert next(state for ps, state in events if ps == 153750)["reg_write"] == 0
+    assert sorted(level) == [ps for ps, _ in events]
+    assert [ps for ps, state in events if state["reg_write"]] == [151250]
+
+    # without pin changes the bus is as before
+    assert logic.schedule([logic.Access(150, 3, 1)], 10)[0] == logic.schedule([logic.Access(150, 3, 1)], 10, ())[0]
 
 
 def test_the_bus_file_keeps_the_last_state_of_a_time(tmp_path):
@@ -240,6 +294,83 @@ def test_reads_are_judged_under_their_mask(tmp_path, codes):
         f"read of STATUS at {ps / 1000:g} ns gave 0x78, expected 0x0c under mask 0x0c"]
 
 
+# slip counting
+
+def clock(edges, width=1250.0):
+    """(ps, level) changes of a clock with rising edges at edges and high for width."""
+    changes = [(0.0, 0)]
+    for edge in edges:
+        changes += [(edge, 1), (edge + width, 0)]
+    return changes
+
+
+REF = clock([2500.0 * k for k in range(1, 41)])
+
+
+def test_a_locked_fb_has_no_slips():
+    fb = clock([2500.0 * k + 40 for k in range(1, 41)])
+    assert logic.count_slips(REF, fb, [(10000, 60000)]) == (0, 20)
+
+
+def test_fb_jitter_either_side_of_the_reference_is_no_slip():
+    # fb alternates 40 ps early and late, so counting at the rising edges would see a slip every cycle
+    fb = clock([2500.0 * k + (40 if k % 2 else -40) for k in range(1, 41)])
+    assert logic.count_slips(REF, fb, [(10000, 90000)]) == (0, 32)
+
+
+def test_fb_falling_edges_are_not_counted():
+    # high times of 1.2 and 1.3 ns put fb's falling edges either side of each reading
+    fb = []
+    for k in range(1, 41):
+        fb += [(2500.0 * k + 40, 1), (2500.0 * k + 40 + (1160 if k % 2 else 1260), 0)]
+    assert logic.count_slips(REF, [(0.0, 0)] + fb, [(10000, 90000)]) == (0, 32)
+
+
+@pytest.mark.parametrize("extra, missing, slips", [([31300.0], [], 1), ([], [32500.0], 1), ([31300.0, 51300.0], [], 2),
+                                                   ([31300.0], [52500.0], 2)])
+def test_each_extra_or_missing_fb_edge_is_one_slip(extra, missing, slips):
+    edges = sorted({2500.0 * k + 40 for k in range(1, 41)} - set(m + 40 for m in missing) | set(extra))
+    fb = clock(edges, width=500.0)
+    assert logic.count_slips(REF, fb, [(10000, 90000)]) == (slips, 32)
+
+
+def test_slips_outside_the_windows_are_not_counted():
+    edges = [2500.0 * k + 40 for k in range(1, 41) if not 12 <= k <= 16]
+    fb = clock(edges)
+    assert logic.count_slips(REF, fb, [(2000, 27500), (45000, 90000)]) == (0, 10 + 18)
+    assert logic.count_slips(REF, fb, [(2000, 90000)])[0] == 5
+
+
+def test_high_windows_clip_to_the_span():
+    locked = [(0.0, 0), (1000.0, 1), (5000.0, 0), (8000.0, 1)]
+    assert logic.high_windows(locked, 2000, 10000) == [(2000, 5000), (8000, 10000)]
+    assert logic.high_windows(locked, 5500, 7000) == []
+
+
+def slip_trace(fb, locked):
+    return logic.Trace({"ref_clk": REF, "fb_clk": fb, "locked": locked})
+
+
+def test_a_slip_check_names_its_misses():
+    check = logic.SlipCheck(10, 90, 0, locks=2)
+    fb = clock([2500.0 * k + 40 for k in range(1, 41) if k != 20], width=500.0)
+    locked = [(0.0, 0), (5000.0, 1), (30000.0, 0), (40000.0, 1)]
+    assert logic.judge_slips(check, slip_trace(fb, locked)) == [
+        "1 slips over 28 locked cycles from 10 to 90 ns, expected 0", "locked rose 1 times from 10 to 90 ns, expected 2"]
+    assert logic.judge_slips(logic.SlipCheck(10, 90, 1), slip_trace(fb, locked)) == []
+
+
+def test_a_slip_check_without_a_locked_cycle_fails():
+    fb = clock([2500.0 * k + 40 for k in range(1, 41)])
+    assert logic.judge_slips(logic.SlipCheck(10, 90, 0), slip_trace(fb, [(0.0, 0)])) == [
+        "no locked cycle from 10 to 90 ns to count slips over"]
+
+
+def test_a_slip_check_without_the_clocks_cannot_run():
+    with pytest.raises(logic.LogicError, match="no fb_clk"):
+        logic.judge_slips(logic.SlipCheck(10, 90, 0), logic.Trace({"ref_clk": REF, "locked": [(0.0, 1)]}))
+
+
 # decks
 
 def test_clock_mode_puts_fb_edges_at_the_offsets():
@@ -281,6 +412,20 @@ def test_the_model_deck_passes_the_band_table():
     assert ".param pfd_reset_ps=50" in deck
     assert re.search(rf"^xloop {' '.join(logic.MODEL_PORTS)} pll_model$", deck, re.M)
     assert "eprvcd d_band2 d_band1 d_band0" in deck
+    assert "d_fb_clk" not in deck.split("eprvcd")[1]
+
+
+def test_a_slip_check_records_both_clocks(tmp_path):
+    body = CLOCK_CASE % 7 + "[[slips]]\nfrom_ns = 800\nto_ns = 1200\nslips = 0\n"
+    deck = logic.case_deck(logic.load_case(write(tmp_path, "slips", body)), "* cosim\n", "* bus\n")
+    assert re.search(r"^eprvcd d_band2 .* d_reg_rdata0 d_ref_clk d_fb_clk > outputs.vcd$", deck, re.M)
+
+
+def test_a_deck_keeps_every_vector_unless_told():
+    case = logic.load_case(CASES / "count_low.toml")
+    assert "\nsave " not in logic.case_deck(case, "* cosim\n", "* bus\n")
+    deck = logic.case_deck(case, "* cosim\n", "* bus\n", saves=("ref",))
+    assert deck.index("\nsave ref\n") < deck.index("\nrun\n")
 
 
 def test_a_band_with_no_fitted_gain_cannot_be_scaled():
@@ -349,17 +494,24 @@ def test_a_missing_tool_fails_the_build(tmp_path, monkeypatch):
         logic.build(tmp_path)
 
 
+STANDBY_CASE = CLOCK_CASE.replace("[fb]", "[[standby]]\nat_ns = 900\nlevel = 1\n[[standby]]\nat_ns = 1000\nlevel = 0\n"
+                                   "[[slips]]\nfrom_ns = 800\nto_ns = 1200\nslips = 0\nlocks = 1\n"
+                                   "[[check]]\nfrom_ns = 913\nto_ns = 1007\nrun = 0\nhold = 1\n[fb]")
+
+
 def test_cases_run_through_verilator_and_ngspice(tmp_path):
-    # one build and three short runs: a known pass, a known miss and a count below CAL_LOW
+    # one build and four short runs: a known pass, a known miss, a count below CAL_LOW and a standby
     right = write(tmp_path, "right", CLOCK_CASE % 7)
     wrong = write(tmp_path, "wrong", CLOCK_CASE % 6)
+    standby = write(tmp_path, "standby", STANDBY_CASE % 7)
     lines = []
-    failures = logic.run_cases([right, wrong, CASES / "count_low.toml"], tmp_path / "run", out=lines.append)
+    failures = logic.run_cases([right, wrong, CASES / "count_low.toml", standby], tmp_path / "run", out=lines.append)
     assert (tmp_path / "run" / "library" / logic.LIBRARY).is_file()
     assert failures == 1
     assert lines[0].startswith("count_low pass")
     assert lines[1].startswith("right pass")
-    assert lines[2].startswith("wrong miss: band at 1100 ns is 7, expected 6")
+    assert lines[2].startswith("standby pass")
+    assert lines[3].startswith("wrong miss: band at 1100 ns is 7, expected 6")
 
 
 def test_a_transient_that_stops_short_fails(tmp_path):

@@ -1,4 +1,4 @@
-// Reset test: every output of pll_ctrl must be 0 or 1 during and after reset and after every read
+// Reset test: every output of pll_ctrl must be 0 or 1 during and after reset, in standby and after every read
 `timescale 1ps / 1ps
 
 module reset_tb;
@@ -115,6 +115,33 @@ module reset_tb;
     @(negedge ref_clk);
     rst_n = 1'b1;
     cycles(10, "after second release");
+    read_all();
+
+    // standby from lock by the pin, then by CONTROL with a RATIO write while stopped
+    cycles(400, "lock");
+    standby = 1'b1;
+    cycles(10, "standby pin");
+    read_all();
+    standby = 1'b0;
+    cycles(30, "wake");
+    write(3'd3, 8'd1);
+    cycles(10, "standby request");
+    write(3'd1, 8'd16);
+    read_all();
+    write(3'd3, 8'd0);
+    cycles(30, "wake into search");
+
+    // reset while stopped
+    standby = 1'b1;
+    cycles(350, "standby after search");
+    rst_n = 1'b0;
+    #1;
+    check("reset asserted in standby");
+    cycles(3, "in reset");
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    standby = 1'b0;
+    cycles(10, "after third release");
     read_all();
 
     $display("checks = %0d", checks);

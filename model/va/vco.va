@@ -8,7 +8,7 @@ module vco(vbp, vbn, band0, band1, band2, ratio0, ratio1, ratio2, run, divrst, f
   output fb;
   inout vdd, vss;
   electrical vbp, vbn, band0, band1, band2, ratio0, ratio1, ratio2, run, divrst, fb, vdd, vss;
-  electrical phase;
+  electrical phase, age;
 
   // Every parameter is set from the fits. The defaults give a stopped oscillator, so a missing one shows.
   parameter real f0_0 = 0, f0_1 = 0, f0_2 = 0, f0_3 = 0, f0_4 = 0, f0_5 = 0, f0_6 = 0, f0_7 = 0;
@@ -22,6 +22,10 @@ module vco(vbp, vbn, band0, band1, band2, ratio0, ratio1, ratio2, run, divrst, f
   parameter real vbp_per_vbn = 0;
   parameter real bend_limit = 0.1 from (0:inf);
   parameter real latency = 0 from [0:inf);
+  parameter real restart = 0 from [0:inf);
+  parameter real restart_drift = 0 from (-1:inf);
+  parameter real restart_tau = 1e-9 from (0:inf);
+  parameter real running_step = 0 from [0:inf);
   parameter real fb_edge = 20e-12 from (0:inf);
   parameter real clamp_soft = 0.02 from (0:1);
 
@@ -32,7 +36,8 @@ module vco(vbp, vbn, band0, band1, band2, ratio0, ratio1, ratio2, run, divrst, f
 
   real f0, kp, kn, kq, vbp0, vbn0, fmin, fmax;
   real half, dp, dn, bend, flin, soft, fhigh, freq, ratio, n, rate, run_on, reset_on;
-  real start, width, wave, gate, distance;
+  real since, started, settling;
+  real start, width, wave, gate, distance, step;
   integer band;
 
   analog begin
@@ -68,7 +73,20 @@ module vco(vbp, vbn, band0, band1, band2, ratio0, ratio1, ratio2, run, divrst, f
 
     run_on = 0.5*(1 + tanh((V(run, vss) - half)/10e-3));
     reset_on = 0.5*(1 + tanh((V(divrst, vss) - half)/10e-3));
-    rate = run_on*freq/n;
+
+    // time since run rose, one volt a nanosecond, held at zero while run is low
+    I(age, vss) <+ cphase*ddt(V(age, vss));
+    I(age, vss) <+ -cphase*1e9*run_on*($abstime > 0);
+    I(age, vss) <+ (1 - run_on)*(cphase/thold)*V(age, vss);
+    I(age, vss) <+ 1e-18*V(age, vss);
+
+    // restart
+    // The ring's first edge comes `restart` after run rises, and its frequency then settles from
+    // 1 + restart_drift of its law with the time constant restart_tau.
+    since = 1e-9*V(age, vss) - restart;
+    started = 0.5*(1 + tanh(since/1e-12));
+    settling = 1 + restart_drift*exp(-max(since, 0)/restart_tau);
+    rate = run_on*started*settling*freq/n;
 
     // divided phase
     // The rate is held off in the operating point, where the node has no other path.
@@ -87,6 +105,12 @@ module vco(vbp, vbn, band0, band1, band2, ratio0, ratio1, ratio2, run, divrst, f
     // The steps close in on each fb edge and keep a 20th of an edge across it, so a bridge reads the edge
     // within a picosecond.
     distance = abs(V(phase, vss) - 0.5*floor(2*V(phase, vss) + 0.5));
-    $bound_step(max(fb_edge/20, 0.5*distance/max(rate, 1e6)));
+    step = max(fb_edge/20, 0.5*distance/max(rate, 1e6));
+
+    // A run that stands by for microseconds takes long steps while the ring is stopped and running_step while
+    // it runs, where the lock window's bridges need short steps to read the pump pulses.
+    if (running_step > 0 && run_on > 0.5)
+      step = min(step, running_step);
+    $bound_step(step);
   end
 endmodule

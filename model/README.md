@@ -17,6 +17,7 @@ Only a few shapes are fixed by hand: the 20 ps edges, the bend limit of the ring
 | `bias` | `blocks/bias.sp` | static maps of the replica loop, a lag on `vbn`, and the 1/gm and capacitance of `vbp` |
 | `vco` | `va/vco.va` | Verilog-A ring, output buffer and both dividers, giving `fb` directly |
 | preset tap | `pll_model.sp` | the tap block's measured voltage behind its Thevenin resistance, switched in by `preset` through an ideal 10 ohm switch |
+| standby leakage | `pll_model.sp` | a current `vctrl_leak` drawn from `vctrl` while `isolate` is high |
 
 The XSPICE gates and bridges carry every delay in ps, because their default is 1 ns.
 
@@ -53,6 +54,21 @@ is held at `-latency*f/N`, so the first `fb` edge comes N ring cycles plus the d
 bounds its own step near each `fb` edge to keep the edge within 1 ps. Decks load the compiled oscillator with
 `pre_osdi`, and `baize.model.build_vco(folder)` compiles it into a run folder.
 
+When `run` rises after a stop, the ring takes a moment to start and then settles, because its nodes fall from the
+stopped state and the band bank's off plates recover through their keepers. The model keeps the time since `run`
+rose on a second internal node and scales the rate by
+
+    since = (time since run rose) - restart
+    d(phase)/dt = run * [since >= 0] * (1 + restart_drift*exp(-since/restart_tau)) * f / N
+
+so the ring's first edge comes `restart` after `run` and its frequency starts `restart_drift` away from the law.
+At tt and 125 C the transistor ring's first crossing comes 169 ps after `run`, and after the start-up its
+frequency starts 4.3% low and settles with 1.1 ns (model bench). The restart is measured in the band that 6.4 GHz uses, and
+the model applies it in every band.
+
+A run that stands by for microseconds would spend most of its steps on a stopped ring. With `running_step` set,
+the model bounds the step to it only while `run` is high, so the transient's own largest step can be long.
+
 ### Pump and bias
 
 Each pump current is the value measured at the preset `vctrl` and fades toward its rail as
@@ -79,6 +95,10 @@ The currents that a pulse delivers are not the DC currents. The proportional DN 
 because its drain falls at each pulse and pulls its gate, which sits behind a pass and 100 fF, down with it. The
 integral pump delivers 6% less. The proportional currents and `t_lock` of both pumps come from the kick run, and the
 integral current of every code is scaled by the kick run's share of the DC current at the loop's own code.
+
+In standby nothing drives `vctrl` but the leakage of the blocks on it. The model draws `vctrl_leak` from it while
+`isolate` is high, which is the total that the standby run measures with the pump isolated. A positive value
+discharges C1, so `vctrl` falls.
 
 In the bias, `vbn` is the static map of a lagged `vctrl`, and `vbp` is the static map of `vctrl` behind `bias_rgm`
 into `bias_cvbp`, the node that the proportional pump kicks. The lag `bias_tau` is timed at the ring's own tail gates,
@@ -107,6 +127,9 @@ and `cscale`. `baize.fits.Fits.parameters()` gives the whole set from a fit.
 | `vco_fmin_B`, `vco_fmax_B` | Hz | the same run at `vctrl` of 0.35 and 0.10 V |
 | `vco_vbp_per_vbn`, `vco_bend_limit` | | slopes of the bias maps at the preset, and 100 mV |
 | `vco_latency` | s | dividers from a 6.4 GHz source, out edge to the first `fb` edge |
+| `vco_restart`, `vco_restart_drift`, `vco_restart_tau` | s, share, s | restart run, from `run` rising to the ring's first crossing, and the drift of its frequency after the start-up (0, 0 and 1 ns when no restart run was made) |
+| `vco_running_step` | s | set by the relock run only, the largest step while `run` is high (0 leaves the step to the transient) |
+| `vctrl_leak` | A | standby run, the sum of its probes on `vctrl` (0 when no standby run was made) |
 | `pump_int_up_C`, `pump_int_dn_C` (C = 0 to 7) | A | DC sweeps of the pump output with the bias at the preset, scaled by the kick run's share at the loop's code |
 | `pump_prop_up`, `pump_prop_dn` | A | kick run, charge against lead over its cycles |
 | `pump_prop_lock`, `pump_int_lock` | s | kick run, charge of a cycle in lock over the DN current |
@@ -142,6 +165,57 @@ a weak one (about 30 GHz/V² in band 4 at ss, against 90 to 130 GHz/V² in the f
 Every fit prints what it measured (`f0_b2_ghz`, `kp_b2_ghz_per_v`, `pump_int_up_code3_ua`, `bias_rgm_ohm` and so on),
 and `fits.json` in the run folder keeps the whole set.
 
+### Standby and restart
+
+The standby run is `bench/standby.sp`. It holds the pump (isolated, with the PFD's outputs as `hold` leaves them),
+C1, the bias, the preset tap with its switch off, the PFD and the lock window, which are every block on `vctrl` in
+the top. Each block reaches `vctrl` through a zero-volt probe, so the leakage of each path is measured. The run
+starts from the operating point at the lock `vctrl` of 6.4 GHz with the loop's code and lasts 5 us. Every input is
+static, so it takes steps of up to 50 ns and costs a few seconds. The run fails when the probes' sum and C1's droop
+differ by more than 10% above 0.1 nA, which would mean a path on `vctrl` that no probe sees. By hand,
+`python3 -m baize bench/standby.sp --corner ss` runs it at a corner's own temperature, and
+`python3 -m baize.standby FITS --corner ff --temp 125` runs it and the restart run at any temperature from the
+fits of a model bench.
+
+The restart run has the bias, the ring in the band that 6.4 GHz uses, the output buffer and both dividers (held in
+reset), with `vctrl` at the lock value. It starts from the stopped ring's operating point, which is the state after
+a long standby, and `run` rises at 0.5 ns through a kit inverter. Every whole period after that is a sample. While
+the ring's swing builds up, for about 0.7 ns, its periods run up to half again as fast. The dividers are released
+two reference cycles after `run`, so the model leaves that part out. The drift is fitted from the largest departure
+after it on, with its time constant from a grid, and a law that leaves more than 0.2% rms fails the run. The run
+also gives the stopped ring's supply current, since the ring, the buffer and the dividers have their own supply.
+
+| Figure | Meaning |
+|---|---|
+| `standby_droop_mv` | fall of `vctrl` over 5 us (negative when it rises) |
+| `standby_leak_pump_na`, `standby_leak_bias_na`, `standby_leak_tap_na`, `standby_leak_na` | current out of `vctrl` into each block, and their sum |
+| `standby_leak_from_droop_na` | the current that C1's droop needs |
+| `standby_vbn_move_mv`, `standby_vbp_move_mv` | the bias outputs' move over 5 us |
+| `standby_supply_ua` | pump, bias, C1, preset tap, PFD and lock window |
+| `standby_ring_supply_ua` | stopped ring, output buffer and dividers |
+| `standby_power_mw` | both, times VDD (the control logic is not included) |
+| `restart_ps` | `run` rising to the ring's first differential crossing |
+| `restart_drift_pct`, `restart_tau_ns` | the drift law after the start-up |
+| `restart_settle_ns` | `run` rising to the end of the last period more than 1% from the final frequency |
+| `restart_final_ghz`, `restart_model_ghz` | the ring's frequency at the end of the run, and the model's law at the same `vctrl` |
+
+### Relock
+
+The relock run closes `pll_ctrl` through d_cosim around the model as the cold lock does, at the corner's supply,
+`rscale` and `cscale`. The loop locks from reset, the `standby` pin rises at 2101.25 ns (100 ns past the cold lock's
+2 us limit, on a falling reference edge) and falls 5 us later, 100 ps after a rising reference edge, which is the
+latest moment for the input synchronizer. `relock_ns` runs from that fall to `locked` rising, so the synchronizer,
+the wake sequence, the ring's restart and the 8-cycle lock count are all in it. The run fails when the loop was not
+locked before standby, when `pll_ctrl` did not stop the ring, when band or code changed, or when the model's droop
+of `vctrl` does not follow `vctrl_leak`. The leakage's sign follows the balance of its paths, so the run is made with
+the measured leakage and with it reversed (`relock_measured_ns`, `relock_reversed_ns`), and `relock_ns` is the
+slower. `relock_c1_pf` is the C1 that the run used (24 pF at ff, where `cscale` is 0.8). Each run also prints its
+first lock (`relock_measured_first_lock_ns`), which is a cold lock at the corner's own supply and passives.
+
+The specification sets the relock at 125 C, so the bench runs it only there. Each run takes about 50 s, with
+`running_step` at the cold lock's 10 ps and steps of up to 100 ps while the ring is stopped. At tt and 125 C a
+largest step of 25 ps or more gave a relock one reference cycle later than 2, 5 and 10 ps did.
+
 ## Known limits
 
 The held run sees the ring's answer averaged over about 1 ns after each move of `vbp`, while a proportional kick is
@@ -151,6 +225,21 @@ development kick run at tt, schematic against model). Only the
 band that 6.4 GHz uses takes the kick run's law, so the other bands, which the `.ac` figures use at N = 8 to 14, keep
 the held law. In the model bench at ff the kick run's `kp` in band 4 is 13% below the held run's (-8.05 against
 -9.3 GHz/V), so the `.ac` damping at those N is likely overstated by about as much.
+
+The model's first `fb` edge after the dividers' release comes N ring periods and the latency later, as if a ring
+edge fell on the release. In the transistors it can come up to one ring period later, depending on the ring's phase
+at the release, so the model's relock leaves out up to 156 ps of starting phase error at 6.4 GHz. At ff and 125 C,
+with the latency one ring period longer, the relock took 54.9 ns against 47.4 ns (development run of
+`baize.model.relock` on the model bench's fits).
+
+The measured leakage is far below the architecture's budget of 17 nA, and the relock hardly depends on it. With
+17 nA in its place at ff and 125 C, where C1 is 24 pF, the relock took 134.9 ns with the current drawn from `vctrl`
+and 149.9 ns with it pushed in, and 159.9 ns drawn with the latency one ring period longer (development runs as
+above). The budget therefore leaves no margin for the relock row.
+
+The standby run holds the reference low, while in standby the reference keeps running into the held PFD. The
+restart run's ring sees `vctrl` from a source, so it leaves out the small kick that the restart gives `vbp` and
+`vbn`.
 
 With the kick law, the loop bench's `model_error_pct` on the 200 ps step at N = 16 came out 1.4% at tt, 2.6% at ss and
 2.4% at ff (loop bench runs at each corner, schematic against model).
@@ -181,9 +270,12 @@ resistor device to size them by.
 
 `python3 -m baize.model` runs at the corner in `BAIZE_CORNER` (tt by default), or at sign-off's corner through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It fits every block, prints the loop figures and the area, and exits
-non-zero when any run or fit fails. A corner took 12.4 CPU minutes at tt, 11.5 at ss and 14.7 at ff with `--step` (`cpu_minutes`), most of it in the eight ring runs, the kick run and the noise runs. `--step` adds the 200 ps phase step at N = 16 from the model's own preset, and
+non-zero when any run or fit fails. A corner took 12.4 CPU minutes at tt, 11.5 at ss and 14.7 at ff with `--step` (`cpu_minutes`), most of it in the eight ring runs, the kick run and the noise runs. The standby and restart runs add about half a
+CPU minute at every corner and temperature, and the two relock runs about 1.7 minutes where the bench runs at
+125 C (46 to 53 s each in the model bench at tt, ss and ff). `--step` adds the 200 ps phase step at N = 16 from the model's own preset, and
 `--fits build/model/tt/fits.json` takes the fits of an earlier run instead of fitting again, which runs the `.ac`
-and the step by hand in seconds. The loop bench calls `baize.model.step(where, fits, start)` with its transistor
+and the step by hand in seconds. A record that holds the standby and restart runs keeps them, and one that does not
+gets them made. The loop bench calls `baize.model.step(where, fits, start)` with its transistor
 preset, which places the reference from the model's own first `fb` edge as the transistor run does and returns the
 phase error of each of the 60 reference cycles. The step needs the ring in one band only, and
 `baize.fits.fit(where, bands=[band])` fits just that band, which saves most of the bench's time.

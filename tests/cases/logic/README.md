@@ -51,16 +51,41 @@ locked = 1
 [[check]]               # values held whenever a one-bit output is high
 while = "preset"
 hold = 1
+
+[[standby]]             # the standby pin, from the first falling reference edge at or after at_ns
+at_ns = 2000
+level = 1
+
+[[standby]]             # or a train of high pulses
+at_ns = 1200
+width_ns = 150
+count = 100             # default 1
+period_ns = 300         # needed when count > 1
+
+[[slips]]               # cycle slips counted while locked is high inside the window
+from_ns = 1000
+to_ns = 2600
+slips = 0
+locks = 1               # optional: locked must rise exactly this often inside the window
 ```
 
 A check can name `band`, `ratio`, `n`, `code`, `preset`, `isolate`, `run`, `hold`, `divrst`, `locked` and
-`cal_fail`. An unknown output never matches.
+`cal_fail`. An unknown output never matches. The pin (low until its first change) moves on falling edges, like the
+bus, so that the synchronizer never samples it on the edge at which it changes. Two pin changes on the same cycle are
+refused.
+
+A slip check records the digital `ref_clk` and `fb_clk` after their bridges. For every span of the window where
+`locked` is high, it counts `fb` rising edges less reference rising edges since the span opened, reads that count on
+every falling reference edge, and takes each step of it as one slip. In lock the falling edge lies half a cycle from
+both rising edges, so `fb` jitter either side of the reference is never counted, while an extra or a missing `fb`
+edge is exactly one slip. A window with no locked cycle is a miss.
 
 In model mode `pll_model` takes the fitted parameters in `loop_tt.json`, which `python3 -m baize.logic record` writes
 from a model bench's `fits.json` at tt. The case's band table is written after them as `vco_f0_B`, `vco_fmin_B` and
 `vco_fmax_B` (Hz), and each band keeps its fitted split of gain between `vbp` and `vbn`, scaled to the case's gain to
 `vctrl`. The reference is a 400 MHz pulse with its crossings on multiples of
-2.5 ns. In clock mode an `fb` segment starts on the first reference edge at or after `from_ns`.
+2.5 ns. In clock mode an `fb` segment starts on the first reference edge at or after `from_ns`. An `fb` clock keeps running
+while the logic stops the ring, but `divrst` clears the edge count, so the logic sees no `fb` edge until the release.
 
 ## Cases
 
@@ -78,3 +103,12 @@ from a model bench's `fits.json` at tt. The case's band table is written after t
 | `refused_ratio` | odd and out-of-range N refused without a restart | no |
 | `loss_relock` | `early` high for 100 ns drops lock, and lock comes back | no |
 | `lockwin_ff` | the lock window at ff's 35 ps: `fb` 30 ps late keeps lock, 45 ps late drops it | no |
+| `standby_wake` | standby by the pin from lock and a wake: each step one cycle apart, codes kept, relock on 8 cycles, no slip | yes |
+| `standby_search` | standby requested during the band search: the search ends on band 2 as in `cold_n16_tt`, standby follows from the release, and the wake acquires on 16 cycles | yes |
+| `standby_relock` | exact lock counts after a wake: 8 from lock, 16 for standby requested during a relock, then 8 again | no |
+| `standby_twice` | three standbys in a row, by the pin, by CONTROL overlapping the pin, and by CONTROL right after a relock | yes |
+| `standby_abort` | wakes one, two and three cycles into the stop sequence, and a new request during a wake | yes |
+| `standby_failed` | standby in the failed state after a lock time-out, then the way out through RATIO | no |
+| `standby_parked` | standby in the failed state after a count under CAL_LOW: `preset` falls and the loop stays parked | no |
+| `standby_ratio` | RATIO written while stopped: codes kept in standby, then a search for N = 8 after the wake | yes |
+| `standby_100` | 100 standbys of 150 ns, every 300 ns: 100 relocks and no slip in 4519 locked cycles (the model's `vctrl` has no leakage) | yes |

@@ -76,19 +76,21 @@ flow: install
 	$(PYTHON) -m baize.flow
 
 # ring frequency against vctrl in every band at tt, ss and ff for the tuning plot; not in CI
-# (one ngspice run at a time, about an hour of CPU in all)
+# (one ngspice run at a time: 20, 25 and 25 CPU minutes at tt, ss and ff)
 .PHONY: tuning
 tuning:
 	for corner in tt ss ff; do \
 		$(PYTHON) -m baize bench/tuning.sp --corner $$corner --out build/tuning/$$corner || exit 1; \
 	done
 
-# PNGs under doc/plots from a sign-off run folder, the tuning runs and the wake run
+# PNGs under doc/plots from a sign-off run folder, the tuning runs and the wake run; MODEL_COMMIT is the commit
+# whose model/ the sign-off run used, for the cold lock that is run again
 RUNS ?= build/signoff/pll
+MODEL_COMMIT ?= HEAD
 .PHONY: plots
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[plots]'
-	$(PYTHON) -m baize.plots --runs $(RUNS)
+	$(PYTHON) -m baize.plots --runs $(RUNS) --model-commit $(MODEL_COMMIT)
 
 clean:
 	rm -rf build

@@ -323,7 +323,8 @@ def load_cold_lock(runs, corner="tt", commit="HEAD"):
     time, vctrl, trace, kept = cold_lock_vctrl(runs, corner, commit=commit)
     log = kept.parent / "command.log"
     cold_ns = figure(figures(log), "cold_lock_ns", log)
-    return (corner, time, vctrl, trace, cold_ns, kept), [label(kept, runs) + " (run again for vctrl)"]
+    return (corner, time, vctrl, trace, cold_ns, kept), [label(kept, runs) + f" (run again on model/ of {commit} "
+                                                                             "for vctrl)"]
 
 
 def draw_cold_lock(plt, data):
@@ -488,7 +489,7 @@ def read_wake(path):
 
 
 def load_wake(path):
-    return read_wake(path), [label(pathlib.Path(path).parent)]
+    return read_wake(path), [label(path)]
 
 
 def draw_standby_wake(plt, data):

@@ -353,6 +353,27 @@ Charge tolerance above a fin's charge
    offset runs the largest step alone set the accuracy, and the offset moved by 0.24 ps between 1 and 2 ps steps.
    With ``chgtol=1e-18`` runs with 1 to 10 ps steps agree with a 0.5 ps run within 0.01 ps.
 
+Supply ripple
+-------------
+
+The ring follows the supply (open)
+   With 20 mV peak to peak of 10 MHz on the supply, the output's periods spread over 16.2 ps peak to peak at tt against
+   the 1 ps stretch row, where the run without ripple gives 0.34 ps (``ripple`` bench, sign-off run of a clean clone
+   of a63763f). The ring's delay cells, the output buffer and the bias share the one supply. No run has yet separated
+   their shares, and no fix has been tried.
+
+Ripple bench stops at ss and ff (open)
+   At ss the loop's phase error still moved 15.7 ps from one ripple period to the next when the window opened, and at
+   ff it moved 1.09 ps in one reference cycle before the ripple, so the bench refused both windows as unsettled and
+   stopped (same run). Judging the settling on each reference cycle's mean output period, which a slow tail of the
+   phase error barely moves, or a longer settling time with the ripple on, are the fixes to try. A longer settling time with the ripple on, or a
+   window taken once two ripple periods repeat, is the fix to try.
+
+Tuning sweep stopped at band 0
+   The tuning deck stopped with "Timestep too small" on ``vctrl`` in band 0 at 0.325 V with a largest step of 2.6 ps
+   at tt and of 1.5 ps at ff, and ran at 1.0 and 1.57 ps, so the stop is numerical. The deck now keeps the ring bench's
+   1 ps cap and settles for 2.5 ns, so each corner stays inside the runner's 30 minutes.
+
 Noise estimate
 --------------
 

@@ -5,7 +5,8 @@ baize-clock is a self-biased charge-pump ring PLL for ASAP7 at 0.7 V. It multipl
 the loop resistor take their bias from one replica-feedback bias generator, and the loop resistor is the 1/gm of the
 bias generator's `vbp` output, into which the proportional pump injects its current. A 3-bit band bank absorbs the
 process spread, and a small controller in the reference domain finds the band, picks the integral pump current for
-N and the band found, and watches lock. The IP is a pre-layout design on the kit's predictive models, in hand-written
+N and the band found, and watches lock. Between bursts it parks the loop in a standby state that keeps the band, the
+code and the control voltage, so the loop relocks within about 50 ns of the wake. The IP is a pre-layout design on the kit's predictive models, in hand-written
 SPICE and synthesisable SystemVerilog.
 
 ```
@@ -17,23 +18,19 @@ SPICE and synthesisable SystemVerilog.
            │ up, dn          │ code         │                                  │               ┌──────┐  ┌──────┐
            ▼                 │              │                                  │       fb ◄────│ divm │◄─│ div2 │
       ┌─────────┐       ┌────┴──────────────┴──────────────────────────────────┴──┐    └──────┘  └──────┘
-      │ lockwin │─early►│ pll_ctrl: sequencer, band search, lock detector, registers │◄── fb
+      │ lockwin │─early►│ pll_ctrl: sequencer, band search, lock detector, registers │◄── fb, standby
       └─────────┘       └──────────────────────────────────────────────────────────┘
 ```
 
 ## Results
 
-Every row of `signoff/pll.limits.toml` at each corner. "Transistors" is the schematic netlist of every block on the
-kit's models, "model" the behavioural loop fitted at the same corner to that corner's transistor block runs, and
-"estimate" the model's noise budget. No layout has been drawn, so no figure is extracted. The figures are those of the
-sign-off run `pll` of a clean clone of commit e8b6475 (`.ci/run`). The 0.15 fF runs of the wire-load study
-(`signoff sim` of the ring, pump, loop and model benches at each corner, on commit 565cfdc, whose circuits are the
-same; `doc/wire_loads.rst`) gave the same figures for every row to the digits shown. The sign-off run also planted the four faults of
-`signoff/pll.toml`. `band_slice` stops the ring in band 7, so `band_overlap` has no value at any corner, and
-`prop_legs` raises the model's peaking to 2.96, 3.00 and 3.88 dB at tt, ss and ff. `flow_fast_corner`, which gives
-the flow's repair the slow corner alone, is not caught: `flow_slack` stays at +15.77 ps (`signoff/pending`). The patch
-of `search_compare` no longer applied to the sequencer as rewritten in this commit, so the faults check stopped there
-and the run ended with `SIGNOFF FAIL`. The patch has since been written again for the new sequencer (see below).
+`doc/datasheet.rst` is the document for a user of the IP. The table below gives every row of
+`signoff/pll.limits.toml` at each corner. "Transistors" is the schematic netlist of every block on the kit's models,
+"model" the behavioural loop fitted at the same corner to that corner's transistor block runs, and "estimate" the
+model's noise budget. No layout has been drawn, so no figure is extracted. The figures are those of the sign-off run
+`pll` of a clean clone of commit a63763f (`.ci/run`). Every row that gates is met at every corner, and signoff passed its spec group (19 of 19). The stretch
+rows are missed, and the `ripple` bench stopped at ss and ff, where it judged the loop not yet settled. signoff
+printed that row as not measured in a note and did not fail it (`signoff/pending`).
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -46,19 +43,20 @@ and the run ended with `SIGNOFF FAIL`. The patch has since been written again fo
 | model_agreement | ≤ 20% | 1.38 | 2.61 | 2.41 | `loop`, model against transistors |
 | power | ≤ 20 mW | 1.451 | (0.981) | (2.069) | `loop`, transistors; the row is judged at tt |
 | reference_spur | ≤ -30 dBc | -48.9 | -56.0 | -41.0 | `pump`, transistors |
-| relock | ≤ 150 ns | not built | not built | not built | waits for the standby controller (`signoff/pending`) |
+| relock | ≤ 150 ns | 47.4 | 49.9 | 47.4 | `model` at 125 °C, model with `pll_ctrl` through d_cosim and the standby run's leakage |
 | cold_lock | ≤ 2000 ns | 938.8 | 1096 | 846.3 | `model`, model with `pll_ctrl` through d_cosim |
 | bandwidth_low | ≥ 10 MHz | 23.9 | 28.9 | 19.8 | `model`, model `.ac` over N = 8 to 16 |
 | bandwidth_high | ≤ 40 MHz | 29.5 | 35.1 | 27.3 | `model`, model `.ac` over N = 8 to 16 |
 | peaking | ≤ 2 dB | 1.00 | 1.05 | 1.48 | `model`, model `.ac` over N = 8 to 16 |
 | jitter | ≤ 5 ps | 3.92 | 4.30 | 4.02 | `model`, estimate |
 | area (stretch) | reported | 3452 µm² | 3452 µm² | 3452 µm² | `model`, estimate from device and capacitor sizes |
-| duty_low, duty_high (stretch) | 48 to 52% | not built | not built | not built | `mismatch` bench (`signoff/pending`) |
-| supply_ripple (stretch) | ≤ 1 ps | not built | not built | not built | `ripple` bench (`signoff/pending`) |
-| logic_bench | 0 cases | 0 of 23 | | | `logic`, RTL through Verilator around the model |
+| duty_low (stretch) | ≥ 48% | 46.3 | 45.7 | 46.6 | `mismatch`, transistors, 20 seeds (`signoff/pending`) |
+| duty_high (stretch) | ≤ 52% | 54.3 | 54.5 | 54.1 | `mismatch`, transistors, 20 seeds (`signoff/pending`) |
+| supply_ripple (stretch) | ≤ 1 ps | 16.2 | stops | stops | `ripple`, transistors (`signoff/pending`) |
+| logic_bench | 0 cases | 0 of 32 | | | `logic`, RTL through Verilator around the model |
 | reset_test | 0 outputs | 0 | | | `logic`, RTL in Icarus |
 | flow_violations | 0 | 0 | | | `flow`, routed logic (stock OpenROAD flow) |
-| flow_slack | ≥ 0 ps | 24.71 | | | `flow`, worst of setup and hold at the slow and fast corners, 5% derate |
+| flow_slack | ≥ 0 ps | 20.73 | | | `flow`, worst of setup and hold at the slow and fast corners, 5% derate |
 
 The transistor loop's overshoot on the 200 ps step was 18.1 ps at tt, 10.2 ps at ss and 51.7 ps at ff. At ff it
 settles in 36 cycles, inside the 40-cycle row but over the 34-cycle design aim (see "How the loop is held across
@@ -69,31 +67,30 @@ pumps and bias and of the reference, and the cold-lock total at ss. Each has its
 every corner and the settling aim at ff in development runs, but have not yet been through the model, the loop
 bench at tt and ss and a sign-off run, so the design above is without them.
 
-Minutes of each bench at each corner in the sign-off run of a clean clone of e8b6475 (`.ci/run`), each bench one
-single-threaded ngspice process at a time, with up to eight benches sharing 8 cores and two development studies
-running beside them. The command benches print `cpu_minutes`, the deck benches are timed by the wall clock from their
-run folders, and the logic bench by the sum of its cases. The flow uses two threads.
+Minutes of each bench at each corner in the sign-off run of a clean clone of a63763f (`.ci/run`), each bench one
+single-threaded ngspice process at a time, with up to eight benches sharing 8 cores and two development runs beside
+them. The command benches print `cpu_minutes`, the deck benches are timed by the wall clock from their run folders,
+and the logic bench by the sum of its cases. The flow uses two threads.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `ring` | 7.2 | 7.8 | 7.8 |
-| `pump` | 6.2 | 6.0 | 6.0 |
-| `model` | 17.3 | 15.9 | 16.9 |
-| `model` at 125 °C | 17.3 | 16.3 | 18.7 |
-| `loop` | 25.1 | 23.3 | 26.1 |
-| `logic` (no corners) | 5.0 | | |
-| `flow` (no corners) | 10.5 (6.6 wall) | | |
+| `ring` | 9.5 | 10.0 | 9.9 |
+| `pump` | 8.2 | 7.8 | 8.1 |
+| `model` | 20.1 | 20.7 | 23.8 |
+| `model` at 125 °C | 21.5 | 20.3 | 23.9 |
+| `loop` | 32.1 | 29.5 | 33.4 |
+| `mismatch` | 11.2 | 9.7 | 12.7 |
+| `ripple` | 34.6 | 30.3 (stopped) | 33.2 (stopped) |
+| `logic` (no corners) | 13.6 | | |
+| `flow` (no corners) | 13.4 (9.0 wall) | | |
 
-Sign-off also runs the model bench at each corner at 125 °C for the `relock` row, which it cannot yet print. It now
-runs through there at every corner (jitter 3.84, 4.30 and 3.13 ps, cold lock 1039, 1096 and 1019 ns at tt, ss and ff).
-
-In a fresh clone of e8b6475 with an empty HOME, `.ci/run` took 81.3 minutes of wall time on 8 cores, over twice the
-30 minutes that CI aims at. The rows took 42.8 minutes and passed 18 of 19 (`relock` waits for the standby controller),
-and the four planted faults 38.2 minutes after them, since each fault reruns its row's bench at every corner. It ended
-with `SIGNOFF FAIL`, because the `search_compare` patch no longer applied to the rewritten sequencer. The patch now
-flips the sequencer's `keep` comparison, which is the same slip on the new code. With it applied, the logic bench
-fails 21 cases (`signoff sim signoff/pll.toml logic` on a patched copy). `.ci/run` has not been run again on the
-commit that carries the new patch.
+In a fresh clone of a63763f with an empty HOME, `.ci/run` ran the unit tests and then the rows in 75.8 minutes of wall
+time on 8 cores, two and a half times the 30 minutes that CI aims at, with two development runs beside it. The spec
+group passed 19 of 19. The four planted faults run after the rows, each rerunning its row's bench at every corner,
+and took 38.2 minutes in the run of e8b6475 before it. The faults' figures in this section are from that run:
+`band_slice` stops the ring in band 7, so `band_overlap` has no value at any corner, `prop_legs` raises the model's
+peaking to 2.96, 3.00 and 3.88 dB at tt, ss and ff, `search_compare` fails 21 logic cases (a patched copy), and
+`flow_fast_corner` is not caught (`signoff/pending`).
 
 ## How the loop is held across corners
 
@@ -197,6 +194,59 @@ violations (the router's last DRC count, antenna nets and the finish report's sl
 and the worst setup or hold slack over both corners. At the fastest `fb` the counter's 8-bit increment missed setup at
 the slow corner, so its low half's carry is registered one edge ahead (`doc/failures.rst`).
 
+## Standby and relock
+
+`pll_ctrl` takes standby from its pin or from bit 0 of CONTROL. It raises `hold`, then `isolate`, then drops `run`
+and raises `divrst`, one reference cycle apart, and on wake it takes the same steps back, releasing `hold` and the
+dividers together on a reference edge (`rtl/README.md` gives every case). C1 and the bias input share `vctrl` at all
+times, as review R4 asks, and the pump's isolation switch has its pump side driven to `vctrl`.
+
+The model bench measures what standby costs at its corner. A 5 us transistor run of the pump, C1, the bias, the
+preset tap, the PFD and the lock window (`bench/standby.sp`) gives the droop of `vctrl` and the leakage of each path
+on it, and a restart run of the ring, the output buffer and the dividers gives the stopped ring's supply current and
+its restart. At 125 °C the leakage is 0.16 to 0.34 nA against the architecture's 17 nA, and the droop over 5 us
+under 0.07 mV. The model then locks with `pll_ctrl` through d_cosim, stands by for 5 us with that leakage on
+`vctrl`, wakes, and gives `relock_ns` from the pin's fall to `locked`, with the leakage's sign reversed as well and
+the worse of the two taken. The ring's restart is in the model (`model/README.md`). Standby power is over its 0.5 mW
+budget at tt and ff (`signoff/pending`), because the stopped ring's band bank and the pump's servo stay biased.
+
+The logic bench holds a case for each way standby can meet the sequence (during the search, during a relock, twice
+in a row, a wake during the stop steps, in the failed state, a RATIO write while stopped), and `standby_100` runs 100
+standby and wake cycles around the model with no cycle slip in 4519 locked cycles. `make wake CORNER=tt` runs the
+whole transistor PLL from lock into standby and through the first ten reference cycles after a wake, and the model
+through the same pin timing (about 11 CPU minutes after `make model`). In that run at tt the ring's first edge came
+597 ps after `run` rose and its period was within 1% of its final value 1.35 ns after it, and the phase error after the
+release fell from 65.5 ps to 3.5 ps in five cycles. The model's first error was 112.4 ps, because it starts its
+dividers' count a whole output period after the release, where the transistor `div2` starts on the next output edge
+(`doc/failures.rst`).
+
+## Mismatch and supply ripple
+
+The kit has no mismatch models, so the `mismatch` bench (`python3 -m baize.mismatch`) gives every transistor a
+threshold offset of 12 mV at one fin over the square root of its fins, drawn from a normal law keyed by the seed and
+the device's name, with seed 0 the nominal and seeds 1 to 20 drawn. For each seed it reads the output buffer's duty
+cycle with its real load, and the static phase offset of the PFD, pump and bias in lock from the charge into a held
+`vctrl` with aligned clocks and with `fb` 20 ps late. The duty cycle misses the 48 to 52% stretch rows, and the offset
+misses the pump's 2 ps budget by a wide margin, although no seed raised `early` (`signoff/pending`,
+`doc/failures.rst`).
+
+The `ripple` bench (`python3 -m baize.ripple`) runs the whole transistor PLL at 6.4 GHz from the loop bench's preset,
+lets it settle, and adds 20 mV peak to peak of 10 MHz to the supply of every block. It gives the peak-to-peak spread
+of the output's periods over one ripple period, and the same figure from the run without ripple, which is the
+simulation's own floor. It is deterministic period jitter, not random jitter. At tt the ripple gives 16.2 ps peak to peak against the 1 ps stretch row, and 0.34 ps without it (sign-off run of a
+clean clone of a63763f). At ss
+the phase error still moved 15.7 ps from one ripple period to the next, and at ff it moved 1.09 ps in one reference
+cycle before the ripple, and the bench refuses such windows.
+
+## Plots
+
+`make plots RUNS=FOLDER MODEL_COMMIT=COMMIT` draws the PNGs in `doc/plots/` from a sign-off run folder and the commit
+that the run used (the extra is installed with `pip install -e '.[plots]'`): the ring's tuning curves at tt, ss and
+ff (from `make tuning`, about 70 CPU minutes), the transistor loop's step at tt and ss with the model over it, the
+model's cold lock with the band search's steps, the phase noise by source at ss (an estimate), and a standby and wake
+(from `make wake`). The cold lock and the ss noise estimate are run again from the run folder and checked against its
+printed figures. The datasheet names the run behind each PNG.
+
 ## Doubled wire loads and crossings
 
 No block is drawn yet, so two studies stand where a layout would. `make wireloads` runs the ring, pump, loop and
@@ -232,6 +282,9 @@ make table               # the pump table from build/model/{tt,ss,ff}/fits.json
 make flow                # the logic's OpenROAD flow and its timing at both corners
 make wireloads           # doc/wire_loads.rst (about 7 CPU hours)
 make crossings           # doc/crossings.rst (about 2.5 CPU hours)
+make wake CORNER=tt      # the transistor wake against the model (after make model)
+make tuning              # the ring's tuning curves at tt, ss and ff (about 70 CPU minutes)
+make plots RUNS=DIR      # doc/plots/*.png from a sign-off run folder
 ```
 
 `python3 -m baize DECK --corner tt` runs any development deck by hand with the corner's models and parameters.
@@ -245,9 +298,9 @@ make crossings           # doc/crossings.rst (about 2.5 CPU hours)
 | `spice/` | one block a file: `pfd_dff`, `pfd`, `lockwin`, `pump`, `c1`, `bias`, `preset_tap`, `delay_cell`, `band_bank`, `ring`, `outbuf`, `div2`, `divm` and the top `pll` |
 | `rtl/` | `pll_ctrl` and its modules, and the generated pump table |
 | `bench/` | the sign-off decks `ring.sp` and `pump.sp`, each block's development benches, and the logic's reset test and `d_cosim` wrapper in `bench/logic/` |
-| `baize/` | the corner runner, waveform reader and measurements, and the loop, model, noise, logic, table, flow, wire-load, crossing and drift commands |
+| `baize/` | the corner runner, waveform reader and measurements, and the loop, model, noise, standby, logic, table, flow, mismatch, ripple, wake, plot, wire-load, crossing and drift commands |
 | `model/` | the behavioural loop, its Verilog-A oscillator, the phase-domain loop and the pump table |
 | `signoff/` | `pll.toml`, the locked `pll.limits.toml` and the pending list |
 | `flow/` | the logic's OpenROAD flow: configuration, constraints, the run script and the timing script |
-| `doc/` | the design review, the design failures met so far, the records of attempts at open items, and the wire-load and crossing studies |
+| `doc/` | the datasheet and its plots, the design review, the design failures met so far, the records of attempts at open items, and the wire-load and crossing studies |
 | `tests/` | unit tests, their inputs and the logic cases in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -86,11 +86,11 @@ and the logic bench by the sum of its cases. The flow uses two threads.
 
 In a fresh clone of a63763f with an empty HOME, `.ci/run` ran the unit tests and then the rows in 75.8 minutes of wall
 time on 8 cores, two and a half times the 30 minutes that CI aims at, with two development runs beside it. The spec
-group passed 19 of 19. The four planted faults run after the rows, each rerunning its row's bench at every corner,
-and took 38.2 minutes in the run of e8b6475 before it. The faults' figures in this section are from that run:
-`band_slice` stops the ring in band 7, so `band_overlap` has no value at any corner, `prop_legs` raises the model's
-peaking to 2.96, 3.00 and 3.88 dB at tt, ss and ff, `search_compare` fails 21 logic cases (a patched copy), and
-`flow_fast_corner` is not caught (`signoff/pending`).
+group passed 19 of 19. The four planted faults ran after the rows, each rerunning its row's bench at every corner. `band_slice` stops the
+ring in band 7, so `band_overlap` has no value, and `search_compare` fails 30 logic cases, so both are caught.
+`flow_fast_corner` is not caught, since the flow's slack stays at +10.24 ps with the fast corner left out of repair
+(`signoff/pending`). `prop_legs`, which raised the model's peaking to 2.96, 3.00 and 3.88 dB at tt, ss and ff in the
+run of e8b6475, was still running when this page was written.
 
 ## How the loop is held across corners
 

@@ -287,6 +287,13 @@ Count window started too early
 Standby and relock
 ------------------
 
+Standby run's operating point fails on a pump variant (open)
+   With the planted ``prop_legs`` patch the standby run at ff stopped with "Transient solution failed" at its
+   operating point, which rests on an ``.ic`` of ``vctrl`` alone, so the model bench exited at ff and the fault went
+   unjudged (sign-off run of a clean clone of a63763f; the deck run again by hand with gmin and source stepping failed
+   the same way). The deck needs a start that does not depend on that one ``.ic``, such as the pump's and bias
+   generator's joint operating point that the loop bench uses.
+
 The relock budget left out the logic's latency
    The architecture's relock budget (restart 5, reconnect 2.5, settling 80 and an 8-cycle count of 20 ns) has no room
    for the controller itself. The pin's synchronizer and the first wake step take 6.25 ns, and the ``fb`` sampler and

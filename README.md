@@ -89,8 +89,9 @@ time on 8 cores, two and a half times the 30 minutes that CI aims at, with two d
 group passed 19 of 19. The four planted faults ran after the rows, each rerunning its row's bench at every corner. `band_slice` stops the
 ring in band 7, so `band_overlap` has no value, and `search_compare` fails 30 logic cases, so both are caught.
 `flow_fast_corner` is not caught, since the flow's slack stays at +10.24 ps with the fast corner left out of repair
-(`signoff/pending`). `prop_legs`, which raised the model's peaking to 2.96, 3.00 and 3.88 dB at tt, ss and ff in the
-run of e8b6475, was still running when this page was written.
+(`signoff/pending`). `prop_legs` raised the model's peaking to 2.96 and 3.00 dB at tt and ss, but at ff the model bench stopped in its
+new standby run, so signoff voided the fault and the run ended with `SIGNOFF FAIL` (`signoff/pending`,
+`doc/failures.rst`). `.ci/run` has not been run on the commit that lists it.
 
 ## How the loop is held across corners
 

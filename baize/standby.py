@@ -231,23 +231,25 @@ def run(where, result, band, vctrl, code):
 
 
 def report(result, out=print):
+    """The restart's figures, and the standby run's where the record holds one."""
     standby, restart = result.standby, result.restart
-    capacitance = result.c1 * result.cscale
-    out(f"standby_vctrl_v = {standby.vctrl:.5f}")
-    out(f"standby_code = {standby.code}")
-    out(f"standby_droop_mv = {standby.droop * 1e3:.4f}")
-    out(f"standby_leak_pump_na = {standby.leak_pump * 1e9:.4f}")
-    out(f"standby_leak_bias_na = {standby.leak_bias * 1e9:.4f}")
-    out(f"standby_leak_tap_na = {standby.leak_tap * 1e9:.4f}")
-    out(f"standby_leak_na = {standby.leak * 1e9:.4f}")
-    out(f"standby_leak_from_droop_na = {droop_leak(standby.droop, capacitance, standby.stay) * 1e9:.4f}")
-    out(f"standby_vbn_move_mv = {standby.vbn_move * 1e3:.4f}")
-    out(f"standby_vbp_move_mv = {standby.vbp_move * 1e3:.4f}")
-    out("# standby supply: pump, bias, C1, preset tap, PFD and lock window from the standby run, and the stopped")
-    out("# ring, output buffer and dividers from the restart run; the control logic is not included")
-    out(f"standby_supply_ua = {standby.supply * 1e6:.2f}")
-    out(f"standby_ring_supply_ua = {restart.ring_supply * 1e6:.2f}")
-    out(f"standby_power_mw = {result.vdd * (standby.supply + restart.ring_supply) * 1e3:.4f}")
+    if standby:
+        capacitance = result.c1 * result.cscale
+        out(f"standby_vctrl_v = {standby.vctrl:.5f}")
+        out(f"standby_code = {standby.code}")
+        out(f"standby_droop_mv = {standby.droop * 1e3:.4f}")
+        out(f"standby_leak_pump_na = {standby.leak_pump * 1e9:.4f}")
+        out(f"standby_leak_bias_na = {standby.leak_bias * 1e9:.4f}")
+        out(f"standby_leak_tap_na = {standby.leak_tap * 1e9:.4f}")
+        out(f"standby_leak_na = {standby.leak * 1e9:.4f}")
+        out(f"standby_leak_from_droop_na = {droop_leak(standby.droop, capacitance, standby.stay) * 1e9:.4f}")
+        out(f"standby_vbn_move_mv = {standby.vbn_move * 1e3:.4f}")
+        out(f"standby_vbp_move_mv = {standby.vbp_move * 1e3:.4f}")
+        out("# standby supply: pump, bias, C1, preset tap, PFD and lock window from the standby run, and the stopped")
+        out("# ring, output buffer and dividers from the restart run; the control logic is not included")
+        out(f"standby_supply_ua = {standby.supply * 1e6:.2f}")
+        out(f"standby_ring_supply_ua = {restart.ring_supply * 1e6:.2f}")
+        out(f"standby_power_mw = {result.vdd * (standby.supply + restart.ring_supply) * 1e3:.4f}")
     out(f"restart_band = {restart.band}")
     out(f"restart_vctrl_v = {restart.vctrl:.5f}")
     out(f"restart_ps = {restart.delay * 1e12:.1f}")

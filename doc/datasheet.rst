@@ -279,12 +279,18 @@ has no periodic noise analysis and its devices are silent in a transient.
      - -56.0
      - -41.0
      - ``pump``, transistors
+   * - Reference spur under mismatch, each seed at its own lock offset (dBc)
+     - ≤ -30
+     - not built
+     - not built
+     - not built
+     - ``mismatch``, transistors (``signoff/pending``)
    * - Relock after a 5 us standby at 125 °C (ns)
      - ≤ 150
      - 47.4
      - 49.9
      - 47.4
-     - ``model`` at 125 °C, model with ``pll_ctrl`` through d_cosim
+     - ``relock`` at 125 °C, model with ``pll_ctrl`` through d_cosim
    * - Cold lock from reset, N = 16 (ns)
      - ≤ 2000
      - 938.8
@@ -331,7 +337,8 @@ has no periodic noise analysis and its devices are silent in a transient.
 The area counts fins at the density of the kit's INVx8 and capacitors at 10 fF/um², so it is a floor for blocks that
 will need guard rings and spacing. Resistors and wire loads are left out.
 
-Standby figures of the model bench (the 125 °C runs at every corner, and tt at 25 °C). The leakage is the sum of the
+Standby figures of the ``relock`` bench at 125 °C at every corner, and of the model bench at tt and 25 °C in the
+sign-off run of a63763f, which still held the standby run. The leakage is the sum of the
 probes on every path to ``vctrl`` in a 5 us transistor run, a negative value flowing into ``vctrl``. The standby power
 covers every block of ``pll`` with the ring stopped, the PFD held and the dividers reset, and leaves out ``pll_ctrl``.
 

@@ -287,12 +287,15 @@ Count window started too early
 Standby and relock
 ------------------
 
-Standby run's operating point fails on a pump variant (open)
-   With the planted ``prop_legs`` patch the standby run at ff stopped with "Transient solution failed" at its
-   operating point, which rests on an ``.ic`` of ``vctrl`` alone, so the model bench exited at ff and the fault went
-   unjudged (sign-off run of a clean clone of a63763f; the deck run again by hand with gmin and source stepping failed
-   the same way). The deck needs a start that does not depend on that one ``.ic``, such as the pump's and bias
-   generator's joint operating point that the loop bench uses.
+Standby run's operating point failed on a pump variant
+   With the planted ``prop_legs`` patch the standby run at ff and 125 °C stopped with "Transient solution failed" at
+   its operating point, which rests on an ``.ic`` of ``vctrl`` alone, so the model bench exited at ff and the fault
+   went unjudged (sign-off run of a clean clone of a63763f; the deck run again by hand with gmin and source stepping
+   failed the same way). The standby and relock runs now make a bench of their own, ``relock``, which runs at 125 °C
+   only, and the model bench keeps only the ring's restart run. With the patch applied to a copy, the model bench at
+   ff now runs through and reads 3.88 dB of peaking (development run through ``signoff sim``). The standby deck's
+   start itself was not changed. Run again by hand on the patched pump at ff and 125 °C with the ff fits of that
+   development run, it converged, so the stop was not reproduced.
 
 The relock budget left out the logic's latency
    The architecture's relock budget (restart 5, reconnect 2.5, settling 80 and an 8-cycle count of 20 ns) has no room

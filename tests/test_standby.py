@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from baize import fits, loop, logic, model, standby
+from baize import fits, loop, logic, model, relock, standby
 
 NS = 1e-9
 
@@ -199,12 +199,12 @@ def test_a_fits_record_keeps_its_standby_and_restart_and_an_old_one_loads():
 
 def test_with_standby_raises_the_pin_between_its_edges_and_keeps_the_bus():
     events, _ = logic.schedule((), 10)
-    merged = model.with_standby(events, 2101250, 7102600)
+    merged = relock.with_standby(events, 2101250, 7102600)
     assert [ps for ps, _ in merged] == sorted({ps for ps, _ in events} | {2101250, 7102600})
     assert all(state["standby"] == int(2101250 <= ps < 7102600) for ps, state in merged)
     assert merged[-1][1]["rst_n"] == 1 and merged[1][1]["rst_n"] == 0
-    with pytest.raises(model.ModelError):
-        model.with_standby(events, 7102600, 2101250)
+    with pytest.raises(relock.RelockError):
+        relock.with_standby(events, 7102600, 2101250)
 
 
 def trace(relock_ps=7150000, run_low=(2106250, 7105000), band=(5, 5), first_lock=1100000):
@@ -222,24 +222,24 @@ def trace(relock_ps=7150000, run_low=(2106250, 7105000), band=(5, 5), first_lock
 
 
 def test_relock_time_from_the_wake_to_locked():
-    relock_ns, kept = model.relock_time(trace(), 2101250, 7102600)
+    relock_ns, kept = relock.relock_time(trace(), 2101250, 7102600)
     assert relock_ns == pytest.approx(47.4)
     assert kept == (5, 1)
-    assert model.changes(trace(), "locked", 1, 0, 2101250) == [1100000]
+    assert relock.changes(trace(), "locked", 1, 0, 2101250) == [1100000]
 
 
 def test_relock_time_fails_when_the_loop_was_not_locked_or_never_stopped():
-    with pytest.raises(model.ModelError, match="not locked"):
-        model.relock_time(trace(first_lock=None), 2101250, 7102600)
-    with pytest.raises(model.ModelError, match="stop the ring"):
-        model.relock_time(trace(run_low=None), 2101250, 7102600)
+    with pytest.raises(relock.RelockError, match="not locked"):
+        relock.relock_time(trace(first_lock=None), 2101250, 7102600)
+    with pytest.raises(relock.RelockError, match="stop the ring"):
+        relock.relock_time(trace(run_low=None), 2101250, 7102600)
 
 
 def test_relock_time_fails_with_no_relock_or_a_lost_band():
-    with pytest.raises(model.ModelError, match="no relock"):
-        model.relock_time(trace(relock_ps=None), 2101250, 7102600)
-    with pytest.raises(model.ModelError, match="band and code"):
-        model.relock_time(trace(band=(5, 4)), 2101250, 7102600)
+    with pytest.raises(relock.RelockError, match="no relock"):
+        relock.relock_time(trace(relock_ps=None), 2101250, 7102600)
+    with pytest.raises(relock.RelockError, match="band and code"):
+        relock.relock_time(trace(band=(5, 4)), 2101250, 7102600)
 
 
 def test_the_standby_deck_probes_every_block_on_vctrl_in_the_top():

@@ -43,7 +43,8 @@ printed that row as not measured in a note and did not fail it (`signoff/pending
 | model_agreement | ≤ 20% | 1.38 | 2.61 | 2.41 | `loop`, model against transistors |
 | power | ≤ 20 mW | 1.451 | (0.981) | (2.069) | `loop`, transistors; the row is judged at tt |
 | reference_spur | ≤ -30 dBc | -48.9 | -56.0 | -41.0 | `pump`, transistors |
-| relock | ≤ 150 ns | 47.4 | 49.9 | 47.4 | `model` at 125 °C, model with `pll_ctrl` through d_cosim and the standby run's leakage |
+| reference_spur_mismatch | ≤ -30 dBc | not built | not built | not built | `mismatch`, transistors (`signoff/pending`) |
+| relock | ≤ 150 ns | 47.4 | 49.9 | 47.4 | `relock` at 125 °C, model with `pll_ctrl` through d_cosim and the standby run's leakage |
 | cold_lock | ≤ 2000 ns | 938.8 | 1096 | 846.3 | `model`, model with `pll_ctrl` through d_cosim |
 | bandwidth_low | ≥ 10 MHz | 23.9 | 28.9 | 19.8 | `model`, model `.ac` over N = 8 to 16 |
 | bandwidth_high | ≤ 40 MHz | 29.5 | 35.1 | 27.3 | `model`, model `.ac` over N = 8 to 16 |
@@ -202,10 +203,11 @@ and raises `divrst`, one reference cycle apart, and on wake it takes the same st
 dividers together on a reference edge (`rtl/README.md` gives every case). C1 and the bias input share `vctrl` at all
 times, as review R4 asks, and the pump's isolation switch has its pump side driven to `vctrl`.
 
-The model bench measures what standby costs at its corner. A 5 us transistor run of the pump, C1, the bias, the
+The `relock` bench (`python3 -m baize.relock`), which sign-off runs at 125 °C at every corner, measures what standby
+costs. It fits the blocks as the model bench does. A 5 us transistor run of the pump, C1, the bias, the
 preset tap, the PFD and the lock window (`bench/standby.sp`) gives the droop of `vctrl` and the leakage of each path
 on it, and a restart run of the ring, the output buffer and the dividers gives the stopped ring's supply current and
-its restart. At 125 °C the leakage is 0.16 to 0.34 nA against the architecture's 17 nA, and the droop over 5 us
+its restart. The model bench keeps the restart run alone, since the cold lock starts the ring too. At 125 °C the leakage is 0.16 to 0.34 nA against the architecture's 17 nA, and the droop over 5 us
 under 0.07 mV. The model then locks with `pll_ctrl` through d_cosim, stands by for 5 us with that leakage on
 `vctrl`, wakes, and gives `relock_ns` from the pin's fall to `locked`, with the leakage's sign reversed as well and
 the worse of the two taken. The ring's restart is in the model (`model/README.md`). Standby power is over its 0.5 mW

@@ -212,7 +212,10 @@ the measured leakage and with it reversed (`relock_measured_ns`, `relock_reverse
 slower. `relock_c1_pf` is the C1 that the run used (24 pF at ff, where `cscale` is 0.8). Each run also prints its
 first lock (`relock_measured_first_lock_ns`), which is a cold lock at the corner's own supply and passives.
 
-The specification sets the relock at 125 C, so the bench runs it only there. Each run takes about 50 s, with
+The relock has a bench of its own, `relock` (`python3 -m baize.relock`), which fits the blocks as the model bench
+does, runs the standby and restart runs on transistors, and then the two relock runs. The specification sets the
+relock at 125 C, so sign-off runs that bench only there, and the model bench runs once a corner at the corner's own
+temperature with the restart run alone, which the cold lock's start takes. Each relock run takes about 50 s, with
 `running_step` at the cold lock's 10 ps and steps of up to 100 ps while the ring is stopped. At tt and 125 C a
 largest step of 25 ps or more gave a relock one reference cycle later than 2, 5 and 10 ps did.
 
@@ -229,8 +232,8 @@ the held law. In the model bench at ff the kick run's `kp` in band 4 is 13% belo
 The model's first `fb` edge after the dividers' release comes N ring periods and the latency later, as if a ring
 edge fell on the release. In the transistors it can come up to one ring period later, depending on the ring's phase
 at the release, so the model's relock leaves out up to 156 ps of starting phase error at 6.4 GHz. At ff and 125 C,
-with the latency one ring period longer, the relock took 54.9 ns against 47.4 ns (development run of
-`baize.model.relock` on the model bench's fits).
+with the latency one ring period longer, the relock took 54.9 ns against 47.4 ns (development run of the relock
+run, then in `baize.model`, on the model bench's fits).
 
 The measured leakage is far below the architecture's budget of 17 nA, and the relock hardly depends on it. With
 17 nA in its place at ff and 125 C, where C1 is 24 pF, the relock took 134.9 ns with the current drawn from `vctrl`
@@ -270,12 +273,12 @@ resistor device to size them by.
 
 `python3 -m baize.model` runs at the corner in `BAIZE_CORNER` (tt by default), or at sign-off's corner through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It fits every block, prints the loop figures and the area, and exits
-non-zero when any run or fit fails. A corner took 12.4 CPU minutes at tt, 11.5 at ss and 14.7 at ff with `--step` (`cpu_minutes`), most of it in the eight ring runs, the kick run and the noise runs. The standby and restart runs add about half a
-CPU minute at every corner and temperature, and the two relock runs about 1.7 minutes where the bench runs at
-125 C (46 to 53 s each in the model bench at tt, ss and ff). `--step` adds the 200 ps phase step at N = 16 from the model's own preset, and
+non-zero when any run or fit fails. A corner took 12.4 CPU minutes at tt, 11.5 at ss and 14.7 at ff with `--step`
+(`cpu_minutes`, before the standby run moved to the relock bench), most of it in the eight ring runs, the kick run and
+the noise runs. The restart run adds under half a CPU minute. `python3 -m baize.relock` (bench `relock`) takes the
+fits, the standby and restart runs and two relock runs of 46 to 53 s each. `--step` adds the 200 ps phase step at N = 16 from the model's own preset, and
 `--fits build/model/tt/fits.json` takes the fits of an earlier run instead of fitting again, which runs the `.ac`
-and the step by hand in seconds. A record that holds the standby and restart runs keeps them, and one that does not
-gets them made. The loop bench calls `baize.model.step(where, fits, start)` with its transistor
+and the step by hand in seconds. A record that holds the restart run keeps it, and one that does not gets it made. The loop bench calls `baize.model.step(where, fits, start)` with its transistor
 preset, which places the reference from the model's own first `fb` edge as the transistor run does and returns the
 phase error of each of the 60 reference cycles. The step needs the ring in one band only, and
 `baize.fits.fit(where, bands=[band])` fits just that band, which saves most of the bench's time.

@@ -215,8 +215,9 @@ devices at -40 °C, for example) are in ``doc/crossings.rst``, and the margins w
 Electrical characteristics
 --------------------------
 
-Every figure below is from the sign-off run ``pll`` of a clean clone of commit a63763f (``.ci/run``), unless the
-row names another run. "Transistors" is the schematic netlist of every block on the kit's models, "model" the
+Every figure below is from the sign-off run ``pll`` of a clean clone of commit 000798d (``.ci/run``), unless the
+row names another run. That run gave every figure of a63763f's sign-off run again, and took the relock and standby
+figures from the ``relock`` bench at 125 °C in place of the model bench. "Transistors" is the schematic netlist of every block on the kit's models, "model" the
 behavioural loop fitted at the same corner to that corner's transistor block runs, and "estimate" the model's noise
 budget. The jitter is an estimate from the ring's impulse sensitivity and the devices' ``.noise``, because ngspice
 has no periodic noise analysis and its devices are silent in a transient.
@@ -382,7 +383,7 @@ covers every block of ``pll`` with the ring stopped, the PFD held and the divide
      - 49.9
      - 47.4
 
-At ff and -40 °C the standby power is 0.833 mW. The relock takes the worse of the measured leakage and the same
+At ff and -40 °C the standby power is 0.833 mW (model bench of the sign-off run of a63763f). The relock takes the worse of the measured leakage and the same
 leakage with its sign reversed. At ff C1 is 20% low, which is review R11's case.
 
 Standby and wake

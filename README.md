@@ -28,9 +28,11 @@ SPICE and synthesisable SystemVerilog.
 `signoff/pll.limits.toml` at each corner. "Transistors" is the schematic netlist of every block on the kit's models,
 "model" the behavioural loop fitted at the same corner to that corner's transistor block runs, and "estimate" the
 model's noise budget. No layout has been drawn, so no figure is extracted. The figures are those of the sign-off run
-`pll` of a clean clone of commit a63763f (`.ci/run`). Every row that gates is met at every corner, and signoff passed its spec group (19 of 19). The stretch
-rows are missed, and the `ripple` bench stopped at ss and ff, where it judged the loop not yet settled. signoff
-printed that row as not measured in a note and did not fail it (`signoff/pending`).
+`pll` of a clean clone of commit 000798d (`.ci/run`), which gave every row the same figure as the run of a63763f
+before it. Every row that gates is met at every corner but `reference_spur_mismatch`, whose bench is not built yet,
+and signoff passed 19 of the spec group's 20 items with that one in `signoff/pending`. The stretch rows are missed,
+and the `ripple` bench stopped at ss and ff, where it judged the loop not yet settled. signoff printed that row as
+not measured in a note and did not fail it (`signoff/pending`).
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -68,31 +70,31 @@ pumps and bias and of the reference, and the cold-lock total at ss. Each has its
 every corner and the settling aim at ff in development runs, but have not yet been through the model, the loop
 bench at tt and ss and a sign-off run, so the design above is without them.
 
-Minutes of each bench at each corner in the sign-off run of a clean clone of a63763f (`.ci/run`), each bench one
-single-threaded ngspice process at a time, with up to eight benches sharing 8 cores and two development runs beside
-them. The command benches print `cpu_minutes`, the deck benches are timed by the wall clock from their run folders,
-and the logic bench by the sum of its cases. The flow uses two threads.
+Minutes of each bench at each corner in the sign-off run of a clean clone of 000798d (`.ci/run`), each bench one
+single-threaded ngspice process at a time, with up to eight benches sharing 8 cores and nothing else running. The
+command benches print `cpu_minutes`, and the deck benches, the logic bench and the ripple runs that stopped are
+timed by the wall clock from their run folders. The flow uses two threads. `relock` runs at 125 °C at every corner.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `ring` | 9.5 | 10.0 | 9.9 |
-| `pump` | 8.2 | 7.8 | 8.1 |
-| `model` | 20.1 | 20.7 | 23.8 |
-| `model` at 125 °C | 21.5 | 20.3 | 23.9 |
-| `loop` | 32.1 | 29.5 | 33.4 |
-| `mismatch` | 11.2 | 9.7 | 12.7 |
-| `ripple` | 34.6 | 30.3 (stopped) | 33.2 (stopped) |
-| `logic` (no corners) | 13.6 | | |
-| `flow` (no corners) | 13.4 (9.0 wall) | | |
+| `ring` | 4.8 | 5.2 | 5.1 |
+| `pump` | 3.8 | 3.8 | 4.6 |
+| `model` | 13.1 | 12.3 | 15.9 |
+| `relock` (125 °C) | 8.8 | 7.8 | 10.3 |
+| `loop` | 19.9 | 17.8 | 20.5 |
+| `mismatch` | 7.3 | 6.5 | 8.3 |
+| `ripple` | 24.8 | 23.0 (stopped) | 25.9 (stopped) |
+| `logic` (no corners) | 12.7 | | |
+| `flow` (no corners) | 8.6 (5.7 wall) | | |
 
-In a fresh clone of a63763f with an empty HOME, `.ci/run` ran the unit tests and then the rows in 75.8 minutes of wall
-time on 8 cores, two and a half times the 30 minutes that CI aims at, with two development runs beside it. The spec
-group passed 19 of 19. The four planted faults ran after the rows, each rerunning its row's bench at every corner. `band_slice` stops the
-ring in band 7, so `band_overlap` has no value, and `search_compare` fails 30 logic cases, so both are caught.
-`flow_fast_corner` is not caught, since the flow's slack stays at +10.24 ps with the fast corner left out of repair
-(`signoff/pending`). `prop_legs` raised the model's peaking to 2.96 and 3.00 dB at tt and ss, but at ff the model bench stopped in its
-new standby run, so signoff voided the fault and the run ended with `SIGNOFF FAIL` (`signoff/pending`,
-`doc/failures.rst`). `.ci/run` has not been run on the commit that lists it.
+In that clean clone with an empty HOME, `.ci/run` took 74 minutes of wall time on 8 cores, against the 45 minutes
+that CI must keep inside and the 30 it aims at. The rows took 45.9 minutes, and the ripple bench at its slowest
+corner (25.9 minutes) and the loop bench (20.5) are the longest items. The four planted faults ran after the rows and
+took 27.6 minutes, each rerunning its row's bench at every corner. `band_slice` stops the ring in band 7, so
+`band_overlap` has no value, `search_compare` fails 30 logic cases, and `prop_legs` raises the model's peaking to
+2.96, 3.00 and 3.88 dB at tt, ss and ff, so all three are caught. `flow_fast_corner` is not caught, since the flow's
+slack stays at +10.24 ps with the fast corner left out of repair (`signoff/pending`). The run ended with
+`SIGNOFF OPEN` and exit 0.
 
 ## How the loop is held across corners
 

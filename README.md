@@ -283,6 +283,7 @@ make rtl                 # pump table, lint and synthesis check of pll_ctrl
 make loop CORNER=ss      # the loop bench at one corner
 make model CORNER=ff     # the model bench, with the model's own step
 make ring pump           # those sign-off benches at one corner
+signoff sim signoff/pll.toml relock --corner ff   # the relock bench at 125 °C at one corner
 make table               # the pump table from build/model/{tt,ss,ff}/fits.json
 make flow                # the logic's OpenROAD flow and its timing at both corners
 make wireloads           # doc/wire_loads.rst (about 7 CPU hours)
@@ -303,7 +304,7 @@ make plots RUNS=DIR      # doc/plots/*.png from a sign-off run folder
 | `spice/` | one block a file: `pfd_dff`, `pfd`, `lockwin`, `pump`, `c1`, `bias`, `preset_tap`, `delay_cell`, `band_bank`, `ring`, `outbuf`, `div2`, `divm` and the top `pll` |
 | `rtl/` | `pll_ctrl` and its modules, and the generated pump table |
 | `bench/` | the sign-off decks `ring.sp` and `pump.sp`, each block's development benches, and the logic's reset test and `d_cosim` wrapper in `bench/logic/` |
-| `baize/` | the corner runner, waveform reader and measurements, and the loop, model, noise, standby, logic, table, flow, mismatch, ripple, wake, plot, wire-load, crossing and drift commands |
+| `baize/` | the corner runner, waveform reader and measurements, and the loop, model, relock, noise, standby, logic, table, flow, mismatch, ripple, wake, plot, wire-load, crossing and drift commands |
 | `model/` | the behavioural loop, its Verilog-A oscillator, the phase-domain loop and the pump table |
 | `signoff/` | `pll.toml`, the locked `pll.limits.toml` and the pending list |
 | `flow/` | the logic's OpenROAD flow: configuration, constraints, the run script and the timing script |

@@ -45,8 +45,8 @@ class Case:
         return point | self.at
 
     def arguments(self, bench):
-        # signoff adds the relock row's 125 C point to a model run that leaves the temperature alone, so the
-        # temperature is always named there
+        # The model bench's runs always name the temperature, so their folders keep the names of the runs made
+        # while signoff also ran that bench at 125 C for the relock row.
         at = self.at if bench != "model" or "temp" in self.at else {"temp": corners.get(self.corner).temp} | self.at
         words = ["--corner", self.corner]
         for name, value in at.items():

@@ -121,6 +121,6 @@ times and takes 1096.3 ns. At 125 C the sign-off run's model bench gives 1038.8 
 Model bench at 125 C
 --------------------
 
-Sign-off runs the model bench at 125 C at every corner for the relock row, and at tt and ff the jitter estimate
-stopped there. The cause was in the measurement (``doc/failures.rst``), and with it mended the sign-off run of a clean
-clone of e8b6475 runs through at 125 C at every corner: 3.84 ps at tt, 4.30 ps at ss and 3.13 ps at ff.
+Sign-off ran the model bench at 125 C at every corner for the relock row until the relock got a bench of its
+own, and at tt and ff the jitter estimate stopped there. The cause was in the measurement (``doc/failures.rst``), and
+with it mended the sign-off run of a clean clone of e8b6475 ran through at 125 C at every corner: 3.84 ps at tt, 4.30 ps at ss and 3.13 ps at ff.

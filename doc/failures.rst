@@ -404,7 +404,7 @@ Ring over its jitter share (open)
    3 dB for each doubling of ring power.
 
 Ring kicks read as not linear at 125 C
-   Sign-off runs the model bench at 125 C at every corner for the relock row. At tt and ff devices the jitter
+   Sign-off then ran the model bench at 125 C at every corner for the relock row. At tt and ff devices the jitter
    estimate stopped there, because the ring's phase shift per unit charge from kicks of the two sizes on a stage
    output seemed to differ by 117% at tt and 6% at ff (sign-off run of a clean clone of 5218ef3). Two faults in the
    measurement, not the ring, gave this. The ring's bias settles with a time constant of about 1.5 ns at 125 C, and

@@ -91,7 +91,7 @@ def top_ports(path=TOP):
 def preset_voltage(where):
     """vctrl with preset high, from the operating point of the preset tap loaded by C1 and the bias generator."""
     lines = ["* baize-clock preset tap", f'.include "{where.header}"', f'.include "{where.netlist}"',
-             "Vsupply vdd 0 {vdd}", "Vpreset preset 0 {vdd}", "xtap vctrl preset vdd 0 preset_tap", "xc1 vctrl 0 c1",
+             "Vsupply vdd 0 {vdd}", "Vpreset preset 0 {vdd}", "xtap vctrl preset vdd 0 preset_tap", "xc1 vctrl vdd c1",
              "xbias vctrl vbp vbn vdd 0 bias", ".control", "op", "print v(vctrl)", "quit", ".endc", ".end"]
     text = spice.run("\n".join(lines) + "\n", where.folder / "preset_tap", "preset_tap", minutes=5)
     match = re.search(r"(?m)^v\(vctrl\)\s*=\s*(\S+)", text)

@@ -9,7 +9,7 @@ vpreset preset 0 pwl(0 0 10n 0 10.02n {vdd} 400n {vdd} 400.02n 0)
 
 * tap charging C1 from 0 V
 xtap vctrl preset vdd 0 preset_tap
-xc1 vctrl 0 c1
+xc1 vctrl vdd c1
 xbias vctrl vbp vbn vdd 0 bias
 
 * a second tap, idle, on a held vctrl

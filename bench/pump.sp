@@ -43,7 +43,7 @@ xfb_inv 0 vdd fb_src fb INVx2_ASAP7_75t_R
 * loop filter path
 xpfd ref fb up up_b dn dn_b hold vdd 0 pfd
 xpump up up_b dn dn_b vbn code0 code1 code2 vctrl vbp isolate vdd 0 pump
-xc1 vctrl 0 c1
+xc1 vctrl vdd c1
 xbias vctrl vbp vbn vdd 0 bias
 Rprobe vbp 0 {probe*rscale}
 

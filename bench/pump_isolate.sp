@@ -18,7 +18,7 @@ Vcode2 code2 0 {vdd}
 Visolate isolate 0 {vdd*iso}
 
 xpump up up_b dn dn_b vbn code0 code1 code2 vctrl vbp isolate vdd 0 pump
-xc1 vctrl 0 c1
+xc1 vctrl vdd c1
 xbias vctrl vbp vbn vdd 0 bias
 
 .ic v(vctrl)={vc0}

@@ -28,7 +28,7 @@ xpfd ref fb up up_b dn dn_b hold vdd 0 pfd
 xlockwin up dn early vdd 0 lockwin
 xpump up up_b dn dn_b vbn code0 code1 code2 vctrl_pump vbp isolate vdd 0 pump
 Vprobe_pump vctrl vctrl_pump 0
-xc1 vctrl 0 c1
+xc1 vctrl vdd c1
 xbias vctrl_bias vbp vbn vdd 0 bias
 Vprobe_bias vctrl vctrl_bias 0
 xtap vctrl_tap preset vdd 0 preset_tap

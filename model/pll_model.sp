@@ -14,7 +14,7 @@ xlockwin up dn early vdd vss lockwin
 
 * pumps, C1 and self-bias
 xpump up up_b dn dn_b vbn code0 code1 code2 vctrl vbp isolate vdd vss pump
-xc1 vctrl vss c1
+xc1 vctrl vdd c1
 xbias vctrl vbp vbn vdd vss bias
 
 * ring, output buffer and dividers

@@ -54,7 +54,9 @@ Nout_tail2 out_tail_mid vbn vss vss nmos_lvt l=20n nfin=96
 * which the ring slows as vbp rises, and the loop at ff made no correction for five
 * cycles. 2 pF halves the spike and puts the pole at 94 MHz (tt) and 51 MHz (ss), from
 * the 1/gm that the model bench fits: 843 ohm at tt and 1288 ohm at ss.
-Cvbp vbp vss {2p*cscale} $ third pole at 94 MHz at tt, over 3 times the loop bandwidth (24 to 29 MHz)
+* It returns to VDD, as vbp biases PMOS loads whose sources sit on VDD, so VDD - vbp holds through
+* supply noise.
+Cvbp vbp vdd {2p*cscale} $ third pole at 94 MHz at tt, over 3 times the loop bandwidth (24 to 29 MHz)
 
 * wire loads
 Cw_ref ref vss {cwire}

@@ -250,7 +250,7 @@ Nbuf_in buf_diode vctrl buf_tail vdd pmos_slvt l=20n nfin=8
 Nbuf_fb vctrl_copy vctrl_copy buf_tail vdd pmos_slvt l=20n nfin=8
 Nbuf_diode buf_diode buf_diode vss vss nmos_slvt l=20n nfin=8 $ slvt so the copy reaches 0.1 V
 Nbuf_mirror vctrl_copy buf_diode vss vss nmos_slvt l=20n nfin=8
-Cbuf vctrl_copy vss {400f*cscale} $ takes the steered current while one switch is on
+Cbuf vctrl_copy vdd {400f*cscale} $ takes the steered current while one switch is on; to VDD as C1, so the copy follows vctrl under supply noise
 
 * isolation control
 Niso_inv_n isolate_b isolate vss vss nmos_lvt l=20n nfin=4 $ drives the base passes and the slice enables

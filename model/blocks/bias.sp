@@ -25,6 +25,6 @@ Bvbp_drive vbp_drive vss V = pwl(v(vctrl,vss),
 + 0.44,{bias_vbp_440}, 0.46,{bias_vbp_460}, 0.48,{bias_vbp_480}, 0.50,{bias_vbp_500}, 0.52,{bias_vbp_520},
 + 0.54,{bias_vbp_540}, 0.56,{bias_vbp_560}, 0.58,{bias_vbp_580}, 0.60,{bias_vbp_600})
 Rgm vbp_drive vbp {bias_rgm}
-Cvbp vbp vss {bias_cvbp}
+Cvbp vbp vdd {bias_cvbp}
 
 .ends bias

@@ -1,4 +1,4 @@
 * c1, behavioural: ideal loop capacitor
-.subckt c1 vctrl vss
-C1 vctrl vss {c1_farad*cscale}
+.subckt c1 vctrl vdd
+C1 vctrl vdd {c1_farad*cscale}
 .ends c1

@@ -60,7 +60,10 @@ def parameter_lines(values):
 def model_deck(where, library, values, body, stop, save, max_step=MAX_STEP, uic=True):
     """The header, the fitted parameters and pll_model around a body, and a transient that writes the saved vectors."""
     lines = ["* baize-clock behavioural loop run", f'.include "{where.header}"', *parameter_lines(values),
-             f'.include "{MODEL / "pll_model.sp"}"', ".options method=trap minbreak=1f", "", "Vsupply vdd 0 {vdd}", *body]
+             f'.include "{MODEL / "pll_model.sp"}"', ".options method=trap minbreak=1f", "", "Vsupply vdd 0 {vdd}",
+             # Under uic a node left out of .ic starts at 0 V, the supply too, and C1 and the vbp capacitor return
+             # to it, so vctrl and vbp would start a whole supply above their .ic.
+             ".ic v(vdd)={vdd}", *body]
     lines += ["", ".control", f"pre_osdi {library}", "save " + " ".join(save),
               f"tran 0.5p {stop:g} 0 {max_step:g}" + " uic" * uic, "set wr_vecnames", "set wr_singlescale",
               "wrdata waves.txt " + " ".join(save), "quit", ".endc", ".end"]
@@ -377,14 +380,15 @@ def fitted_bands(result):
 def cold_lock(where, result, library, cosim=None):
     """Time from the release of reset to locked, with pll_ctrl through d_cosim around the fitted model at N = 16.
 
-    C1 starts empty, so the preset has to charge it before the band search counts.
+    C1 starts empty, which puts vctrl at VDD since C1 returns to it, so the preset tap has to pull it down to the
+    window before the band search counts.
     """
     from . import logic
 
     cosim = cosim or logic.build(where.folder / "logic")
     case = logic.Case("cold_lock", "the fitted model at this corner", loop.N, COLD_STOP_NS, COLD_RELEASE_NS,
                       COLD_MAX_STEP_PS, fitted_bands(result), (), 40.0, (), ())
-    deck_loop = logic.Loop(MODEL / "pll_model.sp", result.parameters(), (), library, (".ic v(xloop.vctrl)=0",))
+    deck_loop = logic.Loop(MODEL / "pll_model.sp", result.parameters(), (), library, (".ic v(xloop.vctrl)={vdd}",))
     trace, _, _ = logic.run_case(case, where.folder / "cold_lock", cosim.text(), deck_loop)
     release = logic.falling_edge(COLD_RELEASE_NS)
     locked = [time for time in logic._edges_of(trace, "locked", 1) if time > release]

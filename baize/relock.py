@@ -95,7 +95,7 @@ def relock(where, result, library, cosim, name="relock", leak=None):
         values["vctrl_leak"] = leak
     rscale = fits.corner_parameter(where, "rscale")
     parked = standby_ps + 20 * logic.T_REF_PS
-    initial = (".ic v(xloop.vctrl)=0", f".param rscale={rscale:.6g} cscale={result.cscale:.6g}",
+    initial = (".ic v(xloop.vctrl)={vdd}", f".param rscale={rscale:.6g} cscale={result.cscale:.6g}",
                f".meas tran vctrl_parked find v(xloop.vctrl) at={parked}p",
                f".meas tran vctrl_wake find v(xloop.vctrl) at={wake_ps}p")
     deck_loop = logic.Loop(model.MODEL / "pll_model.sp", values, (), library, initial)

@@ -122,16 +122,18 @@ def locked_vctrl(result, band, target=loop.F_TARGET):
 def run(folder, start, finish, cycles=CYCLES):
     """The loop locked at `start`, in the band and code found there, and the model switched to `finish` at once.
 
-    C1 keeps its charge across the move and the bias follows the new supply at once, so the run starts at the vctrl
-    locked at `start` with vbp from the finish's bias map. The reference is placed on the first fb edge, so the
-    only error is the frequency that the move leaves.
+    C1 keeps its charge across the move and returns to VDD, so vctrl moves with the supply, and the bias follows
+    the new supply at once. The run therefore starts at the vctrl locked at `start` moved by the supply step, with
+    vbp from the finish's bias map. The reference is placed on the first fb edge, so the only error is the
+    frequency that the move leaves.
     """
     folder = pathlib.Path(folder)
     vctrl_start = locked_vctrl(start.result, start.band)
     if vctrl_start is None:
         raise DriftError(f"{start.name}: band {start.band} gives no {loop.F_TARGET / 1e9:g} GHz inside the window")
+    vctrl_moved = vctrl_start + finish.vdd - start.vdd
     where = setup(folder, finish)
-    state = loop.Preset(start.band, start.code, vctrl_start, {"vbp": finish.result.bias.map("vbp", vctrl_start)})
+    state = loop.Preset(start.band, start.code, vctrl_moved, {"vbp": finish.result.bias.map("vbp", vctrl_moved)})
     values = finish.result.parameters()
     library = model.build_vco(folder)
     level = finish.vdd / 2
@@ -161,7 +163,7 @@ def run(folder, start, finish, cycles=CYCLES):
     band = finish.result.bands[start.band]
     figures = {"band": start.band, "code": start.code, "vctrl_start": vctrl_start,
                "f_start_ghz": start.result.frequency(start.band, vctrl_start) / 1e9,
-               "f_moved_ghz": finish.result.frequency(start.band, vctrl_start) / 1e9,
+               "f_moved_ghz": finish.result.frequency(start.band, vctrl_moved) / 1e9,
                "band_fmin_ghz": band.fmin / 1e9, "band_fmax_ghz": band.fmax / 1e9,
                "errors_ps": [round(float(value) * 1e12, 2) for value in errors]}
     return figures | dataclasses.asdict(verdict)

@@ -528,6 +528,17 @@ def test_area_fails_without_the_top(cases):
         model.area([(cases / "model" / "area.sp").read_text()], top="pll")
 
 
+# model runs
+
+def test_a_uic_model_run_starts_the_supply_at_its_level(tmp_path):
+    # C1 and the vbp capacitor return to vdd, so a supply left at 0 V by uic would lift vctrl and vbp by VDD.
+    where = type("Where", (), {"header": tmp_path / "header.spice"})()
+    deck = model.model_deck(where, tmp_path / "vco.osdi", {}, [".ic v(xmodel.vctrl)=0.2"], 1e-9, ["v(fb)"])
+    lines = deck.splitlines()
+    assert next(line for line in lines if line.startswith("tran ")).endswith(" uic")
+    assert lines.index("Vsupply vdd 0 {vdd}") < lines.index(".ic v(vdd)={vdd}") < lines.index(".ic v(xmodel.vctrl)=0.2")
+
+
 # oscillator
 
 VCO_DECK = """* vco alone

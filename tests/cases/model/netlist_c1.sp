@@ -1,6 +1,6 @@
 * loop capacitor and a tap, as the design netlists write them
-.subckt c1 vctrl vss
-C1 vctrl vss {30p*cscale} $ fn 7.3 MHz at N = 16
+.subckt c1 vctrl vdd
+C1 vctrl vdd {30p*cscale} $ fn 7.3 MHz at N = 16
 .ends c1
 
 .subckt preset_tap vctrl preset vdd vss

@@ -4,7 +4,8 @@
 * divider, powered only while preset is high
 * C1 returns to VDD, so at power-up it holds vctrl at VDD and the tap must pull it down. 2 kohm in all brings C1
 * (36 pF at ss) within 2 mV of the tap 174 ns after a 10 ns supply ramp at ss (114 ns at tt, 69 ns at ff,
-* bench/preset_tap.sp), ahead of the first band count 182 ns after reset, and draws 0.34 mA during calibration alone.
+* bench/preset_tap.sp), ahead of the dividers' release for the first band count 185 ns after power-up, and draws
+* 0.34 mA during calibration alone.
 Rtap_top head tap {1.41k*rscale}
 Rtap_bottom tap foot {0.63k*rscale}
 Nhead head preset_b vdd vdd pmos_rvt l=20n nfin=64 $ rvt: its leakage lifts the idle tap less; 64 fins: see the foot

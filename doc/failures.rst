@@ -74,7 +74,19 @@ No third pole on vbp
 A capacitor to VDD broke the loop bench's start
    The first ``vbp`` capacitor went to VDD. The loop bench starts with ``uic``, and ngspice then began ``vbp`` at
    VDD plus its initial value (0.87 V at ss), which stopped the behavioural ring until ``vbp`` fell back. The
-   capacitor now goes to ground.
+   capacitor went to ground for a while. Every ``uic`` run now sets the supplies' own initial conditions, so C1 and
+   the ``vbp`` capacitor are back on VDD (see "Model runs began a supply above their initial conditions").
+
+Preset tap pulls C1 down from VDD at power-up
+   C1 returns to VDD, so an empty C1 at power-up holds ``vctrl`` at VDD, where it used to hold it at ground. The tap
+   now pulls it down from VDD, and the charge it takes out goes through the pass and the lower resistor, which lifts
+   the tap itself to about 0.35 V at first. After a 10 ns supply ramp with ``preset`` high from reset, ``vctrl`` lies
+   within 2 mV of the tap after 114 ns at tt, 174 ns at ss and 69 ns at ff (``bench/preset_tap.sp``, schematic),
+   against 85, 128 and 53 ns from 0 V before. The dividers leave reset for the first band count 185 ns after
+   power-up (model's cold lock, reset released at 10 ns), so at ss the margin fell from 57 to 11 ns, and 173 ns at
+   ss and -40 °C leaves no less. No change was made. The model's cold lock, started with C1 empty at VDD, is the same
+   as before to 0.1 ns at every corner (938.8, 1096.3 and 846.3 ns at tt, ss and ff, model bench development runs),
+   though the model's tap, a resistor behind an ideal switch, pulls faster than the transistor tap.
 
 Ring bench hit its time limit
    The first ring bench took over 30 minutes at tt. Each band now runs from slowest to fastest, each run's length
@@ -236,6 +248,16 @@ The ring settles for nanoseconds after it starts
    At ss, band 4 speeds up by 2.8% over about 2 ns after the ring starts, as the off band-bank plates recover through
    their 100 kohm keepers (0.1 to 0.5% at tt). The fit carries a decaying drift term. This eats into the 5 ns that
    the relock budget gives the ring's restart, so stiffer keepers are the fix to try with the standby work.
+
+Model runs began a supply above their initial conditions
+   With ``uic`` every node left out of ``.ic`` starts at 0 V, the supply too. Once C1 and the ``vbp`` capacitor went to
+   VDD, the model's phase step, the wake bench's model run and the drift run started ``vctrl`` and ``vbp`` a whole
+   supply above their ``.ic``. The loop bench's model step at tt then began at 0.916 V on ``vctrl`` and gave 33
+   ``fb`` edges against 62 reference edges (the step deck of a development run with the supply's ``.ic`` taken out).
+   The model's deck now sets the supply's own ``.ic``. The cold lock and the relock bench's first lock run without
+   ``uic`` and started ``vctrl`` at 0 V, which with C1 on VDD is a full C1. They now start it at VDD, C1 empty. At tt
+   and 125 °C the relock with the leakage reversed then takes 49.9 ns instead of 47.4, one reference cycle more,
+   which the same run started at 0 V gives back (relock bench, development runs).
 
 The dividers' operating point fails at ff
    The dividers' dynamic nodes have no DC solution at ff, so the model bench starts their latency run from zero with

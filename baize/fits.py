@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from . import corners, loop, measure, spice, wave
+from . import corners, cpu, loop, measure, spice, wave
 
 BANDS = 8
 CODES = 8
@@ -273,13 +273,14 @@ def band_fit(band, time, ring_p, ring_n, vbp, vbn, vbp_per_vbn):
     return Band(band, f0, kp, kn, kq, vbp0, vbn0, residual, tau, *window, drift_tau, drift)
 
 
-def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS)):
+def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print):
     """Fits of the bands asked for, fastest first, and None for the others."""
     found = [None] * BANDS
     max_step = 1e-12
     for band in sorted(bands):
         text, save = ring_deck(where, band, vctrl, max_step)
-        folder, _ = simulate(where, f"ring_band{band}", text)
+        with cpu.part(f"fit_ring_band{band}", report):
+            folder, _ = simulate(where, f"ring_band{band}", text)
         data = wave.read(folder / "waves.txt", save)
         fit = band_fit(band, data["time"], data["v(ring_p)"], data["v(ring_n)"], data["v(vbp)"], data["v(xring.vbn_ring)"], vbp_per_vbn)
         if not fit.fmin < fit.f0 < fit.fmax:
@@ -1017,11 +1018,13 @@ class Fits:
 def fit(where, report=print, bands=range(BANDS)):
     """Every block's fit at the corner; the ring runs only in the bands asked for."""
     vdd = where.corner.vdd
-    preset = loop.preset_voltage(where)
+    with cpu.part("fit_preset", report):
+        preset = loop.preset_voltage(where)
     netlist = pathlib.Path(where.netlist).read_text()
     report(f"preset_vctrl_v = {preset:.5f}")
 
-    bias = bias_fit(where, preset)
+    with cpu.part("fit_bias", report):
+        bias = bias_fit(where, preset)
     report(f"bias_rgm_ohm = {bias.rgm:.1f}")
     report(f"bias_cvbp_ff = {bias.cvbp * 1e15:.1f}")
     report(f"bias_pole_decade_ratio = {bias.pole_ratio:.3f}")
@@ -1030,14 +1033,19 @@ def fit(where, report=print, bands=range(BANDS)):
 
     vbp_per_vbn = bias.slope("vbp", preset) / bias.slope("vbn", preset)
     report(f"bias_vbp_per_vbn = {vbp_per_vbn:.4f}")
-    bands = ring_bands(where, preset, vbp_per_vbn, bands)
-    delay, count = divider_latency(where)
-    pump = pump_currents(where, preset)
-    reset, up_window, dn_window = pfd_fit(where)
+    with cpu.part("fit_ring", report):
+        bands = ring_bands(where, preset, vbp_per_vbn, bands, report)
+    with cpu.part("fit_dividers", report):
+        delay, count = divider_latency(where)
+    with cpu.part("fit_pump", report):
+        pump = pump_currents(where, preset)
+    with cpu.part("fit_pfd", report):
+        reset, up_window, dn_window = pfd_fit(where)
     tap = preset_tap([netlist])
 
     # The band that 6.4 GHz uses takes its law and the pump its charges from the kick run.
-    kick = kicks(where, kick_band(bands), bias, pump, vbp_per_vbn, preset)
+    with cpu.part("fit_kick", report):
+        kick = kicks(where, kick_band(bands), bias, pump, vbp_per_vbn, preset)
     bands[kick.band], pump = kicked(bands[kick.band], pump, kick, bias)
     fits = Fits(where.corner.name, vdd, preset, bands, delay, pump, bias, reset, up_window, dn_window,
                 loop_capacitor(netlist), corner_parameter(where, "cscale"), tap, vbp_per_vbn, kick)

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from . import corners, measure, spice, table, wave
+from . import corners, cpu, measure, spice, table, wave
 
 F_REF = 400e6
 T_REF = 1 / F_REF
@@ -383,13 +383,15 @@ def step_errors(where, data, ref_first):
 
 def step_run(where, start, run, models=(), max_step=MAX_STEP):
     """The reference moved 200 ps late against the first fb edge, then CYCLES reference cycles."""
-    first_fb, chain = align(where, start, f"{run}_align", models, max_step)
+    with cpu.part(f"{run}_align"):
+        first_fb, chain = align(where, start, f"{run}_align", models, max_step)
     ref_first = first_fb + STEP
     save = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vbp)", "i(vsupply)"]
     text = pll_deck(where, band=start.band, code=start.code, vctrl=start.vctrl, bias=start.bias,
                     ref_edge=ref_first - chain, hold_release=ref_first - 0.4 * T_REF,
                     stop=ref_first + CYCLES * T_REF + 0.1e-9, save=save, models=models, max_step=max_step)
-    data = simulate(where, run, text, save)
+    with cpu.part(f"{run}_step"):
+        data = simulate(where, run, text, save)
     ref, errors = step_errors(where, data, ref_first)
     if abs(abs(errors[0]) - STEP) > STEP_TOLERANCE:
         raise LoopError(f"{run}: the first phase error is {errors[0] * 1e12:.1f} ps, not {STEP * 1e12:g} ps")
@@ -418,8 +420,10 @@ def model_agreement(where, start, transistor):
     """The model, fitted at this corner to its own transistor block runs, on the same step from the same preset."""
     from . import fits, model  # they import this module
 
-    result = fits.fit(where, bands=[start.band])
-    errors = model.step(where, result, start)
+    with cpu.part("model_fit"):
+        result = fits.fit(where, bands=[start.band])
+    with cpu.part("model_step"):
+        errors = model.step(where, result, start)
     report(errors, "model")
     difference = np.abs(np.asarray(errors) - np.asarray(transistor))
     worst = int(np.argmax(difference))
@@ -434,12 +438,11 @@ def main(argv=None):
     parser.add_argument("--code", type=int, choices=range(8), help="a pump code in place of the table's (by hand only)")
     args = parser.parse_args(argv)
     where = setup()
-    start = preset(where, args.code)
+    with cpu.part("search"):
+        start = preset(where, args.code)
     errors = transistor_loop(where, start, args.max_step)
     model_agreement(where, start, errors)
-    from .model import cpu_minutes  # it imports this module
-
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"cpu_minutes = {cpu.minutes():.2f}")
     return 0
 
 

@@ -6,13 +6,12 @@ import json
 import math
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
 import numpy as np
 
-from . import corners, fits, loop, measure, spice, standby, table, wave
+from . import corners, cpu, fits, loop, measure, spice, standby, table, wave
 
 MODEL = corners.ROOT / "model"
 TABLE = MODEL / "pump_table.toml"
@@ -399,12 +398,16 @@ def jitter(where, result, values, report=print):
     from . import noise
 
     clock = noise.Clock()
-    ring = noise.ring_noise(where, clock, band=values.band, vctrl=values.vctrl)
-    edges = noise.divider_pfd_noise(where, clock, vctrl=values.vctrl, code=values.code)
-    pumps = noise.pump_bias_noise(where, clock, band=values.band, vctrl=values.vctrl, code=values.code,
-                                  reset_pulse=edges.reset_pulse, kp=values.kp, kn=values.kn, kc=values.kc)
-    found = noise.budget(transfers(where.folder, values), ring=ring, pumps=pumps, edges=edges,
-                         reference=noise.Reference())
+    with cpu.part("jitter_ring", report):
+        ring = noise.ring_noise(where, clock, band=values.band, vctrl=values.vctrl)
+    with cpu.part("jitter_divider_pfd", report):
+        edges = noise.divider_pfd_noise(where, clock, vctrl=values.vctrl, code=values.code)
+    with cpu.part("jitter_pump_bias", report):
+        pumps = noise.pump_bias_noise(where, clock, band=values.band, vctrl=values.vctrl, code=values.code,
+                                      reset_pulse=edges.reset_pulse, kp=values.kp, kn=values.kn, kc=values.kc)
+    with cpu.part("jitter_transfers", report):
+        closed = transfers(where.folder, values)
+    found = noise.budget(closed, ring=ring, pumps=pumps, edges=edges, reference=noise.Reference())
     report("# jitter: an estimate from the ring's impulse sensitivity, device .noise at frozen bias points and the")
     report("# model's closed-loop transfers; ngspice has no periodic noise analysis, so no random jitter is simulated")
     report(f"jitter_ring_ps = {found['ring'] * 1e12:.4f}")
@@ -412,6 +415,8 @@ def jitter(where, result, values, report=print):
     report(f"jitter_divider_pfd_ps = {found['divider_pfd'] * 1e12:.4f}")
     report(f"jitter_reference_ps = {found['reference'] * 1e12:.4f}")
     report(f"jitter_ps = {found['total'] * 1e12:.4f}")
+    for name, seconds in clock.seconds.items():
+        report(f"cpu_minutes_jitter_run_{name} = {seconds / 60:.2f}")
     return found
 
 
@@ -425,9 +430,7 @@ def model_preset(result, codes):
 
 # bench
 
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
+cpu_minutes = cpu.minutes
 
 
 def main(argv=None):
@@ -445,18 +448,21 @@ def main(argv=None):
         except (OSError, json.JSONDecodeError) as error:
             raise ModelError(f"{args.fits}: {error}") from None
     else:
-        result = fits.fit(where)
+        with cpu.part("fit"):
+            result = fits.fit(where)
         (where.folder / "fits.json").write_text(json.dumps(result.to_json(), indent=1))
 
     # The ring's restart on transistors at the band and vctrl of 6.4 GHz, which the cold lock's start takes.
     # The standby run and the relock are the relock bench's.
     if result.restart is None:
         values = loop_values(result, codes, loop.N)
-        result = dataclasses.replace(result, restart=standby.restart_run(where, values.band, values.vctrl))
+        with cpu.part("restart"):
+            result = dataclasses.replace(result, restart=standby.restart_run(where, values.band, values.vctrl))
         (where.folder / "fits.json").write_text(json.dumps(result.to_json(), indent=1))
     standby.report(result)
 
-    loop_figures(where.folder, result, codes)
+    with cpu.part("ac"):
+        loop_figures(where.folder, result, codes)
 
     texts = [pathlib.Path(where.netlist).read_text()] + [(corners.ROOT / "spice" / level).read_text() for level in loop.LEVELS]
     fins, farad, total = area(texts)
@@ -466,19 +472,23 @@ def main(argv=None):
 
     from . import logic
 
-    library = build_vco(where.folder)
-    cosim = logic.build(where.folder / "logic")
-    cold_ns, (band, code, failed) = cold_lock(where, result, library, cosim)
+    with cpu.part("builds"):
+        library = build_vco(where.folder)
+        cosim = logic.build(where.folder / "logic")
+    with cpu.part("cold_lock"):
+        cold_ns, (band, code, failed) = cold_lock(where, result, library, cosim)
     print(f"cold_lock_band = {band}")
     print(f"cold_lock_code = {code}")
     print(f"cold_lock_cal_fail = {failed}")
     print(f"cold_lock_ns = {cold_ns:.1f}")
 
-    jitter(where, result, loop_values(result, codes, loop.N))
+    with cpu.part("jitter"):
+        jitter(where, result, loop_values(result, codes, loop.N))
 
     if args.step:
         start = model_preset(result, codes)
-        errors = step(where, result, start, library)
+        with cpu.part("step"):
+            errors = step(where, result, start, library)
         print(f"model_band = {start.band}")
         print(f"model_code = {start.code}")
         print(f"model_vctrl_v = {start.vctrl:.4f}")
@@ -487,7 +497,7 @@ def main(argv=None):
         print(f"model_overshoot_ps = {measure.overshoot(errors) * 1e12:.3f}")
         print(f"model_final_error_ps = {measure.final_error(errors, loop.LAST) * 1e12:.3f}")
         print(f"model_settle_cycles = {measure.settle_cycles(errors, loop.BOUND)}")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"cpu_minutes = {cpu.minutes():.2f}")
     return 0
 
 

@@ -4,7 +4,7 @@ import dataclasses
 import math
 import sys
 
-from . import fits, logic, loop, measure, model, spice, standby
+from . import cpu, fits, logic, loop, measure, model, spice, standby
 
 # Standby rises 100 ns past the cold-lock limit of 2 us and lasts 5 us. The wake comes 100 ps after a rising
 # reference edge, which the input synchronizer takes one cycle later than any other moment.
@@ -126,23 +126,27 @@ def main():
     if where.corner.temp != TEMP:
         print(f"# relock at {where.corner.temp:g} C; the specification sets it at {TEMP} C")
     codes = model.load_table()
-    result = fits.fit(where)
+    with cpu.part("fit"):
+        result = fits.fit(where)
 
     # standby and restart on transistors at the band, code and vctrl that the loop locks to at 6.4 GHz
     values = model.loop_values(result, codes, loop.N)
-    result = standby.run(where, result, values.band, values.vctrl, values.code)
+    with cpu.part("standby"):
+        result = standby.run(where, result, values.band, values.vctrl, values.code)
     standby.report(result)
 
     # The leakage's sign follows the balance of its paths, which moves with process and mismatch, so the relock
     # also runs with it reversed, and the slower of the two is the figure.
-    library = model.build_vco(where.folder)
-    cosim = logic.build(where.folder / "logic")
+    with cpu.part("builds"):
+        library = model.build_vco(where.folder)
+        cosim = logic.build(where.folder / "logic")
     leak = result.standby.leak
     print(f"relock_c1_pf = {result.c1 * result.cscale * 1e12:.2f}")
     print(f"relock_leak_na = {leak * 1e9:.4f}")
     times = {}
     for name, sign in (("measured", 1), ("reversed", -1)):
-        found = relock(where, result, library, cosim, f"relock_{name}", sign * leak)
+        with cpu.part(f"relock_{name}"):
+            found = relock(where, result, library, cosim, f"relock_{name}", sign * leak)
         print(f"relock_{name}_first_lock_ns = {found.first_lock_ns:.1f}")
         print(f"relock_{name}_droop_mv = {found.droop * 1e3:.4f}")
         print(f"relock_{name}_ns = {found.relock_ns:.1f}")
@@ -150,7 +154,7 @@ def main():
     print(f"relock_band = {found.band}")
     print(f"relock_code = {found.code}")
     print(f"relock_ns = {measure.worst(times, 'max')[0]:.1f}")
-    print(f"cpu_minutes = {model.cpu_minutes():.2f}")
+    print(f"cpu_minutes = {cpu.minutes():.2f}")
     return 0
 
 

@@ -26,6 +26,9 @@ PARTS = {"settled": (3.0e-9, 4.0e-9), "sunk": (4.3e-9, 5.3e-9), "sourced": (5.6e
 # The slow end's part holds at least three half periods of the slowest band (0.74 GHz at ss).
 ENDS = {"slow_end": (11.5e-9, 14.0e-9), "fast_end": (16.5e-9, 17.5e-9)}
 RING_STOP = 17.5e-9
+# A ring run for the phase-domain loop alone stops a nanosecond after the held parts, over half a period of the
+# slowest band, so every sample centred in them is whole. Up to there it is the full run, step for step.
+HELD_STOP = PARTS["lowered"][1] + 1e-9
 INJECT_CURRENT = 40e-6
 VCTRL_STEP = 15e-3
 EDGE = 20e-12
@@ -118,7 +121,7 @@ class Band:
     drift: float = 0.0
 
 
-def ring_deck(where, band, vctrl, max_step):
+def ring_deck(where, band, vctrl, max_step, stop=RING_STOP):
     vdd = where.corner.vdd
     low, high = WINDOW
     body = ["* band and run"]
@@ -142,7 +145,7 @@ def ring_deck(where, band, vctrl, max_step):
              ".options method=trap rshunt=1e10"]
     # The ring's tails see vbn through its run switches, behind the tail gates' own capacitance.
     save = ["v(ring_p)", "v(ring_n)", "v(vbp)", "v(xring.vbn_ring)"]
-    control = ["save " + " ".join(save), f"tran 0.5p {RING_STOP:g} 0 {max_step:g}", "set wr_vecnames", "set wr_singlescale",
+    control = ["save " + " ".join(save), f"tran 0.5p {stop:g} 0 {max_step:g}", "set wr_vecnames", "set wr_singlescale",
                "wrdata waves.txt " + " ".join(save)]
     return transistor_deck(where, f"ring and bias, band {band}", body, control, ["ring.sp"]), save
 
@@ -225,8 +228,8 @@ def response_time(time, value, at, before, after):
     return float(found[0] - at)
 
 
-def band_fit(band, time, ring_p, ring_n, vbp, vbn, vbp_per_vbn):
-    """Gains, preset frequency and window ends of one band from its ring run.
+def band_fit(band, time, ring_p, ring_n, vbp, vbn, vbp_per_vbn, window_ends=True):
+    """Gains, preset frequency and window ends of one band from its ring run (0 for the window ends if not asked).
 
     Each whole period from one differential crossing to the next but one is a sample, one for every half period.
     Whole periods keep an offset of the ring's common mode out of the frequency, and starting one at every half
@@ -263,27 +266,31 @@ def band_fit(band, time, ring_p, ring_n, vbp, vbn, vbp_per_vbn):
 
     # Each window end counts whole periods over its part, which starts 2.5 ns after its step, when vbp has come
     # within 5% of its final value.
-    window = []
-    for begin, finish in ENDS.values():
+    window = [0.0, 0.0]
+    for index, (begin, finish) in enumerate(ENDS.values() if window_ends else ()):
         inside = edges[(edges >= begin) & (edges <= finish)]
         if inside.size < 3:
             raise FitError(f"band {band}: no whole period in {begin * 1e9:g} to {finish * 1e9:g} ns")
         whole = (inside.size - 1) // 2
-        window.append(float(whole / (inside[2 * whole] - inside[0])))
+        window[index] = float(whole / (inside[2 * whole] - inside[0]))
     return Band(band, f0, kp, kn, kq, vbp0, vbn0, residual, tau, *window, drift_tau, drift)
 
 
-def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print):
-    """Fits of the bands asked for, fastest first, and None for the others."""
+def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print, window_ends=True):
+    """Fits of the bands asked for, fastest first, and None for the others.
+
+    Without window ends the runs stop after the held parts.
+    """
     found = [None] * BANDS
     max_step = 1e-12
     for band in sorted(bands):
-        text, save = ring_deck(where, band, vctrl, max_step)
+        text, save = ring_deck(where, band, vctrl, max_step, RING_STOP if window_ends else HELD_STOP)
         with cpu.part(f"fit_ring_band{band}", report):
             folder, _ = simulate(where, f"ring_band{band}", text)
         data = wave.read(folder / "waves.txt", save)
-        fit = band_fit(band, data["time"], data["v(ring_p)"], data["v(ring_n)"], data["v(vbp)"], data["v(xring.vbn_ring)"], vbp_per_vbn)
-        if not fit.fmin < fit.f0 < fit.fmax:
+        fit = band_fit(band, data["time"], data["v(ring_p)"], data["v(ring_n)"], data["v(vbp)"], data["v(xring.vbn_ring)"], vbp_per_vbn,
+                       window_ends)
+        if window_ends and not fit.fmin < fit.f0 < fit.fmax:
             raise FitError(f"band {band}: {fit.f0 / 1e9:.3f} GHz at the preset lies outside its window ends, "
                            f"{fit.fmin / 1e9:.3f} to {fit.fmax / 1e9:.3f} GHz")
         if fit.residual > RESIDUAL_LIMIT:
@@ -958,6 +965,8 @@ class Fits:
 
     def parameters(self):
         """Every parameter of pll_model. A band left out of the fit gets zeros, which stop the ring in it."""
+        if self.latency is None or self.pfd_reset is None:
+            raise FitError("these fits hold only the phase-domain loop's parts, and pll_model needs every block")
         values = {}
         for band, fit in enumerate(self.bands):
             for name in ("f0", "kp", "kn", "kq", "vbp0", "vbn0", "fmin", "fmax"):
@@ -1015,8 +1024,13 @@ class Fits:
         return found
 
 
-def fit(where, report=print, bands=range(BANDS)):
-    """Every block's fit at the corner; the ring runs only in the bands asked for."""
+def fit(where, report=print, bands=range(BANDS), transient=True):
+    """Every block's fit at the corner; the ring runs only in the bands asked for.
+
+    Without transient, only what the phase-domain loop takes is fitted: the ring runs stop after their held parts,
+    so no band has window ends, and the dividers, the PFD and the lock window are left out. The fits then serve the
+    .ac alone, and Fits.parameters refuses them.
+    """
     vdd = where.corner.vdd
     with cpu.part("fit_preset", report):
         preset = loop.preset_voltage(where)
@@ -1034,13 +1048,16 @@ def fit(where, report=print, bands=range(BANDS)):
     vbp_per_vbn = bias.slope("vbp", preset) / bias.slope("vbn", preset)
     report(f"bias_vbp_per_vbn = {vbp_per_vbn:.4f}")
     with cpu.part("fit_ring", report):
-        bands = ring_bands(where, preset, vbp_per_vbn, bands, report)
-    with cpu.part("fit_dividers", report):
-        delay, count = divider_latency(where)
+        bands = ring_bands(where, preset, vbp_per_vbn, bands, report, window_ends=transient)
+    delay = count = reset = up_window = dn_window = None
+    if transient:
+        with cpu.part("fit_dividers", report):
+            delay, count = divider_latency(where)
     with cpu.part("fit_pump", report):
         pump = pump_currents(where, preset)
-    with cpu.part("fit_pfd", report):
-        reset, up_window, dn_window = pfd_fit(where)
+    if transient:
+        with cpu.part("fit_pfd", report):
+            reset, up_window, dn_window = pfd_fit(where)
     tap = preset_tap([netlist])
 
     # The band that 6.4 GHz uses takes its law and the pump its charges from the kick run.
@@ -1062,10 +1079,12 @@ def fit(where, report=print, bands=range(BANDS)):
         report(f"vbn_tau_{tag}_ps = {fit.tau_vbn * 1e12:.1f}")
         report(f"drift_{tag}_pct = {fit.drift / fit.f0 * 100:.3f}")
         report(f"drift_tau_{tag}_ns = {fit.drift_tau * 1e9:.1f}")
-        report(f"fmin_{tag}_ghz = {fit.fmin / 1e9:.4f}")
-        report(f"fmax_{tag}_ghz = {fit.fmax / 1e9:.4f}")
-    report(f"divider_latency_ps = {delay * 1e12:.2f}")
-    report(f"divider_first_count = {count}")
+        if transient:
+            report(f"fmin_{tag}_ghz = {fit.fmin / 1e9:.4f}")
+            report(f"fmax_{tag}_ghz = {fit.fmax / 1e9:.4f}")
+    if transient:
+        report(f"divider_latency_ps = {delay * 1e12:.2f}")
+        report(f"divider_first_count = {count}")
     for code in range(CODES):
         report(f"pump_int_up_code{code}_ua = {pump.int_up[code] * 1e6:.3f}")
         report(f"pump_int_dn_code{code}_ua = {pump.int_dn[code] * 1e6:.3f}")
@@ -1089,8 +1108,9 @@ def fit(where, report=print, bands=range(BANDS)):
     report(f"pump_int_kick_up_ua = {kick.int_up * 1e6:.3f}")
     report(f"pump_int_kick_dn_ua = {kick.int_dn * 1e6:.3f}")
     report(f"pump_int_lock_ps = {kick.int_lock * 1e12:.2f}")
-    report(f"pfd_reset_ps = {reset * 1e12:.2f}")
-    report(f"lockwin_up_first_ps = {up_window * 1e12:.1f}")
-    report(f"lockwin_dn_first_ps = {dn_window * 1e12:.1f}")
+    if transient:
+        report(f"pfd_reset_ps = {reset * 1e12:.2f}")
+        report(f"lockwin_up_first_ps = {up_window * 1e12:.1f}")
+        report(f"lockwin_dn_first_ps = {dn_window * 1e12:.1f}")
     report(f"c1_pf = {fits.c1 * 1e12:.2f}")
     return fits

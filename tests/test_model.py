@@ -133,6 +133,23 @@ def test_band_fit_recovers_a_known_ring():
     assert found.fmax == pytest.approx(10e9, rel=1e-3)
 
 
+def test_band_fit_of_a_run_stopped_after_the_held_parts_is_the_same_fit():
+    time, ring_p, ring_n, vbp, vbn = synthetic_ring()
+    whole = fits.band_fit(3, time, ring_p, ring_n, vbp, vbn, -2.5)
+    kept = time <= fits.HELD_STOP
+    held = fits.band_fit(3, time[kept], ring_p[kept], ring_n[kept], vbp[kept], vbn[kept], -2.5, window_ends=False)
+    for name in ("f0", "kp", "kn", "kq", "vbp0", "vbn0", "residual", "tau_vbn", "drift_tau", "drift"):
+        assert getattr(held, name) == getattr(whole, name), name
+    assert held.fmin == held.fmax == 0.0
+
+
+def test_band_fit_needs_its_window_ends_unless_told():
+    time, ring_p, ring_n, vbp, vbn = synthetic_ring()
+    kept = time <= fits.HELD_STOP
+    with pytest.raises(fits.FitError):
+        fits.band_fit(3, time[kept], ring_p[kept], ring_n[kept], vbp[kept], vbn[kept], -2.5)
+
+
 def test_band_fit_fails_on_a_stopped_ring():
     time, ring_p, ring_n, vbp, vbn = synthetic_ring()
     with pytest.raises(fits.FitError):
@@ -388,6 +405,17 @@ def test_a_fits_record_keeps_its_kick():
     again = fits.Fits.from_json(json.loads(json.dumps(record.to_json())))
     assert again.kick == record.kick and again.pump == record.pump
     assert again.parameters()["pump_prop_lock"] == 5e-12
+
+
+def test_fits_of_the_loop_alone_drive_no_transient_model():
+    bands = [None] * fits.BANDS
+    bands[2] = fits.Band(2, 6.4e9, -8.9e9, 50e9, 110e9, 0.218, 0.331, 0.001, 0.2 * NS)
+    pump = fits.Pump([9e-6] * 8, [9e-6] * 8, 196e-6, 197e-6, 0.001, (0.03, 0.04), (0.26, 0.04), (0.03, 0.04), (0.21, 0.04))
+    record = fits.Fits("tt", 0.7, 0.22, bands, None, pump, linear_bias(), None, None, None, 30e-12, 1.0,
+                       (1410.0, 630.0), -2.5, kick_record())
+    assert record.frequency(2, 0.218 / 0.99) > 0
+    with pytest.raises(fits.FitError):
+        record.parameters()
 
 
 # design values from the netlists

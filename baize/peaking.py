@@ -1,0 +1,24 @@
+"""The model bench's closed-loop bandwidth and peaking over N = 8 to 16, on fits of only what the .ac takes."""
+
+import sys
+
+from . import cpu, fits, loop, model
+
+
+def main():
+    where = loop.setup(kind="peaking")
+    codes = model.load_table()
+    with cpu.part("fit"):
+        result = fits.fit(where, transient=False)
+    with cpu.part("ac"):
+        model.loop_figures(where.folder, result, codes)
+    print(f"cpu_minutes = {cpu.minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -276,14 +276,23 @@ def band_fit(band, time, ring_p, ring_n, vbp, vbn, vbp_per_vbn, window_ends=True
     return Band(band, f0, kp, kn, kq, vbp0, vbn0, residual, tau, *window, drift_tau, drift)
 
 
-def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print, window_ends=True):
+def search_ended(bands, refused):
+    """Whether the last of the bands fitted so far, fastest first, lies below refused and an earlier one above it."""
+    frequencies = [fit.f0 for fit in bands if fit]
+    return len(frequencies) > 1 and frequencies[-1] < refused and max(frequencies[:-1]) >= refused
+
+
+def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print, window_ends=True, refused=None):
     """Fits of the bands asked for, fastest first, and None for the others.
 
-    Without window ends the runs stop after the held parts.
+    Without window ends the runs stop after the held parts. With refused, a frequency, the fits stop after the first
+    band below it that follows one above it.
     """
     found = [None] * BANDS
     max_step = 1e-12
     for band in sorted(bands):
+        if refused is not None and search_ended(found, refused):
+            break
         text, save = ring_deck(where, band, vctrl, max_step, RING_STOP if window_ends else HELD_STOP)
         with cpu.part(f"fit_ring_band{band}", report):
             folder, _ = simulate(where, f"ring_band{band}", text)
@@ -1024,12 +1033,16 @@ class Fits:
         return found
 
 
-def fit(where, report=print, bands=range(BANDS), transient=True):
+def fit(where, report=print, bands=range(BANDS), transient=True, search=None):
     """Every block's fit at the corner; the ring runs only in the bands asked for.
 
     Without transient, only what the phase-domain loop takes is fitted: the ring runs stop after their held parts,
     so no band has window ends, and the dividers, the PFD and the lock window are left out. The fits then serve the
     .ac alone, and Fits.parameters refuses them.
+
+    With search, a target frequency, the ring runs stop after the first band that a band search for that target
+    refuses below one that it keeps. The model's ring stops in the bands left out, so the search refuses them too,
+    as it refuses the slower bands on transistors.
     """
     vdd = where.corner.vdd
     with cpu.part("fit_preset", report):
@@ -1048,7 +1061,8 @@ def fit(where, report=print, bands=range(BANDS), transient=True):
     vbp_per_vbn = bias.slope("vbp", preset) / bias.slope("vbn", preset)
     report(f"bias_vbp_per_vbn = {vbp_per_vbn:.4f}")
     with cpu.part("fit_ring", report):
-        bands = ring_bands(where, preset, vbp_per_vbn, bands, report, window_ends=transient)
+        bands = ring_bands(where, preset, vbp_per_vbn, bands, report, window_ends=transient,
+                           refused=None if search is None else loop.KEEP * search)
     delay = count = reset = up_window = dn_window = None
     if transient:
         with cpu.part("fit_dividers", report):

@@ -69,15 +69,20 @@ def model_deck(where, library, values, body, stop, save, max_step=MAX_STEP, uic=
 # band and pump code at each N
 
 def choose_band(preset_frequencies, target):
-    """The slowest band whose preset frequency is at least 58/64 of the target."""
-    frequencies = np.asarray(preset_frequencies, dtype=float)
+    """The slowest band whose preset frequency is at least 58/64 of the target; a band given as None is never kept."""
+    bands = np.array([band for band, frequency in enumerate(preset_frequencies) if frequency is not None], dtype=int)
+    frequencies = np.asarray([frequency for frequency in preset_frequencies if frequency is not None], dtype=float)
     if frequencies.size == 0 or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise ModelError(f"the band table is empty or not positive: {frequencies.tolist()}")
+        raise ModelError(f"the band table is empty or not positive: {list(preset_frequencies)}")
     fast_enough = np.flatnonzero(frequencies >= KEEP * target)
     if not fast_enough.size:
         raise ModelError(f"no band reaches {KEEP:.3f} of {target / 1e9:g} GHz at the preset; the fastest gives "
                          f"{frequencies.max() / 1e9:.3f} GHz")
-    return int(fast_enough[np.argmin(frequencies[fast_enough])])
+    return int(bands[fast_enough[np.argmin(frequencies[fast_enough])]])
+
+
+def preset_frequencies(result):
+    return [fit.f0 if fit else None for fit in result.bands]
 
 
 def load_table(path=TABLE):
@@ -142,7 +147,7 @@ def lock_vctrl(result, band, target, points=251):
 
 def loop_values(result, codes, n):
     target = n * loop.F_REF
-    band = choose_band([fit.f0 for fit in result.bands], target)
+    band = choose_band(preset_frequencies(result), target)
     code = codes[n][band]
     vctrl = lock_vctrl(result, band, target)
     fit = result.bands[band]
@@ -369,8 +374,11 @@ def step(where, result, start, library=None):
 
 
 def fitted_bands(result):
-    return {"f0_ghz": [fit.f0 / 1e9 for fit in result.bands], "gain_ghz_per_v": [0.0] * fits.BANDS,
-            "fmin_ghz": [fit.fmin / 1e9 for fit in result.bands], "fmax_ghz": [fit.fmax / 1e9 for fit in result.bands]}
+    """The band table of the fits, with zeros for a band left out, in which the model's ring stops."""
+    def table(name):
+        return [getattr(fit, name) / 1e9 if fit else 0.0 for fit in result.bands]
+
+    return {"f0_ghz": table("f0"), "gain_ghz_per_v": [0.0] * fits.BANDS, "fmin_ghz": table("fmin"), "fmax_ghz": table("fmax")}
 
 
 def cold_lock(where, result, library, cosim=None):
@@ -423,7 +431,7 @@ def jitter(where, result, values, report=print):
 def model_preset(result, codes):
     """Band, code, vctrl and bias state at 6.4 GHz on the model itself, for a step run by hand."""
     target = loop.F_TARGET
-    band = choose_band([fit.f0 for fit in result.bands], target)
+    band = choose_band(preset_frequencies(result), target)
     vctrl = lock_vctrl(result, band, target)
     return loop.Preset(band, codes[loop.N][band], vctrl, {"vbp": result.bias.map("vbp", vctrl), "vbn": result.bias.map("vbn", vctrl)})
 

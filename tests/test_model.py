@@ -150,6 +150,20 @@ def test_band_fit_needs_its_window_ends_unless_told():
         fits.band_fit(3, time[kept], ring_p[kept], ring_n[kept], vbp[kept], vbn[kept], -2.5)
 
 
+def band_record(band, f0):
+    return fits.Band(band, f0, -8.9e9, 50e9, 110e9, 0.218, 0.331, 0.001, 0.2 * NS)
+
+
+def test_a_search_ends_on_the_first_band_refused_below_one_kept():
+    found = [band_record(band, f0) for band, f0 in enumerate([9.1e9, 7.6e9, 6.4e9, 5.0e9])] + [None] * 4
+    refused = 58 / 64 * 6.4e9
+    assert fits.search_ended(found, refused)
+    assert not fits.search_ended(found[:3] + [None] * 5, refused)
+    # a band that is too slow from the first one on never ends the search, nor does a lone band
+    assert not fits.search_ended([band_record(0, 5.0e9), band_record(1, 4.0e9)] + [None] * 6, refused)
+    assert not fits.search_ended([band_record(0, 5.0e9)] + [None] * 7, refused)
+
+
 def test_band_fit_fails_on_a_stopped_ring():
     time, ring_p, ring_n, vbp, vbn = synthetic_ring()
     with pytest.raises(fits.FitError):
@@ -451,6 +465,16 @@ def test_band_choice_goes_by_frequency_not_by_index():
     rising = [2.3e9, 2.8e9, 3.5e9, 4.3e9, 5.2e9, 6.4e9, 7.8e9, 9.4e9]
     assert model.choose_band(rising, 6.4e9) == 5
     assert model.choose_band(rising, 3.2e9) == 2
+
+
+def test_band_choice_keeps_no_band_left_out_and_counts_bands_by_their_index():
+    falling = [9.4e9, 7.8e9, 6.4e9, 5.2e9, None, None, None, None]
+    assert model.choose_band(falling, 6.4e9) == 2
+    assert model.choose_band([None, 5.9e9, 5.0e9], 6.4e9) == 1
+    with pytest.raises(model.ModelError):
+        model.choose_band([None, None, 5.0e9], 6.4e9)
+    with pytest.raises(model.ModelError):
+        model.choose_band([None] * 8, 6.4e9)
 
 
 def test_band_choice_keeps_a_band_just_above_58_of_64():

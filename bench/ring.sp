@@ -34,7 +34,9 @@ cwire clock 0 {5f*cscale}
 let vlow = 0.10
 let vhigh = 0.35
 let settle = 5e-9
-let run_limit = 40e-9
+* The slowest end (0.74 GHz, band 7 at ss) has its three crossings by about 9 ns,
+* so a ring without them by 20 ns has stopped, and the run ends there.
+let run_limit = 20e-9
 let f_low = vector(8)
 let f_high = vector(8)
 let period_fast = 40e-12

@@ -6,13 +6,12 @@ import json
 import math
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
 import numpy as np
 
-from . import corners, fits, loop, measure, spice, standby, table, wave
+from . import corners, cpu, fits, loop, measure, spice, standby, table, wave
 
 MODEL = corners.ROOT / "model"
 TABLE = MODEL / "pump_table.toml"
@@ -73,15 +72,20 @@ def model_deck(where, library, values, body, stop, save, max_step=MAX_STEP, uic=
 # band and pump code at each N
 
 def choose_band(preset_frequencies, target):
-    """The slowest band whose preset frequency is at least 58/64 of the target."""
-    frequencies = np.asarray(preset_frequencies, dtype=float)
+    """The slowest band whose preset frequency is at least 58/64 of the target; a band given as None is never kept."""
+    bands = np.array([band for band, frequency in enumerate(preset_frequencies) if frequency is not None], dtype=int)
+    frequencies = np.asarray([frequency for frequency in preset_frequencies if frequency is not None], dtype=float)
     if frequencies.size == 0 or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise ModelError(f"the band table is empty or not positive: {frequencies.tolist()}")
+        raise ModelError(f"the band table is empty or not positive: {list(preset_frequencies)}")
     fast_enough = np.flatnonzero(frequencies >= KEEP * target)
     if not fast_enough.size:
         raise ModelError(f"no band reaches {KEEP:.3f} of {target / 1e9:g} GHz at the preset; the fastest gives "
                          f"{frequencies.max() / 1e9:.3f} GHz")
-    return int(fast_enough[np.argmin(frequencies[fast_enough])])
+    return int(bands[fast_enough[np.argmin(frequencies[fast_enough])]])
+
+
+def preset_frequencies(result):
+    return [fit.f0 if fit else None for fit in result.bands]
 
 
 def load_table(path=TABLE):
@@ -146,7 +150,7 @@ def lock_vctrl(result, band, target, points=251):
 
 def loop_values(result, codes, n):
     target = n * loop.F_REF
-    band = choose_band([fit.f0 for fit in result.bands], target)
+    band = choose_band(preset_frequencies(result), target)
     code = codes[n][band]
     vctrl = lock_vctrl(result, band, target)
     fit = result.bands[band]
@@ -373,8 +377,11 @@ def step(where, result, start, library=None):
 
 
 def fitted_bands(result):
-    return {"f0_ghz": [fit.f0 / 1e9 for fit in result.bands], "gain_ghz_per_v": [0.0] * fits.BANDS,
-            "fmin_ghz": [fit.fmin / 1e9 for fit in result.bands], "fmax_ghz": [fit.fmax / 1e9 for fit in result.bands]}
+    """The band table of the fits, with zeros for a band left out, in which the model's ring stops."""
+    def table(name):
+        return [getattr(fit, name) / 1e9 if fit else 0.0 for fit in result.bands]
+
+    return {"f0_ghz": table("f0"), "gain_ghz_per_v": [0.0] * fits.BANDS, "fmin_ghz": table("fmin"), "fmax_ghz": table("fmax")}
 
 
 def cold_lock(where, result, library, cosim=None):
@@ -403,12 +410,16 @@ def jitter(where, result, values, report=print):
     from . import noise
 
     clock = noise.Clock()
-    ring = noise.ring_noise(where, clock, band=values.band, vctrl=values.vctrl)
-    edges = noise.divider_pfd_noise(where, clock, vctrl=values.vctrl, code=values.code)
-    pumps = noise.pump_bias_noise(where, clock, band=values.band, vctrl=values.vctrl, code=values.code,
-                                  reset_pulse=edges.reset_pulse, kp=values.kp, kn=values.kn, kc=values.kc)
-    found = noise.budget(transfers(where.folder, values), ring=ring, pumps=pumps, edges=edges,
-                         reference=noise.Reference())
+    with cpu.part("jitter_ring", report):
+        ring = noise.ring_noise(where, clock, band=values.band, vctrl=values.vctrl)
+    with cpu.part("jitter_divider_pfd", report):
+        edges = noise.divider_pfd_noise(where, clock, vctrl=values.vctrl, code=values.code)
+    with cpu.part("jitter_pump_bias", report):
+        pumps = noise.pump_bias_noise(where, clock, band=values.band, vctrl=values.vctrl, code=values.code,
+                                      reset_pulse=edges.reset_pulse, kp=values.kp, kn=values.kn, kc=values.kc)
+    with cpu.part("jitter_transfers", report):
+        closed = transfers(where.folder, values)
+    found = noise.budget(closed, ring=ring, pumps=pumps, edges=edges, reference=noise.Reference())
     report("# jitter: an estimate from the ring's impulse sensitivity, device .noise at frozen bias points and the")
     report("# model's closed-loop transfers; ngspice has no periodic noise analysis, so no random jitter is simulated")
     report(f"jitter_ring_ps = {found['ring'] * 1e12:.4f}")
@@ -416,22 +427,22 @@ def jitter(where, result, values, report=print):
     report(f"jitter_divider_pfd_ps = {found['divider_pfd'] * 1e12:.4f}")
     report(f"jitter_reference_ps = {found['reference'] * 1e12:.4f}")
     report(f"jitter_ps = {found['total'] * 1e12:.4f}")
+    for name, seconds in clock.seconds.items():
+        report(f"cpu_minutes_jitter_run_{name} = {seconds / 60:.2f}")
     return found
 
 
 def model_preset(result, codes):
     """Band, code, vctrl and bias state at 6.4 GHz on the model itself, for a step run by hand."""
     target = loop.F_TARGET
-    band = choose_band([fit.f0 for fit in result.bands], target)
+    band = choose_band(preset_frequencies(result), target)
     vctrl = lock_vctrl(result, band, target)
     return loop.Preset(band, codes[loop.N][band], vctrl, {"vbp": result.bias.map("vbp", vctrl), "vbn": result.bias.map("vbn", vctrl)})
 
 
 # bench
 
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
+cpu_minutes = cpu.minutes
 
 
 def main(argv=None):
@@ -449,18 +460,21 @@ def main(argv=None):
         except (OSError, json.JSONDecodeError) as error:
             raise ModelError(f"{args.fits}: {error}") from None
     else:
-        result = fits.fit(where)
+        with cpu.part("fit"):
+            result = fits.fit(where)
         (where.folder / "fits.json").write_text(json.dumps(result.to_json(), indent=1))
 
     # The ring's restart on transistors at the band and vctrl of 6.4 GHz, which the cold lock's start takes.
     # The standby run and the relock are the relock bench's.
     if result.restart is None:
         values = loop_values(result, codes, loop.N)
-        result = dataclasses.replace(result, restart=standby.restart_run(where, values.band, values.vctrl))
+        with cpu.part("restart"):
+            result = dataclasses.replace(result, restart=standby.restart_run(where, values.band, values.vctrl))
         (where.folder / "fits.json").write_text(json.dumps(result.to_json(), indent=1))
     standby.report(result)
 
-    loop_figures(where.folder, result, codes)
+    with cpu.part("ac"):
+        loop_figures(where.folder, result, codes)
 
     texts = [pathlib.Path(where.netlist).read_text()] + [(corners.ROOT / "spice" / level).read_text() for level in loop.LEVELS]
     fins, farad, total = area(texts)
@@ -470,19 +484,23 @@ def main(argv=None):
 
     from . import logic
 
-    library = build_vco(where.folder)
-    cosim = logic.build(where.folder / "logic")
-    cold_ns, (band, code, failed) = cold_lock(where, result, library, cosim)
+    with cpu.part("builds"):
+        library = build_vco(where.folder)
+        cosim = logic.build(where.folder / "logic")
+    with cpu.part("cold_lock"):
+        cold_ns, (band, code, failed) = cold_lock(where, result, library, cosim)
     print(f"cold_lock_band = {band}")
     print(f"cold_lock_code = {code}")
     print(f"cold_lock_cal_fail = {failed}")
     print(f"cold_lock_ns = {cold_ns:.1f}")
 
-    jitter(where, result, loop_values(result, codes, loop.N))
+    with cpu.part("jitter"):
+        jitter(where, result, loop_values(result, codes, loop.N))
 
     if args.step:
         start = model_preset(result, codes)
-        errors = step(where, result, start, library)
+        with cpu.part("step"):
+            errors = step(where, result, start, library)
         print(f"model_band = {start.band}")
         print(f"model_code = {start.code}")
         print(f"model_vctrl_v = {start.vctrl:.4f}")
@@ -491,7 +509,7 @@ def main(argv=None):
         print(f"model_overshoot_ps = {measure.overshoot(errors) * 1e12:.3f}")
         print(f"model_final_error_ps = {measure.final_error(errors, loop.LAST) * 1e12:.3f}")
         print(f"model_settle_cycles = {measure.settle_cycles(errors, loop.BOUND)}")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"cpu_minutes = {cpu.minutes():.2f}")
     return 0
 
 

@@ -133,6 +133,37 @@ def test_band_fit_recovers_a_known_ring():
     assert found.fmax == pytest.approx(10e9, rel=1e-3)
 
 
+def test_band_fit_of_a_run_stopped_after_the_held_parts_is_the_same_fit():
+    time, ring_p, ring_n, vbp, vbn = synthetic_ring()
+    whole = fits.band_fit(3, time, ring_p, ring_n, vbp, vbn, -2.5)
+    kept = time <= fits.HELD_STOP
+    held = fits.band_fit(3, time[kept], ring_p[kept], ring_n[kept], vbp[kept], vbn[kept], -2.5, window_ends=False)
+    for name in ("f0", "kp", "kn", "kq", "vbp0", "vbn0", "residual", "tau_vbn", "drift_tau", "drift"):
+        assert getattr(held, name) == getattr(whole, name), name
+    assert held.fmin == held.fmax == 0.0
+
+
+def test_band_fit_needs_its_window_ends_unless_told():
+    time, ring_p, ring_n, vbp, vbn = synthetic_ring()
+    kept = time <= fits.HELD_STOP
+    with pytest.raises(fits.FitError):
+        fits.band_fit(3, time[kept], ring_p[kept], ring_n[kept], vbp[kept], vbn[kept], -2.5)
+
+
+def band_record(band, f0):
+    return fits.Band(band, f0, -8.9e9, 50e9, 110e9, 0.218, 0.331, 0.001, 0.2 * NS)
+
+
+def test_a_search_ends_on_the_first_band_refused_below_one_kept():
+    found = [band_record(band, f0) for band, f0 in enumerate([9.1e9, 7.6e9, 6.4e9, 5.0e9])] + [None] * 4
+    refused = 58 / 64 * 6.4e9
+    assert fits.search_ended(found, refused)
+    assert not fits.search_ended(found[:3] + [None] * 5, refused)
+    # a band that is too slow from the first one on never ends the search, nor does a lone band
+    assert not fits.search_ended([band_record(0, 5.0e9), band_record(1, 4.0e9)] + [None] * 6, refused)
+    assert not fits.search_ended([band_record(0, 5.0e9)] + [None] * 7, refused)
+
+
 def test_band_fit_fails_on_a_stopped_ring():
     time, ring_p, ring_n, vbp, vbn = synthetic_ring()
     with pytest.raises(fits.FitError):
@@ -390,6 +421,17 @@ def test_a_fits_record_keeps_its_kick():
     assert again.parameters()["pump_prop_lock"] == 5e-12
 
 
+def test_fits_of_the_loop_alone_drive_no_transient_model():
+    bands = [None] * fits.BANDS
+    bands[2] = fits.Band(2, 6.4e9, -8.9e9, 50e9, 110e9, 0.218, 0.331, 0.001, 0.2 * NS)
+    pump = fits.Pump([9e-6] * 8, [9e-6] * 8, 196e-6, 197e-6, 0.001, (0.03, 0.04), (0.26, 0.04), (0.03, 0.04), (0.21, 0.04))
+    record = fits.Fits("tt", 0.7, 0.22, bands, None, pump, linear_bias(), None, None, None, 30e-12, 1.0,
+                       (1410.0, 630.0), -2.5, kick_record())
+    assert record.frequency(2, 0.218 / 0.99) > 0
+    with pytest.raises(fits.FitError):
+        record.parameters()
+
+
 # design values from the netlists
 
 def test_loop_capacitor_and_tap_from_a_netlist(cases):
@@ -423,6 +465,16 @@ def test_band_choice_goes_by_frequency_not_by_index():
     rising = [2.3e9, 2.8e9, 3.5e9, 4.3e9, 5.2e9, 6.4e9, 7.8e9, 9.4e9]
     assert model.choose_band(rising, 6.4e9) == 5
     assert model.choose_band(rising, 3.2e9) == 2
+
+
+def test_band_choice_keeps_no_band_left_out_and_counts_bands_by_their_index():
+    falling = [9.4e9, 7.8e9, 6.4e9, 5.2e9, None, None, None, None]
+    assert model.choose_band(falling, 6.4e9) == 2
+    assert model.choose_band([None, 5.9e9, 5.0e9], 6.4e9) == 1
+    with pytest.raises(model.ModelError):
+        model.choose_band([None, None, 5.0e9], 6.4e9)
+    with pytest.raises(model.ModelError):
+        model.choose_band([None] * 8, 6.4e9)
 
 
 def test_band_choice_keeps_a_band_just_above_58_of_64():

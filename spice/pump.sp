@@ -88,13 +88,20 @@ Npr_diode1 vpr vpr pr_mid vdd pmos_lvt l=20n nfin=32 $ 8 fins a unit, as the sou
 Npr_diode2 pr_mid vpr vdd vdd pmos_lvt l=20n nfin=32
 Npr_copy1 vnb vpr pr_copy_mid vdd pmos_lvt l=20n nfin=8 $ one unit
 Npr_copy2 pr_copy_mid vpr vdd vdd pmos_lvt l=20n nfin=8
-Nnb_diode vnb vnb vss vss nmos_lvt l=20n nfin=8 $ 8 fins a unit, as the sinks
+Nnb_diode1 vnb vnb nb_diode_mid vss nmos_lvt l=20n nfin=16 $ a unit, two gates as the integral sinks
+Nnb_diode2 nb_diode_mid vnb vss vss nmos_lvt l=20n nfin=16
 Cvnb vnb vss {200f*cscale} $ holds the sink gates against switching kicks
 
 * integral pump
 * The current is 1 + code units from a base slice and three binary slices. Every
-* slice has its own switches and passes at the same size a unit, so the one-unit
-* replica matches every code.
+* slice has its own switches and passes at the same size a unit, so the replica
+* matches every code.
+* Every sink, the vnb diode and the proportional sink are two gates in series at
+* twice the fins of one gate: the same current density, so the same headroom
+* (UP and DN agree within 3% from 0.092 V at tt and ss in the pump's I-V bench),
+* and half the threshold spread. With one 8-fin gate a unit, offsets on the
+* replica's sink alone gave the static phase offset a sigma of 7.8 ps at tt, and
+* on the integral sinks alone 5.8 ps (10 seeds each).
 * Each source is steered to the vctrl copy while its switch is off, so its drain
 * never leaves vctrl and the off switch leaks almost nothing at 125 C.
 * UP and DN have separate passes, so the sink sees the same drop whether DN is on
@@ -105,7 +112,8 @@ Cvnb vnb vss {200f*cscale} $ holds the sink gates against switching kicks
 * so each dummy drains into a tie node of its own.
 
 * base slice, 1 unit
-Nint_sink_base int_sink_base vnb vss vss nmos_lvt l=20n nfin=8
+Nint_sink_base_1 int_sink_base vnb int_sink_base_mid vss nmos_lvt l=20n nfin=16 $ 16 fins a unit, two gates
+Nint_sink_base_2 int_sink_base_mid vnb vss vss nmos_lvt l=20n nfin=16
 Nint_source_base_1 int_source_base vpb int_source_base_mid vdd pmos_lvt l=20n nfin=8
 Nint_source_base_2 int_source_base_mid vpb vdd vdd pmos_lvt l=20n nfin=8
 Nint_up_base up_out_base up_drive int_sink_base vss nmos_lvt l=20n nfin=6
@@ -126,7 +134,8 @@ Niso_dn_hold_n_base dn_out_base isolate vctrl_copy vss nmos_lvt l=20n nfin=1
 Niso_dn_hold_p_base dn_out_base isolate_b vctrl_copy vdd pmos_lvt l=20n nfin=1
 
 * slice bit0, 1 unit
-Nint_sink_bit0 int_sink_bit0 sink_gate0 vss vss nmos_lvt l=20n nfin=8
+Nint_sink_bit0_1 int_sink_bit0 sink_gate0 int_sink_bit0_mid vss nmos_lvt l=20n nfin=16
+Nint_sink_bit0_2 int_sink_bit0_mid sink_gate0 vss vss nmos_lvt l=20n nfin=16
 Nint_source_bit0_1 int_source_bit0 source_gate0 int_source_bit0_mid vdd pmos_lvt l=20n nfin=8
 Nint_source_bit0_2 int_source_bit0_mid source_gate0 vdd vdd pmos_lvt l=20n nfin=8
 Nint_up_bit0 up_out_bit0 up_drive int_sink_bit0 vss nmos_lvt l=20n nfin=6
@@ -147,7 +156,8 @@ Niso_dn_hold_n_bit0 dn_out_bit0 enable0_b vctrl_copy vss nmos_lvt l=20n nfin=1
 Niso_dn_hold_p_bit0 dn_out_bit0 enable0 vctrl_copy vdd pmos_lvt l=20n nfin=1
 
 * slice bit1, 2 units
-Nint_sink_bit1 int_sink_bit1 sink_gate1 vss vss nmos_lvt l=20n nfin=16
+Nint_sink_bit1_1 int_sink_bit1 sink_gate1 int_sink_bit1_mid vss nmos_lvt l=20n nfin=32
+Nint_sink_bit1_2 int_sink_bit1_mid sink_gate1 vss vss nmos_lvt l=20n nfin=32
 Nint_source_bit1_1 int_source_bit1 source_gate1 int_source_bit1_mid vdd pmos_lvt l=20n nfin=16
 Nint_source_bit1_2 int_source_bit1_mid source_gate1 vdd vdd pmos_lvt l=20n nfin=16
 Nint_up_bit1 up_out_bit1 up_drive int_sink_bit1 vss nmos_lvt l=20n nfin=12
@@ -168,7 +178,8 @@ Niso_dn_hold_n_bit1 dn_out_bit1 enable1_b vctrl_copy vss nmos_lvt l=20n nfin=1
 Niso_dn_hold_p_bit1 dn_out_bit1 enable1 vctrl_copy vdd pmos_lvt l=20n nfin=1
 
 * slice bit2, 4 units
-Nint_sink_bit2 int_sink_bit2 sink_gate2 vss vss nmos_lvt l=20n nfin=32
+Nint_sink_bit2_1 int_sink_bit2 sink_gate2 int_sink_bit2_mid vss nmos_lvt l=20n nfin=64
+Nint_sink_bit2_2 int_sink_bit2_mid sink_gate2 vss vss nmos_lvt l=20n nfin=64
 Nint_source_bit2_1 int_source_bit2 source_gate2 int_source_bit2_mid vdd pmos_lvt l=20n nfin=32
 Nint_source_bit2_2 int_source_bit2_mid source_gate2 vdd vdd pmos_lvt l=20n nfin=32
 Nint_up_bit2 up_out_bit2 up_drive int_sink_bit2 vss nmos_lvt l=20n nfin=24
@@ -201,7 +212,8 @@ Nprop_bias_p vpb_prop vss vpb vdd pmos_lvt l=20n nfin=1
 Cvpb_prop vpb_prop vdd {100f*cscale}
 
 * proportional pump
-Nprop_sink prop_sink vnb_prop vss vss nmos_lvt l=20n nfin=173 $ 21.6 units, half of I_D
+Nprop_sink1 prop_sink vnb_prop prop_sink_mid vss nmos_lvt l=20n nfin=346 $ 21.6 units, half of I_D, two gates as every sink
+Nprop_sink2 prop_sink_mid vnb_prop vss vss nmos_lvt l=20n nfin=346
 Nprop_source1 prop_source vpb_prop prop_source_mid vdd pmos_lvt l=20n nfin=173
 Nprop_source2 prop_source_mid vpb_prop vdd vdd pmos_lvt l=20n nfin=173
 Nprop_up vbp up_drive prop_sink vss nmos_slvt l=20n nfin=74 $ a unit's switch and pass drop, so the sinks agree at the window bottom
@@ -211,18 +223,22 @@ Nprop_dn_dummy prop_tie dn_b_drive vbp vss nmos_slvt l=20n nfin=37
 Nprop_tie prop_tie vdd vbp vss nmos_lvt l=20n nfin=8 $ returns the dummies' charge to vbp
 
 * replica slice
-* One unit of integral pump with its switches and both isolation passes held on.
-* The servo below sets vpb so that this branch balances with its middle at
-* vctrl, which matches DN to UP across the window.
-Nrep_source1 rep_source vpb rep_source_mid vdd pmos_lvt l=20n nfin=8
-Nrep_source2 rep_source_mid vpb vdd vdd pmos_lvt l=20n nfin=8
-Nrep_dn rep_source vdd rep_dn vss nmos_lvt l=20n nfin=6
-Nrep_dn_pass_n rep_dn vdd rep vss nmos_lvt l=20n nfin=8
-Nrep_dn_pass_p rep_dn vss rep vdd pmos_lvt l=20n nfin=2
-Nrep_up_pass_n rep_up vdd rep vss nmos_lvt l=20n nfin=8
-Nrep_up_pass_p rep_up vss rep vdd pmos_lvt l=20n nfin=2
-Nrep_up rep_up vdd rep_sink vss nmos_lvt l=20n nfin=6
-Nrep_sink rep_sink vnb vss vss nmos_lvt l=20n nfin=8
+* Four units of integral pump, built as slice bit2, with its switches and both
+* isolation passes held on. The servo below sets vpb so that this branch
+* balances with its middle at vctrl, which matches DN to UP across the window.
+* The replica's own mismatch reaches every source in full, while the slices'
+* mismatch averages over the code, so four units halve its share of the static
+* offset against one.
+Nrep_source1 rep_source vpb rep_source_mid vdd pmos_lvt l=20n nfin=32 $ four units
+Nrep_source2 rep_source_mid vpb vdd vdd pmos_lvt l=20n nfin=32
+Nrep_dn rep_source vdd rep_dn vss nmos_lvt l=20n nfin=24
+Nrep_dn_pass_n rep_dn vdd rep vss nmos_lvt l=20n nfin=32
+Nrep_dn_pass_p rep_dn vss rep vdd pmos_lvt l=20n nfin=8
+Nrep_up_pass_n rep_up vdd rep vss nmos_lvt l=20n nfin=32
+Nrep_up_pass_p rep_up vss rep vdd pmos_lvt l=20n nfin=8
+Nrep_up rep_up vdd rep_sink vss nmos_lvt l=20n nfin=24
+Nrep_sink1 rep_sink vnb rep_sink_mid vss nmos_lvt l=20n nfin=64 $ four units of the sinks
+Nrep_sink2 rep_sink_mid vnb vss vss nmos_lvt l=20n nfin=64
 
 * source bias
 * vpb is a diode like the sources. A third of its current comes from vnb and the
@@ -230,7 +246,8 @@ Nrep_sink rep_sink vnb vss vss nmos_lvt l=20n nfin=8
 * middle sits at vctrl.
 Nsource_diode1 vpb vpb source_diode_mid vdd pmos_lvt l=20n nfin=24 $ 3 units, so the trim keeps range where the sinks enter triode
 Nsource_diode2 source_diode_mid vpb vdd vdd pmos_lvt l=20n nfin=24
-Nsource_base vpb vnb vss vss nmos_lvt l=20n nfin=8 $ one unit
+Nsource_base1 vpb vnb source_base_mid vss nmos_lvt l=20n nfin=16 $ one unit, as the sinks
+Nsource_base2 source_base_mid vnb vss vss nmos_lvt l=20n nfin=16
 Nsource_trim vpb servo_out vss vss nmos_slvt l=20n nfin=32 $ gate sits near the servo diode voltage
 Cvpb vpb vdd {100f*cscale} $ holds the source gates against switching kicks
 
@@ -285,11 +302,13 @@ Cw_enable2_b enable2_b vss {cwire}
 Cw_enable2_stack enable2_stack vss {cwire}
 Cw_vpr vpr vss {cwire}
 Cw_vnb vnb vss {cwire}
+Cw_nb_diode_mid nb_diode_mid vss {cwire}
 Cw_vpb vpb vss {cwire}
 Cw_ref_mid ref_mid vss {cwire}
 Cw_pr_mid pr_mid vss {cwire}
 Cw_pr_copy_mid pr_copy_mid vss {cwire}
 Cw_int_sink_base int_sink_base vss {cwire}
+Cw_int_sink_base_mid int_sink_base_mid vss {cwire}
 Cw_int_source_base int_source_base vss {cwire}
 Cw_int_source_base_mid int_source_base_mid vss {cwire}
 Cw_up_out_base up_out_base vss {cwire}
@@ -297,6 +316,7 @@ Cw_dn_out_base dn_out_base vss {cwire}
 Cw_up_tie_base up_tie_base vss {cwire}
 Cw_dn_tie_base dn_tie_base vss {cwire}
 Cw_int_sink_bit0 int_sink_bit0 vss {cwire}
+Cw_int_sink_bit0_mid int_sink_bit0_mid vss {cwire}
 Cw_int_source_bit0 int_source_bit0 vss {cwire}
 Cw_int_source_bit0_mid int_source_bit0_mid vss {cwire}
 Cw_up_out_bit0 up_out_bit0 vss {cwire}
@@ -304,6 +324,7 @@ Cw_dn_out_bit0 dn_out_bit0 vss {cwire}
 Cw_up_tie_bit0 up_tie_bit0 vss {cwire}
 Cw_dn_tie_bit0 dn_tie_bit0 vss {cwire}
 Cw_int_sink_bit1 int_sink_bit1 vss {cwire}
+Cw_int_sink_bit1_mid int_sink_bit1_mid vss {cwire}
 Cw_int_source_bit1 int_source_bit1 vss {cwire}
 Cw_int_source_bit1_mid int_source_bit1_mid vss {cwire}
 Cw_up_out_bit1 up_out_bit1 vss {cwire}
@@ -311,6 +332,7 @@ Cw_dn_out_bit1 dn_out_bit1 vss {cwire}
 Cw_up_tie_bit1 up_tie_bit1 vss {cwire}
 Cw_dn_tie_bit1 dn_tie_bit1 vss {cwire}
 Cw_int_sink_bit2 int_sink_bit2 vss {cwire}
+Cw_int_sink_bit2_mid int_sink_bit2_mid vss {cwire}
 Cw_int_source_bit2 int_source_bit2 vss {cwire}
 Cw_int_source_bit2_mid int_source_bit2_mid vss {cwire}
 Cw_up_out_bit2 up_out_bit2 vss {cwire}
@@ -320,6 +342,7 @@ Cw_dn_tie_bit2 dn_tie_bit2 vss {cwire}
 Cw_vnb_prop vnb_prop vss {cwire}
 Cw_vpb_prop vpb_prop vss {cwire}
 Cw_prop_sink prop_sink vss {cwire}
+Cw_prop_sink_mid prop_sink_mid vss {cwire}
 Cw_prop_source prop_source vss {cwire}
 Cw_prop_source_mid prop_source_mid vss {cwire}
 Cw_prop_tie prop_tie vss {cwire}
@@ -329,6 +352,8 @@ Cw_rep_up rep_up vss {cwire}
 Cw_rep_source rep_source vss {cwire}
 Cw_rep_source_mid rep_source_mid vss {cwire}
 Cw_rep_sink rep_sink vss {cwire}
+Cw_rep_sink_mid rep_sink_mid vss {cwire}
+Cw_source_base_mid source_base_mid vss {cwire}
 Cw_source_diode_mid source_diode_mid vss {cwire}
 Cw_servo_tail servo_tail vss {cwire}
 Cw_servo_tail_mid servo_tail_mid vss {cwire}

@@ -1,4 +1,4 @@
-"""Output duty cycle and static phase offset over fixed mismatch seeds at one corner (transistors, untrimmed)."""
+"""Duty cycle, static phase offset and spur over fixed mismatch seeds at one corner (transistors, untrimmed)."""
 
 import argparse
 import dataclasses
@@ -19,6 +19,7 @@ SIGMA_ONE_FIN = 12e-3
 NOMINAL = 0
 SEEDS = tuple(range(1, 21))
 
+F_REF = loop.F_REF
 T_REF = loop.T_REF
 F_TARGET = loop.F_TARGET
 N = loop.N
@@ -34,18 +35,34 @@ DUTY_CYCLES = 12
 # 78 steps a cycle, which gave the duty of 0.5 ps steps within 0.001% at tt
 DUTY_MAX_STEP = 2e-12
 
-# offset run: ref and fb rise at CLOCK_START plus whole periods plus fb's skew of that cycle. The charge of the cycle
-# after the hold's release already lies within 0.2% of the next one's.
+# offset run: ref and fb rise at CLOCK_START plus whole periods plus fb's skew of that cycle. The first cycle after
+# the hold's release moved 0.004 fC more than the three after it with fb held still (ss), 0.1 ps of offset. The charge
+# bends at zero skew, where the leading pulse changes from UP to DN, and a line through the aligned and a late cycle
+# put seed 18's offset at -17.4 ps at tt, where fb held there still left 0.17 fC a cycle; fb is therefore moved both
+# ways. Beyond 20 ps the charge bends further: seed 7 at ss read -30.8 ps from a 20 ps lead and still moved 0.11 fC a
+# cycle when held there, so fb moves by 30 ps.
 CLOCK_START = 1.2e-9
-SKEW = 20e-12
-SKEWS = (0.0, 0.0, SKEW)
-ALIGNED = 1
-SKEWED = 2
-EARLY_CYCLES = (0, 1)
+SKEW = 30e-12
+SKEWS = (0.0, SKEW, -SKEW)
+ALIGNED = 0
+LAGGING = 1
+LEADING = 2
+EARLY_CYCLES = (0,)
 VERDICT_AT = fits.VERDICT_AT
 # With the charge tolerance of offset_body, 1, 2, 4 and 10 ps steps gave the same offset within 0.01 ps at tt. At ff
 # a run with 10 ps steps stopped with "Timestep too small" in the kit driver before the first edge, and 4 ps ran.
 OFFSET_MAX_STEP = 4e-12
+
+# spur: each seed's 400 MHz currents into vbp and vctrl at its own offset, through the nodes' impedances. vbp's comes
+# from one run of the seed with the most current, held at its offset, whose ripple is read over SPUR_READ after two
+# cycles of settling (cycles 2 and 3 read within 0.2% of cycles 3 and 4 at tt). It came out at 192 to 194 ohm over
+# three seeds at tt, as Cvbp's 199 ohm beside the bias generator's 1/gm would have it. C1 alone takes vctrl's current.
+SPUR_CYCLES = 4
+SPUR_READ = (2, 4)
+SPUR_OFFSET_TOLERANCE = 1e-12
+SPUR_AGREEMENT_DB = 1.0
+# ring gain: vbp pulled down through a resistor, as the pump bench does
+PROBE = "30k"
 
 # delvtrand check at the corner, on 1-fin devices biased near threshold
 CHECK_SHIFT = 12e-3
@@ -236,7 +253,7 @@ class Rewrite:
 def library(where):
     """The corner's cells and the levels above them that the decks include."""
     texts = [pathlib.Path(where.netlist).read_text()]
-    texts += [(corners.ROOT / "spice" / level).read_text() for level in ("pfd.sp", "ring.sp")]
+    texts += [(corners.ROOT / "spice" / level).read_text() for level in ("pfd.sp", "ring.sp", "pll.sp")]
     subckts, loose = {}, []
     for text in texts:
         found, outside = parse(text)
@@ -364,26 +381,27 @@ def clock_source(name, vdd, skews):
     return f"V{name} {name} 0 pwl({table})"
 
 
-def offset_body(vdd, band, code, vctrl):
+def offset_body(vdd, band, code, vctrl, skews=SKEWS):
     """PFD, lock window, pump and bias in lock with vctrl held, ref and fb through kit inverters.
 
     The stopped ring of the pump bench is left out. It only loads vbp and vbn, and at tt it moved the offset by
     0.002 ps while it cost a sixth of the run.
     """
     release = CLOCK_START - 0.4 * T_REF
-    stop = CLOCK_START + (len(SKEWS) - 0.3) * T_REF + 0.02e-9
+    stop = CLOCK_START + (len(skews) - 0.3) * T_REF + 0.02e-9
     body = ["* band, code and the PFD's hold", *band_lines(vdd, band)]
     body += [f"Vcode{bit} code{bit} 0 {vdd * on:g}" for bit, on in enumerate(loop.bits(code, 3))]
     body += ["Visolate isolate 0 0", f"Vhold hold 0 pwl(0 {vdd:g} {release:g} {vdd:g} {release + EDGE:g} 0)", "",
              "* vctrl held at the lock point, so its source takes the integral pump's charge",
              f"Vctrl vctrl 0 {vctrl:.6g}",
              "", "* ref on the grid and fb moved by each cycle's skew, both through a kit driver and inverter",
-             clock_source("ref_source", vdd, [0.0] * len(SKEWS)), clock_source("fb_source", vdd, SKEWS),
+             clock_source("ref_source", vdd, [0.0] * len(skews)), clock_source("fb_source", vdd, skews),
              "xref_driver 0 vdd ref_source ref_b INVx2_ASAP7_75t_R", "xref 0 vdd ref_b ref INVx2_ASAP7_75t_R",
              "xfb_driver 0 vdd fb_source fb_b INVx2_ASAP7_75t_R", "xfb 0 vdd fb_b fb INVx2_ASAP7_75t_R", "",
-             "* PFD, lock window, pump and bias",
+             "* PFD, lock window, pump and bias, the pump's charge into vbp through an ammeter",
              "xpfd ref fb up up_b dn dn_b hold vdd 0 pfd", "xlockwin up dn early vdd 0 lockwin",
-             "xpump up up_b dn dn_b vbn code0 code1 code2 vctrl vbp isolate vdd 0 pump",
+             "xlockwin_load up_b dn_b vdd 0 lockwin_load",
+             "xpump up up_b dn dn_b vbn code0 code1 code2 vctrl pump_vbp isolate vdd 0 pump", "Vprop pump_vbp vbp 0",
              "xbias vctrl vbp vbn vdd 0 bias",
              *wire_loads(["up", "up_b", "dn", "dn_b", "vctrl", "vbp", "vbn"]), "",
              "Vsupply vdd 0 {vdd}",
@@ -391,7 +409,7 @@ def offset_body(vdd, band, code, vctrl):
              # set by the largest step alone and the offset moved by 0.24 ps from 1 to 2 ps steps. With 1e-18 the
              # steps follow the edges and agree with a 0.5 ps run.
              ".options method=trap rshunt=1e10 chgtol=1e-18"]
-    return body, stop, ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(early)", "i(vctrl)"]
+    return body, stop, ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(early)", "i(vctrl)", "v(vbp)", "i(vprop)"]
 
 
 def deck_text(where, title, body, stop, save, max_step):
@@ -434,15 +452,32 @@ def duty_of(time, out, vdd, settle, cycles):
     return Duty(duty, frequency)
 
 
-def slot_charges(time, current, count, start):
-    """Charge of each reference cycle, from 0.3 of a period ahead of its ref edge to 0.3 ahead of the next."""
+def slot_bounds(time, current, count, start):
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     bounds = start + (np.arange(count + 1) - 0.3) * T_REF
     if np.any(~np.isfinite(current)) or bounds[0] < time[0] or bounds[-1] > time[-1]:
-        raise MismatchError("the offset run's current is not a number or does not cover every cycle")
+        raise MismatchError("a run's current is not a number or does not cover every cycle")
+    return time, current, bounds
+
+
+def slot_charges(time, current, count, start):
+    """Charge of each reference cycle, from 0.3 of a period ahead of its ref edge to 0.3 ahead of the next."""
+    time, current, bounds = slot_bounds(time, current, count, start)
     area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
     return np.diff(np.interp(bounds, time, area))
+
+
+def slot_tones(time, current, count, start):
+    """The 400 MHz component of each reference cycle's current, as a complex peak amplitude over the slots above.
+
+    Each slot is taken as one period of a periodic current, so a charge Q in a short pulse reads 2*Q*F_REF.
+    """
+    time, current, bounds = slot_bounds(time, current, count, start)
+    weighted = current * np.exp(-2j * np.pi * (time - start) / T_REF)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (weighted[1:] + weighted[:-1]) / 2)])
+    at_bounds = np.interp(bounds, time, area.real) + 1j * np.interp(bounds, time, area.imag)
+    return 2 * np.diff(at_bounds) / T_REF
 
 
 def arrivals(time, ref, fb, level, count):
@@ -473,21 +508,41 @@ class Static:
     early: bool
     up_pulse: float
     dn_pulse: float
+    slope: float
+    vbp_tone: complex
+    vctrl_tone: complex
 
 
 def static_offset(data, vdd):
     """The skew of fb against ref at the PFD at which the charge into vctrl a cycle is zero, positive when fb is late.
 
-    The skews are read at the PFD's inputs, so the mismatch of the bench's own clock inverters drops out.
+    The skews are read at the PFD's inputs, so the mismatch of the bench's own clock inverters drops out. The pump's
+    400 MHz currents into vbp and vctrl at that skew come from the same two cycles as the zero.
     """
     time = data["time"]
     level = vdd / 2
-    charges = slot_charges(time, data["i(vctrl)"], len(SKEWS), CLOCK_START)
-    ref_edges, at_pfd = arrivals(time, data["v(ref)"], data["v(fb)"], level, len(SKEWS))
-    moved = at_pfd[SKEWED] - at_pfd[ALIGNED]
-    if not 0.5 * SKEW < moved < 1.5 * SKEW:
-        raise MismatchError(f"the {SKEW * 1e12:g} ps skew reached the PFD as {moved * 1e12:.2f} ps")
-    offset = zero_skew(at_pfd[ALIGNED], charges[ALIGNED], at_pfd[SKEWED], charges[SKEWED])
+    count = len(SKEWS)
+    charges = slot_charges(time, data["i(vctrl)"], count, CLOCK_START)
+    ref_edges, at_pfd = arrivals(time, data["v(ref)"], data["v(fb)"], level, count)
+    for cycle in (LAGGING, LEADING):
+        moved = at_pfd[cycle] - at_pfd[ALIGNED]
+        if not 0.5 < moved / SKEWS[cycle] < 1.5:
+            raise MismatchError(f"a {SKEWS[cycle] * 1e12:g} ps skew reached the PFD as {moved * 1e12:.2f} ps")
+
+    # zero of the charge on its own side of the aligned cycle
+    side = LAGGING
+    offset = zero_skew(at_pfd[ALIGNED], charges[ALIGNED], at_pfd[LAGGING], charges[LAGGING])
+    if offset < at_pfd[ALIGNED]:
+        side = LEADING
+        offset = zero_skew(at_pfd[ALIGNED], charges[ALIGNED], at_pfd[LEADING], charges[LEADING])
+        if offset > at_pfd[ALIGNED]:
+            raise MismatchError(f"the charge a cycle ({charges * 1e15} fC) has no zero on either side of zero skew")
+    slope = (charges[side] - charges[ALIGNED]) / (at_pfd[side] - at_pfd[ALIGNED])
+    weight = (offset - at_pfd[ALIGNED]) / (at_pfd[side] - at_pfd[ALIGNED])
+    tones = {}
+    for name in ("i(vprop)", "i(vctrl)"):
+        found = slot_tones(time, data[name], count, CLOCK_START)
+        tones[name] = complex(found[ALIGNED] + weight * (found[side] - found[ALIGNED]))
 
     # early as the lock detector samples it, late in each aligned cycle
     samples = ref_edges[list(EARLY_CYCLES)] + VERDICT_AT
@@ -498,12 +553,126 @@ def static_offset(data, vdd):
         dn = fits.pulse_width(time, data["v(dn)"], level, after)
     except fits.FitError as error:
         raise MismatchError(f"no UP or DN pulse in the aligned cycle: {error}") from None
-    return Static(float(offset), float(charges[ALIGNED]), float(at_pfd[ALIGNED]), early, up, dn)
+    return Static(float(offset), float(charges[ALIGNED]), float(at_pfd[ALIGNED]), early, up, dn, float(slope),
+                  tones["i(vprop)"], tones["i(vctrl)"])
 
 
 def window_margin(offset, up_first, dn_first):
     """How far the offset stays inside the lock window: UP comes first when fb is late."""
     return (up_first if offset >= 0 else dn_first) - abs(offset)
+
+
+# spur
+
+@dataclasses.dataclass
+class Held:
+    ripple: float
+    current: float
+    skew_error: float
+
+
+def held_ripple(data, vdd, static):
+    """vbp's 400 MHz ripple and the pump's 400 MHz current into vbp over SPUR_READ, with fb held at the offset."""
+    time = data["time"]
+    _, at_pfd = arrivals(time, data["v(ref)"], data["v(fb)"], vdd / 2, SPUR_CYCLES)
+    if np.max(np.abs(at_pfd - static.offset)) > SPUR_OFFSET_TOLERANCE:
+        raise MismatchError(f"fb reached the PFD at {np.round(at_pfd * 1e12, 2)} ps, not at the offset "
+                            f"{static.offset * 1e12:.2f} ps")
+    first, last = SPUR_READ
+    charge = float(np.mean(slot_charges(time, data["i(vctrl)"], SPUR_CYCLES, CLOCK_START)[first:last]))
+    skew_error = charge / static.slope
+    if abs(skew_error) > SPUR_OFFSET_TOLERANCE:
+        raise MismatchError(f"held at its offset the seed still moved {charge * 1e15:.4f} fC a cycle, "
+                            f"{skew_error * 1e12:.2f} ps away from lock")
+    current = float(np.mean(np.abs(slot_tones(time, data["i(vprop)"], SPUR_CYCLES, CLOCK_START)[first:last])))
+
+    # the whole cycles read, the last point set exactly on the window's end
+    start = CLOCK_START + (first - 0.3) * T_REF
+    end = CLOCK_START + (last - 0.3) * T_REF
+    inside = (time >= start - 0.01 * T_REF) & (time < end)
+    vbp = np.asarray(data["v(vbp)"], dtype=float)
+    try:
+        ripple = measure.tone_amplitude(np.append(time[inside], end), np.append(vbp[inside], np.interp(end, time, vbp)),
+                                        F_REF, last - first)
+    except measure.MeasureError as error:
+        raise MismatchError(f"no ripple on vbp: {error}") from None
+    return Held(ripple, current, skew_error)
+
+
+@dataclasses.dataclass
+class Spur:
+    vbp_ripple: float
+    vctrl_ripple: float
+    vbp_dbc: float
+    vctrl_dbc: float
+
+    @property
+    def dbc(self):
+        return max(self.vbp_dbc, self.vctrl_dbc)
+
+
+def spur_of(vbp_current, vctrl_current, impedance, capacitor, gains):
+    """Reference spur of a seed from its pump's 400 MHz currents, as the pump bench takes it from the ripple."""
+    vbp = impedance * abs(vbp_current)
+    vctrl = abs(vctrl_current) / (2 * math.pi * F_REF * capacitor)
+    try:
+        return Spur(vbp, vctrl, measure.spur_dbc(abs(gains.vbp), vbp, F_REF),
+                    measure.spur_dbc(abs(gains.vctrl), vctrl, F_REF))
+    except measure.MeasureError as error:
+        raise MismatchError(f"no spur: {error}") from None
+
+
+def worst_spur(estimates, checked, held):
+    """The worst spur over the seeds, the held run's own reading standing for its seed where it reads higher."""
+    spurs = dict(estimates)
+    spurs[checked] = max(spurs[checked], held)
+    try:
+        return measure.worst(spurs, "max")
+    except measure.MeasureError as error:
+        raise MismatchError(f"no worst spur: {error}") from None
+
+
+# ring gain
+
+@dataclasses.dataclass
+class Gains:
+    vctrl: float
+    vbp: float
+
+
+def control_gain(points):
+    """df/dvctrl between the two runs of the lock point's search that lie nearest the target frequency."""
+    if len(points) < 2:
+        raise MismatchError("the lock point's search made one run, so it gives no gain")
+    (first, at_first), (second, at_second) = sorted(points, key=lambda point: abs(point[1].frequency - F_TARGET))[:2]
+    if first == second or at_first.frequency == at_second.frequency:
+        raise MismatchError("the search's two nearest runs do not move the ring, so they give no gain")
+    return (at_first.frequency - at_second.frequency) / (first - second)
+
+
+def probe_deck(where, band, vctrl):
+    """The loop's oscillator run at the lock point, with vbp pulled down through the pump bench's probe."""
+    stop = loop.RUN_AT + loop.SETTLE + loop.TREND
+    text, save = loop.ring_deck(where, band=band, vctrl=vctrl, stop=stop)
+    if text.count("\n.control\n") != 1:
+        raise MismatchError("the oscillator deck has no single .control block to put the probe ahead of")
+    probe = f"\n* vbp pulled down, for the ring's gain to vbp alone\nRprobe vbp 0 {{{PROBE}*rscale}}\n.control\n"
+    return text.replace("\n.control\n", probe), save, stop
+
+
+def vbp_gain(where, band, vctrl, at_lock):
+    """df/dvbp from the probe run and the lock point's own run, over the same window."""
+    text, save, stop = probe_deck(where, band, vctrl)
+    data = loop.simulate(where, "vbp_probe", text, save)
+    rises = measure.crossings(data["time"], data["v(out)"], where.corner.vdd / 2, "rise")
+    late = rises[rises > stop - loop.TREND]
+    if len(late) < 4:
+        raise MismatchError(f"the probe run gave {len(late)} edges in its last {loop.TREND * 1e9:g} ns")
+    frequency = (len(late) - 1) / (late[-1] - late[0])
+    vbp = loop.mean_over(data["time"], data["v(vbp)"], stop - loop.TREND)
+    if abs(vbp - at_lock.vbp) < 1e-3:
+        raise MismatchError(f"the probe moved vbp by {(vbp - at_lock.vbp) * 1e3:.3f} mV, too little for a gain")
+    return (frequency - at_lock.frequency) / (vbp - at_lock.vbp)
 
 
 # bench
@@ -514,21 +683,26 @@ class LockPoint:
     code: int
     vctrl: float
     frequency: float
+    gains: Gains
 
 
 def lock_point(where, report=print):
-    """Band, pump code and vctrl for 6.4 GHz on the nominal transistor oscillator, as the loop bench finds them."""
+    """Band, pump code and vctrl for 6.4 GHz on the nominal transistor oscillator, as the loop bench finds them, and
+    the ring's gains there."""
     tap = loop.preset_voltage(where)
     report(f"preset_tap_v = {tap:.5f}")
     band, at_tap = loop.choose_band(where, tap)
     points = loop.find_vctrl(where, band, tap, at_tap)
     vctrl, found = min(points, key=lambda point: abs(point[1].frequency - F_TARGET))
     code = loop.pump_code(N, band)
+    gains = Gains(control_gain(points), vbp_gain(where, band, vctrl, found))
     report(f"band = {band}")
     report(f"pump_code = {code}")
     report(f"vctrl_lock_v = {vctrl:.5f}")
     report(f"f_lock_ghz = {found.frequency / 1e9:.5f}")
-    return LockPoint(band, code, vctrl, found.frequency)
+    report(f"kv_vctrl_ghz_per_v = {gains.vctrl / 1e9:.3f}")
+    report(f"kv_vbp_ghz_per_v = {gains.vbp / 1e9:.3f}")
+    return LockPoint(band, code, vctrl, found.frequency, gains)
 
 
 def run_seed(where, seed, point, netlist, only=None):
@@ -542,6 +716,17 @@ def run_seed(where, seed, point, netlist, only=None):
     data = simulate(where, f"offset_s{seed}", f"static phase offset, seed {seed}", cells, body, stop, save,
                     OFFSET_MAX_STEP)
     return duty, static_offset(data, vdd), cells.offsets
+
+
+def hold_seed(where, seed, point, netlist, static, only=None):
+    """The seed's PFD, pump and bias with fb at its own offset for SPUR_CYCLES cycles."""
+    subckts, loose = netlist
+    cells = Rewrite(subckts, seed, only, loose)
+    skews = [static.offset - static.arrival] * SPUR_CYCLES
+    body, stop, save = offset_body(where.corner.vdd, point.band, point.code, point.vctrl, skews)
+    data = simulate(where, f"spur_s{seed}", f"held at the static offset, seed {seed}", cells, body, stop, save,
+                    OFFSET_MAX_STEP)
+    return held_ripple(data, where.corner.vdd, static)
 
 
 def cpu_minutes():
@@ -584,15 +769,19 @@ def main(argv=None):
     print(f"lockwin_dn_first_ps = {dn_first * 1e12:.1f}")
     netlist = library(where)
 
-    duties, offsets, margins, early, pooled = {}, {}, {}, 0, []
+    capacitor = fits.loop_capacitor(pathlib.Path(where.netlist).read_text()) * fits.corner_parameter(where, "cscale")
+
+    duties, offsets, margins, statics, early, pooled = {}, {}, {}, {}, 0, []
     for seed in (NOMINAL, *seeds):
         duty, static, drawn = run_seed(where, seed, point, netlist, args.only)
+        statics[seed] = static
         print(f"duty_s{seed}_pct = {duty.duty_pct:.3f}")
         print(f"f_s{seed}_ghz = {duty.frequency / 1e9:.4f}")
         print(f"offset_s{seed}_ps = {static.offset * 1e12:.3f}")
         print(f"early_s{seed} = {int(static.early)}")
         print(f"up_pulse_s{seed}_ps = {static.up_pulse * 1e12:.2f}")
-        print(f"dn_pulse_s{seed}_ps = {static.dn_pulse * 1e12:.2f}", flush=True)
+        print(f"dn_pulse_s{seed}_ps = {static.dn_pulse * 1e12:.2f}")
+        print(f"vbp_current_s{seed}_ua = {abs(static.vbp_tone) * 1e6:.4f}", flush=True)
         if seed == NOMINAL:
             print(f"devices = {len(drawn)}")
             continue
@@ -602,12 +791,40 @@ def main(argv=None):
         early += static.early
         pooled += [offset.dvth * math.sqrt(offset.nfin) for offset in drawn.values() if offset.dvth]
 
+    # vbp's impedance from the seed with the most 400 MHz current, held at its offset
+    _, checked = measure.worst({seed: abs(statics[seed].vbp_tone) for seed in seeds}, "max")
+    held = hold_seed(where, checked, point, netlist, statics[checked], args.only)
+    impedance = held.ripple / held.current
+    agreement = 20 * math.log10(abs(statics[checked].vbp_tone) / held.current)
+    print(f"spur_check_seed = {checked}")
+    print(f"spur_check_skew_error_ps = {held.skew_error * 1e12:.3f}")
+    print(f"spur_check_ripple_vbp_mv = {held.ripple * 1e3:.4f}")
+    print(f"spur_check_current_error_db = {agreement:.3f}")
+    print(f"vbp_impedance_ohm = {impedance:.1f}")
+    if abs(agreement) > SPUR_AGREEMENT_DB:
+        raise MismatchError(f"seed {checked}'s 400 MHz current into vbp at its offset reads {agreement:.2f} dB off "
+                            "from the two cycles of its offset run, so the other seeds' currents cannot be trusted")
+
+    spurs = {}
+    for seed in (NOMINAL, *seeds):
+        found = spur_of(statics[seed].vbp_tone, statics[seed].vctrl_tone, impedance, capacitor, point.gains)
+        print(f"ripple_vbp_s{seed}_mv = {found.vbp_ripple * 1e3:.4f}")
+        print(f"ripple_vctrl_s{seed}_mv = {found.vctrl_ripple * 1e3:.6f}")
+        print(f"spur_s{seed}_dbc = {found.dbc:.2f}")
+        if seed != NOMINAL:
+            spurs[seed] = found.dbc
+    held_spur = measure.spur_dbc(abs(point.gains.vbp), held.ripple, F_REF)
+    print(f"spur_check_dbc = {held_spur:.2f}")
+
     print(f"one_fin_rms_mv = {1e3 * math.sqrt(np.mean(np.square(pooled))) if pooled else 0.0:.3f}")
     report_spread("duty", "pct", duties)
     report_spread("offset", "ps", offsets)
     print(f"offset_abs_max_ps = {max(abs(value) for value in offsets.values()):.3f}")
     print(f"early_seeds = {early}")
     print(f"early_margin_min_ps = {min(margins.values()):.2f}")
+    spur_max, spur_seed = worst_spur(spurs, checked, held_spur)
+    print(f"spur_max_seed = {spur_seed}")
+    print(f"spur_max_dbc = {spur_max:.2f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 

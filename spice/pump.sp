@@ -212,7 +212,7 @@ Nprop_bias_p vpb_prop vss vpb vdd pmos_lvt l=20n nfin=1
 Cvpb_prop vpb_prop vdd {100f*cscale}
 
 * proportional pump
-Nprop_sink1 prop_sink vnb_prop prop_sink_mid vss nmos_lvt l=20n nfin=346 $ 21.6 units, half of I_D, two gates as every sink
+Nprop_sink1 prop_sink vnb_prop prop_sink_mid vss nmos_lvt l=20n nfin=346 $ 21.6 units, half of I_D, two gates
 Nprop_sink2 prop_sink_mid vnb_prop vss vss nmos_lvt l=20n nfin=346
 Nprop_source1 prop_source vpb_prop prop_source_mid vdd pmos_lvt l=20n nfin=173
 Nprop_source2 prop_source_mid vpb_prop vdd vdd pmos_lvt l=20n nfin=173

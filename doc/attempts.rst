@@ -72,6 +72,32 @@ at ss, and cold locks of 969 ns at ff and 1116 ns at ss. The aim is met at ff. T
 by 44.5 ps where it overshot by 36.6 ps, so the loop bench at ss is the first run to make when the change lands. The
 loop bench at tt and ss and the model bench at tt were not run.
 
+Static offset under mismatch (budget 2 ps)
+------------------------------------------
+
+This is the first recorded attempt. Runs of the mismatch bench's offset deck with threshold offsets on one group of
+devices at a time (10 seeds at tt) put most of the spread in the sinks: 7.8 ps of sigma from the replica's one-unit
+sink, 5.8 ps from the integral sinks and 3.6 ps from the replica's source, against 1.5 ps or less from every other
+group. Every sink became two gates in series at twice the fins, at the same current density, and the replica four
+units instead of one. The proportional sink followed, so that it still matches its source (``doc/failures.rst``).
+
+==============================  ======  ======  ======  =========================
+Mismatch bench, 20 seeds        tt      ss      ff      sign-off run of a63763f
+==============================  ======  ======  ======  =========================
+``offset_sigma_ps``             4.86    6.55    3.45    11.29, 15.67, 7.59
+``offset_min_ps``               -10.52  -16.07  -4.90   -17.41, -25.55, -16.05
+``offset_max_ps``               12.01   13.38   6.04    25.21, 24.22, 16.78
+``early_margin_min_ps``         28.48   18.93   30.10   15.79, 9.45, 18.95
+``spur_max_dbc``                -44.60  -51.30  -41.65  not measured
+==============================  ======  ======  ======  =========================
+
+The figures are development runs of ``signoff sim signoff/pll.toml mismatch --corner C`` (10.1, 9.2 and 10.0 CPU
+minutes on a loaded machine). The sign-off run's offsets were read on one side of zero skew, which put negative
+offsets too close to zero (``doc/failures.rst``), so its column understates the spread it had. The replica draws
+about 28 uA more at tt. The budget is still missed by a factor of 1.7 to 3.3 in sigma. The sinks sit near weak
+inversion for headroom at the window bottom, so the spread falls only as the square root of their area, and by that
+law 2 ps at ss with the present reset pulse would take about ten times the area again on the replica and the sinks.
+
 Jitter share of pumps and bias (budget 0.8 ps)
 ----------------------------------------------
 

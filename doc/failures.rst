@@ -339,19 +339,43 @@ Long logic cases ran out of memory
 Mismatch
 --------
 
-The lock window's load skews the pump's switches (open)
-   Without mismatch the static phase offset is 4.1 to 4.8 ps against the 2 ps budget (mismatch bench's nominal
-   seed, development runs at tt, ss and ff), because the lock window loads ``up`` and ``dn`` but not ``up_b`` and
-   ``dn_b``, so each switch drive is skewed against its complement. Without the lock window it is 1.16 ps at tt, and
-   with a second lock window on ``up_b`` and ``dn_b`` -0.57 ps. A matching dummy load or buffered lock-window inputs
-   is the fix to try, and the pump bench should carry the lock window, since it reads 0.95 ps without it.
+The lock window's load skewed the pump's switches
+   Without mismatch the static phase offset was 4.1 to 4.8 ps against the 2 ps budget (mismatch bench's nominal seed),
+   because the lock window loads ``up`` and ``dn`` but not ``up_b`` and ``dn_b``, so each switch drive was skewed
+   against its complement. The top level now gives ``up_b`` and ``dn_b`` the window's two input gates turned over
+   (``lockwin_load`` in ``spice/pll.sp``): a NAND where the window has its NOR and a NOR with swapped stacks where it
+   has its NAND, so each complementary input drives the same fins with the same swing and draws no static current. The
+   nominal offset is now -0.30 ps at tt, -0.98 ps at ss and -0.54 ps at ff (mismatch bench, development runs). The model
+   bench's kick run and PFD fit build the PFD and the window without the top level, so they do not carry the load yet,
+   and the pump bench has neither the window nor its load.
 
-Pump offset under mismatch (open)
-   With 12 mV at one fin over sqrt(fins) the static offset has a sigma of 7.6 to 15.7 ps against the 2 ps budget
-   (review R9), 57% of its variance from the replica's one-unit 8-fin sink and most of the rest from the integral
-   sinks, which run at about 9 uA per 8 fins near weak inversion. No seed in 20 raised ``early``, but the least margin
-   is 9.5 ps at ss, so the tail of a population would. Units in stronger inversion or a replica sized to the active
-   code are the fixes to try, since area alone cannot reach 2 ps.
+Pump offset under mismatch
+   With 12 mV at one fin over sqrt(fins) the static offset had a sigma of 7.6 to 15.7 ps against the 2 ps budget (review
+   R9, sign-off run of a clean clone of a63763f). Runs with offsets on one group of devices at a time (10 seeds at tt)
+   gave the replica's one-unit 8-fin sink 7.8 ps, the integral sinks 5.8 ps, the replica's source 3.6 ps and every other
+   group run 1.5 ps or less. The sinks run near weak inversion to keep headroom at the window bottom, so only area helps
+   them, and the replica's error reaches every code in full while the slices' errors average over the code (eight units
+   at ss). Every sink is now two gates in series at twice the fins of one, at the same current density, and the replica
+   is four units built as slice bit2. The sigma is now 4.86 ps at tt, 6.55 ps at ss and 3.45 ps at ff, the least margin
+   to the lock window 18.9 ps (ss), and the worst spur at each seed's own offset -41.65 dBc (ff) (mismatch bench, 20
+   seeds, development runs). The replica draws three units more, about 28 uA at tt by ratio. The 2 ps budget is still
+   missed (``doc/attempts.rst``).
+
+Proportional sink on a two-gate reference
+   With only the ``vnb`` diode and the integral sinks made two gates, the one-gate proportional sink on ``vnb`` drew
+   9.6% more than the proportional source at tt (pump I-V bench, 1.3% before), since a stack and a single gate of the
+   same ratio part by a few percent in current at the same gate voltage. A one-gate diode of its own still left 4.3%
+   over the window, because the source follows the two-gate replica. The proportional sink is now two gates of 346 fins,
+   and UP and DN agree within 1.7% over the window at tt and 1.5% at ss.
+
+Offset read on one side of zero skew
+   The mismatch bench drew its line through an aligned and a late cycle, but the charge a cycle bends at zero skew,
+   where the leading pulse changes from UP to DN, so an offset with ``fb`` early was read on the UP current's slope.
+   Seed 18 at tt read -17.4 ps where ``fb`` held there still moved 0.17 fC a cycle, and its offset was -24.0 ps. With
+   both sides read and the window's load balanced, the pump of the sign-off run of a63763f left 5.4 ps to the lock
+   window at ff (development run), not 18.95 ps. The bench now moves ``fb`` 30 ps each way, takes the zero on its own
+   side, and holds the seed with the most 400 MHz current into ``vbp`` at its offset, which fails the run if the charge
+   there is more than 1 ps from lock.
 
 Output duty under mismatch (open)
    The output buffer's duty cycle has a sigma of 2.1 to 2.5% (mismatch bench, 20 seeds), 92% of it from the two

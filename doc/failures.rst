@@ -160,9 +160,12 @@ Leaky slvt switches in the one-sided measurement
 Ripple on vbp (open)
    The 400 MHz ripple on ``vbp`` at the highest code was 0.40 mV at tt, 0.25 mV at ss and 0.60 mV at ff with 1 pF on
    ``vbp``, against the 0.15 mV budget, about twice the first pump's. The proportional drains are not steered, so each
-   pulse dumps node charge into ``vbp``. With 2 pF the pump bench reads 0.21 mV at tt, 0.13 mV at ss and 0.38 mV at
-   ff, so tt and ff still miss. The spur row is met at every corner (worst -41.0 dBc at ff). Steering the
-   proportional pump or cutting its drain capacitance is the fix still to make.
+   pulse dumps node charge into ``vbp``. With 2 pF the pump bench read 0.21 mV at tt, 0.13 mV at ss and 0.38 mV at ff
+   (spur -41.0 dBc at ff). With the proportional sink made two gates of 346 fins (below, under Mismatch), the pump bench
+   reads 0.089 mV at tt, 0.051 mV at ss and 0.158 mV at ff, and the spur -56.6, -64.0 and -48.4 dBc (development runs).
+   The likely cause is the sink's larger drain, which now takes about as much charge at each UP pulse as the source's
+   drain gives at each DN pulse; that has not been tested apart. ff still misses, and steering the proportional pump is
+   the fix still to make.
 
 Damping moved with the band found
    The first loop overshot 32% at ff and not at all at ss (whole transistor loop, 3 ps steps, pump code 1). The

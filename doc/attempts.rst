@@ -72,6 +72,14 @@ at ss, and cold locks of 969 ns at ff and 1116 ns at ss. The aim is met at ff. T
 by 44.5 ps where it overshot by 36.6 ps, so the loop bench at ss is the first run to make when the change lands. The
 loop bench at tt and ss and the model bench at tt were not run.
 
+The two-gate sinks, the two-gate proportional sink and the four-unit replica that the static offset under mismatch
+brought (below) also move the step, without either patch. The loop bench at ff (transistors, 23.7 CPU minutes on a
+loaded machine) settles in 30 cycles with 36.1 ps of overshoot and a final error of 6.0 ps, where the same bench on
+356dd87 gives 36 cycles, 51.7 ps and 9.3 ps, and draws 2.098 mW against 2.069 mW. Both runs stop before the model
+comparison with "the model gave no fb edge after the dividers' release": the model's step starts with ``uic`` and
+no level on ``vdd``, so C1, now returned to VDD, lifts ``vctrl`` a supply above its preset (0.987 V at ff), and the
+model error is not measured. tt and ss were not run.
+
 Static offset under mismatch (budget 2 ps)
 ------------------------------------------
 

@@ -1,9 +1,14 @@
-"""Period jitter of the whole transistor PLL at 6.4 GHz from 10 MHz ripple on its supply."""
+"""Period jitter of the whole transistor PLL at 6.4 GHz with 10 MHz ripple on its supply, and the oscillator's supply sensitivity."""
 
 import argparse
 import dataclasses
+import os
+import re
 import resource
+import select
+import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -15,23 +20,43 @@ RIPPLE_FREQUENCY = 10e6
 RIPPLE_PP = 20e-3
 WINDOW = 1 / RIPPLE_FREQUENCY
 WINDOW_CYCLES = round(WINDOW / loop.T_REF)
+# 200 steps a 6.4 GHz cycle, as period jitter needs
+MAX_STEP = 0.78e-12
+
+# settling
 SETTLE_CYCLES = 8
-RIPPLE_SETTLE_CYCLES = 36
+EXTEND_CYCLES = 4
+SETTLE_BOUND = 32
 CHECK_CYCLES = 4
-# Settled means that the phase error moves less than QUIET_STEP from one reference cycle to the next before the
-# ripple, which moves no cycle's mean output period by more than 0.06 ps, and that with the ripple on it repeats to
-# within REPEAT one ripple period later. A slow tail of a few ps remains before the ripple at tt, and it moves the
-# mean period by under 0.01 ps.
-QUIET_STEP = 1e-12
-REPEAT = 2e-12
+# Settled means that, over the last CHECK_CYCLES reference cycles, the phase error repeats to within PHASE_REPEAT
+# and each cycle's mean output period to within STEADY one ripple period (WINDOW_CYCLES) earlier. The PFD's kick,
+# which sets most of the peak-to-peak, grows by about 0.012 ps for each ps of phase error, so PHASE_REPEAT holds
+# the figure to a few hundredths of a ps.
+PHASE_REPEAT = 2e-12
+STEADY = 0.1e-12
 LOCK_TOLERANCE = 1e-3
-MAX_STEP = 3e-12
+
+# start: the PLL held at the preset, run until vbp has settled, gives vctrl's lock value
+HELD_STOP = 14e-9
+HELD_TAIL = 2e-9
+
+# oscillator's supply sensitivity
+SUPPLY_STEP = 10e-3
+SLOPE_STEP = -4e-3
+SENSE_TAIL = 3e-9
+SENSE_STOP = loop.RUN_AT + 12e-9
 
 SAVE = ["v(ref)", "v(fb)", "v(out)", "v(xpll.ring_p)", "v(xpll.ring_n)", "v(xpll.vctrl)"]
 
 
 class RippleError(RuntimeError):
     pass
+
+
+def cpu_minutes():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
 
 
 # period measurement
@@ -102,64 +127,304 @@ def spread(periods, least):
     return float(np.ptp(periods)), float(np.mean(periods))
 
 
-def repeats(errors, lag, count):
-    """Largest change of the phase error over lag cycles, for the last count cycles against those lag earlier."""
+def largest_step(time, start, stop):
+    """Largest time step of the record between start and stop."""
+    time = np.asarray(time, dtype=float)
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    if inside.size < 2:
+        raise measure.MeasureError(f"no time steps from {start:g} to {stop:g} s")
+    return float(np.max(np.diff(time[inside[0]:inside[-1] + 1])))
+
+
+# settling and lock
+
+def repeats(values, lag, count):
+    """Largest change of a value kept for each cycle over lag cycles, for the last count cycles."""
+    values = np.asarray(values, dtype=float)
+    if values.size < lag + count:
+        raise measure.MeasureError(f"{values.size} cycles, {lag + count} needed to compare over {lag} cycles")
+    return float(np.max(np.abs(values[-count:] - values[-count - lag:values.size - lag])))
+
+
+def cycle_means(reference, errors):
+    """Mean output period over each reference cycle, from the fb edges that the phase errors place."""
+    reference = np.asarray(reference, dtype=float)
     errors = np.asarray(errors, dtype=float)
-    if errors.size < lag + count:
-        raise measure.MeasureError(f"{errors.size} phase errors, {lag + count} needed to compare over {lag} cycles")
-    return float(np.max(np.abs(errors[-count:] - errors[-count - lag:errors.size - lag])))
+    if reference.size != errors.size or reference.size < 2:
+        raise measure.MeasureError(f"{reference.size} reference edges and {errors.size} phase errors")
+    return np.diff(reference + errors) / loop.N
+
+
+def slips(reference, feedback, start, stop):
+    """Feedback edges less reference edges from start to stop, which in lock is zero.
+
+    Both bounds must lie well away from the reference edges, since in lock each fb edge sits close to one.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if not reference.size or reference[0] > start or reference[-1] < stop - loop.T_REF:
+        raise measure.MeasureError(f"the reference edges do not cover {start:g} to {stop:g} s")
+    fed = np.count_nonzero((feedback >= start) & (feedback < stop))
+    given = np.count_nonzero((reference >= start) & (reference < stop))
+    return int(fed - given)
+
+
+# oscillator's supply sensitivity
+
+def supply_deck(where, *, band, vctrl, supply, stop):
+    """The band search's oscillator on a supply of its own, with vctrl held to it as C1 holds it.
+
+    The control source then keeps VDD - vctrl at its value at the nominal supply, and its capacitor returns to VDD.
+    """
+    vdd = where.corner.vdd
+    text, save = loop.ring_deck(where, band=band, vctrl=vctrl, stop=stop)
+    changes = {"Vsupply vdd 0 {vdd}": f"Vsupply vdd 0 {supply:.6g}",
+               f"Vctrl vctrl_source 0 {vctrl:.6g}": f"Vctrl vdd vctrl_source {vdd - vctrl:.6g}",
+               "Cctrl vctrl 0 1p": "Cctrl vctrl vdd 1p"}
+    lines = text.splitlines()
+    for old, new in changes.items():
+        if lines.count(old) != 1:
+            raise RippleError(f"the oscillator deck has {lines.count(old)} lines '{old}', one expected")
+        lines[lines.index(old)] = new
+    return "\n".join(lines) + "\n", save
+
+
+def frequency(time, value, level, start):
+    """Mean frequency over the whole periods between rising crossings of level after start."""
+    rises = measure.crossings(time, value, level, "rise")
+    rises = rises[rises >= start]
+    if rises.size < 4:
+        raise measure.MeasureError(f"{rises.size} rising edges after {start:g} s, so nothing oscillates")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def oscillation(where, name, *, band, vctrl, supply):
+    text, save = supply_deck(where, band=band, vctrl=vctrl, supply=supply, stop=SENSE_STOP)
+    data = loop.simulate(where, name, text, save)
+    return frequency(data["time"], data["v(out)"], supply / 2, SENSE_STOP - SENSE_TAIL)
+
+
+def sensitivity(low, high, nominal, vdd, step):
+    """Static supply sensitivity (df/f)/(dVDD/VDD), in %/%, from the frequencies at vdd - step and vdd + step."""
+    if min(low, high, nominal) <= 0 or step <= 0:
+        raise measure.MeasureError("frequencies and the supply step must be positive")
+    return ((high - low) / nominal) / (2 * step / vdd)
+
+
+@dataclasses.dataclass
+class Oscillator:
+    nominal: float
+    sensitivity: float
+    slope: float
+
+
+def oscillator(where, start):
+    """Supply sensitivity at the preset, and the slope of frequency against vctrl there, on one deck."""
+    vdd = where.corner.vdd
+    low = oscillation(where, "supply_low", band=start.band, vctrl=start.vctrl, supply=vdd - SUPPLY_STEP)
+    high = oscillation(where, "supply_high", band=start.band, vctrl=start.vctrl, supply=vdd + SUPPLY_STEP)
+    moved = oscillation(where, "slope", band=start.band, vctrl=start.vctrl + SLOPE_STEP, supply=vdd)
+    # the two supplies straddle the nominal one, so their mean stands for it to second order
+    nominal = (low + high) / 2
+    found = Oscillator(nominal, sensitivity(low, high, nominal, vdd, SUPPLY_STEP), (moved - nominal) / SLOPE_STEP)
+    print(f"supply_low_ghz = {low / 1e9:.6f}")
+    print(f"supply_high_ghz = {high / 1e9:.6f}")
+    print(f"supply_sensitivity_pct_per_pct = {found.sensitivity:.4f}")
+    print(f"oscillator_slope_ghz_per_v = {found.slope / 1e9:.3f}")
+    return found
+
+
+# start: vctrl and the biases at their lock values
+
+@dataclasses.dataclass
+class Held:
+    frequency: float
+    vctrl: float
+    vbp: float
+    vbn: float
+    drift: float
+
+
+def held(where, start):
+    """The PLL with its PFD held at the preset: the ring's frequency and the biases once vbp has settled."""
+    save = ["v(out)", "v(xpll.vctrl)", "v(xpll.vbp)", "v(xpll.vbn)"]
+    text = loop.pll_deck(where, band=start.band, code=start.code, vctrl=start.vctrl, bias=start.bias,
+                         ref_edge=loop.RELEASE_AT + loop.T_REF / 4, hold_release=None, stop=HELD_STOP, save=save)
+    data = loop.simulate(where, "held", text, save)
+    level = where.corner.vdd / 2
+    tail = HELD_STOP - HELD_TAIL
+    last = frequency(data["time"], data["v(out)"], level, tail)
+    before = data["time"] < tail
+    earlier = frequency(data["time"][before], data["v(out)"][before], level, tail - HELD_TAIL)
+    return Held(last, *(loop.mean_over(data["time"], data[name], tail) for name in save[1:]), last / earlier - 1)
+
+
+def lock_start(where, start, found, slope):
+    """The preset moved to the vctrl at which the held ring gives the target, with vbp and vbn as the ring leaves them.
+
+    Started at the band search's vctrl, the loop spends about 30 reference cycles (its slow pole) taking up the
+    difference between the oscillator deck and the whole PLL, which at ss is about 1 mV.
+    """
+    if slope >= 0:
+        raise RippleError(f"the ring's frequency rises with vctrl ({slope / 1e9:.2f} GHz/V), so no lock value is found")
+    shift = (loop.F_TARGET - found.frequency) / slope
+    vctrl = start.vctrl + shift
+    bias = loop.block_state(where, vctrl, start.code)
+    # the running ring moves vbp and vbn from the operating point, by the amount the held run shows
+    bias["vbp"] = found.vbp + bias["vbp"] - start.bias["vbp"]
+    bias["vbn"] = found.vbn + bias["vbn"] - start.bias["vbn"]
+    return loop.Preset(start.band, start.code, vctrl, bias)
 
 
 # the run
 
-# One run gives both figures. ngspice's sine source holds its offset until its delay, so up to ripple_on the deck
-# is the zero-amplitude deck point for point, and the window before ripple_on is the run without ripple. A second
-# run would repeat it at the cost of another 15 CPU minutes.
+PROMPT = re.compile(r"^(?:ngspice \d+ -> )+")
+
+
+class Session:
+    """One ngspice run that pauses, writes its waves and resumes under our control, through a pipe."""
+
+    def __init__(self, circuit, folder, name, minutes):
+        self.folder = folder
+        self.deadline = time.monotonic() + 60 * minutes
+        folder.mkdir(parents=True, exist_ok=True)
+        spice.spiceinit(folder)
+        (folder / f"{name}.sp").write_text(circuit)
+        self.log = folder / f"{name}.log"
+        self.text = ""
+        self.count = 0
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, env=env, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.send("set noaskquit")
+
+    def send(self, *commands):
+        """Each command, then an echoed mark that shows it has finished; any fatal line fails."""
+        self.count += 1
+        mark = f"@@done{self.count}@@"
+        self.process.stdin.write(("\n".join(commands) + f"\necho {mark}\n").encode())
+        self.process.stdin.flush()
+        output = self.read(mark)
+        self.text += output
+        self.log.write_text(self.text)
+        # ngspice puts its prompt in front of whatever it prints next
+        lines = [PROMPT.sub("", line) for line in output.splitlines()]
+        problems = [line.strip() for line in lines if spice.FATAL.search(line)]
+        if problems:
+            raise spice.SimulationError(f"{self.log}: ngspice failed ({problems[0]})")
+        return output
+
+    def read(self, mark):
+        received = b""
+        descriptor = self.process.stdout.fileno()
+        while mark.encode() + b"\n" not in received:
+            left = self.deadline - time.monotonic()
+            if left <= 0 or not select.select([descriptor], [], [], left)[0]:
+                raise spice.SimulationError(f"{self.log}: ngspice ran past its minutes")
+            chunk = os.read(descriptor, 1 << 16)
+            if not chunk:
+                self.text += received.decode(errors="replace")
+                self.log.write_text(self.text)
+                raise spice.SimulationError(f"{self.log}: ngspice ended before '{mark}'")
+            received += chunk
+        return received.decode(errors="replace")
+
+    def waves(self, names):
+        self.send("wrdata waves.txt " + " ".join(names))
+        return wave.read(self.folder / "waves.txt", names)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write(b"quit\n")
+            self.process.stdin.flush()
+            self.process.stdin.close()
+            self.process.wait()
+
+
 @dataclasses.dataclass
 class Plan:
     first_ref: float
+    settle: int
 
-    # The windows start half a reference cycle and half an output period after a reference edge, so no edge of
+    # The window starts half a reference cycle and half an output period after a reference edge, so no edge of
     # the reference or of the output in lock sits on a boundary.
     @property
-    def quiet(self):
-        start = self.first_ref + (SETTLE_CYCLES + 0.5) * loop.T_REF + T_OUT / 2
-        return start, start + WINDOW
-
-    @property
-    def ripple_on(self):
-        return self.quiet[1]
-
-    @property
-    def rippled(self):
-        start = self.ripple_on + RIPPLE_SETTLE_CYCLES * loop.T_REF
+    def window(self):
+        start = self.first_ref + (self.settle + 0.5) * loop.T_REF + T_OUT / 2
         return start, start + WINDOW
 
     @property
     def stop(self):
-        return self.rippled[1] + 0.1e-9
+        return self.window[1] + 0.05e-9
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def deck(where, start, chain, first_ref, amplitude, max_step):
+    """The PLL from the lock start, with the sine on its supply from time zero, as a circuit for a session."""
+    supply = f"sin({{vdd}} {amplitude:g} {RIPPLE_FREQUENCY:g} 0)"
+    bound = Plan(first_ref, SETTLE_BOUND).stop
+    text = loop.pll_deck(where, band=start.band, code=start.code, vctrl=start.vctrl, bias=start.bias,
+                         ref_edge=first_ref - chain, hold_release=first_ref - 0.4 * loop.T_REF, stop=bound,
+                         save=SAVE, max_step=max_step, supply=supply)
+    match = re.search(r"(?s)\n\.control\n(.*?)\n\.endc\n", text)
+    if not match:
+        raise RippleError("the PLL deck has no control section")
+    analysis = [line for line in match[1].splitlines() if line.startswith("tran ")]
+    if len(analysis) != 1:
+        raise RippleError(f"the PLL deck's control section has {len(analysis)} tran lines")
+    return text[:match.start()] + "\n.end\n", analysis[0]
 
 
-def deck(where, start, chain, timeline, amplitude, max_step):
-    """The PLL from the lock preset, with the sine on its supply from ripple_on."""
-    supply = f"sin({{vdd}} {amplitude:g} {RIPPLE_FREQUENCY:g} {timeline.ripple_on:.6g})"
-    return loop.pll_deck(where, band=start.band, code=start.code, vctrl=start.vctrl, bias=start.bias,
-                         ref_edge=timeline.first_ref - chain, hold_release=timeline.first_ref - 0.4 * loop.T_REF,
-                         stop=timeline.stop, save=SAVE, max_step=max_step, supply=supply)
+@dataclasses.dataclass
+class Verdict:
+    settled: bool
+    phase_repeat: float
+    cycle_repeat: float
+    slipped: int
+    message: str
 
 
-def mean_between(time, value, start, stop):
-    inside = (time >= start) & (time <= stop)
-    time, value = time[inside], value[inside]
-    if time.size < 2:
-        raise RippleError(f"no samples from {start:g} to {stop:g} s")
-    return float(np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2) / (time[-1] - time[0]))
+def judge(where, data, plan):
+    """Whether the window of this plan holds a loop that repeats itself over one ripple period."""
+    every = loop.rising(where, data, "v(ref)", plan.first_ref - loop.T_REF / 4)
+    ref = every[every < plan.window[1]]
+    fb = loop.rising(where, data, "v(fb)", loop.RELEASE_AT)
+    errors = measure.phase_errors(ref, fb, loop.T_REF)
+    cycles = cycle_means(ref, errors)
+    phase_repeat = repeats(errors, WINDOW_CYCLES, CHECK_CYCLES)
+    cycle_repeat = repeats(cycles, WINDOW_CYCLES, CHECK_CYCLES)
+    slipped = slips(every, fb, plan.window[0], plan.window[1])
+    if slipped:
+        message = f"fb gained {slipped} cycles on the reference in the window, so the loop lost lock"
+    elif phase_repeat > PHASE_REPEAT:
+        message = f"the phase error changed {phase_repeat * 1e12:.2f} ps over one ripple period"
+    elif cycle_repeat > STEADY:
+        message = f"a reference cycle's mean period changed {cycle_repeat * 1e12:.3f} ps over one ripple period"
+    else:
+        message = ""
+    return Verdict(not message, phase_repeat, cycle_repeat, slipped, message)
 
+
+def settle(where, session, analysis, first_ref):
+    """Run until the last ripple period repeats the one before, extending by EXTEND_CYCLES up to SETTLE_BOUND."""
+    settle_cycles = SETTLE_CYCLES
+    session.send(f"stop when time > {Plan(first_ref, settle_cycles).stop:.6g}", analysis)
+    while True:
+        plan = Plan(first_ref, settle_cycles)
+        data = session.waves(SAVE)
+        if data["time"][-1] < plan.window[1]:
+            raise RippleError(f"the run ended at {data['time'][-1] * 1e9:.3f} ns, before the window's end")
+        verdict = judge(where, data, plan)
+        print(f"settle{settle_cycles}_phase_repeat_ps = {verdict.phase_repeat * 1e12:.3f}")
+        print(f"settle{settle_cycles}_cycle_repeat_ps = {verdict.cycle_repeat * 1e12:.4f}")
+        if verdict.settled:
+            return plan, data
+        if verdict.slipped or settle_cycles + EXTEND_CYCLES > SETTLE_BOUND:
+            raise RippleError(f"{verdict.message} after {settle_cycles} settling cycles, so the loop has not settled")
+        settle_cycles += EXTEND_CYCLES
+        session.send("delete all", f"stop when time > {Plan(first_ref, settle_cycles).stop:.6g}", "resume")
+
+
+# figures
 
 @dataclasses.dataclass
 class Window:
@@ -167,9 +432,12 @@ class Window:
     period_mean: float
     periods: int
     ring_pp: float
+    cycle_pp: float
+    error_pp: float
 
 
-def window(where, data, span):
+def window(where, data, plan):
+    span = plan.window
     least = round((span[1] - span[0]) / T_OUT) - 1
     periods = edge_periods(data["time"], data["v(out)"], where.corner.vdd / 2, *span)
     period_pp, period_mean = spread(periods, least)
@@ -177,75 +445,68 @@ def window(where, data, span):
         raise RippleError(f"the mean period from {span[0] * 1e9:.1f} ns is {period_mean * 1e12:.3f} ps, not "
                           f"{T_OUT * 1e12:.3f} ps, so the loop is out of lock")
     ring = edge_periods(data["time"], data["v(xpll.ring_p)"] - data["v(xpll.ring_n)"], 0.0, *span)
-    return Window(period_pp, period_mean, periods.size, spread(ring, least)[0])
+    ref = loop.rising(where, data, "v(ref)", span[0])
+    ref = ref[ref < span[1]]
+    errors = measure.phase_errors(ref, loop.rising(where, data, "v(fb)", loop.RELEASE_AT), loop.T_REF)
+    cycles = cycle_means(ref, errors)
+    if cycles.size < WINDOW_CYCLES - 1:
+        raise RippleError(f"{cycles.size} whole reference cycles in the window")
+    return Window(period_pp, period_mean, periods.size, spread(ring, least)[0], float(np.ptp(cycles)),
+                  float(np.ptp(errors)))
 
 
-def reduce(where, data, timeline):
-    """Both windows' periods, after checking that the phase error was steady in each."""
-    ref = loop.rising(where, data, "v(ref)", timeline.first_ref - loop.T_REF / 4)
-    ref = ref[ref < timeline.stop - loop.T_REF / 2]
-    fb = loop.rising(where, data, "v(fb)", loop.RELEASE_AT)
-    errors = measure.phase_errors(ref, fb, loop.T_REF)
-
-    # steady before the ripple
-    quiet = errors[(ref >= timeline.quiet[0]) & (ref < timeline.quiet[1])]
-    if quiet.size < round((timeline.quiet[1] - timeline.quiet[0]) / loop.T_REF) - 1:
-        raise RippleError(f"{quiet.size} reference cycles in the window before the ripple")
-    quiet_step = float(np.max(np.abs(np.diff(quiet))))
-    if quiet_step > QUIET_STEP:
-        raise RippleError(f"the phase error moved {quiet_step * 1e12:.2f} ps in one reference cycle before the ripple, "
-                          "so the loop had not settled")
-
-    # periodic with the ripple
-    rippled = errors[(ref >= timeline.rippled[0] - CHECK_CYCLES * loop.T_REF) & (ref < timeline.rippled[1])]
-    repeat = repeats(rippled, WINDOW_CYCLES, CHECK_CYCLES)
-    if repeat > REPEAT:
-        raise RippleError(f"the phase error changed {repeat * 1e12:.2f} ps over one ripple period, so the loop had not "
-                          "settled with the ripple on")
-
-    print(f"quiet_error_ps = {np.mean(quiet) * 1e12:.3f}")
-    print(f"quiet_error_spread_ps = {np.ptp(quiet) * 1e12:.3f}")
-    print(f"quiet_error_step_ps = {quiet_step * 1e12:.3f}")
-    print(f"ripple_error_pp_ps = {np.ptp(rippled[CHECK_CYCLES:]) * 1e12:.2f}")
-    print(f"ripple_error_repeat_ps = {repeat * 1e12:.3f}")
-    vctrl = [mean_between(data["time"], data["v(xpll.vctrl)"], *span) for span in (timeline.quiet, timeline.rippled)]
-    print(f"vctrl_quiet_v = {vctrl[0]:.5f}")
-    print(f"vctrl_shift_mv = {(vctrl[1] - vctrl[0]) * 1e3:.3f}")
-    return window(where, data, timeline.quiet), window(where, data, timeline.rippled)
-
-
-def report(found, suffix):
-    print(f"period_pp{suffix}_ps = {found.period_pp * 1e12:.4f}")
-    print(f"period_mean{suffix}_ps = {found.period_mean * 1e12:.4f}")
-    print(f"periods{suffix} = {found.periods}")
-    print(f"ring_period_pp{suffix}_ps = {found.ring_pp * 1e12:.4f}")
+def report(found):
+    print(f"period_pp_ps = {found.period_pp * 1e12:.4f}")
+    print(f"period_mean_ps = {found.period_mean * 1e12:.4f}")
+    print(f"periods = {found.periods}")
+    print(f"ring_period_pp_ps = {found.ring_pp * 1e12:.4f}")
+    print(f"cycle_mean_pp_ps = {found.cycle_pp * 1e12:.4f}")
+    print(f"ripple_error_pp_ps = {found.error_pp * 1e12:.3f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m baize.ripple")
-    parser.add_argument("--max-step", type=spice.number, default=MAX_STEP, help="largest time step (default 3p)")
+    parser.add_argument("--max-step", type=spice.number, default=MAX_STEP, help="largest time step of the run (default 0.78p)")
     parser.add_argument("--ripple-pp", type=spice.number, default=RIPPLE_PP,
                         help="peak-to-peak supply ripple (default 20m; by hand only)")
     args = parser.parse_args(argv)
     where = loop.setup(kind="ripple")
-    start = loop.preset(where)
-    first_fb, chain = loop.align(where, start, "align", max_step=args.max_step)
-    timeline = Plan(first_fb)
     print(f"ripple_pp_mv = {args.ripple_pp * 1e3:g}")
     print(f"max_step_ps = {args.max_step * 1e12:g}")
-    print(f"quiet_start_ns = {timeline.quiet[0] * 1e9:.3f}")
-    print(f"ripple_on_ns = {timeline.ripple_on * 1e9:.3f}")
-    print(f"ripple_window_start_ns = {timeline.rippled[0] * 1e9:.3f}")
 
-    before = cpu_seconds()
-    data = loop.simulate(where, "ripple", deck(where, start, chain, timeline, args.ripple_pp / 2, args.max_step), SAVE,
-                         minutes=50)
-    print(f"cpu_minutes_run = {(cpu_seconds() - before) / 60:.2f}")
-    quiet, rippled = reduce(where, data, timeline)
-    report(rippled, "")
-    report(quiet, "_noripple")
-    print(f"period_pp_added_ps = {(rippled.period_pp - quiet.period_pp) * 1e12:.4f}")
-    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+    spent = cpu_minutes()
+    start = loop.preset(where)
+    print(f"cpu_minutes_preset = {cpu_minutes() - spent:.2f}")
+
+    spent = cpu_minutes()
+    found = oscillator(where, start)
+    print(f"cpu_minutes_sensitivity = {cpu_minutes() - spent:.2f}")
+
+    spent = cpu_minutes()
+    state = held(where, start)
+    print(f"held_ghz = {state.frequency / 1e9:.5f}")
+    print(f"held_drift_ppm = {state.drift * 1e6:.1f}")
+    locked = lock_start(where, start, state, found.slope)
+    print(f"vctrl_start_v = {locked.vctrl:.5f}")
+    first_ref, chain = loop.align(where, locked, "align")
+    print(f"cpu_minutes_start = {cpu_minutes() - spent:.2f}")
+
+    spent = cpu_minutes()
+    circuit, analysis = deck(where, locked, chain, first_ref, args.ripple_pp / 2, args.max_step)
+    session = Session(circuit, where.folder / "ripple", "ripple", minutes=55)
+    try:
+        plan, data = settle(where, session, analysis, first_ref)
+    finally:
+        session.close()
+    print(f"cpu_minutes_run = {cpu_minutes() - spent:.2f}")
+    print(f"settle_cycles = {plan.settle}")
+    print(f"window_start_ns = {plan.window[0] * 1e9:.3f}")
+    step = largest_step(data["time"], *plan.window)
+    print(f"window_largest_step_ps = {step * 1e12:.4f}")
+    if step > args.max_step * (1 + 1e-6):
+        raise RippleError(f"the window's largest step is {step * 1e12:.3f} ps, over the {args.max_step * 1e12:g} ps asked")
+    report(window(where, data, plan))
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

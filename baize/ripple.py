@@ -24,15 +24,16 @@ WINDOW_CYCLES = round(WINDOW / loop.T_REF)
 MAX_STEP = 0.78e-12
 
 # settling
-SETTLE_CYCLES = 8
-EXTEND_CYCLES = 4
-SETTLE_BOUND = 32
+SETTLE_CYCLES = 6
+EXTEND_CYCLES = 2
+SETTLE_BOUND = 30
 CHECK_CYCLES = 4
 # Settled means that, over the last CHECK_CYCLES reference cycles, the phase error repeats to within PHASE_REPEAT
-# and each cycle's mean output period to within STEADY one ripple period (WINDOW_CYCLES) earlier. The PFD's kick,
-# which sets most of the peak-to-peak, grows by about 0.012 ps for each ps of phase error, so PHASE_REPEAT holds
-# the figure to a few hundredths of a ps.
-PHASE_REPEAT = 2e-12
+# and each cycle's mean output period to within STEADY one ripple period (WINDOW_CYCLES) earlier. The static phase
+# offset still drifts by about 2.8 ps a ripple period after the start at tt and ss, while the window's figure stays
+# the same to 0.1 fs from 4 to 16 settling cycles (development runs), so PHASE_REPEAT refuses only a loop that is
+# still pulling in.
+PHASE_REPEAT = 4e-12
 STEADY = 0.1e-12
 LOCK_TOLERANCE = 1e-3
 

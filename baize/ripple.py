@@ -29,11 +29,11 @@ EXTEND_CYCLES = 2
 SETTLE_BOUND = 30
 CHECK_CYCLES = 4
 # Settled means that, over the last CHECK_CYCLES reference cycles, the phase error repeats to within PHASE_REPEAT
-# and each cycle's mean output period to within STEADY one ripple period (WINDOW_CYCLES) earlier. The static phase
-# offset still drifts by about 2.8 ps a ripple period after the start at tt and ss, while the window's figure stays
-# the same to 0.1 fs from 4 to 16 settling cycles (development runs), so PHASE_REPEAT refuses only a loop that is
-# still pulling in.
-PHASE_REPEAT = 4e-12
+# and each cycle's mean output period to within STEADY one ripple period (WINDOW_CYCLES) earlier. After the start the
+# static phase offset still drifts by 2.2 to 3.9 ps a ripple period (tt, ss, ff), which moved the figure by under
+# 0.1 fs from 4 to 16 settling cycles at tt and ss and by 0.012 ps from 4 to 6 at ff (development runs), so
+# PHASE_REPEAT refuses only a loop that is still pulling in.
+PHASE_REPEAT = 5e-12
 STEADY = 0.1e-12
 LOCK_TOLERANCE = 1e-3
 
@@ -263,8 +263,8 @@ def held(where, start):
 def lock_start(where, start, found, slope):
     """The preset moved to the vctrl at which the held ring gives the target, with vbp and vbn as the ring leaves them.
 
-    Started at the band search's vctrl, the loop spends about 30 reference cycles (its slow pole) taking up the
-    difference between the oscillator deck and the whole PLL, which at ss is about 1 mV.
+    The band search's vctrl lies 0.4 mV (tt) to 1.0 mV (ss) from the whole PLL's lock value (development runs), and
+    from there the loop's slow pole takes up the difference with a time constant of about 30 reference cycles.
     """
     if slope >= 0:
         raise RippleError(f"the ring's frequency rises with vctrl ({slope / 1e9:.2f} GHz/V), so no lock value is found")

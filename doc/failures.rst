@@ -366,18 +366,23 @@ Charge tolerance above a fin's charge
 Supply ripple
 -------------
 
-The ring follows the supply (open)
-   With 20 mV peak to peak of 10 MHz on the supply, the output's periods spread over 16.2 ps peak to peak at tt against
-   the 1 ps stretch row, where the run without ripple gives 0.34 ps (``ripple`` bench, sign-off run of a clean clone
-   of a63763f). The ring's delay cells, the output buffer and the bias share the one supply. No run has yet separated
-   their shares, and no fix has been tried.
+The ring followed the supply
+   With C1 and the ``vbp`` capacitor returned to ground, 20 mV peak to peak of 10 MHz on the supply spread the
+   output's periods over 16.2 ps peak to peak at tt against the 1 ps stretch row (``ripple`` bench, sign-off run of a
+   clean clone of a63763f), because the supply appeared across the PMOS loads' gates as if ``vctrl`` had moved. C1,
+   the ``vbp`` capacitor and the ``vctrl`` copy's capacitor now return to VDD. The oscillator's static sensitivity
+   with VDD - ``vctrl`` held is -0.0126 %/% at tt, -0.0522 %/% at ss and +0.0339 %/% at ff, and the ripple bench
+   reads 0.331 ps (tt), 0.463 ps (ss) and 0.469 ps (ff) (development runs of the ``ripple`` bench, schematic).
 
-Ripple bench stops at ss and ff (open)
-   At ss the loop's phase error still moved 15.7 ps from one ripple period to the next when the window opened, and at
-   ff it moved 1.09 ps in one reference cycle before the ripple, so the bench refused both windows as unsettled and
-   stopped (same run). Judging the settling on each reference cycle's mean output period, which a slow tail of the
-   phase error barely moves, or a longer settling time with the ripple on, are the fixes to try. A longer settling time with the ripple on, or a
-   window taken once two ripple periods repeat, is the fix to try.
+Ripple bench stopped at ss and ff
+   The bench refused its windows at ss and ff as unsettled (same sign-off run). It started the loop from the band
+   search's ``vctrl``, which lies 0.4 mV (tt) to 1.0 mV (ss) from the whole PLL's lock value, and the loop's slow pole
+   takes that up with a time constant of about 30 reference cycles. From there the phase error at ss still moved by
+   12 ps from the 8th to the 25th reference cycle (development run of the returned design with 2 ps steps). The bench
+   now holds the PFD for 14 ns, moves ``vctrl`` to where the held ring gives 6.4 GHz and ``vbp`` and ``vbn`` to where
+   the running ring leaves them, and starts the loop there with the ripple on. It takes the window once the phase
+   error and each reference cycle's mean period repeat over one ripple period, and runs 2 more reference cycles at a
+   time, up to 30, until they do. Every corner settled after 6 cycles.
 
 Tuning sweep stopped at band 0
    The tuning deck stopped with "Timestep too small" on ``vctrl`` in band 0 at 0.325 V with a largest step of 2.6 ps

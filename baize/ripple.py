@@ -228,6 +228,7 @@ def oscillator(where, start):
     # the two supplies straddle the nominal one, so their mean stands for it to second order
     nominal = (low + high) / 2
     found = Oscillator(nominal, sensitivity(low, high, nominal, vdd, SUPPLY_STEP), (moved - nominal) / SLOPE_STEP)
+    print(f"supply_nominal_ghz = {nominal / 1e9:.6f}")
     print(f"supply_low_ghz = {low / 1e9:.6f}")
     print(f"supply_high_ghz = {high / 1e9:.6f}")
     print(f"supply_sensitivity_pct_per_pct = {found.sensitivity:.4f}")
@@ -487,6 +488,7 @@ def main(argv=None):
     state = held(where, start)
     print(f"held_ghz = {state.frequency / 1e9:.5f}")
     print(f"held_drift_ppm = {state.drift * 1e6:.1f}")
+    print(f"held_vctrl_v = {state.vctrl:.5f}")
     locked = lock_start(where, start, state, found.slope)
     print(f"vctrl_start_v = {locked.vctrl:.5f}")
     first_ref, chain = loop.align(where, locked, "align")

@@ -372,7 +372,8 @@ The ring followed the supply
    clean clone of a63763f), because the supply appeared across the PMOS loads' gates as if ``vctrl`` had moved. C1,
    the ``vbp`` capacitor and the ``vctrl`` copy's capacitor now return to VDD. The oscillator's static sensitivity
    with VDD - ``vctrl`` held is -0.0126 %/% at tt, -0.0522 %/% at ss and +0.0339 %/% at ff, and the ripple bench
-   reads 0.331 ps (tt), 0.463 ps (ss) and 0.469 ps (ff) (development runs of the ``ripple`` bench, schematic).
+   reads 0.331 ps (tt), 0.463 ps (ss) and 0.469 ps (ff) (development runs of the ``ripple`` bench, schematic). The
+   same bench without the ripple reads 0.304 ps at ss, so the ripple adds 0.16 ps there.
 
 Ripple bench stopped at ss and ff
    The bench refused its windows at ss and ff as unsettled (same sign-off run). It started the loop from the band

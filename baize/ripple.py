@@ -30,10 +30,11 @@ SETTLE_BOUND = 30
 CHECK_CYCLES = 4
 # Settled means that, over the last CHECK_CYCLES reference cycles, the phase error repeats to within PHASE_REPEAT
 # and each cycle's mean output period to within STEADY one ripple period (WINDOW_CYCLES) earlier. After the start the
-# static phase offset still drifts by 2.2 to 3.9 ps a ripple period (tt, ss, ff), which moved the figure by under
-# 0.1 fs from 4 to 16 settling cycles at tt and ss and by 0.012 ps from 4 to 6 at ff (development runs), so
-# PHASE_REPEAT refuses only a loop that is still pulling in.
-PHASE_REPEAT = 5e-12
+# static phase offset still drifts by 2.2 to 3.9 ps a ripple period, which moved the figure by under 0.1 fs from 4 to
+# 16 settling cycles at tt and ss and by 0.012 ps from 4 to 6 at ff (development runs before the pump's matched
+# sinks), so PHASE_REPEAT refuses only a loop that is still pulling in. With the matched sinks the check passed
+# after 18 to 22 cycles (sign-off run of 27af9bc).
+PHASE_REPEAT = 4e-12
 STEADY = 0.1e-12
 LOCK_TOLERANCE = 1e-3
 

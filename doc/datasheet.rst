@@ -215,9 +215,8 @@ devices at -40 °C, for example) are in ``doc/crossings.rst``, and the margins w
 Electrical characteristics
 --------------------------
 
-Every figure below is from the sign-off run ``pll`` of a clean clone of commit 000798d (``.ci/run``), unless the
-row names another run. That run gave every figure of a63763f's sign-off run again, and took the relock and standby
-figures from the ``relock`` bench at 125 °C in place of the model bench. "Transistors" is the schematic netlist of every block on the kit's models, "model" the
+Every figure below is from the sign-off run ``pll`` of a clean clone of commit 27af9bc (``.ci/run``), unless the
+row names another run. "Transistors" is the schematic netlist of every block on the kit's models, "model" the
 behavioural loop fitted at the same corner to that corner's transistor block runs, and "estimate" the model's noise
 budget. The jitter is an estimate from the ring's impulse sensitivity and the devices' ``.noise``, because ngspice
 has no periodic noise analysis and its devices are silent in a transient.
@@ -252,40 +251,40 @@ has no periodic noise analysis and its devices are silent in a transient.
      - ``ring``, transistors
    * - Phase error over the last 10 of 60 cycles after a 200 ps step, N = 16 (ps)
      - ≤ 20
-     - 8.01
-     - 4.65
-     - 9.26
+     - 2.27
+     - 1.22
+     - 6.00
      - ``loop``, transistors
    * - Cycles to settle within 20 ps after a 200 ps step (cycles)
      - ≤ 40
      - 7
      - 7
-     - 36
+     - 30
      - ``loop``, transistors
    * - Model against transistors on the step (% of the step)
      - ≤ 20
-     - 1.38
-     - 2.61
-     - 2.41
+     - 3.21
+     - 3.62
+     - 3.25
      - ``loop``, model against transistors
    * - Supply power in lock at 6.4 GHz (mW)
      - ≤ 20 at tt
-     - 1.451
-     - 0.981
-     - 2.069
+     - 1.472
+     - 0.996
+     - 2.098
      - ``loop``, transistors
    * - Reference spur (dBc)
      - ≤ -30
-     - -48.9
-     - -56.0
-     - -41.0
+     - -56.6
+     - -64.0
+     - -48.4
      - ``pump``, transistors
    * - Reference spur under mismatch, each seed at its own lock offset (dBc)
      - ≤ -30
-     - not built
-     - not built
-     - not built
-     - ``mismatch``, transistors (``signoff/pending``)
+     - -44.6
+     - -51.3
+     - -41.7
+     - ``mismatch``, transistors, worst of 20 seeds
    * - Relock after a 5 us standby at 125 °C (ns)
      - ≤ 150
      - 47.4
@@ -294,31 +293,31 @@ has no periodic noise analysis and its devices are silent in a transient.
      - ``relock`` at 125 °C, model with ``pll_ctrl`` through d_cosim
    * - Cold lock from reset, N = 16 (ns)
      - ≤ 2000
-     - 938.8
-     - 1096
-     - 846.3
+     - 948.8
+     - 1104
+     - 961.3
      - ``model``, model with ``pll_ctrl`` through d_cosim
    * - Closed-loop bandwidth over N = 8 to 16 (MHz)
      - 10 to 40
-     - 23.9 to 29.5
-     - 28.9 to 35.1
-     - 19.8 to 27.3
+     - 25.5 to 31.7
+     - 30.3 to 36.9
+     - 21.1 to 29.6
      - ``model``, ``.ac`` of the fitted loop
    * - Closed-loop peaking over N = 8 to 16 (dB)
      - ≤ 2
-     - 1.00
-     - 1.05
-     - 1.48
+     - 0.90
+     - 0.98
+     - 1.32
      - ``model``, ``.ac`` of the fitted loop
    * - Integrated jitter, 10 kHz to 200 MHz, 6.4 GHz (ps rms)
      - ≤ 5
-     - 3.92
-     - 4.30
-     - 4.02
+     - 3.79
+     - 4.20
+     - 3.86
      - ``model``, estimate
    * - Area (um²)
      - reported
-     - 3452
+     - 3456
      -
      -
      - ``model``, estimate from fins and capacitors
@@ -330,16 +329,17 @@ has no periodic noise analysis and its devices are silent in a transient.
      - ``mismatch``, transistors
    * - Period jitter, 20 mV peak to peak of 10 MHz on the supply (ps peak to peak)
      - ≤ 1 (stretch)
-     - 16.2
-     - stops
-     - stops
+     - 0.285
+     - 0.438
+     - 0.532
      - ``ripple``, transistors, deterministic
 
 The area counts fins at the density of the kit's INVx8 and capacitors at 10 fF/um², so it is a floor for blocks that
 will need guard rings and spacing. Resistors and wire loads are left out.
 
 Standby figures of the ``relock`` bench at 125 °C at every corner, and of the model bench at tt and 25 °C in the
-sign-off run of a63763f, which still held the standby run. The leakage is the sum of the
+sign-off run of a63763f, which still held the standby run and predates the pump's four-unit replica. The first edge
+and the frequency at restart come from the restart run of the ring alone, which the pump's rework does not touch. The leakage is the sum of the
 probes on every path to ``vctrl`` in a 5 us transistor run, a negative value flowing into ``vctrl``. The standby power
 covers every block of ``pll`` with the ring stopped, the PFD held and the dividers reset, and leaves out ``pll_ctrl``.
 
@@ -354,19 +354,19 @@ covers every block of ``pll`` with the ring stopped, the PFD held and the divide
      - ff, 125 °C
    * - Leakage on ``vctrl`` (nA)
      - -0.007
-     - -0.159
-     - -0.343
-     - -0.314
+     - -0.161
+     - -0.353
+     - -0.320
    * - Droop of ``vctrl`` over 5 us (mV)
      - -0.001
      - -0.027
-     - -0.048
-     - -0.065
+     - -0.049
+     - -0.067
    * - Standby power (mW, budget 0.5)
      - 0.545
-     - 0.517
-     - 0.356
-     - 0.930
+     - 0.536
+     - 0.371
+     - 0.962
    * - Ring's first edge after ``run`` (ps)
      - 190
      - 169
@@ -497,8 +497,9 @@ layout.
    :width: 100%
 
    Phase error per reference cycle of the whole transistor loop on the 200 ps step at N = 16, tt and ss, with the
-   model's step over it (``loop`` bench of the sign-off run of a clean clone of e8b6475, whose circuits are those of
-   this release; the errors are recomputed from its kept waveforms and match its printed ones within 0.01 ps).
+   model's step over it (``loop`` bench of the sign-off run of a clean clone of e8b6475, before the pump's matched
+   sinks, which moved the step to 8.8 ps of overshoot at tt and 1.8 ps at ss; the plots were not drawn again for this
+   release; the errors are recomputed from its kept waveforms and match its printed ones within 0.01 ps).
 
 .. figure:: plots/cold_lock.png
    :width: 100%
@@ -527,20 +528,19 @@ Every row of the specification that gates is met at tt, ss and ff in the run abo
 Each stands in ``signoff/pending`` with its figures, and the attempts so far are in ``doc/attempts.rst``.
 
 Stretch rows of the specification
-   The output duty cycle spans 45.7 to 54.5% across the corners over 20 mismatch seeds against 48 to 52%. Its spread comes from the
-   output buffer's 2-fin input pairs and mirror loads. The period jitter from 20 mV peak to peak of 10 MHz on the supply is 16.2 ps peak to peak at tt against 1 ps, and at ss and ff the ``ripple`` bench stops because it judges the loop not yet settled.
+   The output duty cycle spans 45.7 to 54.5% across the corners over 20 mismatch seeds against 48 to 52%. Its spread
+   comes from the output buffer's 2-fin input pairs and mirror loads.
 
 Block budgets of the architecture (the rows they protect are met)
-   - The static phase offset is 4.1 to 4.8 ps without mismatch against 2 ps, because the lock window loads ``up`` and
-     ``dn`` but not their complements, and its spread under mismatch has a sigma of 7.6 to 15.7 ps. No seed raised
-     ``early``, but the least margin was 9.5 ps at ss.
-   - Standby power is over the 0.5 mW that the architecture gives the bias alone at tt and ff (0.36 to 0.93 mW).
-   - The jitter estimate is 3.9 to 4.3 ps against the architecture's 1.7 ps total (the row's 5 ps is met). The ring
+   - The static phase offset without mismatch is -0.30 to -0.98 ps, inside the pump's 2 ps, but its spread under
+     mismatch has a sigma of 3.5 to 6.6 ps. The least margin from any seed's offset to the lock window is 18.9 ps at
+     ss.
+   - Standby power is over the 0.5 mW that the architecture gives the bias alone at tt and ff (0.37 to 0.96 mW).
+   - The jitter estimate is 3.8 to 4.2 ps against the architecture's 1.7 ps total (the row's 5 ps is met). The ring
      and the pumps and bias are each over their shares.
-   - The ripple on ``vbp`` at 400 MHz is 0.21 mV at tt and 0.38 mV at ff against 0.15 mV. The reference spur row is
-     met with 11 dB of margin at the worst corner.
-   - The cold lock takes 1096 ns at ss against the 960 ns budget (the 2 us row is met).
-   - At ff the loop settles in 36 cycles against a 34-cycle design aim (the 40-cycle row is met).
+   - The ripple on ``vbp`` at 400 MHz is 0.158 mV at ff against 0.15 mV (tt and ss meet it). The reference spur row
+     is met with 18 dB of margin at the worst corner.
+   - The cold lock takes 1104 ns at ss and 961 ns at ff against the 960 ns budget (the 2 us row is met).
 
 Margins outside the corners
    With the wire loads doubled to 0.30 fF the transistor loop stops at every corner and the PFD's reset pulse passes

@@ -7,7 +7,10 @@ reading of the plan and the specification, again with no simulation, added R13 t
 sizing the loop. R17 to R24 come from the review of the first transistor loop, which read every netlist, the benches,
 the loop bench's code and the sign-off logs, and ran the whole transistor loop at tt, ss and ff. R25 to R29 come from a
 reviewer who was given the specification, the architecture and the plan for the control logic and the model before
-either was built, and who worked concrete cases through it. Each fault below is fixed in the plan or in the circuits,
+either was built, and who worked concrete cases through it. M1 to M10 come from the review of the finished loop
+with its logic, model, flow, standby controller and datasheet, which read the netlists, benches, pending list and
+sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M3 and M7 to M10 are not repaired yet
+and stand in ``signoff/pending``. Each fault below is fixed in the plan or in the circuits,
 and each names the test or run that covers it. Where that test or run is not built yet, it is named all the same and
 stands in ``signoff/pending``.
 
@@ -218,4 +221,47 @@ stands in ``signoff/pending``.
      - low
      - Any legal write of RATIO, the same N included, restarts the sequence.
      - logic bench case ``failed_rewrite``
-
+   * - M1
+     - C1 and the ``vbp`` capacitor returned to ``vss`` while ``vctrl`` and ``vbp`` bias PMOS loads on VDD, so supply
+       noise appeared across the loads' gates as if ``vctrl`` moved: 3.0 %/% at tt with ``vctrl`` held to ground,
+       and 16.2 ps of period jitter under 20 mV of 10 MHz supply ripple against the 1 ps stretch row.
+     - high
+     - C1, the ``vbp`` capacitor and the pump's ``vctrl_copy`` capacitor return to VDD; those on NMOS biases stay on
+       ground. An empty C1 now holds ``vctrl`` at VDD at power-up, so the preset tap bench, the model's cold lock and
+       the relock bench's first lock start there, and every ``uic`` run of the model sets its supply's ``.ic``.
+     - ``ripple`` bench at tt, ss and ff: 0.285, 0.438 and 0.532 ps, and a static supply sensitivity of
+       -0.0126, -0.0522 and +0.0339 %/% (sign-off run of a clean clone of 27af9bc); ``bench/preset_tap.sp`` from power-up at tt, ss and ff
+       (development runs)
+   * - M2
+     - The spur row is judged on the nominal netlist with aligned clocks. Under the mismatch bench's draws a seed held
+       at its own lock offset reached -41.0 dBc at tt, and the offset (sigma 11 to 16 ps, 4.8 ps nominal from the
+       lock window's load on ``up`` and ``dn`` alone) left as little as 9.5 ps to the lock window.
+     - high
+     - The mismatch bench takes each seed's spur at its own offset, read on both sides of zero skew, and prints the
+       worst as ``spur_max_dbc`` for the row ``reference_spur_mismatch``. The sinks and the proportional sink are two
+       gates in series, the replica four units, and ``lockwin_load`` gives ``up_b`` and ``dn_b`` the window's load.
+     - ``mismatch`` bench at tt, ss and ff, 20 seeds: worst spur -44.6, -51.3 and -41.7 dBc, offset sigma 4.86, 6.55
+       and 3.45 ps, least margin to the window 18.9 ps at ss (sign-off run of a clean clone of 27af9bc)
+   * - M4
+     - Sign-off stayed open on its faults: ``prop_legs`` was voided at ff by the standby run's operating point, and no
+       planted fault guarded the flow.
+     - high
+     - The standby run left the model bench for the ``relock`` bench, and ``prop_legs`` now reruns the short ``peaking``
+       bench. The planted fault ``fb_carry`` leaves the ``fb`` counter's low-half carry unregistered, which the flow
+       catches as a setup miss at the slow corner (-11.60 ps against +20.73 ps, development runs of the flow bench).
+     - ``signoff run`` with every planted fault caught but ``flow_fast_corner``: ``band_slice``, ``search_compare`` and ``fb_carry`` caught and ``flow_fast_corner`` listed (sign-off run of a clean clone of 27af9bc); ``prop_legs`` did not apply there to the reworked pump, and the mended patch gives 2.79 and 3.64 dB on the ``peaking`` bench at tt and ff (development runs); no whole run on the mended commit yet
+   * - M5
+     - CI took 76 to 81 minutes on 8 cores: the model bench ran twice a corner, the ripple bench 30 to 35 minutes a
+       corner, and ``prop_legs`` reran the whole model bench.
+     - high
+     - ``relock`` is a bench of its own at 125 °C that fits only the bands its search reaches, the model bench runs
+       once a corner, every bench prints the CPU minutes of its parts, ``prop_legs`` reruns the ``peaking`` bench, and
+       the ring bench's runs end at 20 ns. The ripple bench now reads at 0.78 ps over a whole ripple period and takes
+       31 to 35 minutes a corner, which keeps CI over 45 minutes.
+     - ``.ci/run`` in a clean clone: 93 minutes of wall time with the ripple bench's 38 to 43 minutes a corner, still over 45 (``signoff/pending``), with each bench's minutes and parts in the README
+   * - M6
+     - The pending row of the ripple bench blamed signoff, while its refusal at ss and ff was the bench's own miss.
+     - medium
+     - The bench starts the loop at the whole PLL's own lock ``vctrl``, runs on by 2 reference cycles at a time up to 30
+       until it has settled, and fails only then. Its pending row is gone, since the stretch row is met.
+     - ``ripple`` bench at ss and ff: 0.438 and 0.532 ps (sign-off run of a clean clone of 27af9bc)

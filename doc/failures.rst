@@ -421,8 +421,9 @@ The ring followed the supply
    clean clone of a63763f), because the supply appeared across the PMOS loads' gates as if ``vctrl`` had moved. C1,
    the ``vbp`` capacitor and the ``vctrl`` copy's capacitor now return to VDD. The oscillator's static sensitivity
    with VDD - ``vctrl`` held is -0.0126 %/% at tt, -0.0522 %/% at ss and +0.0339 %/% at ff, and the ripple bench
-   reads 0.331 ps (tt), 0.463 ps (ss) and 0.469 ps (ff) (development runs of the ``ripple`` bench, schematic). The
-   same bench without the ripple reads 0.304 ps at ss, so the ripple adds 0.16 ps there.
+   reads 0.285 ps (tt), 0.438 ps (ss) and 0.532 ps (ff) (sign-off run of a clean clone of 27af9bc, schematic). Before
+   the pump's matched sinks the same bench read 0.331, 0.463 and 0.469 ps, and 0.304 ps at ss without the ripple, so
+   the ripple added 0.16 ps there (development runs).
 
 Ripple bench stopped at ss and ff
    The bench refused its windows at ss and ff as unsettled (same sign-off run). It started the loop from the band
@@ -432,7 +433,25 @@ Ripple bench stopped at ss and ff
    now holds the PFD for 14 ns, moves ``vctrl`` to where the held ring gives 6.4 GHz and ``vbp`` and ``vbn`` to where
    the running ring leaves them, and starts the loop there with the ripple on. It takes the window once the phase
    error and each reference cycle's mean period repeat over one ripple period, and runs 2 more reference cycles at a
-   time, up to 30, until they do. Every corner settled after 6 cycles.
+   time, up to 30, until they do. Every corner settled after 6 cycles in development runs before the pump's matched
+   sinks, and after 20 (tt), 18 (ss) and 22 (ff) cycles with them (sign-off run of a clean clone of 27af9bc).
+
+Planted fault no longer applied
+   The sign-off run of a clean clone of 27af9bc could not plant ``prop_legs``: its patch still named the one-gate
+   proportional sink of 173 fins, which the pump's matched sinks had replaced by two gates of 346, so ``patch``
+   refused its hunk and the fault counted as not caught. The patch now halves the two sink gates (346 to 173 fins)
+   and the two source gates (173 to 86 fins), as it halved them before. A planted fault must be written again
+   whenever the block it patches changes.
+
+CI over its time
+   CI took 74 minutes on 8 cores against the 45 that it must keep inside (clean clone of 000798d), with the model bench
+   run twice a corner until the relock bench took its 125 °C runs, and the ripple bench 23 to 26 minutes a corner at 3
+   ps steps. The benches now print the CPU minutes of each part, ``prop_legs`` reruns the short ``peaking`` bench, the
+   relock bench fits only the bands its search reaches and the ring bench's runs end at 20 ns. The ripple bench,
+   however, now reads its window at 0.78 ps, 200 steps a 6.4 GHz cycle as a jitter reading needs, over a whole ripple
+   period, and takes 38 to 43 CPU minutes a corner (sign-off run of a clean clone of 27af9bc), and signoff starts the
+   benches in the order of the rows that read them, so the ripple bench, whose stretch row comes late in the locked
+   limits, starts about 23 minutes into the run. CI is still over its time (``signoff/pending``).
 
 Tuning sweep stopped at band 0
    The tuning deck stopped with "Timestep too small" on ``vctrl`` in band 0 at 0.325 V with a largest step of 2.6 ps

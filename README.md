@@ -28,73 +28,94 @@ SPICE and synthesisable SystemVerilog.
 `signoff/pll.limits.toml` at each corner. "Transistors" is the schematic netlist of every block on the kit's models,
 "model" the behavioural loop fitted at the same corner to that corner's transistor block runs, and "estimate" the
 model's noise budget. No layout has been drawn, so no figure is extracted. The figures are those of the sign-off run
-`pll` of a clean clone of commit 000798d (`.ci/run`), which gave every row the same figure as the run of a63763f
-before it. Every row that gates is met at every corner but `reference_spur_mismatch`, whose bench is not built yet,
-and signoff passed 19 of the spec group's 20 items with that one in `signoff/pending`. The stretch rows are missed,
-and the `ripple` bench stopped at ss and ff, where it judged the loop not yet settled. signoff printed that row as
-not measured in a note and did not fail it (`signoff/pending`).
+`pll` of a clean clone of commit 27af9bc (`.ci/run`). Every row that gates is met at every corner, and the stretch
+row `supply_ripple` is met too. The duty-cycle stretch rows are missed (`signoff/pending`). The last column gives
+the margin that the last sign-off run before (000798d) left, so that the changes since can be read off: C1 and the
+bias capacitors on VDD, the pump's matched sinks and four-unit replica, and the lock window's load matched on `up_b`
+and `dn_b`.
 
-| Row | Limit | tt | ss | ff | Bench, source |
-|---|---|---|---|---|---|
-| range_low | ≤ 3.2 GHz | 1.01 | 0.740 | 1.78 | `ring`, transistors |
-| range_high | ≥ 6.4 GHz | 14.26 | 8.83 | 23.38 | `ring`, transistors |
-| band_overlap | ≥ 10% | 88.9 | 84.7 | 90.1 | `ring`, transistors |
-| lock_typical | ≤ 20 ps | 8.01 | | | `loop`, transistors |
-| lock | ≤ 20 ps | 8.01 | 4.65 | 9.26 | `loop`, transistors |
-| settling | ≤ 40 cycles | 7 | 7 | 36 | `loop`, transistors |
-| model_agreement | ≤ 20% | 1.38 | 2.61 | 2.41 | `loop`, model against transistors |
-| power | ≤ 20 mW | 1.451 | (0.981) | (2.069) | `loop`, transistors; the row is judged at tt |
-| reference_spur | ≤ -30 dBc | -48.9 | -56.0 | -41.0 | `pump`, transistors |
-| reference_spur_mismatch | ≤ -30 dBc | not built | not built | not built | `mismatch`, transistors (`signoff/pending`) |
-| relock | ≤ 150 ns | 47.4 | 49.9 | 47.4 | `relock` at 125 °C, model with `pll_ctrl` through d_cosim and the standby run's leakage |
-| cold_lock | ≤ 2000 ns | 938.8 | 1096 | 846.3 | `model`, model with `pll_ctrl` through d_cosim |
-| bandwidth_low | ≥ 10 MHz | 23.9 | 28.9 | 19.8 | `model`, model `.ac` over N = 8 to 16 |
-| bandwidth_high | ≤ 40 MHz | 29.5 | 35.1 | 27.3 | `model`, model `.ac` over N = 8 to 16 |
-| peaking | ≤ 2 dB | 1.00 | 1.05 | 1.48 | `model`, model `.ac` over N = 8 to 16 |
-| jitter | ≤ 5 ps | 3.92 | 4.30 | 4.02 | `model`, estimate |
-| area (stretch) | reported | 3452 µm² | 3452 µm² | 3452 µm² | `model`, estimate from device and capacitor sizes |
-| duty_low (stretch) | ≥ 48% | 46.3 | 45.7 | 46.6 | `mismatch`, transistors, 20 seeds (`signoff/pending`) |
-| duty_high (stretch) | ≤ 52% | 54.3 | 54.5 | 54.1 | `mismatch`, transistors, 20 seeds (`signoff/pending`) |
-| supply_ripple (stretch) | ≤ 1 ps | 16.2 | stops | stops | `ripple`, transistors (`signoff/pending`) |
-| logic_bench | 0 cases | 0 of 32 | | | `logic`, RTL through Verilator around the model |
-| reset_test | 0 outputs | 0 | | | `logic`, RTL in Icarus |
-| flow_violations | 0 | 0 | | | `flow`, routed logic (stock OpenROAD flow) |
-| flow_slack | ≥ 0 ps | 20.73 | | | `flow`, worst of setup and hold at the slow and fast corners, 5% derate |
+| Row | Limit | tt | ss | ff | Before (000798d), tt / ss / ff | Bench, source |
+|---|---|---|---|---|---|---|
+| range_low | ≤ 3.2 GHz | 1.01 | 0.740 | 1.78 | same | `ring`, transistors |
+| range_high | ≥ 6.4 GHz | 14.26 | 8.83 | 23.38 | same | `ring`, transistors |
+| band_overlap | ≥ 10% | 88.9 | 84.7 | 90.1 | same | `ring`, transistors |
+| lock_typical | ≤ 20 ps | 2.27 | | | 8.01 | `loop`, transistors |
+| lock | ≤ 20 ps | 2.27 | 1.22 | 6.00 | 8.01 / 4.65 / 9.26 | `loop`, transistors |
+| settling | ≤ 40 cycles | 7 | 7 | 30 | 7 / 7 / 36 | `loop`, transistors |
+| model_agreement | ≤ 20% | 3.21 | 3.62 | 3.25 | 1.38 / 2.61 / 2.41 | `loop`, model against transistors |
+| power | ≤ 20 mW | 1.472 | (0.996) | (2.098) | 1.451 | `loop`, transistors; the row is judged at tt |
+| reference_spur | ≤ -30 dBc | -56.6 | -64.0 | -48.4 | -48.9 / -56.0 / -41.0 | `pump`, transistors |
+| reference_spur_mismatch | ≤ -30 dBc | -44.6 | -51.3 | -41.7 | not built | `mismatch`, transistors, worst of 20 seeds each at its own lock offset |
+| relock | ≤ 150 ns | 47.4 | 49.9 | 47.4 | 47.4 / 49.9 / 47.4 | `relock` at 125 °C, model with `pll_ctrl` through d_cosim and the standby run's leakage |
+| cold_lock | ≤ 2000 ns | 948.8 | 1104 | 961.3 | 938.8 / 1096 / 846.3 | `model`, model with `pll_ctrl` through d_cosim |
+| bandwidth_low | ≥ 10 MHz | 25.5 | 30.3 | 21.1 | 23.9 / 28.9 / 19.8 | `model`, model `.ac` over N = 8 to 16 |
+| bandwidth_high | ≤ 40 MHz | 31.7 | 36.9 | 29.6 | 29.5 / 35.1 / 27.3 | `model`, model `.ac` over N = 8 to 16 |
+| peaking | ≤ 2 dB | 0.90 | 0.98 | 1.32 | 1.00 / 1.05 / 1.48 | `model`, model `.ac` over N = 8 to 16 |
+| jitter | ≤ 5 ps | 3.79 | 4.20 | 3.86 | 3.92 / 4.30 / 4.02 | `model`, estimate |
+| area (stretch) | reported | 3456 µm² | 3456 µm² | 3456 µm² | 3452 µm² | `model`, estimate from device and capacitor sizes |
+| duty_low (stretch) | ≥ 48% | 46.3 | 45.7 | 46.6 | same | `mismatch`, transistors, 20 seeds (`signoff/pending`) |
+| duty_high (stretch) | ≤ 52% | 54.3 | 54.5 | 54.1 | same | `mismatch`, transistors, 20 seeds (`signoff/pending`) |
+| supply_ripple (stretch) | ≤ 1 ps | 0.285 | 0.438 | 0.532 | 16.2 / stops / stops | `ripple`, transistors |
+| logic_bench | 0 cases | 0 of 32 | | | 0 of 32 | `logic`, RTL through Verilator around the model |
+| reset_test | 0 outputs | 0 | | | 0 | `logic`, RTL in Icarus |
+| flow_violations | 0 | 0 | | | 0 | `flow`, routed logic (stock OpenROAD flow) |
+| flow_slack | ≥ 0 ps | 20.73 | | | 20.73 | `flow`, worst of setup and hold at the slow and fast corners, 5% derate |
+| loop_peaking (own row) | ≤ 2 dB | 0.90 | 0.98 | 1.32 | new | `peaking`, the model's `.ac` on fits of only what it takes, which the `prop_legs` fault reruns |
 
-The transistor loop's overshoot on the 200 ps step was 18.1 ps at tt, 10.2 ps at ss and 51.7 ps at ff. At ff it
-settles in 36 cycles, inside the 40-cycle row but over the 34-cycle design aim (see "How the loop is held across
-corners"). The architecture's block budgets that are missed, while the rows they protect are met, are listed in
-`signoff/pending`: the `vbp` ripple at tt and ff, the jitter's total (1.7 ps) and the shares of the ring, of the
-pumps and bias and of the reference, and the cold-lock total at ss. Each has its attempts so far in
-`doc/attempts.rst`. Two of them, a steered proportional pump and a 3 pF `vbp` capacitor, meet the ripple budget at
-every corner and the settling aim at ff in development runs, but have not yet been through the model, the loop
-bench at tt and ss and a sign-off run, so the design above is without them.
+The transistor loop's overshoot on the 200 ps step was 8.8 ps at tt, 1.8 ps at ss and 36.1 ps at ff (18.1, 10.2 and
+51.7 ps before). At ff it now settles in 30 cycles, inside the 34-cycle design aim, since the pump's matched sinks
+changed its proportional kick (see "How the loop is held across corners"). The architecture's block budgets that are
+missed, while the rows they protect are met, are listed in `signoff/pending`: the `vbp` ripple at ff, the jitter's
+total (1.7 ps) and the shares of the ring, of the pumps and bias and of the reference, the cold-lock total at ss and
+ff, the static phase offset under mismatch and the standby power. Each has its attempts so far in `doc/attempts.rst`.
 
-Minutes of each bench at each corner in the sign-off run of a clean clone of 000798d (`.ci/run`), each bench one
-single-threaded ngspice process at a time, with up to eight benches sharing 8 cores and nothing else running. The
-command benches print `cpu_minutes`, and the deck benches, the logic bench and the ripple runs that stopped are
-timed by the wall clock from their run folders. The flow uses two threads. `relock` runs at 125 °C at every corner.
+C1, the bias generator's `vbp` capacitor and the pump's `vctrl_copy` capacitor return to VDD, as every capacitor on a
+PMOS bias does, so that VDD - `vctrl` and VDD - `vbp` hold through supply noise as in Maneatis's loop. Those on NMOS
+biases (`vbn`, the sink gates, the servo) return to ground. An empty C1 therefore holds `vctrl` at VDD at power-up,
+and the preset tap pulls it down to within 2 mV of the window's centre 114, 174 and 69 ns after a 10 ns supply ramp
+at tt, ss and ff (`bench/preset_tap.sp`, schematic development runs), ahead of the first band count 185 ns after
+power-up. With an ideal supply the change moves no figure (every row of the loop, model and relock benches gave the
+same figure on it in development runs before the pump's rework). Its effect is on the supply ripple, below.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| `ring` | 4.8 | 5.2 | 5.1 |
-| `pump` | 3.8 | 3.8 | 4.6 |
-| `model` | 13.1 | 12.3 | 15.9 |
-| `relock` (125 °C) | 8.8 | 7.8 | 10.3 |
-| `loop` | 19.9 | 17.8 | 20.5 |
-| `mismatch` | 7.3 | 6.5 | 8.3 |
-| `ripple` | 24.8 | 23.0 (stopped) | 25.9 (stopped) |
-| `logic` (no corners) | 12.7 | | |
-| `flow` (no corners) | 8.6 (5.7 wall) | | |
+## CI time
 
-In that clean clone with an empty HOME, `.ci/run` took 74 minutes of wall time on 8 cores, against the 45 minutes
-that CI must keep inside and the 30 it aims at. The rows took 45.9 minutes, and the ripple bench at its slowest
-corner (25.9 minutes) and the loop bench (20.5) are the longest items. The four planted faults ran after the rows and
-took 27.6 minutes, each rerunning its row's bench at every corner. `band_slice` stops the ring in band 7, so
-`band_overlap` has no value, `search_compare` fails 30 logic cases, and `prop_legs` raises the model's peaking to
-2.96, 3.00 and 3.88 dB at tt, ss and ff, so all three are caught. `flow_fast_corner` is not caught, since the flow's
-slack stays at +10.24 ps with the fast corner left out of repair (`signoff/pending`). The run ended with
-`SIGNOFF OPEN` and exit 0.
+Minutes of each bench at each corner in the sign-off run of a clean clone of 27af9bc (`.ci/run`), each bench one
+single-threaded ngspice process at a time, with up to eight runs sharing 8 cores. Two development runs of the ripple
+bench shared the machine for the first 40 minutes of that run. The command benches print `cpu_minutes`, and the deck
+benches and the logic bench are timed by the wall clock from their run folders. The flow uses two threads. `relock`
+runs at 125 °C at every corner.
+
+| Bench | tt | ss | ff | Longest parts (tt) |
+|---|---|---|---|---|
+| `ripple` | 42.5 | 38.0 | 42.6 | run at 0.78 ps over the settling and one ripple period 36.2, supply sensitivity 2.5, start 2.5, band search 1.3 |
+| `loop` | 25.3 | 22.8 | 25.6 | step run 17.6, model fit 5.4 (kicks 3.3), band search 1.4, alignment 0.7, model step 0.1 |
+| `model` | 15.6 | 14.6 | 18.2 | fit 8.4 (ring bands 3.9, kicks 3.5), jitter 6.3 (charge kicks 4.8), restart 0.4, cold lock 0.4 |
+| `relock` (125 °C) | 9.0 | 7.5 | 11.9 | fit 6.5 (ring bands 0 to 3 2.7, kicks 2.8), standby and restart 0.5, two relocks 1.8 |
+| `mismatch` | 10.1 | 8.9 | 11.0 | 20 seeds |
+| `peaking` | 5.6 | 4.9 | 6.7 | fit of what `.ac` takes (kicks 2.4 to 3.3) |
+| `ring` (wall) | 7.3 | 7.9 | 7.7 | |
+| `pump` (wall) | 6.3 | 6.5 | 7.4 | |
+| `logic` (wall, no corners) | 13.6 | | | 32 cases and the reset test |
+| `flow` (no corners) | 9.4 (7.8 wall) | | | |
+
+In that clean clone with an empty HOME, `.ci/run` took 93 minutes of wall time on 8 cores and ended with
+`SIGNOFF FAIL`, against the 45 minutes that CI must keep inside. The rows took 75 minutes and the five planted faults
+17 minutes. Two things failed, and both were mended after the run. The pending row of `reference_spur_mismatch` still
+stood though the row was met, and the `prop_legs` patch no longer applied to the pump's reworked proportional sink
+(`doc/failures.rst`). The mended patch raises the peaking bench's figure to 2.79 dB at tt and 3.64 dB at ff
+(development runs on a patched copy), so `loop_peaking` catches it. No whole `.ci/run` has been made on the mended
+commit. Of the other faults, `band_slice` stops the ring in band 7 so that `band_overlap` has no value,
+`search_compare` fails 30 logic cases, and `fb_carry` (the `fb` counter's low-half carry left unregistered) leaves the
+flow's slack at -11.60 ps, so all three are caught. `flow_fast_corner` is not caught (+10.24 ps,
+`signoff/pending`).
+
+The ripple bench keeps CI over 45 minutes. A jitter reading needs 200 time steps a 6.4 GHz cycle, so its window of
+one 100 ns ripple period at 0.78 ps costs about 33 to 36 CPU minutes of the whole transistor PLL at every corner. signoff
+starts the benches in the order of the rows that read them, 8 at a time, so the ripple bench, whose stretch row comes
+late in the locked limits, started 23 to 31 minutes into the run and ended the rows' group at 75 minutes. Its
+three corners alone take about 123 of the rows' 390 CPU minutes. With five planted faults each fault reruns its
+corners one after the other, which the short `peaking` bench (5 to 7 minutes a corner) keeps near 17 minutes. Two
+development runs of the ripple bench also shared the machine for the first 40 minutes of this run.
 
 ## How the loop is held across corners
 
@@ -121,7 +142,10 @@ two units gave 52 ps of overshoot and 36 cycles to settle, and three units 61 ps
 read 2.01 dB of peaking with three units and 1.48 dB with two. The table therefore gives ff's band at N = 16 two
 units. The model's step (`baize.model.step` on the ff fits of the model bench, with the code set by hand; a
 development run outside the benches), which follows the transistor loop within 3% there, settles in 52 cycles with
-one unit and 26 with four.
+one unit and 26 with four. Those runs predate the pump's matched sinks. With the sinks and the proportional sink as
+two gates in series (see "Mismatch and supply ripple"), the same code at ff overshoots 36.1 ps and settles in 30
+cycles, and the model reads 1.32 dB of peaking there (sign-off run of a clean clone of 27af9bc). The table was not
+generated again on the new fits, so the codes are those chosen on the old ones.
 
 ## The loop bench
 
@@ -168,7 +192,14 @@ the step run alone, with other runs sharing the machine.
 loop of `model/` to them: a Verilog-A ring and divider compiled by OpenVAF (`model/va/vco.va`), behavioural PFD,
 pumps, bias and lock window, and a linear phase-domain loop for `.ac`. It prints each N's band, code, zeta, fn,
 bandwidth and peaking, the cold lock with `pll_ctrl` through XSPICE `d_cosim` and Verilator from reset at N = 16 with
-C1 empty, the jitter estimate and the area. `model/README.md` gives the equations.
+C1 empty (`vctrl` at VDD), the jitter estimate and the area. `model/README.md` gives the equations.
+
+The `peaking` bench (`python3 -m baize.peaking`) fits only what the model's `.ac` takes: every band's ring with its
+held parts alone, the proportional kicks, the pump, the bias, the dividers and the PFD, and no cold lock or jitter
+estimate. It prints the same bandwidth and peaking figures as the model bench (equal figure for figure at tt and ff
+in development runs, and in the sign-off run of 27af9bc at every corner), in about a third of the time. The
+project's own row `loop_peaking` in `signoff/pll.toml` holds its peaking to the specification's 2 dB, and the
+planted fault `prop_legs` reruns it in place of the whole model bench.
 
 The jitter is an estimate, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from
 36 charge kicks of 0.25 and 0.5 fC in one transistor transient, its device noise from `.noise` at 16 frozen bias
@@ -206,7 +237,8 @@ dividers together on a reference edge (`rtl/README.md` gives every case). C1 and
 times, as review R4 asks, and the pump's isolation switch has its pump side driven to `vctrl`.
 
 The `relock` bench (`python3 -m baize.relock`), which sign-off runs at 125 °C at every corner, measures what standby
-costs. It fits the blocks as the model bench does. A 5 us transistor run of the pump, C1, the bias, the
+costs. It fits the blocks as the model bench does, but the ring only down to the first band that its band search
+refuses, so the model's ring stops in the slower bands and the search refuses them as it would on transistors. A 5 us transistor run of the pump, C1, the bias, the
 preset tap, the PFD and the lock window (`bench/standby.sp`) gives the droop of `vctrl` and the leakage of each path
 on it, and a restart run of the ring, the output buffer and the dividers gives the stopped ring's supply current and
 its restart. The model bench keeps the restart run alone, since the cold lock starts the ring too. At 125 °C the leakage is 0.16 to 0.34 nA against the architecture's 17 nA, and the droop over 5 us
@@ -231,17 +263,51 @@ The kit has no mismatch models, so the `mismatch` bench (`python3 -m baize.misma
 threshold offset of 12 mV at one fin over the square root of its fins, drawn from a normal law keyed by the seed and
 the device's name, with seed 0 the nominal and seeds 1 to 20 drawn. For each seed it reads the output buffer's duty
 cycle with its real load, and the static phase offset of the PFD, pump and bias in lock from the charge into a held
-`vctrl` with aligned clocks and with `fb` 20 ps late. The duty cycle misses the 48 to 52% stretch rows, and the offset
-misses the pump's 2 ps budget by a wide margin, although no seed raised `early` (`signoff/pending`,
-`doc/failures.rst`).
+`vctrl` with `fb` at 0, +30 and -30 ps from the reference, taking the zero on its own side, since the charge bends at
+zero skew. The same runs give each seed's 400 MHz currents into `vbp` and `vctrl` at its own offset, as a locked loop
+holds it. The ripple they make (the `vbp` current through that node's impedance, which one held run of the worst seed
+measures, and the `vctrl` current through C1) and the ring's gains give each seed's spur, as `bench/pump.sp` takes
+it, and the worst over the seeds is `spur_max_dbc`. The held run fails the bench if its charge is more than 1 ps from
+lock or its current more than 1 dB from the estimate. The bench also prints the least margin from any seed's offset
+to the lock window's threshold.
 
-The `ripple` bench (`python3 -m baize.ripple`) runs the whole transistor PLL at 6.4 GHz from the loop bench's preset,
-lets it settle, and adds 20 mV peak to peak of 10 MHz to the supply of every block. It gives the peak-to-peak spread
-of the output's periods over one ripple period, and the same figure from the run without ripple, which is the
-simulation's own floor. It is deterministic period jitter, not random jitter. At tt the ripple gives 16.2 ps peak to peak against the 1 ps stretch row, and 0.34 ps without it (sign-off run of a
-clean clone of a63763f). At ss
-the phase error still moved 15.7 ps from one ripple period to the next, and at ff it moved 1.09 ps in one reference
-cycle before the ripple, and the bench refuses such windows.
+| Mismatch bench, 20 seeds | tt | ss | ff |
+|---|---|---|---|
+| worst spur (dBc) | -44.6 | -51.3 | -41.7 |
+| offset, mean and sigma (ps) | -0.30, 4.86 | -2.21, 6.55 | 0.95, 3.45 |
+| offset, least and greatest (ps) | -10.5, +12.0 | -16.1, +13.4 | -4.9, +6.0 |
+| least margin to the lock window (ps) | 28.5 | 18.9 | 30.1 |
+| duty cycle (%) | 46.3 to 54.3 | 45.7 to 54.5 | 46.6 to 54.1 |
+
+The figures are those of the sign-off run of a clean clone of 27af9bc. The offset's sigma was 11.3, 15.7 and 7.6 ps
+before, mostly from the replica's one-unit sink and the integral sinks, and its nominal 4.1 to 4.8 ps came from the
+lock window loading `up` and `dn` but not `up_b` and `dn_b`. The sinks, the `vnb` diode and the proportional sink are
+now two gates in series at twice the fins, the replica is four units built like a code slice, and `spice/pll.sp` gives
+`up_b` and `dn_b` the lock window's input gates turned over (`lockwin_load`), which draw no static current. The
+nominal offset is now -0.30, -0.98 and -0.54 ps, inside the pump's 2 ps budget, while the sigma still misses it
+(`signoff/pending`). The duty cycle misses its 48 to 52% stretch rows.
+
+The `ripple` bench (`python3 -m baize.ripple`) runs the whole transistor PLL at N = 16 with 20 mV peak to peak of 10
+MHz on the supply of every block from time zero, with steps of at most 0.78 ps (200 a 6.4 GHz cycle). It starts the
+loop where the ring, in the whole PLL with its PFD held, gives 6.4 GHz, since the band search's `vctrl` lies 0.4 to
+1.0 mV from the whole PLL's lock value and the loop's slow pole would take about 30 reference cycles to take that up.
+Once the phase error and each reference cycle's mean period repeat over one ripple period (within 5 ps and 0.1 ps,
+with no slip), it reads the peak-to-peak spread of the output's periods over the last ripple period. A loop that has
+not settled runs 2 more reference cycles at a time, up to 30, through `ngspice -p` with `stop` and `resume`, and only
+then fails. It is deterministic period jitter, not random jitter. It also prints the oscillator's static supply
+sensitivity at 6.4 GHz, with VDD - `vctrl` held as C1 on VDD holds it.
+
+| Ripple bench | tt | ss | ff |
+|---|---|---|---|
+| period jitter, peak to peak (ps) | 0.285 | 0.438 | 0.532 |
+| supply sensitivity (%/%) | -0.0126 | -0.0522 | +0.0339 |
+| settling cycles used | 20 | 18 | 22 |
+
+With C1 and the `vbp` capacitor on ground the same supply ripple gave 16.2 ps at tt (sign-off run of a63763f), since
+the supply appeared across the PMOS loads' gates as if `vctrl` had moved. In development runs before the pump's
+matched sinks the bench gave 0.463 ps at ss with the ripple and 0.304 ps without it, so the ripple added about 0.16 ps
+there, and 0.295 ps at tt with 2 ps steps against 0.331 ps at 0.78 ps, so the coarse step reads 11% low. The
+figures in the table come from the sign-off run of a clean clone of 27af9bc.
 
 ## Plots
 
@@ -283,7 +349,9 @@ make rtl                 # pump table, lint and synthesis check of pll_ctrl
 make loop CORNER=ss      # the loop bench at one corner
 make model CORNER=ff     # the model bench, with the model's own step
 make ring pump           # those sign-off benches at one corner
-signoff sim signoff/pll.toml relock --corner ff   # the relock bench at 125 °C at one corner
+signoff sim signoff/pll.toml relock --corner ff --at temp=125   # the relock bench at 125 °C at one corner
+signoff sim signoff/pll.toml peaking --corner tt  # the model's .ac alone
+signoff sim signoff/pll.toml ripple --corner ss   # the supply-ripple bench at one corner
 make table               # the pump table from build/model/{tt,ss,ff}/fits.json
 make flow                # the logic's OpenROAD flow and its timing at both corners
 make wireloads           # doc/wire_loads.rst (about 7 CPU hours)
@@ -304,7 +372,7 @@ make plots RUNS=DIR      # doc/plots/*.png from a sign-off run folder
 | `spice/` | one block a file: `pfd_dff`, `pfd`, `lockwin`, `pump`, `c1`, `bias`, `preset_tap`, `delay_cell`, `band_bank`, `ring`, `outbuf`, `div2`, `divm` and the top `pll` |
 | `rtl/` | `pll_ctrl` and its modules, and the generated pump table |
 | `bench/` | the sign-off decks `ring.sp` and `pump.sp`, each block's development benches, and the logic's reset test and `d_cosim` wrapper in `bench/logic/` |
-| `baize/` | the corner runner, waveform reader and measurements, and the loop, model, relock, noise, standby, logic, table, flow, mismatch, ripple, wake, plot, wire-load, crossing and drift commands |
+| `baize/` | the corner runner, waveform reader and measurements, and the loop, model, peaking, relock, noise, standby, logic, table, flow, mismatch, ripple, wake, plot, wire-load, crossing and drift commands, and the CPU timer that every bench prints its parts with |
 | `model/` | the behavioural loop, its Verilog-A oscillator, the phase-domain loop and the pump table |
 | `signoff/` | `pll.toml`, the locked `pll.limits.toml` and the pending list |
 | `flow/` | the logic's OpenROAD flow: configuration, constraints, the run script and the timing script |

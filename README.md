@@ -103,19 +103,26 @@ In that clean clone with an empty HOME, `.ci/run` took 93 minutes of wall time o
 17 minutes. Two things failed, and both were mended after the run. The pending row of `reference_spur_mismatch` still
 stood though the row was met, and the `prop_legs` patch no longer applied to the pump's reworked proportional sink
 (`doc/failures.rst`). The mended patch raises the peaking bench's figure to 2.79 dB at tt and 3.64 dB at ff
-(development runs on a patched copy), so `loop_peaking` catches it. No whole `.ci/run` has been made on the mended
-commit. Of the other faults, `band_slice` stops the ring in band 7 so that `band_overlap` has no value,
+(development runs on a patched copy), so `loop_peaking` catches it. The CI run that landed commit 7140b3e, with
+both mended, passed (exit 0) in 5140 s, 86 minutes; its bench minutes were not kept here. Of the other faults, `band_slice` stops the ring in band 7 so that `band_overlap` has no value,
 `search_compare` fails 30 logic cases, and `fb_carry` (the `fb` counter's low-half carry left unregistered) leaves the
 flow's slack at -11.60 ps, so all three are caught. `flow_fast_corner` is not caught (+10.24 ps,
 `signoff/pending`).
 
-The ripple bench keeps CI over 45 minutes. A jitter reading needs 200 time steps a 6.4 GHz cycle, so its window of
+The ripple bench keeps CI over 45 minutes (93 minutes in the clean clone above, 86 in the landing run of 7140b3e). A jitter reading needs 200 time steps a 6.4 GHz cycle, so its window of
 one 100 ns ripple period at 0.78 ps costs about 33 to 36 CPU minutes of the whole transistor PLL at every corner. signoff
 starts the benches in the order of the rows that read them, 8 at a time, so the ripple bench, whose stretch row comes
 late in the locked limits, started 23 to 31 minutes into the run and ended the rows' group at 75 minutes. Its
 three corners alone take about 123 of the rows' 390 CPU minutes. With five planted faults each fault reruns its
 corners one after the other, which the short `peaking` bench (5 to 7 minutes a corner) keeps near 17 minutes. Two
 development runs of the ripple bench also shared the machine for the first 40 minutes of this run.
+
+Two ways to shorten the ripple bench were weighed and not taken. A coarser step before the window saves little:
+the settling check compares the window's last cycles with those one ripple period earlier, and each extension moves
+the window later, so all but the first 16 ns of the run lie inside some candidate window and need the fine step;
+judging the settling at a coarse step first would add a ripple period at 2 ps (about 12 CPU minutes) to save the same.
+A looser settling check (the phase error's change over one ripple period, 4 ps) would pass at 6 cycles instead of 18
+to 22 and save about 8 CPU minutes a corner, but the check is what refuses a loop still pulling in, and it stays.
 
 ## How the loop is held across corners
 

@@ -15,7 +15,7 @@ ring pump:
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 loop: install
-	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.loop
+	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.loopbench
 
 model: install
 	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.model --step

@@ -1,4 +1,4 @@
-"""The sign-off corners, read from the locked limits file."""
+"""The sign-off corners, read from the locked limits file, and the loop's operating point."""
 
 import dataclasses
 import pathlib
@@ -22,6 +22,12 @@ class Corner:
 
 
 KIT = "asap7"
+
+# the loop's operating point
+F_REF = 400e6
+T_REF = 1 / F_REF
+N = 16
+F_TARGET = N * F_REF
 PARAMETERS = ("rscale", "cscale", "cwire")
 
 

@@ -14,7 +14,7 @@ import subprocess
 import sys
 import tomllib
 
-from . import table
+from . import fits, table, vco
 from .corners import ROOT
 
 RTL = ROOT / "rtl"
@@ -656,8 +656,6 @@ def band_parameters(bands, shapes=()):
 
 def fitted_loop(record, library, path=MODEL):
     """pll_model with the parameters of a recorded model fit."""
-    from . import fits  # the model's fits pull in the transistor benches, which the clock cases never need
-
     try:
         result = fits.Fits.from_json(json.loads(pathlib.Path(record).read_text())["fits"])
     except (OSError, json.JSONDecodeError, KeyError, TypeError, fits.FitError) as error:
@@ -981,11 +979,9 @@ def reset_test(folder):
 
 def bench(folder):
     """The sign-off logic bench: the reset test, then every case around the recorded model fit."""
-    from . import model
-
     folder = pathlib.Path(folder)
     print(f"unknown_outputs = {reset_test(folder / 'reset')}")
-    library = model.build_vco(folder / "vco")
+    library = vco.build(folder / "vco")
     paths = sorted(CASES.glob("*.toml"))
     if not paths:
         raise LogicError(f"no cases in {CASES}")
@@ -995,8 +991,6 @@ def bench(folder):
 
 def record_fit(fits_json, out=RECORD):
     """Copy a model bench's fits.json as the loop that the logic cases close around."""
-    from . import fits
-
     table = json.loads(pathlib.Path(fits_json).read_text())
     result = fits.Fits.from_json(table)
     about = (f"Written by python3 -m baize.logic record from a model bench's fits.json ({result.corner}, schematic "
@@ -1038,8 +1032,7 @@ def main(argv=None):
             if args.placeholder:
                 loop = PLACEHOLDER_LOOP
             else:
-                from . import model
-                loop = fitted_loop(RECORD, model.build_vco(pathlib.Path(args.out) / "vco"))
+                loop = fitted_loop(RECORD, vco.build(pathlib.Path(args.out) / "vco"))
             return 1 if run_cases(paths, args.out, loop) else 0
     except (LogicError, CaseError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,21 +1,15 @@
 """Closed-loop phase step of the PLL at N = 16 at one corner, on the whole transistor loop."""
 
-import argparse
 import dataclasses
 import math
 import os
 import pathlib
 import re
-import sys
 
 import numpy as np
 
 from . import corners, cpu, measure, spice, table, wave
-
-F_REF = 400e6
-T_REF = 1 / F_REF
-N = 16
-F_TARGET = N * F_REF
+from .corners import F_REF, F_TARGET, N, T_REF
 CYCLES = 60
 STEP = 200e-12
 STEP_TOLERANCE = 5e-12
@@ -414,42 +408,3 @@ def transistor_loop(where, start, max_step=MAX_STEP):
     print(f"vctrl_final_v = {data['v(xpll.vctrl)'][-1]:.5f}")
     print(f"settle_cycles = {measure.settle_cycles(errors, BOUND)}")
     return errors
-
-
-def model_agreement(where, start, transistor):
-    """The model, fitted at this corner to its own transistor block runs, on the same step from the same preset."""
-    from . import fits, model  # they import this module
-
-    with cpu.part("model_fit"):
-        result = fits.fit(where, bands=[start.band])
-    with cpu.part("model_step"):
-        errors = model.step(where, result, start)
-    report(errors, "model")
-    difference = np.abs(np.asarray(errors) - np.asarray(transistor))
-    worst = int(np.argmax(difference))
-    print(f"model_error_worst_cycle = {worst}")
-    print(f"model_error_pct = {100 * difference[worst] / STEP:.3f}")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m baize.loop")
-    parser.add_argument("--max-step", type=spice.number, default=MAX_STEP,
-                        help="largest time step of the phase-step run (default 2p)")
-    parser.add_argument("--code", type=int, choices=range(8), help="a pump code in place of the table's (by hand only)")
-    args = parser.parse_args(argv)
-    where = setup()
-    with cpu.part("search"):
-        start = preset(where, args.code)
-    errors = transistor_loop(where, start, args.max_step)
-    model_agreement(where, start, errors)
-    print(f"cpu_minutes = {cpu.minutes():.2f}")
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (LoopError, spice.SimulationError, measure.MeasureError, wave.WaveError, corners.CornerError,
-            RuntimeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -6,12 +6,11 @@ import json
 import math
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-from . import corners, cpu, fits, loop, measure, spice, standby, table, wave
+from . import corners, cpu, fits, logic, loop, measure, noise, spice, standby, table, vco, wave
 
 MODEL = corners.ROOT / "model"
 TABLE = MODEL / "pump_table.toml"
@@ -38,18 +37,10 @@ class ModelError(RuntimeError):
 # oscillator build
 
 def build_vco(folder):
-    """Compile model/va/vco.va into the run folder and return the library."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    library = folder / "vco.osdi"
     try:
-        done = subprocess.run(["openvaf", str(MODEL / "va" / "vco.va"), "-o", str(library)], capture_output=True, text=True,
-                              timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise ModelError(f"openvaf did not run: {error}") from None
-    if done.returncode != 0 or not library.is_file():
-        raise ModelError(f"openvaf failed on vco.va: {(done.stdout + done.stderr).strip()[-400:]}")
-    return library
+        return vco.build(folder)
+    except vco.VcoError as error:
+        raise ModelError(str(error)) from None
 
 
 def parameter_lines(values):
@@ -171,8 +162,6 @@ def phase_deck(values):
 
 def transfers(folder, values):
     """The closed loop's transfers from the reference and from currents into vctrl and vbp, for the noise budget."""
-    from . import noise
-
     lines = ["* baize-clock phase-domain loop transfers", *parameter_lines(values.parameters()),
              f'.include "{MODEL / "phase_loop.sp"}"', "Vref theta_ref 0 dc 0 ac 1", "Ivctrl 0 vctrl dc 0 ac 0",
              "Ivbp 0 vbp dc 0 ac 0", "xloop theta_ref theta_fb vctrl vbp theta_out phase_loop", "", ".control",
@@ -390,8 +379,6 @@ def cold_lock(where, result, library, cosim=None):
     C1 starts empty, which puts vctrl at VDD since C1 returns to it, so the preset tap has to pull it down to the
     window before the band search counts.
     """
-    from . import logic
-
     cosim = cosim or logic.build(where.folder / "logic")
     case = logic.Case("cold_lock", "the fitted model at this corner", loop.N, COLD_STOP_NS, COLD_RELEASE_NS,
                       COLD_MAX_STEP_PS, fitted_bands(result), (), 40.0, (), ())
@@ -407,8 +394,6 @@ def cold_lock(where, result, library, cosim=None):
 
 def jitter(where, result, values, report=print):
     """The integrated jitter estimate at N = 16 from the ring's ISF, device .noise and the model's transfers."""
-    from . import noise
-
     clock = noise.Clock()
     with cpu.part("jitter_ring", report):
         ring = noise.ring_noise(where, clock, band=values.band, vctrl=values.vctrl)
@@ -481,8 +466,6 @@ def main(argv=None):
     print(f"fins = {fins}")
     print(f"capacitance_pf = {farad * 1e12:.2f}")
     print(f"area_um2 = {total:.1f}")
-
-    from . import logic
 
     with cpu.part("builds"):
         library = build_vco(where.folder)

@@ -1,12 +1,9 @@
 """Standby on transistors: the leakage on vctrl, the parked loop's supply current and the ring's restart."""
 
-import argparse
 import dataclasses
-import json
 import math
 import pathlib
 import re
-import sys
 
 import numpy as np
 
@@ -260,48 +257,3 @@ def report(result, out=print):
     out(f"restart_model_ghz = {result.frequency(restart.band, restart.vctrl) / 1e9:.4f}")
     out(f"restart_residual_pct = {restart.residual * 100:.4f}")
     out(f"restart_bias_supply_ua = {restart.bias_supply * 1e6:.2f}")
-
-
-# by hand
-
-def setup(name, temp=None):
-    """Our own header and cells for a corner, at its own temperature or another."""
-    corner = corners.get(name)
-    if temp is not None:
-        corner = dataclasses.replace(corner, temp=float(temp))
-    folder = corners.ROOT / "build" / "standby" / f"{corner.name}_{corner.temp:g}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(spice.header(corner))
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((corners.ROOT / "spice" / f"{cell}.sp").read_text() for cell in loop.CELLS)
-                       + spice.kit_cells(loop.KIT))
-    return loop.Setup(folder, corner, header, netlist)
-
-
-def main(argv=None):
-    from . import model  # it imports this module
-
-    parser = argparse.ArgumentParser(prog="python3 -m baize.standby")
-    parser.add_argument("fits", type=pathlib.Path, help="fits.json of a model bench run at the same corner")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float, help="a temperature in place of the corner's own")
-    args = parser.parse_args(argv)
-    where = setup(args.corner, args.temp)
-    try:
-        result = fits.Fits.from_json(json.loads(args.fits.read_text()))
-    except (OSError, json.JSONDecodeError) as error:
-        raise StandbyError(f"{args.fits}: {error}") from None
-    result = dataclasses.replace(result, cscale=fits.corner_parameter(where, "cscale"), vdd=where.corner.vdd)
-    values = model.loop_values(result, model.load_table(), loop.N)
-    report(run(where, result, values.band, values.vctrl, values.code))
-    print(f"cpu_minutes = {model.cpu_minutes():.2f}")
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)

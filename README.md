@@ -156,7 +156,7 @@ generated again on the new fits, so the codes are those chosen on the old ones.
 
 ## The loop bench
 
-`python3 -m baize.loop` (bench `loop`) runs the whole transistor loop at every corner, as the specification asks of
+`python3 -m baize.loopbench` (bench `loop`) runs the whole transistor loop at every corner, as the specification asks of
 a run that fits in 30 minutes a corner:
 
 1. The preset tap's own operating point gives the preset `vctrl` (`preset_tap_v`). Each band is run on the

@@ -1,7 +1,8 @@
-"""CPU time of a bench and of its parts, its own and that of the simulators and builds it waited for."""
+"""CPU time of a bench and of its parts, its own and that of the simulators and builds it waited for, and its exit."""
 
 import contextlib
 import resource
+import sys
 
 
 def seconds():
@@ -20,3 +21,13 @@ def part(name, report=print):
     start = seconds()
     yield
     report(f"cpu_minutes_{name} = {(seconds() - start) / 60:.2f}")
+
+
+def command(main, errors=(RuntimeError, ValueError)):
+    """Run a bench's main and exit with its code. One of errors is printed on one line and exits 1."""
+    try:
+        code = main()
+    except errors as error:
+        print(f"error: {error}", file=sys.stderr)
+        code = 1
+    sys.exit(code)

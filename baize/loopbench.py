@@ -1,7 +1,6 @@
 """The loop bench: the whole transistor loop's phase step at N = 16, and the fitted model's step beside it."""
 
 import argparse
-import sys
 
 import numpy as np
 
@@ -37,9 +36,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (loop.LoopError, spice.SimulationError, measure.MeasureError, wave.WaveError, corners.CornerError,
-            RuntimeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    cpu.command(main, (loop.LoopError, spice.SimulationError, measure.MeasureError, wave.WaveError, corners.CornerError,
+                       RuntimeError))

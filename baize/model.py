@@ -6,7 +6,6 @@ import json
 import math
 import pathlib
 import re
-import sys
 
 import numpy as np
 
@@ -497,8 +496,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    cpu.command(main)

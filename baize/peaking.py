@@ -1,6 +1,5 @@
 """The model bench's closed-loop bandwidth and peaking over N = 8 to 16, on fits of only what the .ac takes."""
 
-import sys
 
 from . import cpu, fits, loop, model
 
@@ -17,8 +16,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    cpu.command(main)

@@ -2,7 +2,6 @@
 
 import dataclasses
 import math
-import sys
 
 from . import cpu, fits, logic, loop, measure, model, spice, standby
 
@@ -159,8 +158,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    cpu.command(main)

@@ -49,3 +49,27 @@ def test_the_total_grows_with_both():
     burn(BURN)
     assert cpu.seconds() - before >= BURN
     assert cpu.minutes() == pytest.approx(cpu.seconds() / 60, abs=0.01)
+
+
+def test_command_exits_with_main_code():
+    with pytest.raises(SystemExit) as done:
+        cpu.command(lambda: 0)
+    assert done.value.code == 0
+
+
+def test_command_prints_a_listed_error_and_exits_one(capsys):
+    def main():
+        raise ValueError("no band")
+
+    with pytest.raises(SystemExit) as done:
+        cpu.command(main)
+    assert done.value.code == 1
+    assert capsys.readouterr().err == "error: no band\n"
+
+
+def test_command_lets_an_unlisted_error_through():
+    def main():
+        raise KeyError("vbp")
+
+    with pytest.raises(KeyError):
+        cpu.command(main, (ValueError,))

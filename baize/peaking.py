@@ -1,6 +1,5 @@
 """The model bench's closed-loop bandwidth and peaking over N = 8 to 16, on fits of only what the .ac takes."""
 
-
 from . import cpu, fits, loop, model
 
 

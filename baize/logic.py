@@ -315,6 +315,7 @@ class Segment:
     from_ns: float
     offset_ps: float = 0.0
     period_ps: float = T_REF_PS
+    stopped: bool = False
 
 
 @dataclasses.dataclass(frozen=True)
@@ -389,19 +390,23 @@ def _register(where, value):
 
 
 def _bands(where, entry):
+    """A band table in any order, so adjacent bands may cross. A band with every field 0 is one in which the ring
+    never starts."""
     _only(where, entry, BAND_FIELDS)
     bands = {}
     for field in BAND_FIELDS:
         row = entry.get(field)
         if not isinstance(row, list) or len(row) != 8:
             raise CaseError(f"{where}.{field} needs eight values, band 0 first")
-        bands[field] = [_number(f"{where}.{field}", value, 1e-3, 1e3) for value in row]
-    f0 = bands["f0_ghz"]
-    if any(slower >= faster for faster, slower in zip(f0, f0[1:])):
-        raise CaseError(f"{where}.f0_ghz must fall from band 0 to band 7")
+        bands[field] = [_number(f"{where}.{field}", value, 0, 1e3) for value in row]
     for band in range(8):
-        if not bands["fmin_ghz"][band] < f0[band] < bands["fmax_ghz"][band]:
+        values = [bands[field][band] for field in BAND_FIELDS]
+        if not any(values):
+            continue
+        if not bands["fmin_ghz"][band] < bands["f0_ghz"][band] < bands["fmax_ghz"][band]:
             raise CaseError(f"{where}: band {band} does not hold f0 inside fmin..fmax")
+        if not bands["gain_ghz_per_v"][band]:
+            raise CaseError(f"{where}: band {band} runs with no gain (a stopped band has every field 0)")
     return bands
 
 
@@ -472,6 +477,21 @@ def _standby(where, entries, stop_ns):
     return tuple(events)
 
 
+def _segment(where, entry, stop_ns):
+    """One stretch of the fb clock: running at an offset and period, or stopped (no edges at all)."""
+    _only(where, entry, ("from_ns", "offset_ps", "period_ps", "stopped"))
+    start = _number(f"{where}.from_ns", entry.get("from_ns"), 0, stop_ns)
+    stopped = entry.get("stopped", False)
+    if not isinstance(stopped, bool):
+        raise CaseError(f"{where}.stopped must be true or false")
+    if stopped:
+        if {"offset_ps", "period_ps"} & set(entry):
+            raise CaseError(f"{where}: a stopped fb has no offset_ps or period_ps")
+        return Segment(start, stopped=True)
+    return Segment(start, _number(f"{where}.offset_ps", entry.get("offset_ps", 0.0), -1000, 1000),
+                   _number(f"{where}.period_ps", entry.get("period_ps", T_REF_PS), 500, 20000))
+
+
 def _slip_check(where, entry, stop_ns):
     _only(where, entry, ("from_ns", "to_ns", "slips", "locks"))
     start = _number(f"{where}.from_ns", entry.get("from_ns"), 0, stop_ns)
@@ -511,13 +531,7 @@ def load_case(path):
             if not isinstance(fb.get("segments"), list) or not fb["segments"]:
                 raise CaseError(f"{where}.fb needs segments in clock mode")
             early_window_ps = _number(f"{where}.fb.early_window_ps", fb.get("early_window_ps"), 1, 1000)
-            found = []
-            for index, entry in enumerate(fb["segments"]):
-                label = f"{where}.fb.segments[{index}]"
-                _only(label, entry, ("from_ns", "offset_ps", "period_ps"))
-                found.append(Segment(_number(f"{label}.from_ns", entry.get("from_ns"), 0, stop_ns),
-                                     _number(f"{label}.offset_ps", entry.get("offset_ps", 0.0), -1000, 1000),
-                                     _number(f"{label}.period_ps", entry.get("period_ps", T_REF_PS), 500, 20000)))
+            found = [_segment(f"{where}.fb.segments[{index}]", entry, stop_ns) for index, entry in enumerate(fb["segments"])]
             if found[0].from_ns != 0 or any(b.from_ns <= a.from_ns for a, b in zip(found, found[1:])):
                 raise CaseError(f"{where}.fb.segments must start at 0 and rise in time")
             segments = tuple(found)
@@ -568,6 +582,8 @@ def _edges(segments, stop_ps):
     edges = []
     bounds = [segment.from_ns * 1000 for segment in segments[1:]] + [stop_ps]
     for segment, end in zip(segments, bounds):
+        if segment.stopped:
+            continue
         start = math.ceil(max(segment.from_ns * 1000, T_REF_PS) / T_REF_PS) * T_REF_PS
         edge = start + segment.offset_ps
         while edge < end:
@@ -600,7 +616,8 @@ def clock_sources(case, vdd=VDD):
     # early moves just after a comparison, as the lock window's does
     early = [(0.0, 0.0)]
     for segment in case.segments:
-        high = abs(segment.offset_ps) > case.early_window_ps or segment.period_ps != T_REF_PS
+        # a stopped fb leaves UP high, so the lock window flags it as early
+        high = segment.stopped or abs(segment.offset_ps) > case.early_window_ps or segment.period_ps != T_REF_PS
         at = math.ceil(max(segment.from_ns * 1000, T_REF_PS) / T_REF_PS) * T_REF_PS + 100
         level = vdd if high else 0.0
         if level != early[-1][1] and at > early[-1][0] + EDGE_PS:

@@ -100,9 +100,6 @@ def test_a_case_at_another_n_writes_it_first():
     ("source = \"x\"\nn = 16\nstop_ns = 1000\n[bands]\nf0_ghz = [8, 7, 6, 5, 4, 3, 2, 1]\n"
      "gain_ghz_per_v = [8, 7, 6, 5, 4, 3, 2, 1]\nfmin_ghz = [4, 3, 3, 2, 2, 1, 1, 0.5]\n"
      "fmax_ghz = [12, 10, 9, 7, 6, 4, 3, 1]\n[[check]]\nat_ns = 900\nlocked = 1\n", "band 7 does not hold"),
-    ("source = \"x\"\nn = 16\nstop_ns = 1000\n[bands]\nf0_ghz = [1, 2, 3, 4, 5, 6, 7, 8]\n"
-     "gain_ghz_per_v = [1, 2, 3, 4, 5, 6, 7, 8]\nfmin_ghz = [1, 2, 3, 4, 5, 6, 7, 8]\n"
-     "fmax_ghz = [1, 2, 3, 4, 5, 6, 7, 8]\n", "must fall"),
     (CLOCK_CASE.replace("[[check]]", "[[write]]\nat_ns = 200\nregister = \"SPEED\"\ndata = 1\n[[check]]") % 7,
      "no register 'SPEED'"),
     (CLOCK_CASE.replace("band = %d", "band = 9") , "band"),
@@ -129,6 +126,117 @@ def test_a_case_at_another_n_writes_it_first():
     (CLOCK_CASE % 7 + "[[slips]]\nfrom_ns = 500\nto_ns = 1000\nslips = 0\nlock = 1\n", "lock"),
 ])
 def test_a_garbled_case_fails(tmp_path, body, message):
+    with pytest.raises(logic.CaseError, match=message):
+        logic.load_case(write(tmp_path, "garbled", body))
+
+
+BAND_CASE = """
+source = "x"
+n = 16
+stop_ns = 1000
+
+[bands]
+f0_ghz = %s
+gain_ghz_per_v = %s
+fmin_ghz = %s
+fmax_ghz = %s
+
+[[check]]
+at_ns = 900
+locked = 1
+"""
+
+F0 = [9.4, 7.83, 6.43, 5.21, 4.27, 3.45, 2.8, 2.27]
+
+
+def band_case(f0=F0, gain=None, fmin=None, fmax=None):
+    """A case with f0 and, for each field not given, the tt ring bench's shape around F0."""
+    shape = f0 if all(isinstance(f, (int, float)) for f in f0) else F0
+    return BAND_CASE % (f0, gain or [4.3 * f for f in shape], fmin or [0.55 * f for f in shape],
+                        fmax or [1.5 * f for f in shape])
+
+
+def test_crossed_bands_read_back_in_their_order(tmp_path):
+    crossed = [9.4, 7.83, 6.43, 5.5, 6.0, 3.45, 2.8, 2.27]
+    case = logic.load_case(write(tmp_path, "crossed", band_case(crossed)))
+    assert case.bands["f0_ghz"] == crossed
+    rising = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]
+    assert logic.load_case(write(tmp_path, "rising", band_case(rising))).bands["fmax_ghz"][7] == pytest.approx(12)
+
+
+def test_a_stopped_band_is_all_zero(tmp_path):
+    f0 = [9.4, 7.83, 6.43, 5.21, 0, 0, 0, 0]
+    case = logic.load_case(write(tmp_path, "slow_dead", band_case(f0)))
+    assert case.bands["gain_ghz_per_v"][4:] == [0.0] * 4
+    zeros = [0] * 8
+    assert logic.load_case(write(tmp_path, "dead", band_case(zeros, zeros, zeros, zeros))).bands["f0_ghz"] == zeros
+
+
+def test_a_stopped_band_scales_to_no_gain():
+    bands = {"f0_ghz": [6.0, 0], "gain_ghz_per_v": [20.0, 0], "fmin_ghz": [3.0, 0], "fmax_ghz": [9.0, 0]}
+    text = logic.band_parameters(bands, [(-1e10, 3e10, 5e10, -10e9)] * 2)
+    assert "vco_f0_0=6e+09 vco_f0_1=0" in text
+    assert "vco_kp_0=-2e+10 vco_kn_0=6e+10 vco_kq_0=1e+11 vco_kp_1=-0 vco_kn_1=0 vco_kq_1=0" in text
+
+
+@pytest.mark.parametrize("fields, message", [
+    ({"f0": [9.4, 7.83, 6.43, 5.21, 4.27, 3.45, 2.8, -2.27]}, "f0_ghz: -2.27"),
+    ({"fmin": [5.17, 4.31, 3.54, 2.87, 2.35, 1.9, 1.54, -1.0]}, "fmin_ghz: -1"),
+    ({"gain": [40.4, 33.7, 27.7, 22.4, 18.4, 14.8, -12.0, 9.76]}, "gain_ghz_per_v: -12"),
+    ({"f0": [9.4, 7.83, 6.43, 5.21, 4.27, 3.45, 2.8]}, "f0_ghz needs eight values"),
+    ({"fmax": [14.1, 11.7, 9.6, 7.8, 6.4, 5.2, 4.2, 3.4, 3.0]}, "fmax_ghz needs eight values"),
+    ({"fmin": [5.17, 4.31, 3.54, 5.5, 2.35, 1.9, 1.54, 1.25]}, "band 3 does not hold"),
+    ({"fmax": [14.1, 11.7, 9.6, 7.8, 6.4, 5.2, 4.2, 2.27]}, "band 7 does not hold"),
+    ({"gain": [40.4, 33.7, 0, 22.4, 18.4, 14.8, 12.0, 9.76]}, "band 2 runs with no gain"),
+    ({"f0": [9.4, 7.83, 6.43, 5.21, 4.27, 3.45, 2.8, 0], "fmin": [0.55 * f for f in F0]}, "band 7 does not hold"),
+    ({"f0": [9.4, 7.83, 6.43, 5.21, 4.27, 3.45, 2.8, "2.27"]}, "not a number"),
+])
+def test_a_garbled_band_table_fails(tmp_path, fields, message):
+    body = band_case(**fields)
+    with pytest.raises(logic.CaseError, match=message):
+        logic.load_case(write(tmp_path, "garbled", body))
+
+
+@pytest.mark.parametrize("field", logic.BAND_FIELDS)
+def test_a_band_table_without_a_field_fails(tmp_path, field):
+    body = "\n".join(line for line in band_case().splitlines() if not line.startswith(field))
+    with pytest.raises(logic.CaseError, match=f"{field} needs eight values"):
+        logic.load_case(write(tmp_path, "missing", body))
+
+
+STOPPING = CLOCK_CASE.replace("segments = [{ from_ns = 0 }]", "segments = [{ from_ns = 0 }, %s]")
+
+
+def test_an_fb_that_stops_has_no_edges_and_raises_early(tmp_path):
+    body = STOPPING.replace("%s", "{ from_ns = 600, stopped = true }", 1) % 7
+    case = logic.load_case(write(tmp_path, "stops", body))
+    assert case.segments[1] == logic.Segment(600.0, stopped=True)
+    edges = logic._edges(case.segments, 1200000)
+    assert edges[-1] == 597500 and len(edges) == 239
+    early = re.search(r"Vearly early 0 PWL\(\n(.*?)\n\+ \)", logic.clock_sources(case), re.S)[1]
+    assert "600100.0p 0 600120.0p 0.7" in early
+
+
+def test_an_fb_that_starts_late_has_edges_only_after(tmp_path):
+    body = CLOCK_CASE.replace("segments = [{ from_ns = 0 }]",
+                              "segments = [{ from_ns = 0, stopped = true }, { from_ns = 400, offset_ps = 20 }]") % 7
+    case = logic.load_case(write(tmp_path, "late", body))
+    edges = logic._edges(case.segments, 1200000)
+    assert edges[0] == 400020 and edges[1] == 402520
+    early = re.search(r"Vearly early 0 PWL\(\n(.*?)\n\+ \)", logic.clock_sources(case), re.S)[1]
+    assert "2600.0p 0 2620.0p 0.7" in early and "400100.0p 0.7 400120.0p 0" in early
+
+
+@pytest.mark.parametrize("segment, message", [
+    ("{ from_ns = 600, stopped = 1 }", "stopped must be true or false"),
+    ("{ from_ns = 600, stopped = \"yes\" }", "stopped must be true or false"),
+    ("{ from_ns = 600, stopped = true, period_ps = 2500 }", "no offset_ps or period_ps"),
+    ("{ from_ns = 600, stopped = true, offset_ps = 10 }", "no offset_ps or period_ps"),
+    ("{ from_ns = 600, stoped = true }", "unknown key stoped"),
+    ("{ stopped = true }", "from_ns"),
+])
+def test_a_garbled_stop_fails(tmp_path, segment, message):
+    body = STOPPING.replace("%s", segment, 1) % 7
     with pytest.raises(logic.CaseError, match=message):
         logic.load_case(write(tmp_path, "garbled", body))
 

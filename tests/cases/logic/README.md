@@ -16,7 +16,7 @@ release_ns = 10         # rst_n rises at the first falling reference edge after 
 max_step_ps = 10        # largest time step (default 10)
 
 [bands]                 # band 0 first; needed unless fb is a clock
-f0_ghz = [...]          # frequency at the preset vctrl, falling from band to band
+f0_ghz = [...]          # frequency at the preset vctrl, in any order from band to band
 gain_ghz_per_v = [...]  # size of df/dvctrl
 fmin_ghz = [...]        # tuning range over the control window, around f0
 fmax_ghz = [...]
@@ -24,7 +24,7 @@ fmax_ghz = [...]
 [fb]                    # optional; without it fb and early come from pll_model
 mode = "clock"
 early_window_ps = 40    # early is high beyond this offset, or while the period differs from the reference
-segments = [{ from_ns = 0, offset_ps = 0, period_ps = 2500 }]
+segments = [{ from_ns = 0, offset_ps = 0, period_ps = 2500 }, { from_ns = 1500, stopped = true }]
 
 [[write]]               # one reference cycle from a falling edge; accesses never overlap
 at_ns = 2000
@@ -69,6 +69,11 @@ slips = 0
 locks = 1               # optional: locked must rise exactly this often inside the window
 ```
 
+Adjacent bands may cross, since mismatch or a slice too small for its switch can make a band faster than the one
+before it. Each running band must hold f0 strictly inside fmin..fmax with a gain above zero. A band in which the ring
+never starts has all four fields 0 (`pll_model` then gives no `fb` edge in it), and a band with some fields 0 and
+others not is refused, as is a negative value or a row without exactly eight values.
+
 A check can name `band`, `ratio`, `n`, `code`, `preset`, `isolate`, `run`, `hold`, `divrst`, `locked` and
 `cal_fail`. An unknown output never matches. The pin (low until its first change) moves on falling edges, like the
 bus, so that the synchronizer never samples it on the edge at which it changes. Two pin changes on the same cycle are
@@ -84,7 +89,8 @@ In model mode `pll_model` takes the fitted parameters in `loop_tt.json`, which `
 from a model bench's `fits.json` at tt. The case's band table is written after them as `vco_f0_B`, `vco_fmin_B` and
 `vco_fmax_B` (Hz), and each band keeps its fitted split of gain between `vbp` and `vbn`, scaled to the case's gain to
 `vctrl`. The reference is a 400 MHz pulse with its crossings on multiples of
-2.5 ns. In clock mode an `fb` segment starts on the first reference edge at or after `from_ns`. An `fb` clock keeps running
+2.5 ns. In clock mode an `fb` segment starts on the first reference edge at or after `from_ns`. A segment with
+`stopped = true` (and no offset or period) has no `fb` edge at all, as from a dead ring, and holds `early` high. An `fb` clock keeps running
 while the logic stops the ring, but `divrst` clears the edge count, so the logic sees no `fb` edge until the release.
 
 ## Cases

@@ -118,3 +118,10 @@ while the logic stops the ring, but `divrst` clears the edge count, so the logic
 | `standby_parked` | standby in the failed state after a count under CAL_LOW: `preset` falls and the loop stays parked | no |
 | `standby_ratio` | RATIO written while stopped: codes kept in standby, then a search for N = 8 after the wake | yes |
 | `standby_100` | 100 standbys of 150 ns, every 300 ns: 100 relocks and no slip in 4519 locked cycles (the model's `vctrl` has no leakage) | yes |
+| `crossed_34` | band 4 faster than band 3: the search keeps band 4, tries bands 6 and 5, and locks on band 4 | yes |
+| `crossed_56_n8` | N = 8 with band 6 faster than band 5: the search locks on band 6 with band 6's pump code | yes |
+| `centre_106_n8` | the `centre_106` table at N = 8: band 7 refused on the last step, lock on band 6 with band 6's pump code | yes |
+| `crossed_12_gap` | band 2 faster than band 1 at 15% tuning, so 6.4 GHz lies in a gap: the search ends on band 2 and `cal_fail` rises from the 1 us time-out | yes |
+| `dead_ring` | every band of `pll_model` stopped: `cal_fail` at the end of the search, with `vctrl` on the tap | yes |
+| `dead_fb` | `fb` stopped from the start: `cal_fail` at the end of the search | no |
+| `ring_stops` | `fb` stops after lock: lock drops within a few cycles and `cal_fail` rises 1 us later | no |

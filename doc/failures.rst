@@ -309,6 +309,13 @@ Count window started too early
    With the search's count starting 2 cycles after the dividers' release, the three-flop sampler read 63 for an
    ``fb`` exactly on target. The count now starts 5 cycles after the release.
 
+Pump code of a refused last bit
+   When the last step of the search refused its bit, the sequencer loaded the pump code of the band it had just
+   refused, because ``band`` still held the trial bit on the edge at which the search ended. The N = 16 cases never
+   showed it, since bands 2 and 3 share code 2 there. At N = 8 a search that ends on band 6 loaded band 7's code 1
+   instead of 2 (logic cases ``centre_106_n8`` and ``crossed_56_n8``, development runs on the model). The code is now
+   looked up for the band that the last count leaves.
+
 Standby and relock
 ------------------
 

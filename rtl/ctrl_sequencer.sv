@@ -28,6 +28,7 @@ module ctrl_sequencer #(
   input  logic [7:0] cal_high,
   input  logic [2:0] table_code,
   output logic [2:0] band,
+  output logic [2:0] final_band,
   output logic [2:0] ratio,
   output logic [2:0] code,
   output logic       preset,
@@ -88,6 +89,10 @@ module ctrl_sequencer #(
   // The band found is the last band kept, with the lower bits clear, so its count is already in.
   assign check_now = step == 2'd3 || (step == 2'd2 && (keep || found_valid));
   assign checked = step == 2'd3 || keep ? total : found;
+
+  // The pump code is looked up for the band that this count leaves, because band itself still holds the
+  // trial bit on the edge at which the search ends, and a refused last bit would load its code.
+  assign final_band = step == 2'd3 || keep ? band : band & ~trial;
 
   assign searching = state == PRESET || state == SETTLE || state == START || state == COUNT;
   assign detect = state == ACQUIRE || state == LOCKED;

@@ -50,6 +50,7 @@ module pll_ctrl #(
   logic [7:0] cal_low;
   logic [7:0] cal_high;
   logic [2:0] table_code;
+  logic [2:0] final_band;
   logic searching;
   logic detect;
   logic relock;
@@ -124,6 +125,7 @@ module pll_ctrl #(
     .cal_high(cal_high),
     .table_code(table_code),
     .band(band),
+    .final_band(final_band),
     .ratio(ratio),
     .code(code),
     .preset(preset),
@@ -163,7 +165,7 @@ module pll_ctrl #(
     .cal_low(cal_low),
     .cal_high(cal_high),
     .lookup_ratio(ratio),
-    .lookup_band(band),
+    .lookup_band(final_band),
     .lookup_code(table_code)
   );
 

@@ -973,7 +973,8 @@ def sequence(trace):
 
 def reset_test(folder):
     """The Icarus reset test: the count of outputs that were unknown during or after reset."""
-    folder = pathlib.Path(folder)
+    # iverilog runs inside folder, so a relative folder would be taken twice
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if missing := [tool for tool in ("iverilog", "vvp") if not shutil.which(tool)]:
         raise LogicError(f"missing tool: {', '.join(missing)}")

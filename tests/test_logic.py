@@ -622,6 +622,12 @@ def test_cases_run_through_verilator_and_ngspice(tmp_path):
     assert lines[3].startswith("wrong miss: band at 1100 ns is 7, expected 6")
 
 
+def test_the_reset_test_runs_from_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert logic.reset_test("reset") == 0
+    assert (tmp_path / "reset" / "reset_tb.vvp").is_file()
+
+
 def test_a_transient_that_stops_short_fails(tmp_path):
     deck = "\n".join(["* short", "V1 a 0 PULSE(0 0.7 0 20p 20p 1n 2n)", "R1 a 0 1k", ".tran 1p 3n", ".control", "run",
                       *logic.END, ".endc", ".end", ""])

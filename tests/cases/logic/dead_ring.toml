@@ -2,7 +2,7 @@
 # falls under CAL_LOW, so cal_fail rises at the end of the search with vctrl left on the tap
 source = "No ring: every band's frequency, gain and tuning set to zero, in which pll_model's ring stops."
 n = 16
-stop_ns = 1500
+stop_ns = 1200
 
 [bands]
 f0_ghz = [0, 0, 0, 0, 0, 0, 0, 0]
@@ -17,7 +17,7 @@ band = 0
 
 [[check]]
 from_ns = 940
-to_ns = 1500
+to_ns = 1200
 cal_fail = 1
 preset = 1
 isolate = 1
@@ -26,5 +26,5 @@ band = 0
 
 [[check]]
 from_ns = 0
-to_ns = 1500
+to_ns = 1200
 locked = 0

@@ -9,8 +9,8 @@ the loop bench's code and the sign-off logs, and ran the whole transistor loop a
 reviewer who was given the specification, the architecture and the plan for the control logic and the model before
 either was built, and who worked concrete cases through it. M1 to M10 come from the review of the finished loop
 with its logic, model, flow, standby controller and datasheet, which read the netlists, benches, pending list and
-sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M3 and M7 to M10 are not repaired yet
-and stand in ``signoff/pending``. Each fault below is fixed in the plan or in the circuits,
+sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M3, M7 and M8 are not repaired yet, M10 only in part,
+and they stand in ``signoff/pending``. Each fault below is fixed in the plan or in the circuits,
 and each names the test or run that covers it. Where that test or run is not built yet, it is named all the same and
 stands in ``signoff/pending``.
 
@@ -265,3 +265,20 @@ stands in ``signoff/pending``.
      - The bench starts the loop at the whole PLL's own lock ``vctrl``, runs on by 2 reference cycles at a time up to 30
        until it has settled, and fails only then. Its pending row is gone, since the stretch row is met.
      - ``ripple`` bench at ss and ff: 0.438 and 0.532 ps (sign-off run of a clean clone of 27af9bc)
+   * - M9
+     - The logic bench's case reader refused a band table that does not fall from band 0 to band 7 and an ``fb`` that
+       stops, so crossed adjacent bands and a dead ring could not be tested.
+     - medium
+     - The reader takes any band table (a stopped band has every field 0) and a clock ``fb`` with stopped segments,
+       and still refuses a garbled one. Seven cases were added. Two of them found that a search ending on a refused
+       last bit loaded that bit's pump code at N = 8; ``ctrl_sequencer`` now gives the band its last count leaves.
+     - logic bench, 39 of 39 cases (development run of 0995228); flow slack +27.25 ps (development run of cad09b6)
+   * - M10
+     - ``fits``, ``loop``, ``model``, ``logic``, ``noise`` and ``standby`` imported each other in a circle, and the two
+       studies carried their own runners.
+     - low
+     - The oscillator's build is ``baize/vco.py``, the loop bench's model step is ``baize/loopbench.py``, the standby
+       run by hand is gone (the relock bench makes it), and the loop's operating point sits in ``baize/corners.py``,
+       which imports nothing of the package. The studies' one runner is not built yet (``signoff/pending``).
+     - ``tests/test_imports.py``; ``loop`` bench at tt gave 2.266 ps, 7 cycles, 3.213% and 1.4724 mW before
+       (sign-off run of 27af9bc) and after (development run of 23fcb2e)

@@ -106,7 +106,7 @@ stood though the row was met, and the `prop_legs` patch no longer applied to the
 (development runs on a patched copy), so `loop_peaking` catches it. The CI run that landed commit 7140b3e, with
 both mended, passed (exit 0) in 5140 s, 86 minutes; its bench minutes were not kept here. Of the other faults, `band_slice` stops the ring in band 7 so that `band_overlap` has no value,
 `search_compare` fails 30 logic cases, and `fb_carry` (the `fb` counter's low-half carry left unregistered) leaves the
-flow's slack at -11.60 ps, so all three are caught. `flow_fast_corner` is not caught (+10.24 ps,
+flow's slack at -11.60 ps (-2.55 ps on the logic with the last-bit code fix, development run of 3076ed0 with the patch), so all three are caught. `flow_fast_corner` is not caught (+10.24 ps,
 `signoff/pending`).
 
 The ripple bench keeps CI over 45 minutes (93 minutes in the clean clone above, 86 in the landing run of 7140b3e). A jitter reading needs 200 time steps a 6.4 GHz cycle, so its window of

@@ -95,7 +95,7 @@ runs at 125 °C at every corner.
 | `peaking` | 5.6 | 4.9 | 6.7 | fit of what `.ac` takes (kicks 2.4 to 3.3) |
 | `ring` (wall) | 7.3 | 7.9 | 7.7 | |
 | `pump` (wall) | 6.3 | 6.5 | 7.4 | |
-| `logic` (wall, no corners) | 13.6 | | | 32 cases and the reset test (39 cases since, about 16 minutes in a development run) |
+| `logic` (wall, no corners) | 13.6 | | | 32 cases and the reset test (39 cases since, about 16 minutes in a development run of 0995228, every case passed) |
 | `flow` (no corners) | 9.4 (7.8 wall) | | | |
 
 In that clean clone with an empty HOME, `.ci/run` took 93 minutes of wall time on 8 cores and ended with

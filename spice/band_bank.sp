@@ -1,5 +1,5 @@
 * baize-clock band bank: base load and seven switched slices on one ring node
-.subckt band_bank node band0 band1 band2 vdd vss
+.subckt band_bank node band0 band1 band2 keep1 keep2 keep3 keep4 keep5 keep6 keep7 vdd vss
 
 * fixed load
 Cbase node vss {20f*cscale} $ sets the fastest band, 7 GHz or more at ss
@@ -44,15 +44,18 @@ Nslice7_b0 stack7b band0 vss vss nmos_lvt l=20n nfin=45
 * plate keepers
 * An off plate must stay above ground. When the ring starts, its nodes fall about
 * 0.25 V from the stopped state, and a plate coupled below ground turns its off
-* switch on, which showed as a frequency drift of 2% over 5 ns. The resistors hold
-* every off plate at VDD, far above that dip, and cost 7 uA for each on slice.
-Rkeep1 plate1 vdd {100k*rscale} $ 100k: well above the off plate's junction impedance, and a 2.5 ns recovery
-Rkeep2 plate2 vdd {100k*rscale}
-Rkeep3 plate3 vdd {100k*rscale}
-Rkeep4 plate4 vdd {100k*rscale}
-Rkeep5 plate5 vdd {100k*rscale}
-Rkeep6 plate6 vdd {100k*rscale}
-Rkeep7 plate7 vdd {100k*rscale}
+* switch on, which showed as a frequency drift of 2% over 5 ns. Each keeper holds
+* its off plate at VDD, far above that dip. It returns to its slice's keep level
+* from the ring's decode, which is low while the slice is on, so no keeper
+* carries current in either state. Returned to VDD they drew 7 uA for each on
+* slice, running or stopped.
+Rkeep1 plate1 keep1 {100k*rscale} $ 100k: well above the off plate's junction impedance, and a 2.5 ns recovery
+Rkeep2 plate2 keep2 {100k*rscale}
+Rkeep3 plate3 keep3 {100k*rscale}
+Rkeep4 plate4 keep4 {100k*rscale}
+Rkeep5 plate5 keep5 {100k*rscale}
+Rkeep6 plate6 keep6 {100k*rscale}
+Rkeep7 plate7 keep7 {100k*rscale}
 
 * wire loads
 Cw_plate1 plate1 vss {cwire}

@@ -80,8 +80,8 @@ Nenable2_inv_p enable2 enable2_b vdd vdd pmos_lvt l=20n nfin=2
 * A unit is 3/128 of the ring tail's I_D, 9.4 uA at tt at vctrl = 0.216 V. By
 * ratio 18 of the tail's 192 stacked fins give 4 units, but this leg's drain sits
 * higher than the tail's and 18 fins read 5% high.
-Nref1 vpr vbn ref_mid vss nmos_lvt l=20n nfin=17 $ 4 units
-Nref2 ref_mid vbn vss vss nmos_lvt l=20n nfin=17
+Nref1 vpr ref_gate ref_mid vss nmos_lvt l=20n nfin=17 $ 4 units
+Nref2 ref_mid ref_gate vss vss nmos_lvt l=20n nfin=17
 
 * reference mirror
 Npr_diode1 vpr vpr pr_mid vdd pmos_lvt l=20n nfin=32 $ 8 fins a unit, as the sources
@@ -248,7 +248,7 @@ Nsource_diode1 vpb vpb source_diode_mid vdd pmos_lvt l=20n nfin=24 $ 3 units, so
 Nsource_diode2 source_diode_mid vpb vdd vdd pmos_lvt l=20n nfin=24
 Nsource_base1 vpb vnb source_base_mid vss nmos_lvt l=20n nfin=16 $ one unit, as the sinks
 Nsource_base2 source_base_mid vnb vss vss nmos_lvt l=20n nfin=16
-Nsource_trim vpb servo_out vss vss nmos_slvt l=20n nfin=32 $ gate sits near the servo diode voltage
+Nsource_trim trim_drain trim_gate vss vss nmos_slvt l=20n nfin=32 $ gate sits near the servo diode voltage
 Cvpb vpb vdd {100f*cscale} $ holds the source gates against switching kicks
 
 * servo amplifier
@@ -258,7 +258,8 @@ Nservo_ctrl servo_diode vctrl servo_tail vdd pmos_slvt l=20n nfin=4
 Nservo_rep servo_out rep servo_tail vdd pmos_slvt l=20n nfin=4
 Nservo_diode servo_diode servo_diode vss vss nmos_slvt l=20n nfin=8 $ low and wide, to leave the pair room at vctrl = 0.1 V
 Nservo_mirror servo_out servo_diode vss vss nmos_slvt l=20n nfin=8
-Cservo servo_out vss {500f*cscale} $ dominant pole of the servo loop
+Nservo_pass servo_out awake trim_gate vss nmos_sram l=20n nfin=1 $ SRAM threshold: an rvt pass let the held gate drift 3.4 mV in 5 us at tt and 125 C
+Cservo trim_gate vss {500f*cscale} $ dominant pole of the servo loop
 
 * vctrl buffer
 Nbuf_tail1 buf_tail vpr buf_tail_mid vdd pmos_lvt l=20n nfin=8 $ one unit, for the steering mismatch of nine
@@ -272,6 +273,89 @@ Cbuf vctrl_copy vdd {400f*cscale} $ takes the steered current while one switch i
 * isolation control
 Niso_inv_n isolate_b isolate vss vss nmos_lvt l=20n nfin=4 $ drives the base passes and the slice enables
 Niso_inv_p isolate_b isolate vdd vdd pmos_lvt l=20n nfin=4
+
+* idle state
+* While isolate is high the pump draws no bias current. The reference leg loses
+* its gate, so vpr, vnb and vpb collapse to their rails and every mirror stops.
+Nref_pass_n ref_gate isolate_b vbn vss nmos_lvt l=20n nfin=1
+Nref_pass_p ref_gate isolate vbn vdd pmos_lvt l=20n nfin=1
+Nref_off ref_gate isolate vss vss nmos_lvt l=20n nfin=1
+Npr_off vpr isolate_b vdd vdd pmos_lvt l=20n nfin=1
+Nnb_off vnb isolate vss vss nmos_lvt l=20n nfin=1
+Npb_off vpb isolate_b vdd vdd pmos_lvt l=20n nfin=1
+Ntrim_switch trim_drain isolate_b vpb vss nmos_lvt l=20n nfin=16 $ the held trim gate would pull vpb through Npb_off
+
+* vctrl copy in standby
+* The isolation passes leak into vctrl unless their pump side sits at vctrl, and
+* the buffer is off. vbp sits at vctrl within a few mV and the bias stays on, so
+* the copy is tied to vbp instead. Tied to vctrl itself, the stopped buffer's
+* slvt mirror leaked 0.4 uA out of C1 at ff and 125 C.
+Ncopy_hold_n vctrl_copy isolate vbp vss nmos_lvt l=20n nfin=2
+Ncopy_hold_p vctrl_copy isolate_b vbp vdd pmos_lvt l=20n nfin=2
+
+* wake delay
+* awake rises about 5 ns (tt) after isolate falls and drops at once when it
+* rises. The boost runs in the window between the two, and the servo's output
+* pass closes later still, as awake passes about 0.5 V, once vnb and vpb have
+* landed. Until then the trim gate keeps its value from before standby.
+Nawake_up awake_top isolate vdd vdd pmos_lvt l=20n nfin=1
+Rawake awake_top awake {75k*rscale}
+Cawake awake vss {100f*cscale}
+Nawake_reset awake isolate vss vss nmos_lvt l=20n nfin=4
+Nawake_inv_n awake_b awake vss vss nmos_lvt l=20n nfin=1
+Nawake_inv_p awake_b awake vdd vdd pmos_lvt l=20n nfin=1
+Nawake_buf_n awake_sharp awake_b vss vss nmos_lvt l=20n nfin=1
+Nawake_buf_p awake_sharp awake_b vdd vdd pmos_lvt l=20n nfin=1
+
+* boost window, high from isolate falling to awake
+Nwindow_n1 window awake_sharp vss vss nmos_lvt l=20n nfin=2
+Nwindow_n2 window isolate vss vss nmos_lvt l=20n nfin=2
+Nwindow_p1 window_stack isolate vdd vdd pmos_lvt l=20n nfin=4
+Nwindow_p2 window awake_sharp window_stack vdd pmos_lvt l=20n nfin=4
+Nwindow_inv_n window_b window vss vss nmos_lvt l=20n nfin=2
+Nwindow_inv_p window_b window vdd vdd pmos_lvt l=20n nfin=2
+
+* boost enable, three gates behind the window so the boost branches let go after
+* their switches have opened
+Nenable_pre_n enable_pre window_b vss vss nmos_lvt l=20n nfin=1
+Nenable_pre_p enable_pre window_b vdd vdd pmos_lvt l=20n nfin=1
+Nenable_inv_n enable_b enable_pre vss vss nmos_lvt l=20n nfin=1
+Nenable_inv_p enable_b enable_pre vdd vdd pmos_lvt l=20n nfin=1
+Nenable_buf_n enable enable_b vss vss nmos_lvt l=20n nfin=1
+Nenable_buf_p enable enable_b vdd vdd pmos_lvt l=20n nfin=1
+
+* vnb boost
+* One unit brings vnb's 300 fF up in 10 ns (tt) to 20 ns (ss). In the window a
+* 7-unit copy of the vnb diode and its own feed joins vnb through one switch.
+* The branch is balanced by itself, so it lands vnb where the unit diode holds
+* it, and when the switch opens no current changes on vnb. Outside the window its
+* diode gate is grounded and the feed runs out of headroom, so it draws nothing.
+Nboost_nb_copy1 boost_nb vpr boost_nb_copy_mid vdd pmos_lvt l=20n nfin=56
+Nboost_nb_copy2 boost_nb_copy_mid vpr vdd vdd pmos_lvt l=20n nfin=56
+Nboost_nb_diode1 boost_nb boost_nb_gate boost_nb_diode_mid vss nmos_lvt l=20n nfin=112
+Nboost_nb_diode2 boost_nb_diode_mid boost_nb_gate vss vss nmos_lvt l=20n nfin=112
+Nboost_nb_tie_n boost_nb_gate enable boost_nb vss nmos_lvt l=20n nfin=1
+Nboost_nb_tie_p boost_nb_gate enable_b boost_nb vdd pmos_lvt l=20n nfin=1
+Nboost_nb_off boost_nb_gate enable_b vss vss nmos_lvt l=20n nfin=1
+Nboost_nb_switch boost_nb window vnb vss nmos_lvt l=20n nfin=16
+
+* vpb boost
+* Twice the vpb diode with twice its two feeds, the trim's copy on the held trim
+* gate, so the branch lands vpb at the servo's last setting.
+Nboost_pb_diode1 boost_pb boost_pb_gate boost_pb_diode_mid vdd pmos_lvt l=20n nfin=48
+Nboost_pb_diode2 boost_pb_diode_mid boost_pb_gate vdd vdd pmos_lvt l=20n nfin=48
+Nboost_pb_tie_n boost_pb_gate enable boost_pb vss nmos_lvt l=20n nfin=1
+Nboost_pb_tie_p boost_pb_gate enable_b boost_pb vdd pmos_lvt l=20n nfin=1
+Nboost_pb_off boost_pb_gate enable vdd vdd pmos_lvt l=20n nfin=1
+Nboost_pb_base1 boost_pb vnb boost_pb_base_mid vss nmos_lvt l=20n nfin=32
+Nboost_pb_base2 boost_pb_base_mid vnb vss vss nmos_lvt l=20n nfin=32
+Nboost_pb_trim boost_pb trim_gate vss vss nmos_slvt l=20n nfin=64
+Nboost_pb_switch boost_pb window_b vpb vdd pmos_lvt l=20n nfin=16
+
+* proportional biases follow through wide passes in the window
+Nboost_nb_prop vnb_prop window vnb vss nmos_lvt l=20n nfin=4
+Nboost_pb_prop_n vpb_prop window vpb vss nmos_lvt l=20n nfin=4
+Nboost_pb_prop_p vpb_prop window_b vpb vdd pmos_lvt l=20n nfin=4
 
 * wire loads
 Cw_up_mid up_mid vss {cwire}
@@ -364,4 +448,25 @@ Cw_buf_tail_mid buf_tail_mid vss {cwire}
 Cw_buf_diode buf_diode vss {cwire}
 Cw_vctrl_copy vctrl_copy vss {cwire}
 Cw_isolate_b isolate_b vss {cwire}
+Cw_ref_gate ref_gate vss {cwire}
+Cw_trim_drain trim_drain vss {cwire}
+Cw_trim_gate trim_gate vss {cwire}
+Cw_awake_top awake_top vss {cwire}
+Cw_awake awake vss {cwire}
+Cw_awake_b awake_b vss {cwire}
+Cw_awake_sharp awake_sharp vss {cwire}
+Cw_window window vss {cwire}
+Cw_window_stack window_stack vss {cwire}
+Cw_window_b window_b vss {cwire}
+Cw_enable_pre enable_pre vss {cwire}
+Cw_enable_b enable_b vss {cwire}
+Cw_enable enable vss {cwire}
+Cw_boost_nb boost_nb vss {cwire}
+Cw_boost_nb_gate boost_nb_gate vss {cwire}
+Cw_boost_nb_copy_mid boost_nb_copy_mid vss {cwire}
+Cw_boost_nb_diode_mid boost_nb_diode_mid vss {cwire}
+Cw_boost_pb boost_pb vss {cwire}
+Cw_boost_pb_gate boost_pb_gate vss {cwire}
+Cw_boost_pb_diode_mid boost_pb_diode_mid vss {cwire}
+Cw_boost_pb_base_mid boost_pb_base_mid vss {cwire}
 .ends pump

@@ -904,7 +904,10 @@ def corner_parameter(where, name):
 
 @dataclasses.dataclass
 class Standby:
-    """The loop parked on transistors for a standby. Currents out of vctrl are positive, as is a falling vctrl."""
+    """The loop parked on transistors for a standby. Currents out of vctrl are positive, as is a falling vctrl.
+
+    supplies holds each block's supply current in A: bias, pump, pfd, lockwin (with its matched load), tap and c1.
+    """
     vctrl: float
     code: int
     stay: float
@@ -912,18 +915,27 @@ class Standby:
     leak_pump: float
     leak_bias: float
     leak_tap: float
-    supply: float
+    supplies: dict
     vbn_move: float
     vbp_move: float
+    trim_move: float
 
     @property
     def leak(self):
         return self.leak_pump + self.leak_bias + self.leak_tap
 
+    @property
+    def supply(self):
+        return sum(self.supplies.values())
+
 
 @dataclasses.dataclass
 class Restart:
-    """The transistor ring's restart after a long stop, and the supply currents of the stopped ring and the bias."""
+    """The transistor ring's restart after a long stop, and the supply currents of the stopped blocks.
+
+    supplies holds the supply current in A of the stopped ring with its band banks (ring), the output buffer
+    (outbuf), both dividers in reset (dividers) and the bias (bias), before run rises.
+    """
     band: int
     vctrl: float
     delay: float
@@ -932,8 +944,7 @@ class Restart:
     settle: float
     final: float
     residual: float
-    ring_supply: float
-    bias_supply: float
+    supplies: dict
 
 
 # A ring that restarts at once with no drift, for a record that holds no restart run.

@@ -128,11 +128,11 @@ def main():
     with cpu.part("fit"):
         result = fits.fit(where, search=loop.F_TARGET)
 
-    # standby and restart on transistors at the band, code and vctrl that the loop locks to at 6.4 GHz
+    # pump wake, standby and restart on transistors at the band, code and vctrl that the loop locks to at 6.4 GHz
     values = model.loop_values(result, codes, loop.N)
     with cpu.part("standby"):
-        result = standby.run(where, result, values.band, values.vctrl, values.code)
-    standby.report(result)
+        result, wake = standby.run(where, result, values.band, values.vctrl, values.code)
+    standby.report(result, wake)
 
     # The leakage's sign follows the balance of its paths, which moves with process and mismatch, so the relock
     # also runs with it reversed, and the slower of the two is the figure.

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 
@@ -52,11 +53,17 @@ def standby_log(droop_mv=-0.0654, pump=0.2066, bias=-0.0317, tap=-0.4890, total=
         f"standby_droop_mv = {droop_mv}",
         "standby_vbn_move_mv = -0.0297",
         "standby_vbp_move_mv = 0.0635",
+        "standby_trim_move_mv = -0.327",
         f"standby_leak_pump_na = {pump}",
         f"standby_leak_bias_na = {bias}",
         f"standby_leak_tap_na = {tap}",
         f"standby_leak_na = {total}",
-        "standby_supply_ua = 900.456",
+        "standby_supply_pfd_ua = 0.185",
+        "standby_supply_lockwin_ua = 0.1295",
+        "standby_supply_pump_ua = 1.7026",
+        "standby_supply_bias_ua = 489.734",
+        "standby_supply_tap_ua = 0.0419",
+        "standby_supply_c1_ua = -0.0004",
     ]) + "\n"
 
 
@@ -66,8 +73,11 @@ def test_read_standby_takes_every_figure_in_its_unit():
     assert found.droop == pytest.approx(-65.4e-6)
     assert found.leak_pump == pytest.approx(0.2066e-9) and found.leak_tap == pytest.approx(-0.489e-9)
     assert found.leak == pytest.approx(-0.3141e-9)
-    assert found.supply == pytest.approx(900.456e-6)
+    assert found.supplies["bias"] == pytest.approx(489.734e-6) and found.supplies["pump"] == pytest.approx(1.7026e-6)
+    assert found.supplies["c1"] == pytest.approx(-0.4e-9)
+    assert found.supply == pytest.approx(491.7926e-6)
     assert found.vbn_move == pytest.approx(-29.7e-6) and found.vbp_move == pytest.approx(63.5e-6)
+    assert found.trim_move == pytest.approx(-327e-6)
     assert (found.code, found.stay) == (1, 5e-6)
 
 
@@ -93,8 +103,12 @@ def test_read_standby_fails_when_the_total_is_not_the_sum():
 
 
 def test_read_standby_fails_on_a_missing_or_garbled_figure():
-    with pytest.raises(standby.StandbyError, match="standby_supply_ua"):
-        standby.read_standby(standby_log().replace("standby_supply_ua = 900.456", ""), 1, 24e-12)
+    with pytest.raises(standby.StandbyError, match="standby_supply_pump_ua"):
+        standby.read_standby(standby_log().replace("standby_supply_pump_ua = 1.7026", ""), 1, 24e-12)
+    with pytest.raises(standby.StandbyError, match="standby_trim_move_mv"):
+        standby.read_standby(standby_log().replace("standby_trim_move_mv = -0.327", ""), 1, 24e-12)
+    with pytest.raises(standby.StandbyError):
+        standby.read_standby(standby_log().replace("= 489.734", "= nan"), 1, 24e-12)
     with pytest.raises(standby.StandbyError, match="standby_droop_mv"):
         standby.read_standby(standby_log().replace("= -0.0654", "= nan"), 1, 24e-12)
 
@@ -168,8 +182,10 @@ def record(**extra):
                      (1410.0, 630.0), -2.5, **extra)
 
 
-STANDBY = fits.Standby(0.2265, 1, 5e-6, -65.4e-6, 0.2066e-9, -0.0317e-9, -0.489e-9, 900e-6, -29.7e-6, 63.5e-6)
-RESTART = fits.Restart(5, 0.2265, 138.6e-12, -0.1145, 1.0e-9, 2.63e-9, 6.387e9, 2.4e-4, 364e-6, 722e-6)
+SUPPLIES = {"bias": 489.734e-6, "pump": 1.7026e-6, "pfd": 0.185e-6, "lockwin": 0.1295e-6, "tap": 0.0419e-6, "c1": -0.4e-9}
+STANDBY = fits.Standby(0.2265, 1, 5e-6, -65.4e-6, 0.2066e-9, -0.0317e-9, -0.489e-9, SUPPLIES, -29.7e-6, 63.5e-6, -327e-6)
+RESTART = fits.Restart(5, 0.2265, 138.6e-12, -0.1145, 1.0e-9, 2.63e-9, 6.387e9, 2.4e-4,
+                       {"ring": 37.49e-6, "outbuf": 27.89e-6, "dividers": 0.326e-6, "bias": 489.2e-6})
 
 
 def test_parameters_give_a_ring_that_restarts_at_once_without_the_runs():
@@ -254,3 +270,101 @@ def test_the_standby_deck_probes_every_block_on_vctrl_in_the_top():
         nodes = set(instances[0][1:-1])
         assert nodes & probed or (block == "c1" and "vctrl" in nodes), block
     assert on_vctrl >= {"pump", "c1", "bias", "preset_tap"}
+
+
+# standby power by block
+
+def test_standby_supplies_sum_each_block_from_its_run():
+    found = standby.standby_supplies(STANDBY, RESTART)
+    assert list(found) == ["bias", "pump", "ring", "outbuf", "dividers", "pfd_lockwin", "tap", "c1"]
+    assert found["bias"] == 489.734e-6 and found["ring"] == 37.49e-6 and found["outbuf"] == 27.89e-6
+    assert found["pfd_lockwin"] == pytest.approx(0.3145e-6)
+    # 0.7 V times 557.4986 uA
+    assert standby.standby_power(0.7, found) == pytest.approx(390.24902e-6)
+
+
+def test_standby_supplies_take_the_bias_from_the_standby_run_not_the_restart():
+    restart = dataclasses.replace(RESTART, supplies=RESTART.supplies | {"bias": 900e-6})
+    assert standby.standby_supplies(STANDBY, restart)["bias"] == 489.734e-6
+
+
+def test_standby_supplies_fail_on_a_missing_block_or_a_wrong_sign():
+    restart = dataclasses.replace(RESTART, supplies={key: value for key, value in RESTART.supplies.items() if key != "outbuf"})
+    with pytest.raises(standby.StandbyError, match="outbuf"):
+        standby.standby_supplies(STANDBY, restart)
+    reversed_ring = dataclasses.replace(RESTART, supplies=RESTART.supplies | {"ring": -37.49e-6})
+    with pytest.raises(standby.StandbyError, match="sign"):
+        standby.standby_supplies(STANDBY, reversed_ring)
+    garbled = dataclasses.replace(STANDBY, supplies=SUPPLIES | {"pump": math.nan})
+    with pytest.raises(standby.StandbyError):
+        standby.standby_supplies(garbled, RESTART)
+    with pytest.raises(standby.StandbyError):
+        standby.standby_power(0.0, {"bias": 1e-6})
+
+
+# the pump's wake
+
+PARK, WAKE = 20 * NS, 120 * NS
+
+
+def parked(settle_a=2 * NS, settle_b=1 * NS, stop=160 * NS):
+    """Two bias nodes at 0.23 and 0.43 V that collapse while parked and come back as exp(-t/tau) after the wake.
+
+    A node starts back 0.2 V off, so it lands within 3 mV ln(0.2/0.003) = 4.2 time constants after the wake.
+    """
+    time = np.arange(0, stop, 10e-12)
+    isolate = np.interp(time, [0, PARK, PARK + 20e-12, WAKE, WAKE + 20e-12, stop], [0, 0, 0.7, 0.7, 0, 0])
+    nodes = {}
+    for name, level, settle in (("vnb", 0.23, settle_a), ("vpb", 0.43, settle_b)):
+        tau = settle / math.log(0.2 / 3e-3)
+        trace = np.full_like(time, level)
+        trace[(time > PARK) & (time <= WAKE)] = 0.0
+        after = time > WAKE
+        trace[after] = level - 0.2 * np.exp(-(time[after] - WAKE) / tau)
+        nodes[name] = trace
+    supply = np.where((time > PARK) & (time <= WAKE), -2e-6, -164e-6)
+    return time, nodes, isolate, supply
+
+
+def test_pump_wake_of_a_known_landing():
+    found = standby.pump_wake(*parked(), 0.7)
+    assert found.park == pytest.approx(PARK + 10e-12, abs=1e-12) and found.wake == pytest.approx(WAKE + 10e-12, abs=1e-12)
+    assert found.settle == pytest.approx(2 * NS, abs=30e-12)
+    assert found.worst < 0.2e-3
+    assert found.running_supply == pytest.approx(164e-6) and found.idle_supply == pytest.approx(2e-6)
+
+
+def test_pump_wake_takes_the_slower_node_in_either_order():
+    assert standby.pump_wake(*parked(settle_a=1 * NS, settle_b=4 * NS), 0.7).settle == pytest.approx(4 * NS, abs=30e-12)
+    assert standby.pump_wake(*parked(settle_a=4 * NS, settle_b=1 * NS), 0.7).settle == pytest.approx(4 * NS, abs=30e-12)
+
+
+def test_pump_wake_reports_a_late_departure():
+    time, nodes, isolate, supply = parked()
+    nodes["vpb"][(time > WAKE + 7 * NS) & (time < WAKE + 8 * NS)] += 2.5e-3
+    found = standby.pump_wake(time, nodes, isolate, supply, 0.7)
+    assert found.worst == pytest.approx(2.5e-3, rel=0.01)
+    assert found.settle == pytest.approx(2 * NS, abs=30e-12)
+    nodes["vpb"][(time > WAKE + 7 * NS) & (time < WAKE + 8 * NS)] += 1e-3
+    assert standby.pump_wake(time, nodes, isolate, supply, 0.7).settle == pytest.approx(8 * NS, abs=30e-12)
+
+
+def test_pump_wake_fails_on_a_node_that_never_lands_or_swapped_edges():
+    time, nodes, isolate, supply = parked()
+    nodes["vnb"][time > WAKE] = 0.22
+    with pytest.raises(standby.StandbyError, match="still"):
+        standby.pump_wake(time, nodes, isolate, supply, 0.7)
+    time, nodes, isolate, supply = parked()
+    with pytest.raises(standby.StandbyError, match="isolate"):
+        standby.pump_wake(time, nodes, 0.7 - isolate, supply, 0.7)
+
+
+def test_pump_wake_fails_on_garbled_traces():
+    time, nodes, isolate, supply = parked()
+    nodes["vnb"][5000] = math.nan
+    with pytest.raises(standby.StandbyError):
+        standby.pump_wake(time, nodes, isolate, supply, 0.7)
+    with pytest.raises(standby.StandbyError):
+        standby.pump_wake(time, {"vnb": nodes["vpb"][:-1]}, isolate, supply, 0.7)
+    with pytest.raises(standby.StandbyError):
+        standby.pump_wake(time, {}, isolate, supply, 0.7)

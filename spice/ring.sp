@@ -17,23 +17,24 @@ xbank_mid2_n mid2_n band0 band1 band2 keep1 keep2 keep3 keep4 keep5 keep6 keep7 
 * keeper levels
 * keepK is high exactly while slice K is off, the complement of its switch network.
 * When the ring starts, the off plates of all six banks recover through one keep
-* line, so the pull-ups are sized for about 1 kohm. With one-fin stacks the drift
-* after a restart took 1.26 ns to decay instead of 0.80 (ff, band 4, 125 C).
-Nkeep1_p1 keep1_a band0 vdd vdd pmos_lvt l=20n nfin=16
-Nkeep1_p2 keep1_b band1 keep1_a vdd pmos_lvt l=20n nfin=16
-Nkeep1_p3 keep1 band2 keep1_b vdd pmos_lvt l=20n nfin=16
+* line, so every pull-up has 8 fins (2.4 kohm for three in series). With one-fin
+* stacks the drift after a restart took 1.26 ns to decay instead of 0.80 (ff,
+* band 4, 125 C).
+Nkeep1_p1 keep1_a band0 vdd vdd pmos_lvt l=20n nfin=8
+Nkeep1_p2 keep1_b band1 keep1_a vdd pmos_lvt l=20n nfin=8
+Nkeep1_p3 keep1 band2 keep1_b vdd pmos_lvt l=20n nfin=8
 Nkeep1_n0 keep1 band0 vss vss nmos_lvt l=20n nfin=1
 Nkeep1_n1 keep1 band1 vss vss nmos_lvt l=20n nfin=1
 Nkeep1_n2 keep1 band2 vss vss nmos_lvt l=20n nfin=1
 
-Nkeep2_p1 keep2_a band1 vdd vdd pmos_lvt l=20n nfin=12
-Nkeep2_p2 keep2 band2 keep2_a vdd pmos_lvt l=20n nfin=12
+Nkeep2_p1 keep2_a band1 vdd vdd pmos_lvt l=20n nfin=8
+Nkeep2_p2 keep2 band2 keep2_a vdd pmos_lvt l=20n nfin=8
 Nkeep2_n1 keep2 band1 vss vss nmos_lvt l=20n nfin=1
 Nkeep2_n2 keep2 band2 vss vss nmos_lvt l=20n nfin=1
 
-Nkeep3_p0 keep3_a band0 vdd vdd pmos_lvt l=20n nfin=12
-Nkeep3_p1 keep3_a band1 vdd vdd pmos_lvt l=20n nfin=12
-Nkeep3_p2 keep3 band2 keep3_a vdd pmos_lvt l=20n nfin=12
+Nkeep3_p0 keep3_a band0 vdd vdd pmos_lvt l=20n nfin=8
+Nkeep3_p1 keep3_a band1 vdd vdd pmos_lvt l=20n nfin=8
+Nkeep3_p2 keep3 band2 keep3_a vdd pmos_lvt l=20n nfin=8
 Nkeep3_n2 keep3 band2 vss vss nmos_lvt l=20n nfin=1
 Nkeep3_n1 keep3 band1 keep3_b vss nmos_lvt l=20n nfin=1
 Nkeep3_n0 keep3_b band0 vss vss nmos_lvt l=20n nfin=1
@@ -42,8 +43,8 @@ Nkeep4_p keep4 band2 vdd vdd pmos_lvt l=20n nfin=8
 Nkeep4_n keep4 band2 vss vss nmos_lvt l=20n nfin=1
 
 Nkeep5_p2 keep5 band2 vdd vdd pmos_lvt l=20n nfin=8
-Nkeep5_p1 keep5_a band1 vdd vdd pmos_lvt l=20n nfin=12
-Nkeep5_p0 keep5 band0 keep5_a vdd pmos_lvt l=20n nfin=12
+Nkeep5_p1 keep5_a band1 vdd vdd pmos_lvt l=20n nfin=8
+Nkeep5_p0 keep5 band0 keep5_a vdd pmos_lvt l=20n nfin=8
 Nkeep5_n2 keep5 band2 keep5_b vss nmos_lvt l=20n nfin=1
 Nkeep5_n1 keep5_b band1 vss vss nmos_lvt l=20n nfin=1
 Nkeep5_n0 keep5_b band0 vss vss nmos_lvt l=20n nfin=1

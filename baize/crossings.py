@@ -5,17 +5,12 @@ import concurrent.futures
 import dataclasses
 import json
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
-import time
-import tomllib
 
-from . import corners, drift, fits, loop, spice
+from . import corners, drift, fits, loop, spice, study
 
-CONFIG = "signoff/pll.toml"
 BUILD = corners.ROOT / "build" / "crossings"
 RECORD = corners.ROOT / "doc" / "crossings.json"
 DOCUMENT = corners.ROOT / "doc" / "crossings.rst"
@@ -24,7 +19,7 @@ AGREEMENT = 0.005
 COMMAND = "python3 -m baize.crossings"
 
 
-class CrossingError(RuntimeError):
+class CrossingError(study.StudyError):
     pass
 
 
@@ -44,14 +39,10 @@ class Case:
         point = {"vdd": corner.vdd, "temp": corner.temp, "rscale": corner.params["rscale"], "cscale": corner.params["cscale"]}
         return point | self.at
 
-    def arguments(self, bench):
+    def settings(self, bench):
         # The model bench's runs always name the temperature, so their folders keep the names of the runs made
         # while signoff also ran that bench at 125 C for the relock row.
-        at = self.at if bench != "model" or "temp" in self.at else {"temp": corners.get(self.corner).temp} | self.at
-        words = ["--corner", self.corner]
-        for name, value in at.items():
-            words += ["--at", f"{name}={value:g}"]
-        return words
+        return self.at if bench != "model" or "temp" in self.at else {"temp": corners.get(self.corner).temp} | self.at
 
 
 CROSSINGS = [
@@ -79,7 +70,7 @@ COLUMNS = CROSSINGS + [CASES["ss_cold_high"]]
 # runs
 
 def sim_command(case, bench, out):
-    return ["signoff", "sim", CONFIG, bench, *case.arguments(bench), "-j", "1", "--out", str(out)]
+    return study.sim_command(bench, case.corner, case.settings(bench), out)
 
 
 def run_folder(build, case, bench):
@@ -87,21 +78,10 @@ def run_folder(build, case, bench):
 
 
 def run_one(build, case, bench, root=corners.ROOT):
-    """One signoff sim run, its printout beside its folder and its CPU time from the whole process tree."""
+    """One signoff sim run, with its record and printout beside its folder."""
     out = run_folder(build, case, bench)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    command = sim_command(case, bench, out.relative_to(root) if out.is_relative_to(root) else out)
-    started = time.time()
-    with open(out.parent / f"{bench}.txt", "w") as printout:
-        process = subprocess.Popen(command, cwd=root, stdout=printout, stderr=subprocess.STDOUT)
-        # wait4 gives the usage of every process that signoff itself waited for, ngspice included.
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    status = {"case": case.name, "bench": bench, "command": " ".join(command), "exit": process.returncode,
-              "cpu_minutes": round((usage.ru_utime + usage.ru_stime) / 60, 2),
-              "wall_minutes": round((time.time() - started) / 60, 2), "commit": commit_name(root)}
-    (out.parent / f"{bench}.json").write_text(json.dumps(status, indent=1) + "\n")
-    return status
+    return study.run(bench, case.corner, case.settings(bench), out, out.parent / f"{bench}.json",
+                     out.parent / f"{bench}.txt", root=root, about={"case": case.name, "bench": bench})
 
 
 def finished(build, case, bench):
@@ -117,12 +97,11 @@ def jobs(build, names=None, benches=None):
     return sorted(found, key=lambda job: job[1] != "model")
 
 
-def run_all(build, chosen, workers=WORKERS, report=print):
+def run_all(build, chosen, workers=WORKERS):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        waiting = {pool.submit(run_one, build, case, bench): (case, bench) for case, bench in chosen}
+        waiting = [pool.submit(run_one, build, case, bench) for case, bench in chosen]
         for done in concurrent.futures.as_completed(waiting):
-            status = done.result()
-            report(f"{status['case']} {status['bench']}: exit {status['exit']}, {status['cpu_minutes']} CPU minutes")
+            done.result()
 
 
 # what each block is judged by
@@ -227,15 +206,6 @@ CHECKS = [
 EXTRA = {"ring": [], "pump": [], "model": ["cold_lock_code", "cold_lock_cal_fail", "cold_lock_ns", "cpu_minutes"]}
 
 
-def row_limits(path=corners.LIMITS):
-    """(min, max) of every row of the locked limits file."""
-    try:
-        table = tomllib.loads(pathlib.Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CrossingError(f"{path}: {error}") from None
-    return {row["name"]: (row.get("min"), row.get("max")) for row in table.get("spec", [])}
-
-
 def signoff_figures(text):
     """tt, ss and ff figures of each row in README.md's results table; a cell that is not a plain number is left out."""
     lines = [line for line in text.splitlines() if line.startswith("| ")]
@@ -261,46 +231,25 @@ def pending_keys(text):
     return sorted({line.split()[0] for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")})
 
 
-def judge(value, bounds, size=False):
-    """The bounds that a figure misses, as their names."""
-    if value is None or not math.isfinite(value):
-        raise CrossingError("a figure to judge is missing or not a number")
-    value = abs(value) if size else value
-    return [what for low, high, what in bounds if (low is not None and value < low) or (high is not None and value > high)]
-
-
 # figures of the finished runs
 
 # A run that printed its last figure ran through; the rest stopped on the way.
 LAST_FIGURE = {"ring": "band_step_max", "pump": "spur_dbc", "model": "cpu_minutes"}
 LOGS = {"ring": "run.log", "pump": "run.log", "model": "command.log"}
 SOURCES = {"ring": "schematic", "pump": "schematic"}
-REASON = re.compile(r"^\s*(?:error: (.+)|(no ring period .+)|(Error.+)|(.*Timestep too small.*))$", re.M)
 
 
 def run_output(build, case, bench):
     """The bench's own folder under a signoff sim run: it holds the log, and for the model its fits and header."""
-    found = sorted((run_folder(build, case, bench) / "spec" / bench).glob(f"*/{LOGS[bench]}"))
+    found = [path for path in study.bench_folders(run_folder(build, case, bench), bench) if (path / LOGS[bench]).is_file()]
     if len(found) != 1:
         raise CrossingError(f"{case.name} {bench}: {len(found)} logs under {run_folder(build, case, bench)}, not one")
-    return found[0].parent
-
-
-def tidy(reason):
-    """An error cut to the run's own subfolder and file, without the pointer to its log.
-
-    The page is committed, so it names no folder of the machine that ran it.
-    """
-    reason = re.sub(r";?\s*see \S+$", "", reason.strip())
-    return re.sub(r"(?:/[^/\s:;,()]+)*/([^/\s:;,()]+/[^/\s:;,()]+)", r"\1", reason)
+    return found[0]
 
 
 def stop_reason(text):
     """The first error that a stopped run printed, or a plain note that it printed none."""
-    match = REASON.search(text)
-    if not match:
-        return "it printed no error, and its last figure is missing"
-    return tidy(next(group for group in match.groups() if group))
+    return study.stop_reason(text) or "it printed no error, and its last figure is missing"
 
 
 def tuning(result):
@@ -349,11 +298,11 @@ def collect_run(build, case, bench):
     """The record of one finished run: how it ran, whether it ran through, and the figures the document uses."""
     status_file = run_folder(build, case, bench).parent / f"{bench}.json"
     try:
-        status = json.loads(status_file.read_text())
-    except (OSError, json.JSONDecodeError) as error:
+        status = study.read_record(status_file)
+    except study.StudyError as error:
         raise CrossingError(f"{case.name} {bench}: no status of a finished run ({error})") from None
     folder = run_output(build, case, bench)
-    text = (folder / LOGS[bench]).read_text()
+    text = study.read_log(folder)
     printed = spice.figures(text)
     result = None
     if bench == "model" and (folder / "fits.json").is_file():
@@ -366,11 +315,10 @@ def collect_run(build, case, bench):
         printout = run_folder(build, case, bench).parent / f"{bench}.txt"
         first = printout.read_text().partition("\n")[0] if printout.is_file() else ""
         if bench in ("ring", "pump") and (match := re.match(r"\S+ [^:]*: (.+)", first)):
-            stopped = tidy(match[1])
+            stopped = study.tidy(match[1])
     wanted = {check.figure for check in CHECKS if check.bench == bench} | set(EXTRA[bench])
-    if "commit" not in status:
-        raise CrossingError(f"{status_file}: the status names no commit")
-    return {"case": case.name, "bench": bench, "command": status["command"], "commit": status["commit"],
+    commit = study.tree_name(status["commit"], status.get("changed", ()))
+    return {"case": case.name, "bench": bench, "command": status["command"], "commit": commit,
             "exit": status["exit"], "cpu_minutes": status["cpu_minutes"], "stopped": stopped,
             "figures": {name: printed[name] for name in sorted(wanted) if name in printed}}
 
@@ -394,8 +342,8 @@ def run_drifts(build, runs, report=print):
                     for name in (start, finish)]
             found = drift.run(folder, *ends)
         except (RuntimeError, ValueError) as error:
-            found = {"stopped": tidy(str(error))}
-        found |= {"devices": devices, "start": start, "finish": finish, "commit": commit_name()}
+            found = {"stopped": study.tidy(str(error))}
+        found |= {"devices": devices, "start": start, "finish": finish, "commit": study.tree_name(*study.tree())}
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "drift.json").write_text(json.dumps(found, indent=1) + "\n")
         report(f"drift {start} to {finish}: " + ("stopped" if "stopped" in found else f"held {found['held']}"))
@@ -406,7 +354,7 @@ def collect_drift(build, devices, start, finish):
     try:
         found = json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
-        return {"devices": devices, "start": start, "finish": finish, "stopped": tidy(f"no finished run ({error})")}
+        return {"devices": devices, "start": start, "finish": finish, "stopped": study.tidy(f"no finished run ({error})")}
     if "stopped" not in found and not {"held", "inside", "slips", "final_ps"} <= found.keys():
         raise CrossingError(f"{path}: the drift record is incomplete")
     found.pop("errors_ps", None)
@@ -415,34 +363,9 @@ def collect_drift(build, devices, start, finish):
 
 # record
 
-def commit(root=corners.ROOT):
-    """The commit the runs were made on, and any tracked file changed from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True,
-                                 text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise CrossingError(f"git cannot name the commit: {error}") from None
-    return {"commit": head.stdout.strip(), "changed": [line[3:] for line in changed.stdout.splitlines()]}
-
-
-def commit_name(root=corners.ROOT):
-    """The short hash, marked -dirty when a tracked file differs from it, as git describe does."""
-    found = commit(root)
-    return found["commit"] + ("-dirty" if found["changed"] else "")
-
-
 def differences(commits, root=corners.ROOT):
-    """The files that differ between each commit and the first, for commits that differ at all."""
-    found = {}
-    for later in commits[1:]:
-        try:
-            names = subprocess.run(["git", "diff", "--name-only", commits[0].removesuffix("-dirty"),
-                                    later.removesuffix("-dirty")], cwd=root, capture_output=True, text=True, check=True)
-        except (OSError, subprocess.CalledProcessError) as error:
-            raise CrossingError(f"git cannot compare {commits[0]} with {later}: {error}") from None
-        found[later] = names.stdout.split()
-    return found
+    """The files that differ between each commit and the first."""
+    return {later: study.changed_between(commits[0], later, root) for later in commits[1:]}
 
 
 def collect(build, root=corners.ROOT):
@@ -450,13 +373,14 @@ def collect(build, root=corners.ROOT):
     for case, bench in [(case, bench) for case in CASES.values() for bench in case.benches]:
         try:
             runs.append(collect_run(build, case, bench))
-        except CrossingError as error:
+        except study.StudyError as error:
             runs.append({"case": case.name, "bench": bench, "command": " ".join(sim_command(case, bench, run_folder(
                 build, case, bench).relative_to(root))), "commit": None, "exit": None, "cpu_minutes": None,
-                "stopped": tidy(f"no finished run: {error}"), "figures": {}})
+                "stopped": study.tidy(f"no finished run: {error}"), "figures": {}})
     drifts = [collect_drift(build, *entry) for entry in DRIFTS]
     used = list(dict.fromkeys(entry["commit"] for entry in runs + drifts if entry.get("commit")))
-    return {**commit(root), "corners": signoff_figures((root / "README.md").read_text()),
+    head, changed = study.tree(root)
+    return {"commit": head, "changed": changed, "corners": signoff_figures((root / "README.md").read_text()),
             "pending": pending_keys((root / "signoff" / "pending").read_text()), "runs": runs, "drift": drifts,
             "commits": used, "differences": differences(used, root)}
 
@@ -531,7 +455,7 @@ class Document:
         if check.figure not in run["figures"]:
             return ("stopped" if run["stopped"] else "none"), None
         value = run["figures"][check.figure]
-        missed = judge(value, check.bounds(case, self.limits), check.size)
+        missed = study.bounds_missed(value, check.bounds(case, self.limits), check.size)
         text = number(value, check.digits)
         if not missed:
             return text, None
@@ -783,7 +707,7 @@ def drift_sentence(entry):
 
 def write(record, document=DOCUMENT, path=RECORD, limits=None):
     pathlib.Path(path).write_text(json.dumps(record, indent=1, ensure_ascii=False) + "\n")
-    pathlib.Path(document).write_text(Document(record, limits or row_limits()).render())
+    pathlib.Path(document).write_text(Document(record, limits or study.row_limits()).render())
 
 
 def main(argv=None):
@@ -802,7 +726,7 @@ def main(argv=None):
             record = json.loads(RECORD.read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise CrossingError(f"{RECORD}: {error}") from None
-        DOCUMENT.write_text(Document(record, row_limits()).render())
+        DOCUMENT.write_text(Document(record, study.row_limits()).render())
         return 0
     if not (args.rebuild or args.drift):
         run_all(args.build, jobs(args.build, args.case, args.bench))
@@ -815,6 +739,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CrossingError, corners.CornerError) as error:
+    except (study.StudyError, corners.CornerError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,31 +1,23 @@
 """Every margin of the specification with the wire load on each local net at 0.15 fF and doubled to 0.30 fF."""
 
 import argparse
-import csv
 import dataclasses
-import json
 import math
 import pathlib
 import re
-import resource
-import subprocess
 import sys
 import textwrap
-import time
-import tomllib
 
-from . import corners, measure, spice
+from . import corners, spice, study
 
 LOADS = ("0.15", "0.30")  # fF
 BENCHES = ("ring", "pump", "loop", "model")
 CORNERS = ("tt", "ss", "ff")
-CONFIG = "signoff/pll.toml"
 OUT = corners.ROOT / "build" / "wireloads"
 DOCUMENT = corners.ROOT / "doc" / "wire_loads.rst"
-QUARTER = 0.25
 
 
-class WireLoadError(RuntimeError):
+class WireLoadError(study.StudyError):
     pass
 
 
@@ -43,136 +35,30 @@ def farad(load):
     return float(load) * 1e-15
 
 
-def command(load, bench, cores):
-    out = run_folder(load, bench).relative_to(corners.ROOT)
-    return ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "--at", f"cwire={load}e-15", "--out", str(out),
-            "-j", str(cores)]
-
-
-def commit():
-    """The short commit of the tree and the tracked files that differ from it."""
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=corners.ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise WireLoadError(f"git rev-parse failed: {done.stderr.strip()}")
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=corners.ROOT, capture_output=True,
-                            text=True).stdout
-    return done.stdout.strip(), sorted(line[3:] for line in status.splitlines() if line.strip())
-
-
-def differing(commits):
-    """The files that differ between the first and the last of some commits."""
-    done = subprocess.run(["git", "diff", "--name-only", commits[0], commits[-1]], cwd=corners.ROOT, capture_output=True,
-                          text=True)
-    if done.returncode != 0:
-        raise WireLoadError(f"git diff failed: {done.stderr.strip()}")
-    return [f"``{name}``" for name in done.stdout.split()]
-
-
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
 def simulate(load, bench, cores):
-    """One signoff sim invocation, with its output and a record of what ran beside the run."""
     folder = run_folder(load, bench)
-    words = command(load, bench, cores)
-    head, changed = commit()
-    before, started = cpu_minutes(), time.time()
-    print(f"running {' '.join(words)}", flush=True)
-    done = subprocess.run(words, cwd=corners.ROOT, capture_output=True, text=True)
-    record = {"command": " ".join(words), "commit": head, "changed": changed, "exit": done.returncode,
-              "cpu_minutes": round(cpu_minutes() - before, 2), "wall_minutes": round((time.time() - started) / 60, 2)}
-    # The tree can move under a long run, and a run that spans two commits compares nothing.
-    if (now := commit()) != (head, changed):
-        record["moved_to"] = now[0]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sim.log").write_text(done.stdout + done.stderr)
-    (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"  exit {done.returncode}, {record['cpu_minutes']} CPU minutes, {record['wall_minutes']} minutes", flush=True)
-    return record
+    return study.run(bench, ",".join(CORNERS), {"cwire": f"{load}e-15"}, folder, folder / "run.json", folder / "sim.log",
+                     cores)
 
 
 # reading finished runs
 
-def settings(text):
-    """The parameters that signoff sim set on top of the corner, from the words 'cwire=1.5e-16 temp=125'."""
-    found = {}
-    for word in text.split():
-        match = re.fullmatch(r"(\w+)=([-+0-9.eE]+)", word)
-        if not match:
-            raise WireLoadError(f"unreadable setting {word!r}")
-        found[match[1]] = float(match[2])
-    return found
-
-
-def folder_settings(name):
-    """The corner and the settings of a run folder named like tt_cwire_1.5e-16_temp_125."""
-    corner, *words = name.split("_")
-    if len(words) % 2:
-        raise WireLoadError(f"unreadable run folder {name!r}")
-    return corner, settings(" ".join(f"{key}={value}" for key, value in zip(words[::2], words[1::2])))
-
-
 def same_load(found, load):
-    return set(found) == {"cwire"} and math.isclose(found["cwire"], farad(load), rel_tol=1e-6)
-
-
-def read_values(path, load):
-    """spec/values.csv as {row: {corner: (value, unit)}}, for the runs at this load alone (not those with more settings)."""
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise WireLoadError(f"{path}: {error}") from None
-    reader = csv.DictReader(text.splitlines())
-    if not {"row", "where", "value", "unit"} <= set(reader.fieldnames or ()):
-        raise WireLoadError(f"{path}: no row, where, value and unit columns")
-    rows = list(reader)
-    found = {}
-    for line in rows:
-        where = (line["where"] or "").split(maxsplit=1)
-        if not where or where[0] not in CORNERS:
-            raise WireLoadError(f"{path}: row {line['row']} at an unknown corner {line['where']!r}")
-        if not same_load(settings(where[1] if len(where) > 1 else ""), load):
-            continue
-        try:
-            value = float(line["value"])
-        except (TypeError, ValueError):
-            raise WireLoadError(f"{path}: row {line['row']} at {line['where']} has no number ({line['value']!r})") from None
-        if not math.isfinite(value):
-            raise WireLoadError(f"{path}: row {line['row']} at {line['where']} is {value}")
-        found.setdefault(line["row"], {})[where[0]] = (value, line["unit"])
-    return found
+    return study.same_settings(found, {"cwire": farad(load)})
 
 
 def corner_folders(folder, bench, load):
     """Each corner's run folder of a bench at this load, leaving out runs with more settings (the model at 125 C)."""
-    base = pathlib.Path(folder) / "spec" / bench
-    found = {}
-    for path in sorted(base.glob("*")) if base.is_dir() else ():
-        if not path.is_dir():
-            continue
-        corner, found_settings = folder_settings(path.name)
-        if corner in CORNERS and same_load(found_settings, load):
-            found[corner] = path
+    found = {corner: path for path, (corner, settings) in study.bench_folders(folder, bench).items()
+             if corner in CORNERS and same_load(settings, load)}
     if missing := [corner for corner in CORNERS if corner not in found]:
-        raise WireLoadError(f"{base}: no run at {', '.join(missing)} with cwire = {load} fF")
+        raise WireLoadError(f"{pathlib.Path(folder) / 'spec' / bench}: no run at {', '.join(missing)} with cwire = {load} fF")
     return found
 
 
-def corner_log(folder):
-    """A deck's run.log or a command's command.log."""
-    logs = [pathlib.Path(folder) / name for name in ("run.log", "command.log") if (pathlib.Path(folder) / name).is_file()]
-    if len(logs) != 1:
-        raise WireLoadError(f"{folder}: no run.log or command.log, or both")
-    return logs[0].read_text(errors="replace")
-
-
 def stop_error(text):
-    """The last error line of a log, or None for a run that did not stop on one."""
-    errors = [line.strip()[len("error:"):].strip() for line in text.splitlines() if line.strip().startswith("error:")]
-    return errors[-1] if errors else None
+    """The bench's first error line; an ngspice complaint that signoff went on from is no stop."""
+    return study.stop_reason(text, simulator=False)
 
 
 @dataclasses.dataclass
@@ -195,14 +81,9 @@ class Run:
 
 def read_run(load, bench, root=None):
     folder = run_folder(load, bench, root)
-    try:
-        record = json.loads((folder / "run.json").read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise WireLoadError(f"{folder / 'run.json'}: {error}") from None
-    if missing := {"command", "commit", "exit", "cpu_minutes"} - set(record):
-        raise WireLoadError(f"{folder / 'run.json'}: no {', '.join(sorted(missing))}")
-    values = read_values(folder / "spec" / "values.csv", load)
-    logs = {corner: corner_log(path) for corner, path in corner_folders(folder, bench, load).items()}
+    record = study.read_record(folder / "run.json")
+    values = study.read_values(folder / "spec" / "values.csv", CORNERS, {"cwire": farad(load)})
+    logs = {corner: study.read_log(path) for corner, path in corner_folders(folder, bench, load).items()}
     figures = {corner: spice.figures(text) for corner, text in logs.items()}
     stops = {corner: error for corner, text in logs.items() if (error := stop_error(text))}
     return Run(bench, load, folder, record, values, figures, stops)
@@ -265,33 +146,6 @@ def where_set(run, corner, name):
     return path.relative_to(run.folder.parent.parent), match[0].strip()
 
 
-# margins
-
-def margin(value, limit, sense):
-    """How far a figure lies inside its limit; negative when it misses."""
-    if sense == "max":
-        return limit - value
-    if sense == "min":
-        return value - limit
-    raise WireLoadError(f"a limit is a max or a min, not {sense!r}")
-
-
-def moves(before, after):
-    """True when a margin changes by more than a quarter of itself."""
-    return abs(after - before) > QUARTER * abs(before)
-
-
-def worst(values, sense):
-    """The corner whose figure lies nearest its limit, and that figure."""
-    if not values:
-        raise WireLoadError("no corner to pick from")
-    try:
-        value, corner = measure.worst(dict(values), sense)
-    except measure.MeasureError as error:
-        raise WireLoadError(str(error)) from None
-    return corner, value
-
-
 @dataclasses.dataclass(frozen=True)
 class Row:
     name: str
@@ -326,12 +180,8 @@ def source(figure):
 
 def spec_rows(path=corners.LIMITS):
     """The rows of the specification that the four benches judge, and the others by kind."""
-    try:
-        table = tomllib.loads(pathlib.Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise WireLoadError(f"{path}: {error}") from None
     rows, others = [], {"at": [], "stretch": [], "other": []}
-    for entry in table.get("spec", []):
+    for entry in study.spec_entries(path):
         bench = entry["figure"].split(".")[0]
         if bench not in BENCHES:
             others["stretch" if entry.get("stretch") else "other"].append(entry)
@@ -410,7 +260,7 @@ class Result:
 
     def worst(self, load):
         judged = self.judged(load)
-        return worst(judged, self.row.sense) if judged else (None, None)
+        return study.worst(judged, self.row.sense) if judged else (None, None)
 
     def margin(self, load, corner=None):
         """The margin at the worst corner, or at one corner; None where a corner that it covers has no figure."""
@@ -420,7 +270,7 @@ class Result:
             corner, value = self.worst(load)
         else:
             value = self.judged(load).get(corner)
-        return None if value is None else margin(value, self.row.limit, self.row.sense)
+        return None if value is None else study.margin(value, self.row.limit, self.row.sense)
 
     def change(self):
         before, after = (self.margin(load) for load in LOADS)
@@ -431,7 +281,7 @@ class Result:
         if any(self.stopped(LOADS[1])) and not any(self.stopped(LOADS[0])):
             return True
         change = self.change()
-        return change is not None and moves(self.margin(LOADS[0]), self.margin(LOADS[1]))
+        return change is not None and study.moves(self.margin(LOADS[0]), self.margin(LOADS[1]))
 
 
 def corner_figure(run, row, corner, judged=None):
@@ -595,15 +445,11 @@ def corner_lines(results):
 def extra_runs(run):
     """The bench's runs with settings beyond the load (sign-off's model run at 125 C for relock): corner, settings, error."""
     found = []
-    base = run.folder / "spec" / run.bench
-    for path in sorted(base.glob("*")):
-        if not path.is_dir():
-            continue
-        corner, found_settings = folder_settings(path.name)
+    for path, (corner, found_settings) in study.bench_folders(run.folder, run.bench).items():
         if corner not in CORNERS or same_load(found_settings, run.load):
             continue
         extra = ", ".join(f"{key} = {value:g}" for key, value in found_settings.items() if key != "cwire")
-        found.append((corner, extra, stop_error(corner_log(path))))
+        found.append((corner, extra, stop_error(study.read_log(path))))
     return found
 
 
@@ -672,6 +518,11 @@ def paragraph(text, indent=""):
 def listing(words):
     words = list(words)
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def differing(commits):
+    """The files that differ between the first and the last of some commits."""
+    return [f"``{name}``" for name in study.changed_between(commits[0], commits[-1])]
 
 
 def commit_sentence(runs):
@@ -818,6 +669,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (WireLoadError, OSError, ValueError) as error:
+    except (study.StudyError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

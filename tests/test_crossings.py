@@ -1,10 +1,9 @@
 import json
-import math
 
 import numpy as np
 import pytest
 
-from baize import crossings, drift, fits
+from baize import crossings, drift, fits, study
 
 PS = 1e-12
 T = 2.5e-9
@@ -117,25 +116,15 @@ def test_locked_vctrl_is_none_out_of_reach(cases):
 
 # figures and their bounds
 
-def test_judge_names_each_bound_missed():
-    bounds = [(None, 2.0, "row peaking"), (None, 1.8, "design aim")]
-    assert crossings.judge(1.5, bounds) == []
-    assert crossings.judge(1.9, bounds) == ["design aim"]
-    assert crossings.judge(2.1, bounds) == ["row peaking", "design aim"]
-    assert crossings.judge(-2.5, [(None, 2.0, "budget")], size=True) == ["budget"]
-    with pytest.raises(crossings.CrossingError):
-        crossings.judge(math.nan, bounds)
-
-
 def test_typical_budget_applies_on_tt_devices_only():
-    limits = crossings.row_limits()
+    limits = study.row_limits()
     check = next(check for check in crossings.CHECKS if check.figure == "up_pulse_ps")
     assert check.bounds(crossings.CASES["tt_caps_low"], limits) == [(40, 60, "budget")]
     assert check.bounds(crossings.CASES["ss_cold"], limits) == [(None, 80, "budget")]
 
 
 def test_every_check_row_is_in_the_limits_file():
-    limits = crossings.row_limits()
+    limits = study.row_limits()
     assert limits["range_high"] == (6.4, None) and limits["peaking"] == (None, 2)
     assert {check.row for check in crossings.CHECKS if check.row} <= limits.keys()
 
@@ -228,7 +217,7 @@ def test_page_sets_a_miss_in_bold_and_says_so():
              "cpu_minutes": 3.8, "stopped": "the lock window does not turn once", "figures": {"preset_vctrl_v": 0.21}}]
     record = {"commit": "def5678", "changed": [], "corners": {"range_high": {"tt": 14.26}}, "runs": runs, "drift": [],
               "commits": ["abc1234", "def5678"], "differences": {"def5678": ["baize/noise.py"]}}
-    page = crossings.Document(record, crossings.row_limits()).render()
+    page = crossings.Document(record, study.row_limits()).render()
     assert "**6.10** (row range_high, budget)" in page
     assert "At ff_hot the highest frequency (fastest band, window bottom) reads 6.10 GHz, outside the ≥ 6.4 GHz" in page
     assert "- stopped: the lock window does not turn once" in page
@@ -244,10 +233,10 @@ def test_corner_runs_are_compared_with_the_signoff_figures():
              "figures": {"peaking_db": 1.60}}]
     corners = {"peaking": {"ss": 1.05, "ff": 1.48}, "cold_lock": {"ss": 1096}}
     record = {"commit": "abc1234", "changed": [], "corners": corners, "runs": runs, "drift": []}
-    sentence = crossings.Document(record, crossings.row_limits()).agreement()
+    sentence = crossings.Document(record, study.row_limits()).agreement()
     assert sentence.endswith("in peaking at ff (1.60 against 1.48).")
     runs[1]["figures"]["peaking_db"] = 1.482
-    assert "within 0.5% on all 3" in crossings.Document(record, crossings.row_limits()).agreement()
+    assert "within 0.5% on all 3" in crossings.Document(record, study.row_limits()).agreement()
 
 
 def test_pending_keys_skip_comments_and_blank_lines():
@@ -274,7 +263,7 @@ def test_drift_section_tells_slow_drift_from_a_sudden_move():
                drift_entry("ff_corner", "ff_hot", False, 2.0, needed=None),
                {"devices": "ff", "start": "ff_hot", "finish": "ff_corner", "stopped": "no fits to start from"}]
     record = {"commit": "abc1234", "changed": [], "corners": {}, "runs": [], "drift": entries}
-    page = " ".join(crossings.Document(record, crossings.row_limits()).render().split())
+    page = " ".join(crossings.Document(record, study.row_limits()).render().split())
     assert "needs a vctrl inside the window at the other in 2 of 3 moves" in page
     assert "slipped 3 cycles and locked again after 98 cycles, within 6.0 ps" in page
     assert "gives 6.4 GHz nowhere inside the window (4.40 to 11.10 GHz), so even a slow drift loses lock" in page

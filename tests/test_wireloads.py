@@ -1,6 +1,8 @@
 import pytest
 
-from baize import wireloads
+from baize import study, wireloads
+
+THREE = {"cwire": 3e-16}
 
 
 def figures(values):
@@ -12,46 +14,7 @@ def result(sense, limit, before, after, name="example"):
     return wireloads.Result(row, {"0.15": figures(before), "0.30": figures(after)}, {})
 
 
-# margins
-
-def test_margin_of_a_max_row():
-    assert wireloads.margin(8.01, 20, "max") == pytest.approx(11.99)
-    assert wireloads.margin(-41.0, -30, "max") == pytest.approx(11.0)
-    assert wireloads.margin(24.0, 20, "max") == pytest.approx(-4.0)
-
-
-def test_margin_of_a_min_row():
-    assert wireloads.margin(88.9, 10, "min") == pytest.approx(78.9)
-    assert wireloads.margin(8.83, 6.4, "min") == pytest.approx(2.43)
-    assert wireloads.margin(9.0, 10, "min") == pytest.approx(-1.0)
-
-
-def test_margin_needs_a_sense():
-    with pytest.raises(wireloads.WireLoadError):
-        wireloads.margin(1.0, 2.0, "typ")
-
-
-def test_quarter_rule_both_ways():
-    assert wireloads.moves(4.0, 2.9)
-    assert wireloads.moves(4.0, 5.1)
-    assert not wireloads.moves(4.0, 3.1)
-    assert not wireloads.moves(4.0, 4.9)
-    # a margin already negative moves by the same rule
-    assert wireloads.moves(-2.0, -2.6)
-    assert not wireloads.moves(-2.0, -2.4)
-
-
 # worst corner
-
-def test_worst_of_a_max_row_in_both_orders():
-    assert wireloads.worst({"tt": 36.0, "ss": 7.0, "ff": 12.0}, "max") == ("tt", 36.0)
-    assert wireloads.worst({"ff": 12.0, "ss": 7.0, "tt": 36.0}, "max") == ("tt", 36.0)
-
-
-def test_worst_of_a_min_row_in_both_orders():
-    assert wireloads.worst({"tt": 88.9, "ss": 84.7, "ff": 90.1}, "min") == ("ss", 84.7)
-    assert wireloads.worst({"ff": 90.1, "tt": 88.9, "ss": 84.7}, "min") == ("ss", 84.7)
-
 
 def test_result_takes_the_worst_corner_at_each_load():
     found = result("max", 40, {"tt": 7, "ss": 7, "ff": 36}, {"tt": 30, "ss": 8, "ff": 12})
@@ -70,26 +33,6 @@ def test_offset_is_judged_by_its_magnitude():
 
 # reading runs
 
-def test_values_of_one_load_only(cases):
-    found = wireloads.read_values(cases / "wireloads" / "values.csv", "0.30")
-    assert found["range_low"] == {"tt": (0.95, "GHz"), "ss": (0.70, "GHz"), "ff": (1.70, "GHz")}
-    assert "relock" not in found
-    assert wireloads.read_values(cases / "wireloads" / "values.csv", "0.15") == {}
-
-
-@pytest.mark.parametrize("name", ["values_garbled.csv", "values_no_header.csv", "absent.csv"])
-def test_bad_values_file_fails(cases, name):
-    with pytest.raises(wireloads.WireLoadError):
-        wireloads.read_values(cases / "wireloads" / name, "0.30")
-
-
-def test_folder_settings():
-    assert wireloads.folder_settings("tt_cwire_3e-16") == ("tt", {"cwire": 3e-16})
-    assert wireloads.folder_settings("ss_cwire_1.5e-16_temp_125") == ("ss", {"cwire": 1.5e-16, "temp": 125.0})
-    with pytest.raises(wireloads.WireLoadError):
-        wireloads.folder_settings("tt_cwire")
-
-
 def test_missing_figure_fails(tmp_path):
     run = wireloads.Run("model", "0.30", tmp_path, {}, {}, {"tt": {"jitter_ps": 3.9}})
     assert run.figure("jitter_ps", "tt") == 3.9
@@ -100,7 +43,7 @@ def test_missing_figure_fails(tmp_path):
 
 
 def test_stop_keeps_what_was_printed_and_judges_nothing(cases, tmp_path):
-    values = wireloads.read_values(cases / "wireloads" / "values.csv", "0.30")
+    values = study.read_values(cases / "wireloads" / "values.csv", wireloads.CORNERS, THREE)
     row = wireloads.Row("band_overlap", "ring.overlap_pct", "min", 10, "%", ("tt", "ss", "ff"), "schematic")
     before = wireloads.Run("ring", "0.15", tmp_path, {}, {"band_overlap": {"tt": (88.9, "%"), "ss": (84.7, "%"),
                                                                            "ff": (90.1, "%")}},
@@ -122,7 +65,7 @@ def test_stop_keeps_what_was_printed_and_judges_nothing(cases, tmp_path):
 
 
 def test_row_missing_at_a_corner_fails(cases, tmp_path):
-    values = wireloads.read_values(cases / "wireloads" / "values.csv", "0.30")
+    values = study.read_values(cases / "wireloads" / "values.csv", wireloads.CORNERS, THREE)
     del values["band_overlap"]["ss"]
     printed = {corner: {"overlap_pct": value} for corner, (value, _) in values["band_overlap"].items()}
     runs = {load: {"ring": wireloads.Run("ring", load, tmp_path, {}, values, printed)} for load in wireloads.LOADS}
@@ -134,7 +77,7 @@ def test_row_missing_at_a_corner_fails(cases, tmp_path):
 def test_document_without_runs_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(wireloads, "OUT", tmp_path / "runs")
     monkeypatch.setattr(wireloads, "DOCUMENT", tmp_path / "wire_loads.rst")
-    with pytest.raises(wireloads.WireLoadError):
+    with pytest.raises(study.StudyError):
         wireloads.main(["--document-only"])
     assert not (tmp_path / "wire_loads.rst").exists()
 

@@ -599,12 +599,26 @@ class Document:
                          + ("are those in which the ring speeds up" if faster else "include one in which the ring slows")
                          + (f", and each locked again within {max(entry['settle_cycles'] for entry in lost)} cycles."
                             if again else ", and not every one locked again."))
+            if self.old_drift():
+                text += f" {self.old_drift_note()}"
             lines += wrap(text) + [""]
         return lines
+
+    def old_drift(self):
+        """Drift records made while the run still held vctrl across the move: they carry no vctrl after it."""
+        return [entry for entry in self.record["drift"] if "stopped" not in entry and "vctrl_moved" not in entry]
+
+    def old_drift_note(self):
+        made = series(sorted({entry.get("commit") or "an unnamed commit" for entry in self.old_drift()}))
+        return (f"The drift records quoted here were made on {made}, before C1 returned to VDD, by a run that held vctrl "
+                "at the start's value across the move. The drift run has not been made again since.")
 
     def drift(self):
         lines = heading("Drift across supply and temperature (review R15)", "-")
         lines += wrap(DRIFT_TEXT) + [""]
+        if self.old_drift():
+            lines += wrap(f"{self.old_drift_note()} With C1 on VDD the move carries vctrl with the supply, so the "
+                          "frequency after the move and the errors in these records would differ.") + [""]
         header = ["Devices", "Start, finish", "Band, code", "vctrl at start (V)", "Frequency after the move (GHz)",
                   "vctrl needed at finish (V)", "Largest error (ps)", "Cycles slipped", "Last 10 cycles (ps)",
                   "vctrl at end (V)", "Lock held"]
@@ -674,10 +688,12 @@ DRIFT_TEXT = ("The model finds its band by its own cold lock at one end of the s
               "at 125 °C and 0.735 V at -40 °C, each with its process's own passives. The model is fitted at one point at "
               "a time, so it was fitted at both ends (the model runs of ss_corner, ss_cold_high, ff_corner and ff_hot). "
               "The band and code come from the cold lock at the start, and vctrl from the static point at which that band "
-              "gives 6.4 GHz there. The model's step then runs 200 reference cycles from that state with the finish's fits, "
-              "its reference placed on the first fb edge, so the only error is the frequency that the move leaves. This "
-              "is a sudden move, the worst case, since C1 keeps the start's vctrl while the ring jumps to the finish's "
-              "frequency. A real drift is slow, and the loop then follows it if the vctrl that the band needs at the finish "
+              "gives 6.4 GHz there. C1 returns to VDD, so vctrl follows the supply across a sudden move, and the run starts "
+              "the finish's model with vctrl moved by the supply step and vbp from the finish's bias map. The model's step "
+              "then runs 200 reference cycles from that state with the finish's fits, its reference placed on the first "
+              "fb edge, so the only error is the frequency that the move leaves. This is a sudden move, the worst case, "
+              "since the ring jumps to the finish's frequency before the loop can follow. A real drift is slow, and the "
+              "loop then follows it if the vctrl that the band needs at the finish "
               "lies inside the control window (0.10 to 0.35 V), which is read from the finish's fits apart from the run. "
               "Lock is held when the error over the last 10 cycles stays under 20 ps, no error reaches a whole reference "
               "period (a cycle slip) and vctrl ends inside the window. Each fb edge is paired with the reference edge of "
@@ -686,8 +702,12 @@ DRIFT_TEXT = ("The model finds its band by its own cold lock at one end of the s
 
 def drift_sentence(entry):
     start, finish = entry["start"], entry["finish"]
-    moved = (f"band {entry['band']} at the start's vctrl of {entry['vctrl_start']:.3f} V runs at {entry['f_moved_ghz']:.2f} "
-             "GHz once the move is made")
+    if "vctrl_moved" in entry:
+        moved = (f"band {entry['band']}, locked at {entry['vctrl_start']:.3f} V, runs at {entry['f_moved_ghz']:.2f} GHz "
+                 f"once the supply step has carried vctrl to {entry['vctrl_moved']:.3f} V")
+    else:
+        moved = (f"band {entry['band']} at the start's vctrl of {entry['vctrl_start']:.3f} V runs at "
+                 f"{entry['f_moved_ghz']:.2f} GHz once the move is made")
     if entry["vctrl_needed"] is None:
         slow = (f"the band gives 6.4 GHz nowhere inside the window ({entry['band_fmin_ghz']:.2f} to "
                 f"{entry['band_fmax_ghz']:.2f} GHz), so even a slow drift loses lock")

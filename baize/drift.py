@@ -161,7 +161,7 @@ def run(folder, start, finish, cycles=CYCLES):
     needed = locked_vctrl(finish.result, start.band)
     verdict = judge(errors, missing, vctrl, needed)
     band = finish.result.bands[start.band]
-    figures = {"band": start.band, "code": start.code, "vctrl_start": vctrl_start,
+    figures = {"band": start.band, "code": start.code, "vctrl_start": vctrl_start, "vctrl_moved": vctrl_moved,
                "f_start_ghz": start.result.frequency(start.band, vctrl_start) / 1e9,
                "f_moved_ghz": finish.result.frequency(start.band, vctrl_moved) / 1e9,
                "band_fmin_ghz": band.fmin / 1e9, "band_fmax_ghz": band.fmax / 1e9,

@@ -269,3 +269,18 @@ def test_drift_section_tells_slow_drift_from_a_sudden_move():
     assert "gives 6.4 GHz nowhere inside the window (4.40 to 11.10 GHz), so even a slow drift loses lock" in page
     assert "From ff_hot to ff_corner the run stopped: no fits to start from." in page
     assert "include one in which the ring slows" in page
+
+
+def test_drift_records_that_held_vctrl_across_the_move_say_so():
+    old = drift_entry("ss_corner", "ss_cold_high", False, 8.13, slips=3) | {"commit": "565cfdc"}
+    record = {"commit": "abc1234", "changed": [], "corners": {}, "runs": [], "drift": [old]}
+    page = " ".join(crossings.Document(record, study.row_limits()).render().split())
+    assert page.count("were made on 565cfdc, before C1 returned to VDD") == 2
+    assert "band 0 at the start's vctrl of 0.200 V runs at 8.13 GHz once the move is made" in page
+
+    new = old | {"commit": "def5678", "vctrl_moved": 0.27}
+    record["drift"] = [new]
+    page = " ".join(crossings.Document(record, study.row_limits()).render().split())
+    assert "before C1 returned to VDD" not in page
+    assert "band 0, locked at 0.200 V, runs at 8.13 GHz once the supply step has carried vctrl to 0.270 V" in page
+    assert "vctrl follows the supply across a sudden move" in page

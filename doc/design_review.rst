@@ -9,7 +9,7 @@ the loop bench's code and the sign-off logs, and ran the whole transistor loop a
 reviewer who was given the specification, the architecture and the plan for the control logic and the model before
 either was built, and who worked concrete cases through it. M1 to M10 come from the review of the finished loop
 with its logic, model, flow, standby controller and datasheet, which read the netlists, benches, pending list and
-sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M3, M7 and M8 are not repaired yet, M10 only in part,
+sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M3, M7 and M8 are not repaired yet,
 and they stand in ``signoff/pending``. Each fault below is fixed in the plan or in the circuits,
 and each names the test or run that covers it. Where that test or run is not built yet, it is named all the same and
 stands in ``signoff/pending``.
@@ -279,6 +279,12 @@ stands in ``signoff/pending``.
      - low
      - The oscillator's build is ``baize/vco.py``, the loop bench's model step is ``baize/loopbench.py``, the standby
        run by hand is gone (the relock bench makes it), and the loop's operating point sits in ``baize/corners.py``,
-       which imports nothing of the package. The studies' one runner is not built yet (``signoff/pending``).
-     - ``tests/test_imports.py``; ``loop`` bench at tt gave 2.266 ps, 7 cycles, 3.213% and 1.4724 mW before
-       (sign-off run of 27af9bc) and after (development run of 23fcb2e)
+       which imports nothing of the package. Both studies run ``signoff sim`` and read back their runs' records,
+       figures, stops and commits, the locked limits and the margins through ``baize/study.py``, which imports
+       neither study.
+     - ``tests/test_imports.py`` and ``tests/test_study.py``; ``loop`` bench at tt gave 2.266 ps, 7 cycles, 3.213%
+       and 1.4724 mW before (sign-off run of 27af9bc) and after (development run of 23fcb2e); ``doc/wire_loads.rst``
+       and the crossings page and record, written by the studies before and after the shared module from the same
+       made-up run folders, and the crossings page from ``doc/crossings.json`` came out the same byte for byte (no
+       simulation was run). Where a wire-load run's log names a folder of the machine or holds two errors, the page
+       now gives the first error with the folder cut, as the crossings page does

@@ -53,3 +53,8 @@ def test_package_has_no_import_circle():
 
 def test_corner_module_imports_nothing_of_the_package():
     assert imports(PACKAGE / "corners.py") == set()
+
+
+def test_study_module_imports_neither_study():
+    assert not imports(PACKAGE / "study.py") & {"wireloads", "crossings", "drift"}
+    assert "study" in imports(PACKAGE / "wireloads.py") and "study" in imports(PACKAGE / "crossings.py")

@@ -340,8 +340,10 @@ the tt crossing with the capacitors 20% low (review R5), and the drift run of re
 `doc/crossings.rst`. No row is missed where a figure was measured, but four runs stop (the lock window and the pump
 bench with ss devices at -40 °C, a ring run of the model bench with ff devices and passives 20% high, and the jitter
 estimate with ss devices at 0.735 V and -40 °C), and a sudden move between the extremes of supply and temperature
-loses lock in two of four cases, while a slow drift holds. These stand in `signoff/pending` as `crossing_*`. Neither
-study is part of CI.
+loses lock in two of four cases, while a slow drift holds. These stand in `signoff/pending` as `crossing_*`. The drift records predate the return of C1 to
+VDD, when the run held `vctrl` across the move, and the drift run has not been made again since (`doc/crossings.rst`
+says so where it quotes them). Both studies run `signoff sim` and read back their runs through `baize/study.py`.
+Neither study is part of CI.
 
 ## Running it
 
@@ -379,7 +381,7 @@ make plots RUNS=DIR      # doc/plots/*.png from a sign-off run folder
 | `spice/` | one block a file: `pfd_dff`, `pfd`, `lockwin`, `pump`, `c1`, `bias`, `preset_tap`, `delay_cell`, `band_bank`, `ring`, `outbuf`, `div2`, `divm` and the top `pll` |
 | `rtl/` | `pll_ctrl` and its modules, and the generated pump table |
 | `bench/` | the sign-off decks `ring.sp` and `pump.sp`, each block's development benches, and the logic's reset test and `d_cosim` wrapper in `bench/logic/` |
-| `baize/` | the corner runner, waveform reader and measurements, and the loop, model, peaking, relock, noise, standby, logic, table, flow, mismatch, ripple, wake, plot, wire-load, crossing and drift commands, and the CPU timer that every bench prints its parts with |
+| `baize/` | the corner runner, waveform reader and measurements, and the loop, model, peaking, relock, noise, standby, logic, table, flow, mismatch, ripple, wake, plot, wire-load, crossing and drift commands, the studies' shared runner and run readers, and the CPU timer that every bench prints its parts with |
 | `model/` | the behavioural loop, its Verilog-A oscillator, the phase-domain loop and the pump table |
 | `signoff/` | `pll.toml`, the locked `pll.limits.toml` and the pending list |
 | `flow/` | the logic's OpenROAD flow: configuration, constraints, the run script and the timing script |

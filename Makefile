@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CORNER ?= tt
+CORES ?= 8
 CASES ?= tests/cases/logic
 
 .PHONY: install test loop model noise ring pump logic logic-smoke rtl reset-test table signoff clean
@@ -35,8 +36,9 @@ crossings: install
 noise: install
 	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.noise
 
-signoff:
-	signoff run signoff/pll.toml
+# the whole sign-off into build/signoff/pll, with a record of the commit it ran on beside its report
+signoff: install
+	$(PYTHON) -m baize.study signoff -j $(CORES)
 
 # every margin at cwire = 0.15 and 0.30 fF into doc/wire_loads.rst; not in CI (about 7 CPU hours on three cores)
 .PHONY: wireloads

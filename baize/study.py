@@ -1,5 +1,6 @@
-"""signoff sim runs for the studies outside CI, and what those runs leave behind."""
+"""signoff runs for the studies outside CI, and what those runs leave behind."""
 
+import argparse
 import csv
 import json
 import math
@@ -7,12 +8,17 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 import time
 import tomllib
 
 from . import corners, measure
 
 CONFIG = "signoff/pll.toml"
+SIGNOFF_OUT = "build/signoff/pll"
+SIGNOFF_RECORD = "record.json"
+SIGNOFF_PRINTOUT = "printout.txt"
+WHOLE_VERDICTS = ("PASS", "OPEN", "FAIL")
 RECORD_KEYS = ("command", "commit", "exit", "cpu_minutes")
 LOGS = ("run.log", "command.log")
 QUARTER = 0.25
@@ -78,14 +84,18 @@ def say(text):
 
 
 def run(bench, corner, at, out, record, printout, cores=1, root=corners.ROOT, about=None, report=say):
-    """One signoff sim run into its own folder, with its printout and a record of what ran.
-
-    signoff sim empties its folder first, so both files are written once the run has ended.
-    """
+    """One signoff sim run into its own folder, with its printout and a record of what ran."""
     out = pathlib.Path(out)
     if out.is_relative_to(root):
         out = out.relative_to(root)
-    words = sim_command(bench, corner, at, out, cores)
+    return record_run(sim_command(bench, corner, at, out, cores), record, printout, root, about, report)
+
+
+def record_run(words, record, printout, root=corners.ROOT, about=None, report=say):
+    """Run a signoff command and keep its printout and a record of the tree it ran on.
+
+    signoff empties its folder first, so both files are written once the run has ended.
+    """
     head, changed = tree(root)
     report(f"running {' '.join(words)}")
     code, text, cpu, wall = execute(words, root)
@@ -102,6 +112,45 @@ def run(bench, corner, at, out, record, printout, cores=1, root=corners.ROOT, ab
         path.write_text(content)
     report(f"  exit {code}, {found['cpu_minutes']} CPU minutes, {found['wall_minutes']} minutes")
     return found
+
+
+# whole sign-off runs
+
+def signoff_command(out, cores):
+    return ["signoff", "run", CONFIG, "-j", str(cores), "--out", str(out)]
+
+
+def run_signoff(out=SIGNOFF_OUT, cores=8, root=corners.ROOT, report=say):
+    """A whole sign-off run, with a record of the commit it ran on, which the run's own report does not give."""
+    out = pathlib.Path(out)
+    if out.is_absolute() and out.is_relative_to(root):
+        out = out.relative_to(root)
+    return record_run(signoff_command(out, cores), out / SIGNOFF_RECORD, out / SIGNOFF_PRINTOUT, root, report=report)
+
+
+def read_signoff(folder):
+    """The report and record of a whole sign-off run; a partial run, a void one or one without a record fails."""
+    folder = pathlib.Path(folder)
+    path = folder / "report.json"
+    try:
+        found = json.loads(path.read_text())
+    except OSError as error:
+        raise StudyError(f"{folder}: not a sign-off run folder ({error})") from None
+    except json.JSONDecodeError as error:
+        raise StudyError(f"{path}: {error}") from None
+    if not isinstance(found, dict) or not isinstance(found.get("checks"), dict):
+        raise StudyError(f"{path}: not a sign-off report")
+    if found.get("verdict") not in WHOLE_VERDICTS:
+        raise StudyError(f"{path}: verdict {found.get('verdict')!r}, so the run was not a whole sign-off")
+    if "spec" not in found["checks"]:
+        raise StudyError(f"{path}: the spec check did not run")
+    if not (folder / SIGNOFF_RECORD).is_file():
+        raise StudyError(f"{folder}: no {SIGNOFF_RECORD}, so the commit the run was made on is unknown (make signoff "
+                         "writes one)")
+    record = read_record(folder / SIGNOFF_RECORD)
+    if "moved_to" in record:
+        raise StudyError(f"{folder}: the tree moved from {record['commit']} to {record['moved_to']} during the run")
+    return found, record
 
 
 # reading runs
@@ -221,15 +270,24 @@ def stop_reason(text, simulator=True):
 
 # limits
 
-def spec_entries(path=corners.LIMITS):
+def named_entries(path, kind):
+    """The [[kind]] entries of a TOML file, in its order, each with a name."""
     try:
         table = tomllib.loads(pathlib.Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise StudyError(f"{path}: {error}") from None
-    entries = table.get("spec", [])
+    entries = table.get(kind, [])
     if not isinstance(entries, list) or any(not isinstance(entry, dict) or "name" not in entry for entry in entries):
-        raise StudyError(f"{path}: a [[spec]] row without a name")
+        raise StudyError(f"{path}: a [[{kind}]] without a name")
     return entries
+
+
+def spec_entries(path=corners.LIMITS):
+    return named_entries(path, "spec")
+
+
+def config_benches(path=corners.ROOT / CONFIG):
+    return named_entries(path, "bench")
 
 
 def row_limits(path=corners.LIMITS):
@@ -270,3 +328,21 @@ def bounds_missed(value, bounds, size=False):
         raise StudyError("a figure to judge is missing or not a number")
     value = abs(value) if size else value
     return [what for low, high, what in bounds if (low is not None and value < low) or (high is not None and value > high)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m baize.study")
+    parser.add_argument("command", choices=["signoff"],
+                        help="signoff: a whole sign-off run with a record of its commit")
+    parser.add_argument("-j", "--cores", type=int, default=8, help="cores for signoff (default 8)")
+    parser.add_argument("--out", default=SIGNOFF_OUT, help=f"the run's folder (default {SIGNOFF_OUT})")
+    args = parser.parse_args(argv)
+    try:
+        return run_signoff(args.out, args.cores)["exit"]
+    except StudyError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -278,3 +278,72 @@ def test_run_marks_a_tree_that_moved(tmp_path, monkeypatch):
 def test_config_is_the_project_configuration():
     assert study.CONFIG == "signoff/pll.toml"
     assert (corners.ROOT / study.CONFIG).is_file()
+
+
+# whole sign-off runs
+
+def signoff_folder(cases, tmp_path):
+    folder = tmp_path / "pll"
+    folder.mkdir()
+    for name in ("report.json", "record.json"):
+        (folder / name).write_text((cases / "wireloads" / "signoff" / name).read_text())
+    return folder
+
+
+def test_report_and_record_of_a_signoff_run(cases, tmp_path):
+    report, record = study.read_signoff(signoff_folder(cases, tmp_path))
+    assert report["verdict"] == "OPEN" and "spec" in report["checks"]
+    assert record["commit"] == "94abbe8" and record["command"].startswith("signoff run signoff/pll.toml")
+
+
+@pytest.mark.parametrize("report", [{"verdict": "PARTIAL"}, {"verdict": "ERROR"}, {"checks": {"lock": {}}},
+                                    {"checks": []}])
+def test_a_partial_signoff_run_fails(cases, tmp_path, report):
+    folder = signoff_folder(cases, tmp_path)
+    found = json.loads((folder / "report.json").read_text())
+    (folder / "report.json").write_text(json.dumps(found | report))
+    with pytest.raises(study.StudyError):
+        study.read_signoff(folder)
+
+
+def test_a_signoff_run_without_its_record_fails(cases, tmp_path):
+    folder = signoff_folder(cases, tmp_path)
+    (folder / "record.json").unlink()
+    with pytest.raises(study.StudyError, match="commit the run was made on is unknown"):
+        study.read_signoff(folder)
+    (folder / "record.json").write_text('{"commit": "94abbe8"}')
+    with pytest.raises(study.StudyError):
+        study.read_signoff(folder)
+    (folder / "report.json").write_text("{")
+    with pytest.raises(study.StudyError):
+        study.read_signoff(folder)
+    with pytest.raises(study.StudyError):
+        study.read_signoff(tmp_path / "absent")
+
+
+def test_signoff_run_keeps_its_record_in_its_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "tree", lambda root: ("94abbe8", []))
+    seen = {}
+
+    def execute(words, root):
+        seen["words"] = words
+        assert not (tmp_path / "build" / "signoff" / "pll" / "record.json").exists()
+        return 1, "SIGNOFF OPEN pll\n", 600.0, 300.0
+
+    monkeypatch.setattr(study, "execute", execute)
+    found = study.run_signoff(tmp_path / "build" / "signoff" / "pll", 4, tmp_path, report=lambda text: None)
+    assert seen["words"] == ["signoff", "run", "signoff/pll.toml", "-j", "4", "--out", "build/signoff/pll"]
+    assert study.read_record(tmp_path / "build" / "signoff" / "pll" / "record.json") == found
+    assert found["commit"] == "94abbe8" and found["exit"] == 1 and found["cpu_minutes"] == 10.0
+    assert (tmp_path / "build" / "signoff" / "pll" / "printout.txt").read_text() == "SIGNOFF OPEN pll\n"
+
+
+def test_benches_of_the_configuration(tmp_path):
+    names = [entry["name"] for entry in study.config_benches()]
+    assert names[:3] == ["ripple", "loop", "model"] and "relock" in names and "flow" in names
+    path = tmp_path / "pll.toml"
+    path.write_text("[[bench]]\ncommand = 'x'\n")
+    with pytest.raises(study.StudyError):
+        study.config_benches(path)
+    with pytest.raises(study.StudyError):
+        study.config_benches(tmp_path / "absent.toml")

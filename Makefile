@@ -40,10 +40,12 @@ noise: install
 signoff: install
 	$(PYTHON) -m baize.study signoff -j $(CORES)
 
-# every margin at cwire = 0.15 and 0.30 fF into doc/wire_loads.rst; not in CI (about 7 CPU hours on three cores)
+# every margin at cwire = 0.15 and 0.30 fF into doc/wire_loads.rst, one ngspice run a core; not in CI (about 6 CPU
+# hours a load). SIGNOFF_RUN=build/signoff/pll takes the 0.15 fF side from a make signoff run of the same commit.
+SIGNOFF_RUN ?=
 .PHONY: wireloads
 wireloads: install
-	$(PYTHON) -m baize.wireloads
+	$(PYTHON) -m baize.wireloads -j $(CORES) $(if $(SIGNOFF_RUN),--signoff $(SIGNOFF_RUN))
 
 # the pump-code table from the model's fits at the three corners (run make model at each first)
 table: install

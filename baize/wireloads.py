@@ -1,6 +1,7 @@
 """Every margin of the specification with the wire load on each local net at 0.15 fF and doubled to 0.30 fF."""
 
 import argparse
+import concurrent.futures
 import dataclasses
 import math
 import pathlib
@@ -11,8 +12,12 @@ import textwrap
 from . import corners, spice, study
 
 LOADS = ("0.15", "0.30")  # fF
-BENCHES = ("ring", "pump", "loop", "model")
+# the benches of the configuration that simulate the blocks, longest first
+BENCHES = ("ripple", "loop", "model", "mismatch", "relock", "peaking", "ring", "pump")
 CORNERS = ("tt", "ss", "ff")
+CORES = 8
+COUNTS = {6: "six", 7: "seven", 8: "eight", 9: "nine", 10: "ten"}
+CONFIG = corners.ROOT / study.CONFIG
 OUT = corners.ROOT / "build" / "wireloads"
 DOCUMENT = corners.ROOT / "doc" / "wire_loads.rst"
 
@@ -21,39 +26,100 @@ class WireLoadError(study.StudyError):
     pass
 
 
+# benches and rows
+
+def rtl_benches(config=CONFIG):
+    """The configuration's benches that no corner bears on. Every other bench must be one of the study's own."""
+    rtl, analog = [], []
+    for entry in study.config_benches(config):
+        (rtl if "no_corners" in entry else analog).append(entry["name"])
+    if missing := [name for name in analog if name not in BENCHES]:
+        raise WireLoadError(f"{config}: the study does not run {', '.join(missing)}, which simulates the blocks")
+    if gone := [name for name in BENCHES if name not in analog]:
+        raise WireLoadError(f"{config}: no bench {', '.join(gone)} with corners")
+    return rtl
+
+
+def entries(limits=corners.LIMITS, config=CONFIG):
+    """Every [[spec]] row, the locked ones first, each with whether it is the project's own."""
+    locked = [(entry, False) for entry in study.spec_entries(limits)]
+    return locked + [(entry, True) for entry in study.spec_entries(config)]
+
+
+def bench_of(entry):
+    return entry["figure"].split(".")[0]
+
+
+def bench_settings(found_entries):
+    """What sign-off runs each bench at on top of its corner, from the at of its rows, which must agree."""
+    found = {}
+    for entry, _ in found_entries:
+        at = entry.get("at", {})
+        if not isinstance(at, dict) or "cwire" in at or any(isinstance(value, (list, dict, str, bool))
+                                                           for value in at.values()):
+            raise WireLoadError(f"row {entry['name']}: at = {at!r} is not one setting the study can add to cwire")
+        at = {name: float(value) for name, value in at.items()}
+        if found.setdefault(bench_of(entry), at) != at:
+            raise WireLoadError(f"the rows of the {bench_of(entry)} bench are run at different settings")
+    return {bench: found.get(bench, {}) for bench in BENCHES}
+
+
+def setting_text(at):
+    units = {"temp": "°C", "vdd": "V"}
+    return ", ".join(f"{value:g} {units[name]}" if name in units else f"{name} = {value:g}"
+                     for name, value in at.items())
+
+
 # runs
 
 def load_folder(load):
     return f"cwire_{load.replace('.', 'p')}"
 
 
-def run_folder(load, bench, root=None):
-    return pathlib.Path(root or OUT) / load_folder(load) / bench
+def run_folder(load, bench, corner, root=None):
+    return pathlib.Path(root or OUT) / load_folder(load) / bench / corner
 
 
 def farad(load):
     return float(load) * 1e-15
 
 
-def simulate(load, bench, cores):
-    folder = run_folder(load, bench)
-    return study.run(bench, ",".join(CORNERS), {"cwire": f"{load}e-15"}, folder, folder / "run.json", folder / "sim.log",
-                     cores)
+def simulate(load, bench, corner, at, cores):
+    """One bench at one corner and load, single-threaded in its own folder."""
+    folder = run_folder(load, bench, corner)
+    return study.run(bench, corner, {"cwire": f"{load}e-15"} | at, folder, folder / "run.json", folder / "sim.log",
+                     about={"load": load, "cores": cores})
+
+
+def jobs(benches, loads):
+    return [(load, bench, corner) for bench in BENCHES if bench in benches for corner in CORNERS
+            for load in LOADS if load in loads]
+
+
+def run_all(chosen, settings, cores):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=cores) as pool:
+        waiting = [pool.submit(simulate, load, bench, corner, settings[bench], cores) for load, bench, corner in chosen]
+        for done in concurrent.futures.as_completed(waiting):
+            done.result()
 
 
 # reading finished runs
 
-def same_load(found, load):
-    return study.same_settings(found, {"cwire": farad(load)})
+def describe(wanted):
+    if not wanted:
+        return "the corner's own settings"
+    return ", ".join(f"cwire = {value * 1e15:g} fF" if name == "cwire" else f"{name} = {value:g}"
+                     for name, value in wanted.items())
 
 
-def corner_folders(folder, bench, load):
-    """Each corner's run folder of a bench at this load, leaving out runs with more settings (the model at 125 C)."""
-    found = {corner: path for path, (corner, settings) in study.bench_folders(folder, bench).items()
-             if corner in CORNERS and same_load(settings, load)}
-    if missing := [corner for corner in CORNERS if corner not in found]:
-        raise WireLoadError(f"{pathlib.Path(folder) / 'spec' / bench}: no run at {', '.join(missing)} with cwire = {load} fF")
-    return found
+def corner_folder(folder, bench, corner, wanted):
+    """The one folder that a run gave a bench at a corner with exactly these settings."""
+    found = [path for path, (name, settings) in study.bench_folders(folder, bench).items()
+             if name == corner and study.same_settings(settings, wanted)]
+    if len(found) != 1:
+        raise WireLoadError(f"{pathlib.Path(folder) / 'spec' / bench}: {len(found) or 'no'} runs at {corner} with "
+                            f"{describe(wanted)}")
+    return found[0]
 
 
 def stop_error(text):
@@ -63,30 +129,107 @@ def stop_error(text):
 
 @dataclasses.dataclass
 class Run:
-    """One bench at one load: its record, the rows it gave at each corner, everything it printed and any stop."""
+    """One bench at one load: each corner's folder and the record of the run that made it, the rows sign-off judged,
+    everything each corner printed and any stop. A run read from a whole sign-off run names that run's folder."""
     bench: str
     load: str
-    folder: pathlib.Path
-    record: dict
+    folders: dict  # corner -> the bench's folder
+    records: dict  # corner -> record
     values: dict
     figures: dict  # corner -> {name: value}
     stops: dict = dataclasses.field(default_factory=dict)  # corner -> error
+    base: pathlib.Path = None  # the page names folders from here
+    signoff: pathlib.Path = None
 
     def figure(self, name, corner):
         try:
             return self.figures[corner][name]
         except KeyError:
-            raise WireLoadError(f"{self.folder}: the {corner} run printed no {name}") from None
+            raise WireLoadError(f"{self.folders.get(corner, self.base)}: the {corner} run printed no {name}") from None
+
+    @property
+    def tree(self):
+        trees = {(record["commit"], tuple(record.get("changed", ()))) for record in self.records.values()}
+        if len(trees) != 1:
+            raise WireLoadError(f"the {self.bench} runs at {self.load} fF were made on "
+                                f"{listing(sorted(study.tree_name(*tree) for tree in trees))}")
+        return next(iter(trees))
 
 
-def read_run(load, bench, root=None):
-    folder = run_folder(load, bench, root)
-    record = study.read_record(folder / "run.json")
-    values = study.read_values(folder / "spec" / "values.csv", CORNERS, {"cwire": farad(load)})
-    logs = {corner: study.read_log(path) for corner, path in corner_folders(folder, bench, load).items()}
+def gathered(bench, load, folders, records, values, base, signoff=None):
+    logs = {corner: study.read_log(path) for corner, path in folders.items()}
     figures = {corner: spice.figures(text) for corner, text in logs.items()}
     stops = {corner: error for corner, text in logs.items() if (error := stop_error(text))}
-    return Run(bench, load, folder, record, values, figures, stops)
+    return Run(bench, load, folders, records, values, figures, stops, pathlib.Path(base), signoff)
+
+
+def read_run(load, bench, at, root=None):
+    """A bench at one load from the study's own runs, one a corner."""
+    wanted = {"cwire": farad(load)} | at
+    folders, records, values = {}, {}, {}
+    for corner in CORNERS:
+        out = run_folder(load, bench, corner, root)
+        records[corner] = study.read_record(out / "run.json")
+        folders[corner] = corner_folder(out, bench, corner, wanted)
+        for row, found in study.read_values(out / "spec" / "values.csv", CORNERS, wanted).items():
+            if set(found) != {corner}:
+                raise WireLoadError(f"{out / 'spec' / 'values.csv'}: row {row} at {', '.join(found)} in the {corner} "
+                                    "run")
+            values.setdefault(row, {}).update(found)
+    return gathered(bench, load, folders, records, values, root or OUT)
+
+
+def read_signoff(folder, settings, limits=corners.LIMITS):
+    """Every bench at 0.15 fF from a whole sign-off run, which must have been made at the specification's own load.
+
+    The run's folders carry no cwire in their names, so the load is read from the corners it ran and, later, from
+    every deck it wrote.
+    """
+    folder = pathlib.Path(folder)
+    report, record = study.read_signoff(folder)
+    try:
+        found = corners.load(limits)
+    except corners.CornerError as error:
+        raise WireLoadError(str(error)) from None
+    if other := [corner.name for corner in found.values()
+                 if not math.isclose(corner.params["cwire"], farad(LOADS[0]), rel_tol=1e-6)]:
+        raise WireLoadError(f"{limits}: cwire is not {LOADS[0]} fF at {', '.join(other)}, so a sign-off run is not the "
+                            f"{LOADS[0]} fF side")
+    record = record | {"verdict": report["verdict"]}
+    runs = {}
+    for bench in BENCHES:
+        folders = {corner: corner_folder(folder, bench, corner, settings[bench]) for corner in CORNERS}
+        values = study.read_values(folder / "spec" / "values.csv", CORNERS, settings[bench])
+        runs[bench] = gathered(bench, LOADS[0], folders, {corner: record for corner in CORNERS}, values,
+                               folder.parent, folder)
+    return runs
+
+
+def check_signoff_tree(runs, root=corners.ROOT):
+    """A sign-off run of another tree than the one about to run the doubled load is refused before any run starts."""
+    run = runs[BENCHES[0]]
+    now = study.tree(root)
+    if run.tree != (now[0], tuple(now[1])):
+        raise WireLoadError(f"{run.signoff}: the sign-off run was made on {study.tree_name(*run.tree)} and the tree is "
+                            f"now {study.tree_name(*now)}, so its figures are not the {LOADS[0]} fF side of these runs")
+
+
+def read_runs(settings, root=None, signoff=None):
+    low = read_signoff(signoff, settings) if signoff else {bench: read_run(LOADS[0], bench, settings[bench], root)
+                                                           for bench in BENCHES}
+    return {LOADS[0]: low, LOADS[1]: {bench: read_run(LOADS[1], bench, settings[bench], root) for bench in BENCHES}}
+
+
+def check_trees(runs):
+    """Both loads of every bench must come from one tree, and from one that did not move during a run."""
+    for bench in BENCHES:
+        records = [record for load in LOADS for record in runs[load][bench].records.values()]
+        if any("moved_to" in record for record in records):
+            raise WireLoadError(f"the tree moved during a {bench} run")
+        trees = {load: runs[load][bench].tree for load in LOADS}
+        if len(set(trees.values())) != 1:
+            raise WireLoadError(f"the {bench} runs were made on " + " and ".join(
+                f"{study.tree_name(*tree)} at {load} fF" for load, tree in trees.items()))
 
 
 # wire load in every deck
@@ -121,8 +264,8 @@ def deck_loads(deck, cache=None):
 def check_loads(run):
     """Each deck of the run that reads {cwire} must set it to the run's load, and nothing else; the count of such decks."""
     decks, cache = 0, {}
-    for corner, folder in corner_folders(run.folder, run.bench, run.load).items():
-        for deck in sorted(folder.rglob("*.sp")):
+    for folder in run.folders.values():
+        for deck in sorted(pathlib.Path(folder).rglob("*.sp")):
             loads, used = deck_loads(deck, cache)
             if not used:
                 continue
@@ -130,20 +273,20 @@ def check_loads(run):
                 raise WireLoadError(f"{deck}: reads cwire but sets {loads or 'none'}, not {run.load} fF")
             decks += 1
     if not decks:
-        raise WireLoadError(f"{run.folder}: no deck that reads cwire")
+        raise WireLoadError(f"{run.base}: no deck of the {run.bench} runs at {run.load} fF reads cwire")
     return decks
 
 
 def where_set(run, corner, name):
-    """The file of one corner's run that sets cwire, relative to the runs, and its line."""
-    path = corner_folders(run.folder, run.bench, run.load)[corner] / name
+    """The file of one corner's run that sets cwire, named from the runs' base, and its line."""
+    path = run.folders[corner] / name
     try:
         match = CWIRE.search(path.read_text())
     except OSError as error:
         raise WireLoadError(f"{path}: {error}") from None
     if not match:
         raise WireLoadError(f"{path}: sets no cwire")
-    return path.relative_to(run.folder.parent.parent), match[0].strip()
+    return path.relative_to(run.base), match[0].strip()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -156,6 +299,9 @@ class Row:
     corners: tuple
     source: str
     about: str = ""
+    stretch: bool = False
+    own: bool = False
+    at: tuple = ()  # (name, value) pairs the bench runs at on top of its corner
 
     @property
     def bench(self):
@@ -168,8 +314,15 @@ class Row:
     def limit_text(self):
         return f"{'≤' if self.sense == 'max' else '≥'} {self.limit:g}"
 
+    def label(self):
+        return f"``{self.name}``" + (" (stretch)" if self.stretch else "") + (" (own)" if self.own else "")
 
-SOURCES = {"ring": "schematic", "pump": "schematic", "loop": "schematic", "model": "model"}
+    def bench_text(self):
+        return f"``{self.bench}``" + (f" at {setting_text(dict(self.at))}" if self.at else "") + f", {self.source}"
+
+
+SOURCES = {"ring": "schematic", "pump": "schematic", "loop": "schematic", "mismatch": "schematic",
+           "ripple": "schematic", "model": "model", "peaking": "model", "relock": "model"}
 SPECIAL_SOURCES = {"loop.model_error_pct": "model against schematic", "model.jitter_ps": "estimate",
                    "model.area_um2": "estimate"}
 
@@ -178,25 +331,30 @@ def source(figure):
     return SPECIAL_SOURCES.get(figure, SOURCES[figure.split(".")[0]])
 
 
-def spec_rows(path=corners.LIMITS):
-    """The rows of the specification that the four benches judge, and the others by kind."""
-    rows, others = [], {"at": [], "stretch": [], "other": []}
-    for entry in study.spec_entries(path):
-        bench = entry["figure"].split(".")[0]
+def spec_rows(limits=corners.LIMITS, config=CONFIG):
+    """The rows that the study's benches judge, the rows of the benches that judge RTL, and the rows with no limit."""
+    found = entries(limits, config)
+    settings = bench_settings(found)
+    rtl = rtl_benches(config)
+    rows, others = [], {"rtl": [], "reported": []}
+    for entry, own in found:
+        bench = bench_of(entry)
+        if bench in rtl:
+            others["rtl"].append(entry)
+            continue
         if bench not in BENCHES:
-            others["stretch" if entry.get("stretch") else "other"].append(entry)
-        elif entry.get("stretch"):
-            others["stretch"].append(entry)
-        elif entry.get("at"):
-            others["at"].append(entry)
-        else:
-            sense = "max" if "max" in entry else "min"
-            if "max" in entry and "min" in entry:
-                raise WireLoadError(f"{path}: row {entry['name']} has both a max and a min")
-            rows.append(Row(entry["name"], entry["figure"], sense, float(entry[sense]), entry.get("unit", ""),
-                            tuple(entry.get("corners", CORNERS)), source(entry["figure"]), entry.get("about", "")))
-    if not rows:
-        raise WireLoadError(f"{path}: no row that the benches {', '.join(BENCHES)} print")
+            raise WireLoadError(f"row {entry['name']}: no bench {bench} in {config}")
+        if "max" in entry and "min" in entry:
+            raise WireLoadError(f"row {entry['name']} has both a max and a min")
+        if "max" not in entry and "min" not in entry:
+            others["reported"].append(entry)
+            continue
+        sense = "max" if "max" in entry else "min"
+        rows.append(Row(entry["name"], entry["figure"], sense, float(entry[sense]), entry.get("unit", ""),
+                        tuple(entry.get("corners", CORNERS)), source(entry["figure"]), entry.get("about", ""),
+                        bool(entry.get("stretch")), own, tuple(settings[bench].items())))
+    if missing := [bench for bench in BENCHES if not any(row.bench == bench for row in rows)]:
+        raise WireLoadError(f"{limits}: no row with a limit reads the {', '.join(missing)} bench")
     return rows, others
 
 
@@ -291,7 +449,8 @@ def corner_figure(run, row, corner, judged=None):
     if judged is not None:
         return Figure(judged, stop)
     if stop is None:
-        raise WireLoadError(f"{run.folder}: no {row.printed_name} at {corner}, and the run did not stop on an error")
+        raise WireLoadError(f"{run.folders[corner]}: no {row.printed_name} at {corner}, and the run did not stop on an "
+                            "error")
     return Figure(run.figures[corner].get(row.printed_name), stop)
 
 
@@ -305,7 +464,7 @@ def spec_result(row, runs):
             if corner in found:
                 echoed = run.figure(row.printed_name, corner)
                 if not math.isclose(echoed, found[corner][0], rel_tol=1e-4, abs_tol=1e-9):
-                    raise WireLoadError(f"{run.folder}: row {row.name} at {corner} reads {found[corner][0]} in values.csv "
+                    raise WireLoadError(f"{run.folders[corner]}: row {row.name} reads {found[corner][0]} in values.csv "
                                         f"and {echoed} in the log")
             figures[load][corner] = corner_figure(run, row, corner, found[corner][0] if corner in found else None)
     return Result(row, figures, {load: runs[load][row.bench] for load in LOADS})
@@ -412,7 +571,7 @@ def result_lines(results):
     lines = []
     for result in results:
         row = result.row
-        cells = [f"``{row.name}``", f"{row.limit_text()} {row.unit}"]
+        cells = [row.label(), f"{row.limit_text()} {row.unit}"]
         for load in LOADS:
             text = figure_text(result, load)
             if (missing := result.missing(load)) and len(missing) < len(row.corners):
@@ -420,8 +579,7 @@ def result_lines(results):
             before = result.margin(load)
             cells += [text, "none" if before is None else number(before)]
         change = result.change()
-        cells += ["none" if change is None else signed(change), "yes" if result.moved() else "no",
-                  f"``{row.bench}``, {row.source}"]
+        cells += ["none" if change is None else signed(change), "yes" if result.moved() else "no", row.bench_text()]
         lines.append(cells)
     return lines
 
@@ -440,17 +598,6 @@ def corner_lines(results):
             cells += ["none" if value is None else number(value) for value in margins]
             lines.append(cells + ["none" if change is None else signed(change)])
     return lines
-
-
-def extra_runs(run):
-    """The bench's runs with settings beyond the load (sign-off's model run at 125 C for relock): corner, settings, error."""
-    found = []
-    for path, (corner, found_settings) in study.bench_folders(run.folder, run.bench).items():
-        if corner not in CORNERS or same_load(found_settings, run.load):
-            continue
-        extra = ", ".join(f"{key} = {value:g}" for key, value in found_settings.items() if key != "cwire")
-        found.append((corner, extra, stop_error(study.read_log(path))))
-    return found
 
 
 FIGURE = re.compile(r"\{(\w+)\.(\w+)@(\w+)/([0-9.]+)\}")
@@ -482,17 +629,31 @@ def notes(results, runs):
     return lines
 
 
+def shown(folder):
+    """A folder as the page names it: from the project's root, or by its own name when it lies elsewhere."""
+    folder = pathlib.Path(folder).resolve()
+    return str(folder.relative_to(corners.ROOT)) if folder.is_relative_to(corners.ROOT) else folder.name
+
+
+def commit_text(record):
+    changed = " with " + ", ".join(record["changed"]) + " changed" if record.get("changed") else ""
+    return f"``{record['commit']}``{changed}"
+
+
 def runs_lines(runs):
     lines = []
     for load in LOADS:
+        if runs[load][BENCHES[0]].signoff:
+            record = runs[load][BENCHES[0]].records[CORNERS[0]]
+            lines.append([f"every bench at {load} fF", f"``{record['command']}``", commit_text(record),
+                          f"{record['exit']}, verdict {record['verdict']}", f"{number(record['cpu_minutes'])} in all"])
+            continue
         for bench in BENCHES:
-            run = runs[load][bench]
-            per_corner = ", ".join(f"{corner} {number(run.figures[corner]['cpu_minutes'])}" for corner in CORNERS
-                                   if "cpu_minutes" in run.figures[corner])
-            changed = " with " + ", ".join(run.record["changed"]) + " changed" if run.record.get("changed") else ""
-            minutes = number(run.record["cpu_minutes"]) + (f" ({per_corner})" if per_corner else "")
-            lines.append([f"``{bench}`` at {load} fF", f"``{run.record['command']}``",
-                          f"``{run.record['commit']}``{changed}", str(run.record["exit"]), minutes])
+            records = runs[load][bench].records
+            lines.append([f"``{bench}`` at {load} fF", f"``{records[CORNERS[0]]['command']}``, and alike at "
+                          f"{listing(CORNERS[1:])}", commit_text(records[CORNERS[0]]),
+                          ", ".join(str(records[corner]["exit"]) for corner in CORNERS),
+                          ", ".join(number(records[corner]["cpu_minutes"]) for corner in CORNERS)])
     return lines
 
 
@@ -507,7 +668,7 @@ def stop_lines(runs):
 
 
 def names(entries):
-    return ", ".join(f"``{entry['name']}``" for entry in entries)
+    return listing([f"``{entry['name']}``" for entry in entries])
 
 
 def paragraph(text, indent=""):
@@ -528,61 +689,84 @@ def differing(commits):
 def commit_sentence(runs):
     benches = {}
     for bench in BENCHES:
-        benches.setdefault(runs[LOADS[0]][bench].record["commit"], []).append(f"``{bench}``")
+        benches.setdefault(runs[LOADS[1]][bench].tree[0], []).append(f"``{bench}``")
     if len(benches) == 1:
-        return f"Every run was made on commit ``{next(iter(benches))}``"
+        return f"Every run was made on commit ``{next(iter(benches))}``."
     parts = [f"{listing(found)} on ``{head}``" for head, found in benches.items()]
-    return (f"The runs were made on two commits, {listing(parts)}, each bench at both loads on the same one. The files "
-            f"that differ between the commits are {listing(differing(list(benches)))}. They were made")
+    return (f"The runs were made on {len(benches)} commits, {listing(parts)}, each bench at both loads on the same "
+            "one. "
+            f"The files that differ between the first and the last commit are {listing(differing(list(benches)))}.")
 
 
-def extra_sentence(runs):
-    """What became of sign-off's model runs at 125 C, which no figure here comes from."""
-    found = {load: extra_runs(runs[load]["model"]) for load in LOADS}
-    settings_seen = sorted({setting for load in LOADS for _, setting, _ in found[load]})
-    if not settings_seen:
-        return ""
-    words = [f"Sign-off also runs the model bench at {listing(settings_seen)} for the relock row, which prints no figure "
-             "yet, and those runs are not counted here."]
-    for load in LOADS:
-        stopped = [(corner, error) for corner, _, error in sorted(found[load], key=lambda run: CORNERS.index(run[0]))
-                   if error]
-        if not stopped:
-            words.append(f"At {load} fF they ran through at every corner.")
-        else:
-            errors = sorted({error for _, error in stopped})
-            words.append(f"At {load} fF they stopped at {listing([corner for corner, _ in stopped])} "
-                         f"({'; '.join(errors)}).")
+def side_sentence(runs):
+    """Where each load's figures come from."""
+    own = [load for load in LOADS if not runs[load][BENCHES[0]].signoff]
+    cores = {record.get("cores") for load in own for run in runs[load].values() for record in run.records.values()}
+    at_once = f", with at most {cores.pop()} running at once" if len(cores) == 1 and None not in cores else ""
+    study_runs = (f"the study's own ``signoff sim`` runs in ``{shown(OUT)}``, one a bench, corner and load, each on "
+                  f"one core{at_once}")
+    if len(own) == len(LOADS):
+        return f"Both loads come from {study_runs}."
+    signoff = runs[LOADS[0]][BENCHES[0]]
+    verdict = signoff.records[CORNERS[0]]["verdict"]
+    return (f"The {LOADS[0]} fF side is read from the whole sign-off run in ``{shown(signoff.signoff)}`` (verdict "
+            f"{verdict}), made on the same commit as the {LOADS[1]} fF side, which comes from {study_runs}.")
+
+
+def reported_sentence(entries_found, runs):
+    """Rows with no limit, and what their figure reads at both loads."""
+    words = []
+    for entry in entries_found:
+        bench, name = entry["figure"].split(".", 1)
+        unit = {"um2": "µm²"}.get(entry.get("unit", ""), entry.get("unit", ""))
+        reads, absent = [], []
+        for load in LOADS:
+            run = runs[load][bench]
+            values = {corner: run.values.get(entry["name"], {}).get(corner, (run.figures[corner].get(name),))[0]
+                      for corner in CORNERS}
+            found = [value for value in values.values() if value is not None]
+            if not found:
+                absent.append(f"{load} fF")
+                continue
+            text = number(min(found)) if min(found) == max(found) else f"{number(min(found))} to {number(max(found))}"
+            text += f" {unit}"
+            if missing := [corner for corner, value in values.items() if value is None]:
+                text += f" (none at {listing(missing)})"
+            reads.append(f"{text} at {load} fF")
+        found_text = [f"reads {listing(reads)}"] if reads else []
+        found_text += [f"has no figure at {listing(absent)}"] if absent else []
+        words.append(f"The row ``{entry['name']}`` has no limit and is only reported. It {' and '.join(found_text)}.")
     return " ".join(words)
 
 
-def document(runs, limits=corners.LIMITS):
-    rows, others = spec_rows(limits)
+def document(runs, limits=corners.LIMITS, config=CONFIG):
+    rows, others = spec_rows(limits, config)
     results = [spec_result(row, runs) for row in rows]
     budgets = [budget_result(row, runs) for row in BUDGETS]
     checked = {load: sum(check_loads(runs[load][bench]) for bench in BENCHES) for load in LOADS}
-    for bench in BENCHES:
-        records = [runs[load][bench].record for load in LOADS]
-        if any("moved_to" in record for record in records):
-            raise WireLoadError(f"the tree moved during a {bench} run")
-        if len({(record["commit"], tuple(record.get("changed", ()))) for record in records}) != 1:
-            raise WireLoadError(f"the {bench} runs at the two loads were made on different trees")
+    check_trees(runs)
     seen = {bench: where_set(runs[LOADS[1]][bench], "ss", "run.sp" if bench == "ring" else "header.spice")
             for bench in ("ring", "model")}
-    failing = {load: [f"``{result.row.name}``" for result in results
-                      if result.missing(load) or result.stopped(load) or result.margin(load) < 0] for load in LOADS}
     header = ["Row", "Limit", "0.15 fF", "Margin", "0.30 fF", "Margin", "Change", "Moves", "Bench, source"]
+    rtl = sorted({bench_of(entry) for entry in others["rtl"]}, key=lambda bench: bench != "logic")
+    settled = [row for row in rows if row.at]
+    sources = [f"the runs in {shown(OUT)}/"] + [f"the sign-off run in {shown(runs[load][BENCHES[0]].signoff)}/"
+                                                 for load in LOADS if runs[load][BENCHES[0]].signoff]
 
-    lines = [".. Generated by ``make wireloads`` (``python3 -m baize.wireloads``) from the runs in build/wireloads/.",
+    lines = [f".. Generated by ``make wireloads`` (``python3 -m baize.wireloads``) from {' and '.join(sources)}.",
              "   Rebuild it with ``python3 -m baize.wireloads --document-only`` rather than editing it.", "",
              "Wire loads", "==========", ""]
     lines += paragraph(
         "Every local net of every block carries an estimated wire load ``{cwire}``, which the specification sets to "
         "0.15 fF at every corner. No block of baize-clock is drawn yet, so nothing is extracted, and this study stands "
-        "where a layout would. We double ``cwire`` to 0.30 fF on every local net at once and run the four sign-off "
-        "benches that simulate the blocks (``ring``, ``pump``, ``loop`` and ``model``) at tt, ss and ff, once at each "
-        "load, through ``signoff sim --at cwire=...``. The model bench fits the behavioural loop to its own block runs, "
-        "so at 0.30 fF every model figure would come from a model refitted to the doubled-load blocks.") + [""]
+        "where a layout would. We double ``cwire`` to 0.30 fF on every local net at once and run the "
+        f"{COUNTS.get(len(BENCHES), len(BENCHES))} sign-off benches that simulate the blocks "
+        f"({listing([f'``{bench}``' for bench in BENCHES])}) at tt, ss and ff through "
+        "``signoff sim --at cwire=0.30e-15``. "
+        + " ".join(f"The {bench} bench runs at {setting_text(dict(at))} at both loads, as sign-off runs it."
+                   for bench, at in dict((row.bench, row.at) for row in settled).items())
+        + f" {side_sentence(runs)} The model, peaking and relock benches fit the behavioural loop to their own block "
+        "runs, so at 0.30 fF every model figure comes from a model refitted to the doubled-load blocks.") + [""]
     lines += paragraph(
         "A margin is the limit minus the figure for a maximum, and the figure minus the limit for a minimum, at the "
         "corner nearest the limit, so a negative margin is a miss. A margin moves when it changes by more than a quarter "
@@ -592,19 +776,17 @@ def document(runs, limits=corners.LIMITS):
         "budget.") + [""]
 
     lines += ["Specification rows", "------------------", ""]
-    lines += paragraph(" ".join(f"At {load} fF these rows miss or have no figure: {listing(failing[load])}."
-                                if failing[load] else f"At {load} fF every row has a figure and meets its limit."
-                                for load in LOADS)) + [""]
+    lines += paragraph(" ".join(failing_sentence(results, load) for load in LOADS)) + [""]
     lines += grid(header, result_lines(results))
     lines += paragraph(
         "A figure marked * was printed by a run that stopped later, so sign-off judged nothing there, and \"none\" "
         "marks a corner whose run stopped before it printed the figure (see Stops). A row's margin is given only when "
-        "every corner it covers has a figure.") + [""]
+        "every corner it covers has a figure. A stretch row gates nothing in sign-off, and \"own\" marks a row of the "
+        "project's configuration beside the locked ones.") + [""]
     lines += paragraph(
-        f"The wire load does not reach the logic and flow rows ({names(others['other'])}), which judge RTL and the "
-        f"logic's own layout flow. The stretch rows ({names(others['stretch'])}) gate nothing, the area estimate leaves "
-        f"wire loads out, and the duty and supply-ripple benches are not built. {names(others['at'])} has no figure at "
-        "either load, since it waits for the standby controller.") + [""]
+        f"The wire load does not reach the rows of the {listing([f'``{bench}``' for bench in rtl])} benches "
+        f"({names(others['rtl'])}), which judge RTL and the logic's own layout flow. "
+        f"{reported_sentence(others['reported'], runs)}") + [""]
 
     lines += ["Architecture budgets", "--------------------", ""]
     lines += paragraph(
@@ -626,10 +808,11 @@ def document(runs, limits=corners.LIMITS):
                   corner_lines(results + budgets))
 
     lines += ["Runs", "----", ""]
+    whole = any(runs[load][BENCHES[0]].signoff for load in LOADS)
     lines += paragraph(
-        f"{commit_sentence(runs)} in a clean clone, with at most three ngspice processes at once. The CPU minutes are "
-        "those of each whole invocation, and the command benches' own figures for each corner follow in parentheses. "
-        "signoff sim exits 1 when a row has no figure, which the relock row never has yet.") + [""]
+        f"{commit_sentence(runs)} Each study run is one ``signoff sim`` of one bench at one corner, and its exit and "
+        "CPU minutes are given for tt, ss and ff in that order."
+        + (" The sign-off run's CPU minutes are those of the whole run, faults included." if whole else "")) + [""]
     lines += table(["Run", "Command", "Commit", "Exit", "CPU minutes"], runs_lines(runs))
     lines += paragraph(
         f"Each deck of these runs that reads ``{{cwire}}`` was read back with its includes, and every one sets "
@@ -637,31 +820,56 @@ def document(runs, limits=corners.LIMITS):
         f"{checked[LOADS[1]]} at 0.30 fF. The deck benches set it among the header lines of each deck "
         f"(``{seen['ring'][1]}`` in ``{seen['ring'][0]}``), and the command benches include sign-off's header in every "
         f"block deck they write (``{seen['model'][1]}`` in ``{seen['model'][0]}``).") + [""]
-    if extra := extra_sentence(runs):
-        lines += paragraph(extra) + [""]
     return "\n".join(lines).rstrip() + "\n"
 
 
-def read_runs(root=None):
-    return {load: {bench: read_run(load, bench, root) for bench in BENCHES} for load in LOADS}
+def failing_sentence(results, load):
+    """The rows that miss or have no figure at a load, the gating ones apart from the stretch rows."""
+    def failing(stretch):
+        return [f"``{result.row.name}``" for result in results if result.row.stretch == stretch
+                and (result.missing(load) or result.stopped(load) or result.margin(load) < 0)]
+
+    gating, stretch = failing(False), failing(True)
+    if not gating and not stretch:
+        return f"At {load} fF every row has a figure and meets its limit."
+    rows = f"{'rows' if len(stretch) > 1 else 'row'} {listing(stretch)}"
+    verbs = "miss or have" if len(stretch) > 1 else "misses or has"
+    if not gating:
+        return (f"At {load} fF every row that gates has a figure and meets its limit, and the stretch {rows} {verbs} "
+                "no figure.")
+    text = f"At {load} fF these rows miss or have no figure: {listing(gating)}."
+    if stretch:
+        return text + f" The stretch {rows} {verbs} no figure as well."
+    return text + " Every stretch row meets its limit."
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m baize.wireloads")
     parser.add_argument("--bench", nargs="+", choices=BENCHES, default=list(BENCHES), help="run only these benches")
-    parser.add_argument("--load", nargs="+", choices=LOADS, default=list(LOADS), help="run only these wire loads (fF)")
+    parser.add_argument("--load", nargs="+", choices=LOADS, help="run only these wire loads in fF (default both, or "
+                        f"{LOADS[1]} alone with --signoff)")
+    parser.add_argument("--signoff", metavar="FOLDER", help=f"read the {LOADS[0]} fF side from this whole sign-off run "
+                        "(make signoff), which must be of the same commit")
     parser.add_argument("--document-only", action="store_true", help="write the document from finished runs, run nothing")
-    parser.add_argument("-j", "--cores", type=int, default=3, help="ngspice processes at once (default 3)")
+    parser.add_argument("-j", "--cores", type=int, default=CORES,
+                        help=f"ngspice runs at once, one a core (default {CORES})")
     args = parser.parse_args(argv)
+    loads = args.load or (LOADS[1:] if args.signoff else LOADS)
+    if args.signoff and LOADS[0] in loads:
+        parser.error(f"--signoff gives the {LOADS[0]} fF side, so that load is not run as well")
+    if args.cores < 1:
+        parser.error("--cores must be at least 1")
 
+    settings = bench_settings(entries())
+    spec_rows()
     if not args.document_only:
-        for bench in [bench for bench in BENCHES if bench in args.bench]:
-            for load in [load for load in LOADS if load in args.load]:
-                simulate(load, bench, args.cores)
-        if set(args.bench) != set(BENCHES) or set(args.load) != set(LOADS):
-            print("some benches only, so the document is left as it was (--document-only writes it from finished runs)")
+        if args.signoff:
+            check_signoff_tree(read_signoff(args.signoff, settings))
+        run_all(jobs(args.bench, loads), settings, args.cores)
+        if set(args.bench) != set(BENCHES) or {*loads} | ({LOADS[0]} if args.signoff else set()) != set(LOADS):
+            print("some runs only, so the document is left as it was (--document-only writes it from finished runs)")
             return 0
-    DOCUMENT.write_text(document(read_runs()))
+    DOCUMENT.write_text(document(read_runs(settings, signoff=args.signoff)))
     print(f"wrote {DOCUMENT.relative_to(corners.ROOT)}")
     return 0
 

@@ -229,7 +229,8 @@ def check_trees(runs):
         trees = {load: runs[load][bench].tree for load in LOADS}
         if len(set(trees.values())) != 1:
             raise WireLoadError(f"the {bench} runs were made on " + " and ".join(
-                f"{study.tree_name(*tree)} at {load} fF" for load, tree in trees.items()))
+                f"{study.tree_name(*tree)} at {load} fF" + (" (the sign-off run)" if runs[load][bench].signoff else "")
+                for load, tree in trees.items()))
 
 
 # wire load in every deck

@@ -356,7 +356,7 @@ def test_signoff_run_of_another_commit_fails(cases, tmp_path, monkeypatch):
     study_runs(tmp_path / "runs", "0.30", commit="1234abc")
     both = {"0.15": runs, "0.30": {bench: wireloads.read_run("0.30", bench, SETTINGS[bench], tmp_path / "runs")
                                    for bench in wireloads.BENCHES}}
-    with pytest.raises(wireloads.WireLoadError, match="94abbe8 at 0.15 fF and 1234abc at 0.30 fF"):
+    with pytest.raises(wireloads.WireLoadError, match=r"94abbe8 at 0.15 fF \(the sign-off run\) and 1234abc at 0.30"):
         wireloads.check_trees(both)
 
 

@@ -511,8 +511,10 @@ Runts on fb with doubled wire loads (open)
 Lock window moves with its wire load (open)
    The lock window is a 60 kohm ramp into a gate, so the wire load on its three ramp nodes moves its threshold: from
    41, 39 and 37 ps (tt, ss, ff) at 0.15 fF to 55, 59 and 45 ps at 0.30 fF, and past 50 ps with ss devices at -40 C.
-   The model bench's fit sweeps 30 to 50 ps and stops there. A drawn ramp capacitor large enough to swamp the wire
-   load, with ``Rramp`` and ``Cstop`` trimmed again, is the fix to try.
+   The model bench's fit sweeps 30 to 50 ps and stops there. The relock bench fits the same window and stops there
+   as well, at tt and 125 C with 0.30 fF (development run of 94abbe8 with only the wire-load study's files changed).
+   A drawn ramp capacitor large enough to swamp the wire load, with ``Rramp`` and ``Cstop`` trimmed again, is the fix
+   to try.
 
 PFD reset pulse grows with its wire load (open)
    The reset delay is four one-fin inverters with a wire load on each node, so the UP pulse in lock grows from 49.5

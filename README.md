@@ -327,12 +327,18 @@ printed figures. The datasheet names the run behind each PNG.
 
 ## Doubled wire loads and crossings
 
-No block is drawn yet, so two studies stand where a layout would. `make wireloads` runs the ring, pump, loop and
-model benches at tt, ss and ff with `cwire` at 0.15 and at 0.30 fF and writes `doc/wire_loads.rst`, with every
-row's margin at both loads and the runs named. At 0.15 fF every row is met. At 0.30 fF the ring and pump rows barely
-move, but the loop bench stops at every corner (runts on `fb` at ss, the lock window's threshold at tt and ff), the
-model bench stops in the lock window's fit, and the PFD's reset pulse and the `vbp` ripple pass their budgets. These
-stand in `signoff/pending` as `wire_loads_*`.
+No block is drawn yet, so two studies stand where a layout would. `make wireloads` runs every sign-off bench that
+simulates the blocks (ripple, loop, model, mismatch, relock, peaking, ring and pump) at tt, ss and ff with `cwire` at
+0.30 fF, relock at 125 °C as sign-off runs it, and writes `doc/wire_loads.rst` with the margin of every row of those
+benches at both loads and the runs named. Each bench and corner is one single-threaded `signoff sim` run, with `CORES`
+of them at once (default 8). The 0.15 fF side is run the same way (about 6 CPU hours a load), or read with
+`SIGNOFF_RUN=build/signoff/pll` from a `make signoff` run of the same commit, which records its commit beside the
+run's report. The page says which side came from which run. The rows of the logic and flow benches judge RTL and are
+out of the wire load's reach. The committed page still comes from the last run of the ring, pump, loop and model
+benches, before C1 returned to VDD and the pump's matched sinks. There every row is met at 0.15 fF. At 0.30 fF the ring
+and pump rows barely move, but the loop bench stops at every corner (runts on `fb` at ss, the lock window's threshold
+at tt and ff), the model bench stops in the lock window's fit, and the PFD's reset pulse and the `vbp` ripple pass
+their budgets. These stand in `signoff/pending` as `wire_loads_*`.
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (ss
 devices at 0.665 V and -40 °C, ff devices at 0.665 V and 125 °C, and the passives 20% against the devices' corner),
@@ -363,7 +369,8 @@ signoff sim signoff/pll.toml peaking --corner tt  # the model's .ac alone
 signoff sim signoff/pll.toml ripple --corner ss   # the supply-ripple bench at one corner
 make table               # the pump table from build/model/{tt,ss,ff}/fits.json
 make flow                # the logic's OpenROAD flow and its timing at both corners
-make wireloads           # doc/wire_loads.rst (about 7 CPU hours)
+make signoff             # the whole sign-off, with a record of its commit in build/signoff/pll
+make wireloads           # doc/wire_loads.rst (about 6 CPU hours a load; CORES=8, SIGNOFF_RUN=build/signoff/pll)
 make crossings           # doc/crossings.rst (about 2.5 CPU hours)
 make wake CORNER=tt      # the transistor wake against the model (after make model)
 make tuning              # the ring's tuning curves at tt, ss and ff (about 70 CPU minutes)

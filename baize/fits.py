@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from . import corners, cpu, loop, measure, spice, wave
+from . import band_search, corners, cpu, loop, measure, spice, wave
 
 BANDS = 8
 CODES = 8
@@ -46,6 +46,10 @@ BEND_LIMIT = 0.1
 
 # control window of the ring bench
 WINDOW = (0.10, 0.35)
+
+# With ff devices and the passives 20% high, band 7's run stopped with "Timestep too small" at a 4 ps largest
+# step and ran through at 2 ps, so a run that stops there is run again at a smaller step.
+STEP_RETRIES = 2
 
 # The model has one proportional current for every code, so the measured ones must agree.
 PROP_SPREAD_LIMIT = 0.10
@@ -276,29 +280,18 @@ def band_fit(band, time, ring_p, ring_n, vbp, vbn, vbp_per_vbn, window_ends=True
     return Band(band, f0, kp, kn, kq, vbp0, vbn0, residual, tau, *window, drift_tau, drift)
 
 
-def search_ended(bands, refused):
-    """Whether the last of the bands fitted so far, fastest first, lies below refused and an earlier one above it."""
-    frequencies = [fit.f0 for fit in bands if fit]
-    return len(frequencies) > 1 and frequencies[-1] < refused and max(frequencies[:-1]) >= refused
-
-
-def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print, window_ends=True, refused=None):
+def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print, window_ends=True, search=None):
     """Fits of the bands asked for, fastest first, and None for the others.
 
-    Without window ends the runs stop after the held parts. With refused, a frequency, the fits stop after the first
-    band below it that follows one above it.
+    Without window ends the runs stop after the held parts. With search, a target frequency, the fits stop once they
+    hold every band that pll_ctrl's search for that target counts.
     """
     found = [None] * BANDS
     max_step = 1e-12
     for band in sorted(bands):
-        if refused is not None and search_ended(found, refused):
+        if search is not None and band_search.needed([fit.f0 if fit else None for fit in found], search) is None:
             break
-        text, save = ring_deck(where, band, vctrl, max_step, RING_STOP if window_ends else HELD_STOP)
-        with cpu.part(f"fit_ring_band{band}", report):
-            folder, _ = simulate(where, f"ring_band{band}", text)
-        data = wave.read(folder / "waves.txt", save)
-        fit = band_fit(band, data["time"], data["v(ring_p)"], data["v(ring_n)"], data["v(vbp)"], data["v(xring.vbn_ring)"], vbp_per_vbn,
-                       window_ends)
+        fit = ring_band(where, band, vctrl, vbp_per_vbn, max_step, report, window_ends)
         if window_ends and not fit.fmin < fit.f0 < fit.fmax:
             raise FitError(f"band {band}: {fit.f0 / 1e9:.3f} GHz at the preset lies outside its window ends, "
                            f"{fit.fmin / 1e9:.3f} to {fit.fmax / 1e9:.3f} GHz")
@@ -308,6 +301,27 @@ def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print, wind
         # at least 60 steps of the next, slower band's period, and never over 4 ps
         max_step = min(4e-12, max(0.5e-12, 1 / (60 * fit.f0)))
     return found
+
+
+def ring_band(where, band, vctrl, vbp_per_vbn, max_step, report=print, window_ends=True):
+    """One band's ring run and fit. A run that stops on its time step is run again at half the step, up to twice."""
+    for attempt in range(STEP_RETRIES + 1):
+        text, save = ring_deck(where, band, vctrl, max_step, RING_STOP if window_ends else HELD_STOP)
+        try:
+            with cpu.part(f"fit_ring_band{band}", report):
+                folder, _ = simulate(where, f"ring_band{band}", text)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == STEP_RETRIES:
+                raise
+            report(f"# band {band}: the ring run stopped with timestep too small at a {max_step * 1e12:.3g} ps largest "
+                   f"step, and runs again at half that")
+            max_step /= 2
+    if attempt:
+        report(f"ring_band{band}_max_step_ps = {max_step * 1e12:.3g}")
+    data = wave.read(folder / "waves.txt", save)
+    return band_fit(band, data["time"], data["v(ring_p)"], data["v(ring_n)"], data["v(vbp)"], data["v(xring.vbn_ring)"],
+                    vbp_per_vbn, window_ends)
 
 
 # dividers
@@ -719,12 +733,12 @@ def target_vctrl(band, bias, vbp_per_vbn, target, near, points=251):
     return float((low + high) / 2)
 
 
-def kick_band(bands):
-    """The band that the band search finds at 6.4 GHz among those fitted: the slowest at 58/64 of it or more."""
-    kept = [fit for fit in bands if fit and fit.f0 >= loop.KEEP * loop.F_TARGET]
-    if not kept:
-        raise FitError(f"no fitted band reaches {loop.KEEP * loop.F_TARGET / 1e9:.3f} GHz at the preset")
-    return min(kept, key=lambda fit: fit.f0)
+def kick_band(bands, target=loop.F_TARGET):
+    """The fit of the band that pll_ctrl's search finds for the target among those fitted."""
+    try:
+        return bands[band_search.choose([fit.f0 if fit else None for fit in bands], target).band]
+    except band_search.SearchError as error:
+        raise FitError(str(error)) from None
 
 
 def kicks(where, band, bias, pump, vbp_per_vbn, preset):
@@ -1033,16 +1047,18 @@ class Fits:
         return found
 
 
-def fit(where, report=print, bands=range(BANDS), transient=True, search=None):
+def fit(where, report=print, bands=range(BANDS), transient=True, search=None, band=None):
     """Every block's fit at the corner; the ring runs only in the bands asked for.
 
     Without transient, only what the phase-domain loop takes is fitted: the ring runs stop after their held parts,
     so no band has window ends, and the dividers, the PFD and the lock window are left out. The fits then serve the
     .ac alone, and Fits.parameters refuses them.
 
-    With search, a target frequency, the ring runs stop after the first band that a band search for that target
-    refuses below one that it keeps. The model's ring stops in the bands left out, so the search refuses them too,
-    as it refuses the slower bands on transistors.
+    With search, a target frequency, the ring runs stop once they hold every band that pll_ctrl's search for that
+    target counts. The model's ring stops in the bands left out, which that search never visits.
+
+    The kick run takes the band that the search finds at 6.4 GHz among the bands fitted, or band where the caller
+    has found it already and fits that band alone.
     """
     vdd = where.corner.vdd
     with cpu.part("fit_preset", report):
@@ -1061,8 +1077,9 @@ def fit(where, report=print, bands=range(BANDS), transient=True, search=None):
     vbp_per_vbn = bias.slope("vbp", preset) / bias.slope("vbn", preset)
     report(f"bias_vbp_per_vbn = {vbp_per_vbn:.4f}")
     with cpu.part("fit_ring", report):
-        bands = ring_bands(where, preset, vbp_per_vbn, bands, report, window_ends=transient,
-                           refused=None if search is None else loop.KEEP * search)
+        bands = ring_bands(where, preset, vbp_per_vbn, bands, report, window_ends=transient, search=search)
+    if band is not None and bands[band] is None:
+        raise FitError(f"band {band} is to be kicked but was not fitted")
     delay = count = reset = up_window = dn_window = None
     if transient:
         with cpu.part("fit_dividers", report):
@@ -1076,7 +1093,7 @@ def fit(where, report=print, bands=range(BANDS), transient=True, search=None):
 
     # The band that 6.4 GHz uses takes its law and the pump its charges from the kick run.
     with cpu.part("fit_kick", report):
-        kick = kicks(where, kick_band(bands), bias, pump, vbp_per_vbn, preset)
+        kick = kicks(where, kick_band(bands) if band is None else bands[band], bias, pump, vbp_per_vbn, preset)
     bands[kick.band], pump = kicked(bands[kick.band], pump, kick, bias)
     fits = Fits(where.corner.name, vdd, preset, bands, delay, pump, bias, reset, up_window, dn_window,
                 loop_capacitor(netlist), corner_parameter(where, "cscale"), tap, vbp_per_vbn, kick)

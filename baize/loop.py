@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from . import corners, cpu, measure, spice, table, wave
+from . import band_search, corners, cpu, measure, spice, table, wave
 from .corners import F_REF, F_TARGET, N, T_REF
 CYCLES = 60
 STEP = 200e-12
@@ -26,7 +26,6 @@ KIT = ["INVx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 LEVELS = ["pfd.sp", "ring.sp", "pll.sp"]
 TOP = corners.ROOT / "spice" / "pll.sp"
 TABLE = corners.ROOT / "model" / "pump_table.toml"
-KEEP = 58 / 64  # the band search keeps a bit at 58 counts of 64
 
 # control timing
 RUN_AT = 0.1e-9
@@ -281,17 +280,20 @@ def block_state(where, vctrl, code):
 
 
 def choose_band(where, tap):
-    """The band that the band search finds: the slowest whose frequency at the preset is 58/64 of the target or more."""
+    """The band that pll_ctrl's search finds, each band that it counts run on the transistor oscillator at the preset."""
     found = {}
-    for band in range(8):
-        found[band] = oscillator(where, f"band{band}", band=band, vctrl=tap)
-        print(f"preset_band{band}_ghz = {found[band].frequency / 1e9:.4f}")
-        if found[band].frequency < KEEP * F_TARGET:
-            break
-    kept = [band for band in found if found[band].frequency >= KEEP * F_TARGET]
-    if not kept:
-        raise LoopError(f"no band reaches {KEEP * F_TARGET / 1e9:.3f} GHz at the preset {tap:.4f} V")
-    return kept[-1], found[kept[-1]]
+
+    def count_of(band):
+        if band not in found:
+            found[band] = oscillator(where, f"band{band}", band=band, vctrl=tap)
+            print(f"preset_band{band}_ghz = {found[band].frequency / 1e9:.4f}")
+        return band_search.count(found[band].frequency, F_TARGET)
+
+    try:
+        search = band_search.check(band_search.walk(count_of), F_TARGET)
+    except band_search.SearchError as error:
+        raise LoopError(f"{error} at the preset {tap:.4f} V") from None
+    return search.band, found[search.band]
 
 
 def find_vctrl(where, band, start, at_start):

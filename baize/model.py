@@ -9,12 +9,11 @@ import re
 
 import numpy as np
 
-from . import corners, cpu, fits, logic, loop, measure, noise, spice, standby, table, vco, wave
+from . import band_search, corners, cpu, fits, logic, loop, measure, noise, spice, standby, table, vco, wave
 
 MODEL = corners.ROOT / "model"
 TABLE = MODEL / "pump_table.toml"
 RATIOS = table.RATIOS
-KEEP = 58 / 64  # the band search keeps a bit at 58 counts of 64
 HALF_POWER_DB = -10 * math.log10(2)
 
 # One fin of the kit's INVx8 (48 fins in 0.54 um by 0.27 um) is the densest the kit's own layout reaches,
@@ -62,16 +61,11 @@ def model_deck(where, library, values, body, stop, save, max_step=MAX_STEP, uic=
 # band and pump code at each N
 
 def choose_band(preset_frequencies, target):
-    """The slowest band whose preset frequency is at least 58/64 of the target; a band given as None is never kept."""
-    bands = np.array([band for band, frequency in enumerate(preset_frequencies) if frequency is not None], dtype=int)
-    frequencies = np.asarray([frequency for frequency in preset_frequencies if frequency is not None], dtype=float)
-    if frequencies.size == 0 or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise ModelError(f"the band table is empty or not positive: {list(preset_frequencies)}")
-    fast_enough = np.flatnonzero(frequencies >= KEEP * target)
-    if not fast_enough.size:
-        raise ModelError(f"no band reaches {KEEP:.3f} of {target / 1e9:g} GHz at the preset; the fastest gives "
-                         f"{frequencies.max() / 1e9:.3f} GHz")
-    return int(bands[fast_enough[np.argmin(frequencies[fast_enough])]])
+    """The band that pll_ctrl's search finds from the bands' preset frequencies; a band given as None never runs."""
+    try:
+        return band_search.choose(preset_frequencies, target).band
+    except band_search.SearchError as error:
+        raise ModelError(str(error)) from None
 
 
 def preset_frequencies(result):

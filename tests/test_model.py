@@ -1,11 +1,13 @@
+import dataclasses
 import json
 import math
 import shutil
+import types
 
 import numpy as np
 import pytest
 
-from baize import fits, model
+from baize import fits, model, spice
 
 PS = 1e-12
 NS = 1e-9
@@ -154,14 +156,80 @@ def band_record(band, f0):
     return fits.Band(band, f0, -8.9e9, 50e9, 110e9, 0.218, 0.331, 0.001, 0.2 * NS)
 
 
-def test_a_search_ends_on_the_first_band_refused_below_one_kept():
-    found = [band_record(band, f0) for band, f0 in enumerate([9.1e9, 7.6e9, 6.4e9, 5.0e9])] + [None] * 4
-    refused = 58 / 64 * 6.4e9
-    assert fits.search_ended(found, refused)
-    assert not fits.search_ended(found[:3] + [None] * 5, refused)
-    # a band that is too slow from the first one on never ends the search, nor does a lone band
-    assert not fits.search_ended([band_record(0, 5.0e9), band_record(1, 4.0e9)] + [None] * 6, refused)
-    assert not fits.search_ended([band_record(0, 5.0e9)] + [None] * 7, refused)
+TT_BANDS = [9.4e9, 7.83e9, 6.43e9, 5.21e9, 4.27e9, 3.45e9, 2.8e9, 2.27e9]
+
+
+def fake_ring_band(run, frequencies=TT_BANDS):
+    def ring_band(where, band, vctrl, vbp_per_vbn, max_step, report=print, window_ends=True):
+        run.append((band, max_step))
+        return dataclasses.replace(band_record(band, frequencies[band]), fmin=0.5 * frequencies[band],
+                                   fmax=1.5 * frequencies[band])
+    return ring_band
+
+
+def test_a_search_fit_stops_once_it_holds_every_band_the_search_counts(monkeypatch):
+    run = []
+    monkeypatch.setattr(fits, "ring_band", fake_ring_band(run))
+    found = fits.ring_bands(None, 0.216, -2.5, report=lambda line: None, search=6.4e9)
+    # the search counts bands 4, 2 and 3, and the fits go fastest first
+    assert [band for band, _ in run] == [0, 1, 2, 3, 4]
+    assert [fit is not None for fit in found] == [True] * 5 + [False] * 3
+    run.clear()
+    fits.ring_bands(None, 0.216, -2.5, report=lambda line: None, search=3.2e9)
+    assert [band for band, _ in run] == [0, 1, 2, 3, 4, 5, 6]
+
+
+def test_each_band_takes_its_step_from_the_band_before(monkeypatch):
+    run = []
+    monkeypatch.setattr(fits, "ring_band", fake_ring_band(run))
+    fits.ring_bands(None, 0.216, -2.5, report=lambda line: None)
+    steps = dict(run)
+    assert steps[0] == 1e-12
+    assert steps[1] == pytest.approx(1 / (60 * 9.4e9))
+    assert steps[7] == 4e-12
+
+
+def test_a_ring_run_that_stops_on_its_step_runs_again_at_half_the_step(monkeypatch, tmp_path):
+    time, ring_p, ring_n, vbp, vbn = synthetic_ring()
+    steps = []
+
+    def simulate(where, name, text, minutes=15):
+        steps.append(float(text.split("tran 0.5p ")[1].split()[2]))
+        if len(steps) < 3:
+            raise spice.SimulationError("run.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 6.6e-10)")
+        return tmp_path, ""
+
+    monkeypatch.setattr(fits, "simulate", simulate)
+    monkeypatch.setattr(fits.wave, "read", lambda path, names: {"time": time, "v(ring_p)": ring_p, "v(ring_n)": ring_n,
+                                                                  "v(vbp)": vbp, "v(xring.vbn_ring)": vbn})
+    where = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7), header="h.spice", netlist="cells.spice")
+    lines = []
+    found = fits.ring_band(where, 7, 0.216, -2.5, 4e-12, lines.append)
+    assert steps == pytest.approx([4e-12, 2e-12, 1e-12])
+    assert "ring_band7_max_step_ps = 1" in lines
+    assert found.f0 == pytest.approx(6.4e9, rel=2e-4)
+
+    # a third stop, or any other failure, is not run again
+    steps.clear()
+    monkeypatch.setattr(fits, "simulate", lambda *args, **kwargs: (_ for _ in ()).throw(
+        spice.SimulationError("run.sp: ngspice failed (Timestep too small)")))
+    with pytest.raises(spice.SimulationError):
+        fits.ring_band(where, 7, 0.216, -2.5, 4e-12, lines.append)
+    monkeypatch.setattr(fits, "simulate", lambda *args, **kwargs: (_ for _ in ()).throw(
+        spice.SimulationError("run.sp: ngspice failed (singular matrix)")))
+    with pytest.raises(spice.SimulationError, match="singular"):
+        fits.ring_band(where, 7, 0.216, -2.5, 4e-12, lines.append)
+
+
+def test_the_kick_band_is_the_band_the_search_finds():
+    ss_cold = [band_record(band, f0) for band, f0 in enumerate([5.61e9, 4.68e9, 3.9e9, 3.25e9, 2.71e9, 2.26e9, 1.88e9,
+                                                                1.57e9])]
+    assert fits.kick_band(ss_cold).band == 0
+    crossed = [band_record(band, f0) for band, f0 in enumerate([9.4e9, 7.83e9, 7.9e9, 5.21e9, 4.27e9, 3.45e9, 2.8e9,
+                                                                2.27e9])]
+    assert fits.kick_band(crossed).band == 2
+    with pytest.raises(fits.FitError, match="cal_fail"):
+        fits.kick_band([band_record(band, 0.5 * fit.f0) for band, fit in enumerate(crossed)])
 
 
 def test_band_fit_fails_on_a_stopped_ring():
@@ -454,24 +522,30 @@ def test_a_garbled_fits_record_fails(cases):
 
 # band and code at each N
 
-def test_band_choice_takes_the_slowest_band_fast_enough():
+def test_band_choice_takes_the_band_of_the_search():
     falling = [9.4e9, 7.8e9, 6.4e9, 5.2e9, 4.3e9, 3.5e9, 2.8e9, 2.3e9]
     assert model.choose_band(falling, 6.4e9) == 2
     assert model.choose_band(falling, 5.6e9) == 3
     assert model.choose_band(falling, 3.2e9) == 5
 
 
-def test_band_choice_goes_by_frequency_not_by_index():
-    rising = [2.3e9, 2.8e9, 3.5e9, 4.3e9, 5.2e9, 6.4e9, 7.8e9, 9.4e9]
-    assert model.choose_band(rising, 6.4e9) == 5
-    assert model.choose_band(rising, 3.2e9) == 2
+def test_band_choice_follows_the_search_through_crossed_bands():
+    # band 1 is the slowest band at 58 counts or more, but the search keeps band 2 and never counts band 1
+    assert model.choose_band([9.4e9, 7.83e9, 7.9e9, 5.21e9, 4.27e9, 3.45e9, 2.8e9, 2.27e9], 6.4e9) == 2
+    # band 5 is the slowest fast enough at N = 8, but the search keeps band 6 and refuses band 7
+    assert model.choose_band([9.4e9, 7.83e9, 6.43e9, 5.21e9, 4.27e9, 2.95e9, 3.05e9, 2.27e9], 3.2e9) == 6
 
 
-def test_band_choice_keeps_no_band_left_out_and_counts_bands_by_their_index():
+def test_band_choice_keeps_band_0_under_the_keep_count_inside_the_check():
+    # 5.61 GHz counts 56, under 58 but inside 48 to 102, so the controller releases on band 0
+    assert model.choose_band([5.61e9, 4.68e9, 3.9e9, 3.25e9, 2.71e9, 2.26e9, 1.88e9, 1.57e9], 6.4e9) == 0
+
+
+def test_band_choice_counts_a_band_left_out_as_stopped():
     falling = [9.4e9, 7.8e9, 6.4e9, 5.2e9, None, None, None, None]
     assert model.choose_band(falling, 6.4e9) == 2
     assert model.choose_band([None, 5.9e9, 5.0e9], 6.4e9) == 1
-    with pytest.raises(model.ModelError):
+    with pytest.raises(model.ModelError, match="cal_fail"):
         model.choose_band([None, None, 5.0e9], 6.4e9)
     with pytest.raises(model.ModelError):
         model.choose_band([None] * 8, 6.4e9)
@@ -482,9 +556,11 @@ def test_band_choice_keeps_a_band_just_above_58_of_64():
     assert model.choose_band(table, 6.4e9) == 2
 
 
-def test_band_choice_fails_when_no_band_is_fast_enough():
-    with pytest.raises(model.ModelError):
-        model.choose_band([5.7e9, 4.7e9], 6.4e9)
+def test_band_choice_fails_where_the_controller_raises_cal_fail():
+    with pytest.raises(model.ModelError, match="band 0.*count of 44"):
+        model.choose_band([4.48e9, 3.7e9], 6.4e9)
+    with pytest.raises(model.ModelError, match="band 7.*count of 110"):
+        model.choose_band([18e9, 16e9, 14e9, 12e9, 10e9, 9e9, 8e9, 5.5e9], 3.2e9)
     with pytest.raises(model.ModelError):
         model.choose_band([float("nan"), 6.4e9], 6.4e9)
 

@@ -390,6 +390,8 @@ def jitter(where, result, values, report=print):
     clock = noise.Clock()
     with cpu.part("jitter_ring", report):
         ring = noise.ring_noise(where, clock, band=values.band, vctrl=values.vctrl)
+    if ring.kicks.waited:
+        report(f"jitter_ring_wait_periods = {ring.kicks.waited}")
     with cpu.part("jitter_divider_pfd", report):
         edges = noise.divider_pfd_noise(where, clock, vctrl=values.vctrl, code=values.code)
     with cpu.part("jitter_pump_bias", report):

@@ -35,6 +35,10 @@ KICK_CYCLES = 4  # from kick to kick, plus an equal share of the cycle
 SETTLE = 2.5  # cycles from a kick to its reading window
 PERIOD_RUN = FIRST_KICK + 1e-9
 STEADY = 5e-4  # largest change of the period between the two halves of its reading
+# With ss devices at 0.735 V and -40 C the period still moved by 0.067% at 8 ns, so a ring that has not settled
+# is read again every 16 periods later, and the kicks start that much later, up to 160 periods.
+WAIT_PERIODS = 16
+WAIT_BOUND = 160
 
 # The ring's nodes hold only about 10 fC of charge swing (37 fF over 0.27 V at tt), and the tail node 2 fC, so the
 # kicks stay well under a fC. A 1.5 fC kick moved an output node by 40 mV and an edge by 4.6 ps.
@@ -470,19 +474,49 @@ class KickResult:
     spread: float
     states: list
     kicks: list
+    waited: int = 0
 
 
-def steady_period(rises, limit=STEADY):
-    """Mean period of a run of rising edges, which must not drift between its first and second half."""
+def period_change(rises):
+    """Mean period of a run of rising edges, and its change from the first to the second half of the run."""
     rises = np.asarray(rises, dtype=float)
     if rises.size < 8:
         raise NoiseError(f"the ring gave {rises.size} rising edges in the last 3 ns of its period run, so it does not oscillate")
     half = rises.size // 2
     first = (rises[half] - rises[0]) / half
     second = (rises[-1] - rises[half]) / (rises.size - 1 - half)
-    if abs(second - first) > limit * first:
-        raise NoiseError(f"the ring's period still moves by {(second - first) / first * 100:.3f}% before the first kick")
-    return (rises[-1] - rises[0]) / (rises.size - 1)
+    return (rises[-1] - rises[0]) / (rises.size - 1), (second - first) / first
+
+
+def reading(rises, first):
+    """The rising edges that a period reading for a first kick at `first` takes: 2 ns before it to 1 ns after."""
+    rises = np.asarray(rises, dtype=float)
+    return rises[(rises > first - 2e-9) & (rises <= first + 1e-9)]
+
+
+def settled_start(rises, stop, first=FIRST_KICK, limit=STEADY, wait=WAIT_PERIODS, bound=WAIT_BOUND):
+    """The first kick's time once the ring's period holds still over its reading, and the period there.
+
+    While the period moves, the first kick goes wait periods later, up to bound periods, on a run that stops at
+    stop. Returns the time, the period and the periods waited.
+    """
+    nominal, change = period_change(reading(rises, first))
+    for waited in range(0, bound + 1, wait):
+        start = first + waited * nominal
+        if start + 1e-9 > stop:
+            raise NoiseError(f"the period run stops at {stop * 1e9:.2f} ns, before its reading {waited} periods on")
+        period, change = period_change(reading(rises, start))
+        if abs(change) <= limit:
+            return start, period, waited
+    raise NoiseError(f"the ring's period still moves by {change * 100:.3f}% {bound} periods after the first kick's place")
+
+
+def period_run(where, clock, name, *, band, vctrl, stop, stage, kit):
+    body, control, save = isf_deck(where, band=band, vctrl=vctrl, kicks=[], stop=stop, stage=stage)
+    folder = where.folder / name
+    clock.run(name, wrap(where, body, control, f"ring period, band {band}, vctrl {vctrl:g} V", kit), folder)
+    data = wave.read(folder / "waves.txt", save)
+    return both_crossings(data["time"], data["v(quiet_ring_p)"] - data["v(quiet_ring_n)"])[0]
 
 
 def kicked_ring(where, clock, *, band, vctrl):
@@ -491,19 +525,21 @@ def kicked_ring(where, clock, *, band, vctrl):
     kit = library(where)[1]
 
     # Kicks are placed from the ring's own period. With the nominal one, 0.4% off at tt, 28 kicks fell on five phases.
-    body, control, save = isf_deck(where, band=band, vctrl=vctrl, kicks=[], stop=PERIOD_RUN, stage=stage)
-    folder = where.folder / "period"
-    clock.run("period", wrap(where, body, control, f"ring period, band {band}, vctrl {vctrl:g} V", kit), folder)
-    data = wave.read(folder / "waves.txt", save)
-    rises = both_crossings(data["time"], data["v(quiet_ring_p)"] - data["v(quiet_ring_n)"])[0]
-    period = steady_period(rises[rises > FIRST_KICK - 2e-9])
+    rises = period_run(where, clock, "period", band=band, vctrl=vctrl, stop=PERIOD_RUN, stage=stage, kit=kit)
+    period, change = period_change(reading(rises, FIRST_KICK))
+    first, waited = FIRST_KICK, 0
+    if abs(change) > STEADY:
+        # a longer run of the same deck, read on until the period holds
+        stop = PERIOD_RUN + 1.05 * WAIT_BOUND * period
+        rises = period_run(where, clock, "period_wait", band=band, vctrl=vctrl, stop=stop, stage=stage, kit=kit)
+        first, period, waited = settled_start(rises, stop)
 
-    kicks = schedule(period)
+    kicks = schedule(period, first=first)
     stop = kicks[-1].start + (KICK_CYCLES + 1) * period
     body, control, save = isf_deck(where, band=band, vctrl=vctrl, kicks=kicks, stop=stop, stage=stage)
     folder = where.folder / "isf"
     clock.run("isf", wrap(where, body, control, f"kicked ring, band {band}, vctrl {vctrl:g} V", kit), folder, minutes=30)
-    return analyse_kicks(wave.read(folder / "waves.txt", save), kicks, stage)
+    return dataclasses.replace(analyse_kicks(wave.read(folder / "waves.txt", save), kicks, stage), waited=waited)
 
 
 def analyse_kicks(data, kicks, stage):
@@ -512,7 +548,7 @@ def analyse_kicks(data, kicks, stage):
     quiet = data["v(quiet_ring_p)"] - data["v(quiet_ring_n)"]
 
     rises = both_crossings(time, quiet)[0]
-    rises = rises[rises > FIRST_KICK]
+    rises = rises[rises > kicks[0].start]
     if rises.size < 10:
         raise NoiseError("the quiet ring does not oscillate")
     period = float(np.median(np.diff(rises)))

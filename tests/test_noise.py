@@ -151,17 +151,51 @@ def test_linearity_across_the_cycle_end():
     assert noise.linearity(wrapped, np.cos(phase), charges, isf) == pytest.approx(0.0, abs=2e-3)
 
 
-def test_steady_period():
+def settling_ring(change, tau, period=156e-12, stop=40e-9):
+    """Rising edges of a ring whose period starts change away from its last one and settles with tau."""
+    rises = [0.0]
+    while rises[-1] < stop:
+        rises.append(rises[-1] + period * (1 + change * np.exp(-rises[-1] / tau)))
+    return np.array(rises)
+
+
+def test_period_change_over_a_reading():
     period = 156e-12
     rises = 5e-9 + period * np.arange(19)
-    assert noise.steady_period(rises) == pytest.approx(period, rel=1e-12)
+    found, change = noise.period_change(rises)
+    assert found == pytest.approx(period, rel=1e-12) and change == pytest.approx(0.0, abs=1e-12)
     drifting = 5e-9 + np.cumsum(np.linspace(period, 1.002 * period, 19))
-    with pytest.raises(noise.NoiseError, match="still moves"):
-        noise.steady_period(drifting)
-    with pytest.raises(noise.NoiseError, match="still moves"):
-        noise.steady_period(drifting[::-1][0] - (drifting - drifting[0])[::-1])
+    assert noise.period_change(drifting)[1] == pytest.approx(0.001, rel=0.05)
+    assert noise.period_change(drifting[::-1][0] - (drifting - drifting[0])[::-1])[1] == pytest.approx(-0.001, rel=0.05)
     with pytest.raises(noise.NoiseError, match="does not oscillate"):
-        noise.steady_period(rises[:5])
+        noise.period_change(rises[:5])
+
+
+def test_a_settled_ring_is_kicked_at_once():
+    rises = settling_ring(0.05, 0.5e-9)
+    first, period, waited = noise.settled_start(rises, 40e-9)
+    assert (first, waited) == (noise.FIRST_KICK, 0)
+    assert period == pytest.approx(156e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("change, tau, waited", [(0.05, 2e-9, 16), (0.05, 3e-9, 32), (-0.05, 3e-9, 32), (0.05, 4e-9, 48)])
+def test_a_ring_still_settling_is_kicked_whole_periods_later(change, tau, waited):
+    rises = settling_ring(change, tau)
+    first, period, found = noise.settled_start(rises, 40e-9)
+    assert found == waited
+    # whole periods of the ring as its first reading found it
+    assert first == pytest.approx(noise.FIRST_KICK + waited * 156e-12, rel=5e-3)
+    assert first > noise.FIRST_KICK + (waited - 1) * 156e-12
+    assert period == pytest.approx(156e-12, rel=2e-4)
+    assert abs(noise.period_change(noise.reading(rises, first))[1]) <= noise.STEADY
+
+
+def test_a_ring_that_never_settles_fails():
+    with pytest.raises(noise.NoiseError, match="still moves"):
+        noise.settled_start(settling_ring(0.05, 30e-9, stop=60e-9), 60e-9)
+    # a run too short for the wait cannot stand in for it
+    with pytest.raises(noise.NoiseError, match="stops at"):
+        noise.settled_start(settling_ring(0.05, 4e-9, stop=12e-9), 12e-9)
 
 
 def test_isf_slope():

@@ -252,7 +252,7 @@ With the kick law, the loop bench's `model_error_pct` on the 200 ps step at N = 
 `phase_loop.sp` is the loop linearised about lock. The phase error drives I_int/2π into C1 and I_prop/2π into
 `bias_rgm` and `bias_cvbp`. `vbn` and the drive of `vbp` follow `vctrl` through the slopes of the bias maps, `vbn`
 behind `bias_tau`, and the ring's phase is 2π(kp·vbp + kn·vbn)/s, divided by N. For each N the band is the one the
-band search finds (the slowest band whose preset frequency is at least 58/64 of the target), the code comes from
+band search finds (`baize/band_search.py` runs `pll_ctrl`'s search on the fitted preset frequencies), the code comes from
 `pump_table.toml`, and the lock `vctrl` is where the fitted band gives the target. The bench prints the closed
 loop's -3 dB bandwidth and peaking for each N, and their extremes as `bw_min_mhz`, `bw_max_mhz` and `peaking_db`.
 It also prints ζ and fn of the two-pole loop,

@@ -48,9 +48,12 @@ The sequence below runs from reset. All counts are reference cycles of 2.5 ns, a
 | Release | 1 | `preset` and `isolate` low, `divrst` high, `code` loaded from the table |
 | Lock wait | up to 400 | `hold` and `divrst` low on the same edge, `locked` rises on lock |
 
-A bit is kept when its count reaches 58, so the band found is the slowest band whose preset frequency is at least
-58/64 of the target. For example, on the tt band table at N = 16 (6.43 GHz in band 2, 5.21 GHz in band 3) the counts
-are about 43 for band 4 (refused), 64 for band 2 (kept) and 52 for band 3 (refused), so the search ends on band 2. The counter waits 5 cycles after each
+A bit is kept when its count reaches 58, so on a band table that falls from band 0 to band 7 the band found is the
+slowest band whose preset frequency is at least 58/64 of the target. For example, on the tt band table at N = 16 (6.43 GHz in band 2, 5.21 GHz in band 3) the counts
+are about 43 for band 4 (refused), 64 for band 2 (kept) and 52 for band 3 (refused), so the search ends on band 2.
+Where adjacent bands cross, the search can end elsewhere: with band 2 at 7.9 GHz, faster than band 1, it keeps band
+2 and never counts band 1. The benches that choose a band run the same search in `baize/band_search.py`, whose
+tests check it against this RTL in Icarus (`bench/logic/search_tb.sv`). The counter waits 5 cycles after each
 release because the sampler is three flops deep and the window should open after the first `fb` edge. The band found
 is the last band kept, with the lower bits clear, so the step that kept it has already counted it, and that count is
 the one checked. Only band 0 is never counted by a step, so a search that keeps no bit counts band 0 a fourth time.

@@ -78,10 +78,47 @@ Cw_held held 0 {cwire}
 let tref = 2.5e-9
 let pi2f = 2*3.14159265358979/tref
 
+* Each ring run pauses at its shortest length, counts its rising crossings, and
+* goes on a reference cycle at a time until it holds those it measures, so no
+* run assumes the band's frequency. A ring without them by 40 ns has stopped.
+* The counters are made in the const plot, since a run's own plot is new and a
+* name it lacks is read from there.
+let run_limit = 40e-9
+
 * run 1, aligned clocks: ripple and ring frequency at the operating point
 * The ripple window is four whole reference cycles after two of settling, and
 * the drift of vctrl over it is taken out before the 400 MHz component is found.
-tran 1p 15n
+let need = 51
+let after = 5e-9
+let t_check = 15e-9
+let rises = 0
+let t_reached = -1
+delete all
+stop when time > $&t_check
+tran 1p $&run_limit
+while rises < need
+  let t_before = t_reached
+  let t_reached = time[length(time)-1]
+  if (t_reached <= t_before) or (t_reached >= run_limit)
+    break
+  end
+  let difference = v(ring_p) - v(ring_n)
+  let points = length(difference)
+  let above = difference gt 0
+  let later = time gt after
+  let rising = ((above[1,points-1] - above[0,points-2]) gt 0)*later[0,points-2]
+  let rises = floor(mean(rising)*length(rising) + 0.5)
+  if rises < need
+    let t_check = t_check + tref
+    delete all
+    stop when time > $&t_check
+    resume
+  end
+end
+if rises < need
+  echo "no ring period at the operating point: under $&need rising crossings after 5 ns by 40 ns"
+  quit
+end
 let half = v(vdd)[0]/2
 let ring = v(ring_p) - v(ring_n)
 meas tran vctrl_first avg v(vctrl) from=5n to=7.5n
@@ -135,6 +172,7 @@ set dn_ps = "$&dn_ps"
 alterparam runon = 0
 alterparam held = 1
 reset
+delete all
 tran 1p 11n
 meas tran q_aligned integ i(vheld) from=6n to=11n
 set q_aligned = "$&q_aligned"
@@ -149,34 +187,69 @@ set offset = "$&offset"
 set offset_fc = "$&offset_fc"
 
 * run 4, control voltage 10 mV higher: ring gain to vctrl
+* run 5, vbp pulled down through the probe resistor: ring gain to vbp alone
+* Each counts twelve periods from 2.5 ns, so a slow band runs on past 5 ns.
 alterparam runon = 1
 alterparam held = 1e12
 alterparam skew = 0
-alterparam vstep = 0.01
-reset
-tran 1p 5n
-let ring = v(ring_p) - v(ring_n)
-meas tran step_t0 when ring=0 rise=1 td=2.5n
-meas tran step_t1 when ring=0 rise=13 td=2.5n
-meas tran vctrl_step avg v(vctrl) from=2.5n to=5n
-let f_step = 12/(step_t1 - step_t0)
-let kv_ctrl = (f_step - $f_early)/(vctrl_step - $vctrl_early)
-set kv_ctrl = "$&kv_ctrl"
-
-* run 5, vbp pulled down through the probe resistor: ring gain to vbp alone
-alterparam vstep = 0
-alterparam probe = 30k
-reset
-tran 1p 5n
-let ring = v(ring_p) - v(ring_n)
-meas tran probe_t0 when ring=0 rise=1 td=2.5n
-meas tran probe_t1 when ring=0 rise=13 td=2.5n
-meas tran vbp_probe avg v(vbp) from=2.5n to=5n
-let f_probe = 12/(probe_t1 - probe_t0)
-let kv_vbp = (f_probe - $f_early)/(vbp_probe - $vbp_early)
+foreach gain 4 5
+  if $gain = 4
+    alterparam vstep = 0.01
+  else
+    alterparam vstep = 0
+    alterparam probe = 30k
+  end
+  reset
+  setplot const
+  let need = 13
+  let after = 2.5e-9
+  let t_check = 5e-9
+  let rises = 0
+  let t_reached = -1
+  delete all
+  stop when time > $&t_check
+  tran 1p $&run_limit
+  while rises < need
+    let t_before = t_reached
+    let t_reached = time[length(time)-1]
+    if (t_reached <= t_before) or (t_reached >= run_limit)
+      break
+    end
+    let difference = v(ring_p) - v(ring_n)
+    let points = length(difference)
+    let above = difference gt 0
+    let later = time gt after
+    let rising = ((above[1,points-1] - above[0,points-2]) gt 0)*later[0,points-2]
+    let rises = floor(mean(rising)*length(rising) + 0.5)
+    if rises < need
+      let t_check = t_check + tref
+      delete all
+      stop when time > $&t_check
+      resume
+    end
+  end
+  if rises < need
+    echo "no ring period in gain run $gain: under $&need rising crossings after 2.5 ns by 40 ns"
+    quit
+  end
+  let ring = v(ring_p) - v(ring_n)
+  meas tran gain_t0 when ring=0 rise=1 td=2.5n
+  meas tran gain_t1 when ring=0 rise=13 td=2.5n
+  let f_gain = 12/(gain_t1 - gain_t0)
+  if $gain = 4
+    meas tran vctrl_step avg v(vctrl) from=2.5n to=5n
+    let kv_ctrl = (f_gain - $f_early)/(vctrl_step - $vctrl_early)
+    set kv_ctrl = "$&kv_ctrl"
+  else
+    meas tran vbp_probe avg v(vbp) from=2.5n to=5n
+    let kv_vbp = (f_gain - $f_early)/(vbp_probe - $vbp_early)
+    set kv_vbp = "$&kv_vbp"
+  end
+end
 
 * figures
 let kv_ctrl = $kv_ctrl
+let kv_vbp = $kv_vbp
 let spur_ctrl = 20*log10(abs(kv_ctrl)*$ripple_ctrl_mv*1e-3/(2*400e6))
 let spur_vbp = 20*log10(abs(kv_vbp)*$ripple_vbp_mv*1e-3/(2*400e6))
 let spur = spur_ctrl

@@ -38,6 +38,17 @@ class Search:
     def describe(self):
         return ", ".join(f"band {step.band} counts {step.count}" for step in self.steps)
 
+    @property
+    def unsure(self):
+        """The bands whose step would go the other way on a count one higher, which fb's phase in the window can give.
+
+        Such a band counts one under the keep count, or is the band found one under CAL_LOW or at CAL_HIGH.
+        """
+        found = [step.band for step in self.steps if step.count == KEEP_COUNT - 1]
+        if self.count in (CAL_LOW - 1, CAL_HIGH):
+            found.append(self.band)
+        return sorted(set(found))
+
 
 def count(frequency, target):
     """The fb edges that pll_ctrl counts in a band at this preset frequency, 0 for a ring that stops (None or 0).

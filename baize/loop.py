@@ -293,6 +293,9 @@ def choose_band(where, tap):
         search = band_search.check(band_search.walk(count_of), F_TARGET)
     except band_search.SearchError as error:
         raise LoopError(f"{error} at the preset {tap:.4f} V") from None
+    for band in search.unsure:
+        print(f"# band {band} lies within one count of a step that would go the other way, so pll_ctrl may end "
+              f"elsewhere by fb's phase in the window")
     return search.band, found[search.band]
 
 

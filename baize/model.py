@@ -60,12 +60,16 @@ def model_deck(where, library, values, body, stop, save, max_step=MAX_STEP, uic=
 
 # band and pump code at each N
 
-def choose_band(preset_frequencies, target):
-    """The band that pll_ctrl's search finds from the bands' preset frequencies; a band given as None never runs."""
+def search(preset_frequencies, target):
+    """pll_ctrl's search on the bands' preset frequencies; a band given as None never runs."""
     try:
-        return band_search.choose(preset_frequencies, target).band
+        return band_search.choose(preset_frequencies, target)
     except band_search.SearchError as error:
         raise ModelError(str(error)) from None
+
+
+def choose_band(preset_frequencies, target):
+    return search(preset_frequencies, target).band
 
 
 def preset_frequencies(result):
@@ -224,6 +228,10 @@ def loop_figures(folder, result, codes, report=print):
         frequency, gain_db = closed_loop(folder, values)
         zeta, fn = values.natural()
         figures[n] = (bandwidth(frequency, gain_db), peaking(gain_db))
+        found = search(preset_frequencies(result), n * loop.F_REF)
+        for band in found.unsure:
+            report(f"# N = {n}: band {band} lies within one count of a step that would go the other way, so pll_ctrl "
+                   f"may end elsewhere by fb's phase in the window ({found.describe()})")
         report(f"band_n{n:02d} = {values.band}")
         report(f"code_n{n:02d} = {values.code}")
         report(f"vctrl_lock_n{n:02d}_v = {values.vctrl:.4f}")

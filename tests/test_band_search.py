@@ -99,6 +99,16 @@ def test_crossed_bands_give_the_band_of_the_search_not_the_slowest_fast_enough()
     assert band_search.search([94, 79, 78, 52, 42, 34, 28, 22]).band == 2
 
 
+def test_a_step_one_count_from_turning_is_named():
+    # band 1 at 57.8 counts 57 on whole periods and 58 when fb's phase falls its way
+    found = band_search.choose([6.3831e9, 5.7777e9, 4.6684e9, 3.7386e9, 3.0428e9, 2.4516e9, 1.9511e9, 1.5783e9], 6.4e9)
+    assert (found.band, found.unsure) == (0, [1])
+    assert band_search.search([94, 78, 64, 52, 42, 34, 28, 22]).unsure == []
+    assert band_search.search([47, 40, 30, 25, 20, 17, 14, 11]).unsure == [0]
+    assert band_search.search([130, 120, 110, 102, 50, 40, 30, 20]).unsure == [3]
+    assert band_search.search([130, 120, 110, 103, 50, 40, 30, 20]).unsure == []
+
+
 def test_choose_refuses_plainly_where_the_controller_fails():
     assert band_search.choose([5.61e9, 4.68e9, 3.9e9], 6.4e9).band == 0
     with pytest.raises(band_search.SearchError, match="cal_fail.*band 0.*44"):

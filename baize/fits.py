@@ -392,7 +392,7 @@ class Pump:
     int_lock: float = 0.0
 
 
-def pump_deck(where, vctrl, ports):
+def pump_deck(where, vctrl, ports, rshunt=False):
     vdd = where.corner.vdd
     width = sum(1 for port in ports if re.fullmatch(r"code\d", port))
     if width != 3:
@@ -405,6 +405,8 @@ def pump_deck(where, vctrl, ports):
             "Vcode0 code0 0 {vdd*c0}", "Vcode1 code1 0 {vdd*c1}", "Vcode2 code2 0 {vdd*c2}", "Visolate isolate 0 0", "",
             "* the bias sits at the preset vctrl while both pump outputs are swept",
             "xbias bias_ctrl bias_vbp vbn vdd 0 bias", instance]
+    if rshunt:
+        body.append(".options rshunt=1e10")
     control = ["set wr_singlescale", "set wr_vecnames"]
     for code in range(CODES):
         control += [f"alterparam c{bit} = {on}" for bit, on in enumerate(bits(code, 3))]
@@ -479,9 +481,18 @@ def pump_fit(folder, vctrl, vdd):
                 fade_edge(current=switched["prop_up"], **sink), fade_edge(current=switched["prop_dn"], **source))
 
 
-def pump_currents(where, vctrl):
+def pump_currents(where, vctrl, report=print):
     ports = subckt_ports(pathlib.Path(where.netlist).read_text(), "pump")
-    folder, _ = simulate(where, "pump", pump_deck(where, vctrl, ports))
+    try:
+        folder, _ = simulate(where, "pump", pump_deck(where, vctrl, ports))
+    except spice.SimulationError as error:
+        # With ss devices at 0.665 V and -40 C no operating point was found for the first point of code 7's DN
+        # sweep, in the bias generator's reference. rshunt's 10 Gohm on every node draws tens of pA, against pump
+        # currents of tens of uA, and lets it converge.
+        if "Transient op failed" not in str(error):
+            raise
+        report("# the pump's sweeps found no operating point, and run again with rshunt")
+        folder, _ = simulate(where, "pump_rshunt", pump_deck(where, vctrl, ports, rshunt=True))
     return pump_fit(folder, vctrl, where.corner.vdd)
 
 
@@ -1085,7 +1096,7 @@ def fit(where, report=print, bands=range(BANDS), transient=True, search=None, ba
         with cpu.part("fit_dividers", report):
             delay, count = divider_latency(where)
     with cpu.part("fit_pump", report):
-        pump = pump_currents(where, preset)
+        pump = pump_currents(where, preset, report)
     if transient:
         with cpu.part("fit_pfd", report):
             reset, up_window, dn_window = pfd_fit(where)

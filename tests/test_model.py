@@ -221,6 +221,32 @@ def test_a_ring_run_that_stops_on_its_step_runs_again_at_half_the_step(monkeypat
         fits.ring_band(where, 7, 0.216, -2.5, 4e-12, lines.append)
 
 
+def test_pump_sweeps_without_an_operating_point_run_again_with_rshunt(monkeypatch, tmp_path):
+    decks = []
+
+    def simulate(where, name, text, minutes=15):
+        decks.append(text)
+        if len(decks) == 1:
+            raise spice.SimulationError("pump.sp: ngspice failed (Error: Transient op failed, timestep too small)")
+        return tmp_path, ""
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pump up up_b dn dn_b vbn code0 code1 code2 vctrl vbp isolate vdd vss\n.ends\n")
+    where = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.665), header="h.spice", netlist=netlist)
+    monkeypatch.setattr(fits, "simulate", simulate)
+    monkeypatch.setattr(fits, "pump_fit", lambda folder, vctrl, vdd: (folder, vctrl, vdd))
+    lines = []
+    assert fits.pump_currents(where, 0.212, lines.append) == (tmp_path, 0.212, 0.665)
+    assert "rshunt" not in decks[0] and ".options rshunt=1e10" in decks[1]
+    assert lines == ["# the pump's sweeps found no operating point, and run again with rshunt"]
+
+    # any other failure stops the fit
+    monkeypatch.setattr(fits, "simulate", lambda *args, **kwargs: (_ for _ in ()).throw(
+        spice.SimulationError("pump.sp: ngspice failed (no such vector i(vint))")))
+    with pytest.raises(spice.SimulationError):
+        fits.pump_currents(where, 0.212, lines.append)
+
+
 def test_the_kick_band_is_the_band_the_search_finds():
     ss_cold = [band_record(band, f0) for band, f0 in enumerate([5.61e9, 4.68e9, 3.9e9, 3.25e9, 2.71e9, 2.26e9, 1.88e9,
                                                                 1.57e9])]

@@ -9,8 +9,8 @@ the loop bench's code and the sign-off logs, and ran the whole transistor loop a
 reviewer who was given the specification, the architecture and the plan for the control logic and the model before
 either was built, and who worked concrete cases through it. M1 to M10 come from the review of the finished loop
 with its logic, model, flow, standby controller and datasheet, which read the netlists, benches, pending list and
-sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M3, M7 and M8 are not repaired yet, M10 only in part,
-and they stand in ``signoff/pending``. Each fault below is fixed in the plan or in the circuits,
+sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M3 and M7 are not repaired yet, M8 and M10 only in
+part, and they stand in ``signoff/pending``. Each fault below is fixed in the plan or in the circuits,
 and each names the test or run that covers it. Where that test or run is not built yet, it is named all the same and
 stands in ``signoff/pending``.
 
@@ -265,6 +265,23 @@ stands in ``signoff/pending``.
      - The bench starts the loop at the whole PLL's own lock ``vctrl``, runs on by 2 reference cycles at a time up to 30
        until it has settled, and fails only then. Its pending row is gone, since the stretch row is met.
      - ``ripple`` bench at ss and ff: 0.438 and 0.532 ps (sign-off run of a clean clone of 27af9bc)
+   * - M8
+     - With ss devices at 0.665 V and -40 °C, band 0 counted 56 at the preset against the 58 that keeps a bit, so
+       the benches that took the slowest band reaching the keep count found none, while the controller keeps band 0
+       (56 lies inside its 48 to 102 check). The pump bench's gain run, the jitter kicks and a band 7 ring run
+       stopped at other crossings, and the lock window reads 52 ps there.
+     - medium
+     - The loop, model, peaking, relock, ripple, mismatch and wake benches choose the band with ``pll_ctrl``'s own
+       search in ``baize/band_search.py`` and refuse plainly where it would raise ``cal_fail``. The pump bench's ring
+       runs wait for their edges by count, the jitter kicks wait whole periods for the ring to settle, and ring runs,
+       pump sweeps and the dividers' noise run that stop on a numerical fault run again at a smaller step, with
+       ``rshunt`` or from ``uic``. The lock window at that crossing is reworked apart (``signoff/pending``).
+     - ``tests/test_band_search.py``, the search against ``pll_ctrl`` in Icarus on 13 band tables with known answers;
+       ``signoff sim`` at the crossings (development runs of 5717cfe to cfe7f57): pump bench -61.5 dBc at ss and
+       -40 °C, model bench 4.15 ps of jitter and 1.79 dB of peaking at ss, 0.735 V and -40 °C, peaking bench
+       1.59 dB at ss and -40 °C and 1.23 dB at ff with the passives high, where the model bench stops in the lock
+       window's fit; at tt the pump and model benches gave every figure of a run of b25804d, before the change,
+       and the ring bench, whose deck is unchanged, the README's
    * - M9
      - The logic bench's case reader refused a band table that does not fall from band 0 to band 7 and an ``fb`` that
        stops, so crossed adjacent bands and a dead ring could not be tested.

@@ -499,8 +499,8 @@ Ring kicks read as not linear at 125 C
 Doubled wire loads and crossings
 --------------------------------
 
-These were found by ``make wireloads`` (``doc/wire_loads.rst``) and ``make crossings`` (``doc/crossings.rst``), and
-none is mended yet. Each stands in ``signoff/pending``.
+These were found by ``make wireloads`` (``doc/wire_loads.rst``), ``make crossings`` (``doc/crossings.rst``) and the
+crossing runs that followed them. Each that is still open stands in ``signoff/pending``.
 
 Runts on fb with doubled wire loads (open)
    ``divm``'s output register pulls ``fb_b`` down until ``eval3`` has fallen, so ``fb`` carries a runt at each
@@ -526,20 +526,52 @@ Lock window widens when cold (open)
    bench's fit sweeps 30 to 50 ps and stops. Trimming ``Rramp`` against temperature is the fix to try, and a wider
    sweep in the fit would report the figure instead of stopping.
 
-Fastest band slow at the preset when cold (open)
-   With ss devices at 0.665 V and -40 C, band 0 gives 5.61 GHz at the 0.212 V preset, under 58/64 of 6.4 GHz (model
-   bench's ring fit, schematic, ``make crossings``). The
-   controller then keeps band 0, as it keeps no bit, but the model and loop benches take the slowest band that reaches
-   the keep count and find none. They should take the band that the search keeps.
+Benches chose the band by their own rule
+   With ss devices at 0.665 V and -40 C, band 0 gave 5.61 GHz at the 0.212 V preset in the study's runs, a count of
+   56 against the 58 that keeps a bit. The controller keeps band 0 there, since it keeps no bit and 56 lies inside
+   its 48 to 102 check, but the model and loop benches took the slowest band that reached the keep count and found
+   none. Every bench that chooses a band now runs ``pll_ctrl``'s own search from ``baize/band_search.py``, which
+   refuses plainly where the controller would raise ``cal_fail``. On the present design band 0 gives 6.34 GHz there
+   (count 63), and the peaking bench takes band 0 at N = 16 (development run of cfe7f57). The sampled count is the
+   whole number of ``fb`` periods in the window or one more, by ``fb``'s phase, and the search takes the whole
+   number, so a step one count from turning is now named in the bench's output. With ss devices at 0.735 V and
+   -40 C band 1 counts 57 at N = 16, so the model's ``.ac`` takes band 0 while its cold lock, which runs
+   ``pll_ctrl``, ended on band 1 (development run of 4980e50). At tt band 3 counts 57 at N = 14.
 
-Pump bench gain run too short when cold (open)
-   The pump bench counts 13 edges between 2.5 and 5 ns, which needs 4.8 GHz, and band 0 at 0.235 V is slower with ss
-   devices at -40 C, so the bench stops. Ending the run on a count of edges, as the ring bench does, is the fix.
+Pump bench gain run too short when cold
+   The pump bench counted 13 edges between 2.5 and 5 ns, which needs 4.8 GHz, and band 0 at 0.235 V is slower with
+   ss devices at -40 C, so the bench stopped. Each of its ring runs now pauses at its old length, counts its rising
+   crossings and runs on a reference cycle at a time until it holds those it measures, up to 40 ns. There the gain
+   run to ``vctrl`` ran to 7.5 ns, and the operating-point run, whose 51 crossings after 5 ns need 5.1 GHz, read
+   5.19 GHz.
 
-Band 7 fit stops on its time step (open)
+Band 7 fit stops on its time step
    With ff devices and the passives 20% high, the model bench's band 7 ring run stopped with "Timestep too small" at
-   ``vbp`` 0.66 ns in, under trap with a 4 ps largest step. With 2 ps it runs through, and the ring bench runs through
-   at that crossing.
+   ``vbp`` 0.66 ns in, under trap with a 4 ps largest step, in the study's runs. A ring run that stops on its time
+   step now runs again at half the step, up to twice, and prints the step it ran at. On the present design band 7
+   ran through at 4 ps at that crossing (development run of 5717cfe).
+
+Lock window's fit stops on its time step at ff with the passives high (open)
+   With ff devices and the passives 20% high, the model bench stops in the lock window's fit with "Timestep too
+   small" 6.69 ns in, at the node between the fit's 200 ohm clock resistor and its kit inverter
+   (``ref_late_in``), under its 4 ps largest step (development run of 5717cfe). The loop bench once stopped on a
+   node of the same kind at ff (R20). The lock window and its fit are being reworked apart. The peaking bench,
+   which leaves that fit out, runs through at that crossing.
+
+Jitter kicks did not wait for the ring when cold at the high supply
+   With ss devices at 0.735 V and -40 C, the ring's period still moved by 0.067% between 6 and 9 ns, over the
+   0.05% that the kicks need, and the estimate stopped. The period is now read again 16 periods later, with the
+   first kick moved as far, until it holds, up to 160 periods. There it took 16 periods.
+
+Dividers' noise run without an operating point
+   At the same crossing the noise estimate's run of the dividers and the PFD found no operating point, with
+   trouble at the clock's 200 ohm input node (``clock_in``). The run now starts again under ``uic`` from its
+   sources' levels, and the bench notes it in its output.
+
+Pump sweeps without an operating point when cold
+   With ss devices at 0.665 V and -40 C, the first point of code 7's DN sweep in the model's pump fit found no
+   operating point in the bias generator's reference. The sweeps now run again with ``rshunt`` at 10 Gohm, which
+   draws tens of pA against pump currents of tens of uA.
 
 Cold lock at nominal supply and passives (open)
    The model's cold-lock deck sets the supply to 0.7 V and ``rscale`` and ``cscale`` to 1 and reads no corner header,

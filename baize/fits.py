@@ -47,8 +47,8 @@ BEND_LIMIT = 0.1
 # control window of the ring bench
 WINDOW = (0.10, 0.35)
 
-# With ff devices and the passives 20% high, band 7's run stopped with "Timestep too small" at a 4 ps largest
-# step and ran through at 2 ps, so a run that stops there is run again at a smaller step.
+# In the crossing study band 7's run with ff devices and the passives 20% high stopped with "Timestep too small"
+# at a 4 ps largest step and ran through at 2 ps, so a ring run that stops on its step runs again at a smaller one.
 STEP_RETRIES = 2
 
 # The model has one proportional current for every code, so the measured ones must agree.

@@ -109,3 +109,33 @@ def test_step_decks_start_supplies_and_capacitors_tied_to_them_at_their_levels(t
                          stop=10e-9, save=["v(fb)"])
     assert ".ic v(vdd)=0.7" in text and ".ic v(vdd_aux)=0.7" in text
     assert ".ic v(hold)=0.7" in text and ".ic v(run)=0" in text and ".ic v(xpll.vbp)=0.23" in text
+
+
+def fake_oscillator(runs, frequencies):
+    def oscillator(where, name, *, band, vctrl):
+        runs.append(band)
+        return loop.Oscillation(frequencies[band], 0.22)
+    return oscillator
+
+
+def test_the_loop_bench_runs_only_the_bands_the_search_counts(monkeypatch, capsys):
+    runs = []
+    tt = [9.4e9, 7.83e9, 6.43e9, 5.21e9, 4.27e9, 3.45e9, 2.8e9, 2.27e9]
+    monkeypatch.setattr(loop, "oscillator", fake_oscillator(runs, tt))
+    band, found = loop.choose_band(None, 0.216)
+    assert (band, found.frequency, runs) == (2, 6.43e9, [4, 2, 3])
+    assert "preset_band4_ghz = 4.2700" in capsys.readouterr().out
+
+    # band 0 under the keep count but inside the check is the band found, after a fourth count
+    runs.clear()
+    monkeypatch.setattr(loop, "oscillator", fake_oscillator(runs, [5.61e9, 4.68e9, 3.9e9, 3.25e9, 2.71e9, 2.26e9,
+                                                                   1.88e9, 1.57e9]))
+    assert loop.choose_band(None, 0.212)[0] == 0
+    assert runs == [4, 2, 1, 0]
+
+
+def test_the_loop_bench_refuses_where_the_controller_fails(monkeypatch):
+    monkeypatch.setattr(loop, "oscillator", fake_oscillator([], [4.48e9, 3.7e9, 3.0e9, 2.5e9, 2.1e9, 1.7e9, 1.4e9,
+                                                                 1.2e9]))
+    with pytest.raises(loop.LoopError, match="cal_fail.*band 0.*0.2120 V"):
+        loop.choose_band(None, 0.212)

@@ -33,6 +33,7 @@ RELEASE_AT = 2.0e-9
 FIRST_FB_BY = RELEASE_AT + 1.5 * T_REF
 SETTLE = 2.5e-9
 TREND = 1.0e-9
+TREND_RETRIES = 3
 FIT_STEP = 0.02  # vctrl step of the preset search
 
 # A sine through tanh gives the reference 20 ps edges (10 to 90%) with no breakpoints. The corners of a pulse
@@ -236,14 +237,22 @@ class Oscillation:
 
 
 def oscillator(where, name, *, band, vctrl):
-    stop = RUN_AT + SETTLE + TREND
-    text, save = ring_deck(where, band=band, vctrl=vctrl, stop=stop)
-    data = simulate(where, name, text, save)
-    rises = measure.crossings(data["time"], data["v(out)"], where.corner.vdd / 2, "rise")
-    late = rises[rises > stop - TREND]
-    if len(late) < 4:
-        raise LoopError(f"{name}: the ring gave {len(late)} edges in the last {TREND * 1e9:g} ns, so it does not oscillate")
-    return Oscillation((len(late) - 1) / (late[-1] - late[0]), mean_over(data["time"], data["v(vbp)"], stop - TREND))
+    """The ring's frequency over its last TREND, from four rising edges or more.
+
+    A slow band that the search counts holds fewer (band 4 gives 2.3 GHz with ss devices at -40 C), so its run is
+    made again with the reading twice as long, up to three times.
+    """
+    trend = TREND
+    for attempt in range(TREND_RETRIES + 1):
+        stop = RUN_AT + SETTLE + trend
+        text, save = ring_deck(where, band=band, vctrl=vctrl, stop=stop)
+        data = simulate(where, name if attempt == 0 else f"{name}_read{attempt}", text, save)
+        rises = measure.crossings(data["time"], data["v(out)"], where.corner.vdd / 2, "rise")
+        late = rises[rises > stop - trend]
+        if len(late) >= 4:
+            return Oscillation((len(late) - 1) / (late[-1] - late[0]), mean_over(data["time"], data["v(vbp)"], stop - trend))
+        trend *= 2
+    raise LoopError(f"{name}: the ring gave {len(late)} edges in the last {trend / 2 * 1e9:g} ns, so it does not oscillate")
 
 
 def node_voltages(text, prefixes):

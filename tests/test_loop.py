@@ -1,3 +1,5 @@
+import types
+
 import numpy as np
 import pytest
 
@@ -139,3 +141,28 @@ def test_the_loop_bench_refuses_where_the_controller_fails(monkeypatch):
                                                                  1.2e9]))
     with pytest.raises(loop.LoopError, match="cal_fail.*band 0.*0.2120 V"):
         loop.choose_band(None, 0.212)
+
+
+def test_a_slow_band_is_read_again_over_a_longer_window(monkeypatch):
+    stops = []
+
+    def simulate(where, name, text, names, minutes=55):
+        stop = float(text.split("tran 0.5p ")[1].split()[0])
+        stops.append((name, stop))
+        time = np.linspace(0, stop, int(stop / 1e-12) + 1)
+        return {"time": time, "v(out)": 0.35 + 0.3 * np.sin(2 * np.pi * 2.3e9 * time), "v(vbp)": np.full_like(time, 0.22)}
+
+    where = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7))
+    monkeypatch.setattr(loop, "ring_deck", lambda where, band, vctrl, stop: (f"tran 0.5p {stop:g} 0 1p", ["v(out)", "v(vbp)"]))
+    monkeypatch.setattr(loop, "simulate", simulate)
+    found = loop.oscillator(where, "band4", band=4, vctrl=0.212)
+    assert found.frequency == pytest.approx(2.3e9, rel=1e-3)
+    assert [name for name, _ in stops] == ["band4", "band4_read1"]
+    assert stops[1][1] - stops[0][1] == pytest.approx(loop.TREND)
+
+    # a ring that stops is still refused after the longest reading
+    stops.clear()
+    monkeypatch.setattr(loop, "simulate", lambda where, name, text, names, minutes=55: {
+        "time": np.linspace(0, 20e-9, 2001), "v(out)": np.full(2001, 0.7), "v(vbp)": np.full(2001, 0.22)})
+    with pytest.raises(loop.LoopError, match="does not oscillate"):
+        loop.oscillator(where, "band7", band=7, vctrl=0.212)

@@ -538,6 +538,12 @@ Benches chose the band by their own rule
    -40 C band 1 counts 57 at N = 16, so the model's ``.ac`` takes band 0 while its cold lock, which runs
    ``pll_ctrl``, ended on band 1 (development run of 4980e50). At tt band 3 counts 57 at N = 14.
 
+Loop bench's oscillator too short for the band counted first
+   Once the loop bench ran the bands that ``pll_ctrl``'s search counts, its first run was band 4, and with ss devices
+   at -40 C that band gave 2.3 GHz, two rising edges in the 1 ns over which the oscillator run reads its frequency,
+   so the bench stopped (development run of 642151f). Band 4 is near 2.7 GHz at the ss corner too. A run with fewer
+   than four edges in its reading is now made again with the reading twice as long, up to three times.
+
 Pump bench gain run too short when cold
    The pump bench counted 13 edges between 2.5 and 5 ns, which needs 4.8 GHz, and band 0 at 0.235 V is slower with
    ss devices at -40 C, so the bench stopped. Each of its ring runs now pauses at its old length, counts its rising

@@ -277,11 +277,12 @@ stands in ``signoff/pending``.
        pump sweeps and the dividers' noise run that stop on a numerical fault run again at a smaller step, with
        ``rshunt`` or from ``uic``. The lock window at that crossing is reworked apart (``signoff/pending``).
      - ``tests/test_band_search.py``, the search against ``pll_ctrl`` in Icarus on 13 band tables with known answers;
-       ``signoff sim`` at the crossings (development runs of 5717cfe to cfe7f57): pump bench -61.5 dBc at ss and
-       -40 °C, model bench 4.15 ps of jitter and 1.79 dB of peaking at ss, 0.735 V and -40 °C, peaking bench
-       1.59 dB at ss and -40 °C and 1.23 dB at ff with the passives high, where the model bench stops in the lock
-       window's fit; at tt the pump and model benches gave every figure of a run of b25804d, before the change,
-       and the ring bench, whose deck is unchanged, the README's
+       ``signoff sim`` at the crossings (development runs of 5717cfe to 71d980c): at ss and -40 °C the loop bench
+       takes band 0 at a count of 55 and its transistor loop gives 0.705 ps and 9 cycles, the pump bench gives
+       -61.5 dBc and the peaking bench 1.59 dB; at ss, 0.735 V and -40 °C the model bench gives 4.15 ps of jitter
+       and 1.79 dB of peaking; at ff with the passives high the peaking bench gives 1.23 dB. The model bench at those
+       two crossings and the loop bench's model step stop in the lock window's fit. At tt the pump and model benches
+       gave every figure of a run of b25804d, before the change, and the ring, loop and relock benches the README's
    * - M9
      - The logic bench's case reader refused a band table that does not fall from band 0 to band 7 and an ``fb`` that
        stops, so crossed adjacent bands and a dead ring could not be tested.

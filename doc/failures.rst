@@ -531,10 +531,11 @@ Benches chose the band by their own rule
    56 against the 58 that keeps a bit. The controller keeps band 0 there, since it keeps no bit and 56 lies inside
    its 48 to 102 check, but the model and loop benches took the slowest band that reached the keep count and found
    none. Every bench that chooses a band now runs ``pll_ctrl``'s own search from ``baize/band_search.py``, which
-   refuses plainly where the controller would raise ``cal_fail``. On the present design band 0 gives 6.34 GHz there
-   (count 63), and the peaking bench takes band 0 at N = 16 (development run of cfe7f57). The sampled count is the
-   whole number of ``fb`` periods in the window or one more, by ``fb``'s phase, and the search takes the whole
-   number, so a step one count from turning is now named in the bench's output. With ss devices at 0.735 V and
+   refuses plainly where the controller would raise ``cal_fail``. On the present design the loop bench's oscillator
+   reads band 0 at 5.54 GHz there, a count of 55, where the old rule finds no band, and the bench now takes band 0
+   and runs the whole transistor loop (development run of 71d980c). The sampled count is the whole number of ``fb``
+   periods in the window or one more, by ``fb``'s phase, and the search takes the whole number, so a step one
+   count from turning is now named in the bench's output. With ss devices at 0.735 V and
    -40 C band 1 counts 57 at N = 16, so the model's ``.ac`` takes band 0 while its cold lock, which runs
    ``pll_ctrl``, ended on band 1 (development run of 4980e50). At tt band 3 counts 57 at N = 14.
 

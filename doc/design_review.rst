@@ -282,7 +282,9 @@ stands in ``signoff/pending``.
        -61.5 dBc and the peaking bench 1.59 dB; at ss, 0.735 V and -40 °C the model bench gives 4.15 ps of jitter
        and 1.79 dB of peaking; at ff with the passives high the peaking bench gives 1.23 dB. The model bench at those
        two crossings and the loop bench's model step stop in the lock window's fit. At tt the pump and model benches
-       gave every figure of a run of b25804d, before the change, and the ring, loop and relock benches the README's
+       gave every figure of a run of b25804d, before the change, and the ring, loop and relock benches the README's.
+       The loop bench at ss, which now counts band 4 first, gave the README's 1.217 ps, 7 cycles and 3.617%
+       (development run of 71d980c)
    * - M9
      - The logic bench's case reader refused a band table that does not fall from band 0 to band 7 and an ``fb`` that
        stops, so crossed adjacent bands and a dead ring could not be tested.

@@ -160,8 +160,9 @@ generated again on the new fits, so the codes are those chosen on the old ones.
 a run that fits in 30 minutes a corner:
 
 1. The preset tap's own operating point gives the preset `vctrl` (`preset_tap_v`). Each band is run on the
-   transistor oscillator (bias, ring, output buffer, div2 and its loads) at that voltage, and the band that the
-   search would find is kept: the slowest whose frequency is at least 58/64 of 6.4 GHz. A secant search then finds
+   transistor oscillator (bias, ring, output buffer, div2 and its loads) at that voltage, and the band is chosen by
+   `pll_ctrl`'s own binary search (`baize/band_search.py`: keep a bit at 58 of 64 counts, `cal_fail` outside 48 to
+   102), which runs only the bands that it counts. A secant search then finds
    the `vctrl` that gives 6.4 GHz in it, and the pump code comes from the table.
 2. A run of the whole PLL with the PFD held gives the first `fb` edge after the dividers' release and the reference
    chain's delay. The step run places the reference 200 ps after that edge, so the first error is 200 ps at every
@@ -244,8 +245,8 @@ dividers together on a reference edge (`rtl/README.md` gives every case). C1 and
 times, as review R4 asks, and the pump's isolation switch has its pump side driven to `vctrl`.
 
 The `relock` bench (`python3 -m baize.relock`), which sign-off runs at 125 °C at every corner, measures what standby
-costs. It fits the blocks as the model bench does, but the ring only down to the first band that its band search
-refuses, so the model's ring stops in the slower bands and the search refuses them as it would on transistors. A 5 us transistor run of the pump, C1, the bias, the
+costs. It fits the blocks as the model bench does, but the ring only in the bands that `pll_ctrl`'s search counts,
+so the model's ring stops in the others, as no search step reaches them. A 5 us transistor run of the pump, C1, the bias, the
 preset tap, the PFD and the lock window (`bench/standby.sp`) gives the droop of `vctrl` and the leakage of each path
 on it, and a restart run of the ring, the output buffer and the dividers gives the stopped ring's supply current and
 its restart. The model bench keeps the restart run alone, since the cold lock starts the ring too. At 125 °C the leakage is 0.16 to 0.34 nA against the architecture's 17 nA, and the droop over 5 us

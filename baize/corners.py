@@ -54,6 +54,27 @@ def load(path=LIMITS):
     return found
 
 
+def moved(corner, settings):
+    """The corner with some of vdd, temp, rscale, cscale and cwire set, each setting written NAME=VALUE."""
+    fields, params = {}, dict(corner.params)
+    for setting in settings:
+        name, equals, value = setting.partition("=")
+        name = name.strip()
+        if not equals:
+            raise CornerError(f"{setting!r} is not NAME=VALUE")
+        try:
+            value = float(value)
+        except ValueError:
+            raise CornerError(f"{setting!r} does not give a number") from None
+        if name in ("vdd", "temp"):
+            fields[name] = value
+        elif name in PARAMETERS:
+            params[name] = value
+        else:
+            raise CornerError(f"{name!r} is none of vdd, temp, {', '.join(PARAMETERS)}")
+    return dataclasses.replace(corner, params=params, **fields)
+
+
 def get(name, path=LIMITS):
     corners = load(path)
     if name not in corners:

@@ -107,8 +107,11 @@ def kit_cells(names):
     return "\n".join(found) + "\n"
 
 
-def corner_deck(deck_path, corner_name, seed=None):
-    """A development deck with the corner's header in front, its includes made absolute."""
+def corner_deck(deck_path, corner_name, seed=None, at=()):
+    """A development deck with the corner's header in front, its includes made absolute.
+
+    `at` moves vdd, temp or a corner parameter, each given as NAME=VALUE.
+    """
     deck_path = pathlib.Path(deck_path).resolve()
     lines = deck_path.read_text().splitlines()
     if not lines:
@@ -122,4 +125,5 @@ def corner_deck(deck_path, corner_name, seed=None):
         body.append(line)
     used = {name for line in body if line[:1] in "xX+" for name in KIT_CELL.findall(line)}
     cells = kit_cells(used) if used else ""
-    return "\n".join([lines[0], header(corners.get(corner_name), seed), cells, *body]) + "\n"
+    corner = corners.moved(corners.get(corner_name), at)
+    return "\n".join([lines[0], header(corner, seed), cells, *body]) + "\n"

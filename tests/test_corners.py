@@ -69,3 +69,16 @@ def test_corners_from_a_given_file(tmp_path):
     assert corners.get("nokit", path).process == "nokit"
     with pytest.raises(corners.CornerError, match="ss"):
         corners.get("ss", path)
+
+
+def test_moved_corner_takes_supply_temperature_and_wire_load():
+    corner = corners.moved(corners.get("ss"), ["vdd=0.665", "temp=-40", "cwire=0.30e-15"])
+    assert (corner.process, corner.vdd, corner.temp) == ("ss", 0.665, -40)
+    assert corner.params == {"rscale": 1.2, "cscale": 1.2, "cwire": 0.30e-15}
+    assert corners.get("ss").temp == 125 and corners.get("ss").params["cwire"] == 0.15e-15
+
+
+@pytest.mark.parametrize("setting", ["cwire", "cwire=thin", "width=2", "=1"])
+def test_moved_corner_refuses_a_garbled_setting(setting):
+    with pytest.raises(corners.CornerError):
+        corners.moved(corners.get("tt"), [setting])

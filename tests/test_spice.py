@@ -116,3 +116,11 @@ def test_run_with_a_failed_measurement_fails(tmp_path):
     deck = DIVIDER.replace(".end\n", ".meas tran never when v(out)=5 rise=1\n.end\n")
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path, "never")
+
+
+def test_corner_deck_with_moved_settings(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench title\nR1 a 0 1k\n.end\n")
+    lines = spice.corner_deck(deck, "ss", at=["temp=-40", "cwire=0.3e-15"]).splitlines()
+    assert ".temp -40" in lines and ".temp 125" not in lines
+    assert ".param cwire=3e-16" in lines and ".param vdd=0.665" in lines

@@ -135,9 +135,15 @@ Neval3_p eval3 clk eval3_top vdd pmos_lvt l=20n nfin=1
 Neval3_n1 eval3 master3 eval3_foot vss nmos_lvt l=20n nfin=1
 Neval3_n2 eval3_foot clk vss vss nmos_lvt l=20n nfin=1
 Neval3_reset_n eval3 reset vss vss nmos_lvt l=20n nfin=1
+Nmaster3_b_n master3_b master3 vss vss nmos_lvt l=20n nfin=1
+Nmaster3_b_p master3_b master3 vdd vdd pmos_lvt l=20n nfin=1
+* fb_b may fall only where the sampled count has ended (master3_b high). eval3 is precharged high when clk rises,
+* so without the third device fb_b was pulled down until eval3 fell, a runt on fb at every clk edge.
+* master3_b sits at the foot, so fb_b shares no charge with a low node when clk rises.
 Nfb_b_p fb_b eval3 vdd vdd pmos_lvt l=20n nfin=1
 Nfb_b_n1 fb_b clk fb_b_foot vss nmos_lvt l=20n nfin=1
-Nfb_b_n2 fb_b_foot eval3 vss vss nmos_lvt l=20n nfin=1
+Nfb_b_n2 fb_b_foot eval3 fb_b_mid vss nmos_lvt l=20n nfin=1
+Nfb_b_n3 fb_b_mid master3_b vss vss nmos_lvt l=20n nfin=2
 Nfb_n fb fb_b vss vss nmos_lvt l=20n nfin=2 $ drives the PFD input and its wire
 Nfb_p fb fb_b vdd vdd pmos_lvt l=20n nfin=2
 
@@ -176,6 +182,7 @@ Cw_end_b_mid1 end_b_mid1 vss {cwire}
 Cw_end_b_mid2 end_b_mid2 vss {cwire}
 Cw_fb_b fb_b vss {cwire}
 Cw_fb_b_foot fb_b_foot vss {cwire}
+Cw_fb_b_mid fb_b_mid vss {cwire}
 Cw_last0 last0 vss {cwire}
 Cw_last0_b last0_b vss {cwire}
 Cw_last0_b_mid last0_b_mid vss {cwire}
@@ -197,6 +204,7 @@ Cw_m2 master2 vss {cwire}
 Cw_m2_top master2_top vss {cwire}
 Cw_m3 master3 vss {cwire}
 Cw_m3_top master3_top vss {cwire}
+Cw_m3_b master3_b vss {cwire}
 Cw_match0 match0 vss {cwire}
 Cw_match1 match1 vss {cwire}
 Cw_match2 match2 vss {cwire}

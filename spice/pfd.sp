@@ -6,28 +6,30 @@ xup_ff ref reset q_up vdd vss pfd_dff
 xdn_ff fb reset q_dn vdd vss pfd_dff
 
 * reset gate
-Nn_both_a both_b q_up stack vss nmos_lvt l=20n nfin=2 $ stacked, so twice the fins
-Nn_both_b stack q_dn vss vss nmos_lvt l=20n nfin=2
+Nn_both_a both_b q_up stack vss nmos_lvt l=20n nfin=6 $ stacked and wide, so its wire load adds little delay
+Nn_both_b stack q_dn vss vss nmos_lvt l=20n nfin=6
 Np_both_a both_b q_up vdd vdd pmos_lvt l=20n nfin=1 $ only the falling edge is timed
 Np_both_b both_b q_dn vdd vdd pmos_lvt l=20n nfin=1
 
-* reset delay chain
-* Four rvt stages set the pulse near 50 ps at tt, long enough to open the pump switches at ss and under 80 ps there.
-Nn_d1 delay1 both_b vss vss nmos_rvt l=20n nfin=1
-Np_d1 delay1 both_b vdd vdd pmos_rvt l=20n nfin=1
-Nn_d2 delay2 delay1 vss vss nmos_rvt l=20n nfin=1
-Np_d2 delay2 delay1 vdd vdd pmos_rvt l=20n nfin=1
-Nn_d3 delay3 delay2 vss vss nmos_rvt l=20n nfin=1
-Np_d3 delay3 delay2 vdd vdd pmos_rvt l=20n nfin=1
-Nn_d4 delay4 delay3 vss vss nmos_rvt l=20n nfin=1
-Np_d4 delay4 delay3 vdd vdd pmos_rvt l=20n nfin=1
+* reset delay
+* Two rvt stages of two gates in series, the second loading the first with 60 gate fins. The delay then comes from
+* device capacitance, and doubling the wire load lengthens the pulse by 5 ps at tt and 7.5 ps at ss in
+* bench/pfd_reset.sp, where four one-fin stages gave 19 and 28 ps.
+Nn_d1a delay1 both_b delay1_n vss nmos_rvt l=20n nfin=4
+Nn_d1b delay1_n both_b vss vss nmos_rvt l=20n nfin=4
+Np_d1a delay1 both_b delay1_p vdd pmos_rvt l=20n nfin=4
+Np_d1b delay1_p both_b vdd vdd pmos_rvt l=20n nfin=4
+Nn_d2a delay2 delay1 delay2_n vss nmos_rvt l=20n nfin=15 $ trims the pulse
+Nn_d2b delay2_n delay1 vss vss nmos_rvt l=20n nfin=15
+Np_d2a delay2 delay1 delay2_p vdd pmos_rvt l=20n nfin=15
+Np_d2b delay2_p delay1 vdd vdd pmos_rvt l=20n nfin=15
 
 * reset driver, forced by hold
 Nn_hold hold_b hold vss vss nmos_lvt l=20n nfin=1
 Np_hold hold_b hold vdd vdd pmos_lvt l=20n nfin=1
-Nn_reset_a reset delay4 reset_stack vss nmos_lvt l=20n nfin=2
-Nn_reset_b reset_stack hold_b vss vss nmos_lvt l=20n nfin=2
-Np_reset_a reset delay4 vdd vdd pmos_lvt l=20n nfin=2
+Nn_reset_a reset delay2 reset_stack vss nmos_lvt l=20n nfin=4
+Nn_reset_b reset_stack hold_b vss vss nmos_lvt l=20n nfin=4
+Np_reset_a reset delay2 vdd vdd pmos_lvt l=20n nfin=8 $ the rising edge is timed, into four reset gates
 Np_reset_b reset hold_b vdd vdd pmos_lvt l=20n nfin=2
 
 * UP and UP_B
@@ -55,11 +57,13 @@ Cw_reset reset vss {cwire}
 Cw_q_up q_up vss {cwire}
 Cw_q_dn q_dn vss {cwire}
 Cw_both_b both_b vss {cwire}
-Cw_stack stack vss {cwire}
 Cw_delay1 delay1 vss {cwire}
+Cw_delay1_n delay1_n vss {cwire}
+Cw_delay1_p delay1_p vss {cwire}
 Cw_delay2 delay2 vss {cwire}
-Cw_delay3 delay3 vss {cwire}
-Cw_delay4 delay4 vss {cwire}
+Cw_delay2_n delay2_n vss {cwire}
+Cw_delay2_p delay2_p vss {cwire}
+Cw_stack stack vss {cwire}
 Cw_hold_b hold_b vss {cwire}
 Cw_reset_stack reset_stack vss {cwire}
 Cw_up_a up_a vss {cwire}

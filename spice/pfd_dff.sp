@@ -4,11 +4,11 @@
 * precharge branch
 Np_reset top reset vdd vdd pmos_lvt l=20n nfin=2
 Np_clk x clk top vdd pmos_lvt l=20n nfin=2
-Nn_reset x reset vss vss nmos_lvt l=20n nfin=2 $ x must fall fast, it starts the reset of q
+Nn_reset x reset vss vss nmos_lvt l=20n nfin=4 $ x must fall fast, it starts the reset of q
 
 * evaluate branch
 * After a set, y floats low while clk is low. That lasts at most one fb period, and hold makes every node static in standby.
-Np_x y x vdd vdd pmos_lvt l=20n nfin=2
+Np_x y x vdd vdd pmos_lvt l=20n nfin=4 $ ends the reset pulse, wide against its wire load
 Nn_x y x mid vss nmos_lvt l=20n nfin=2
 Nn_clk mid clk vss vss nmos_lvt l=20n nfin=2
 

@@ -21,7 +21,7 @@ Q = 1.2
 # corner under 30 CPU minutes.
 MAX_STEP = 2e-12
 
-CELLS = ["pfd_dff", "pump", "c1", "bias", "delay_cell", "band_bank", "outbuf", "div2", "divm", "lockwin", "preset_tap"]
+CELLS = ["pfd_dff", "pump", "c1", "bias", "delay_cell", "band_bank", "outbuf", "div2", "divm", "lockwin", "lockwin_load", "preset_tap"]
 KIT = ["INVx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 LEVELS = ["pfd.sp", "ring.sp", "pll.sp"]
 TOP = corners.ROOT / "spice" / "pll.sp"

@@ -63,14 +63,17 @@ KICK_RESIDUAL_LIMIT = 0.01
 # The ring is near settled by KICK_START, so only the fast part of its start drift is fitted.
 KICK_DRIFT_LIMIT = 2e-9
 
-# PFD and lock window: fb walks 2 ps a cycle across the window in both directions
+# PFD and lock window: fb walks 2 ps a cycle from 10 to 100 ps of skew in both directions, so the fit finds the
+# threshold wherever it lies and then refuses one outside the window's 30 to 50 ps.
 PFD_START = 0.4e-9
-SKEW_FIRST = 30e-12
+SKEW_FIRST = 10e-12
 SKEW_STEP = 2e-12
-SKEW_CYCLES = 11
+SKEW_CYCLES = 46
+LOCKWIN_RANGE = (30e-12, 50e-12)
 VERDICT_AT = 1.5e-9
-# 4 ps steps move the thresholds by less than the 2 ps sweep step
-LOCKWIN_MAX_STEP = 4e-12
+# Over the sweep from 10 to 100 ps, a 4 ps largest step stopped at ff with "Timestep too small" at the reference
+# inverters' inputs, at a different time in each run, while 2 ps ran through.
+LOCKWIN_MAX_STEP = 2e-12
 
 
 class FitError(RuntimeError):
@@ -597,7 +600,8 @@ def kick_deck(where, band, code, vctrl, ports, max_step):
              "xref_driver 0 vdd ref_source ref_b INVx2_ASAP7_75t_R", "xref 0 vdd ref_b ref INVx2_ASAP7_75t_R",
              "xfb_driver 0 vdd fb_source fb_b INVx2_ASAP7_75t_R", "xfb 0 vdd fb_b fb INVx2_ASAP7_75t_R", "",
              "* PFD, lock window and pump, whose charge into vbp passes an ammeter",
-             "xpfd ref fb up up_b dn dn_b hold vdd 0 pfd", "xlockwin up dn early vdd 0 lockwin", pump, "Vprop pump_vbp vbp 0",
+             "xpfd ref fb up up_b dn dn_b hold vdd 0 pfd", "xlockwin up dn early vdd 0 lockwin",
+             "xlockwin_load up_b dn_b vdd 0 lockwin_load", pump, "Vprop pump_vbp vbp 0",
              *[f"Cw_{node} {node} 0 {{cwire}}" for node in ("up", "up_b", "dn", "dn_b", "vbp", "vbn", "ring_p", "ring_n")], "",
              "* bias, ring and the ring's loads",
              "xbias vctrl vbp vbn vdd 0 bias", "xring ring_p ring_n vbp vbn band0 band1 band2 run vdd 0 ring",
@@ -798,9 +802,10 @@ def pfd_deck(where, copies, stop, max_step, save):
                  f"xfb_{copy} 0 vdd fb_{copy}_in fb_{copy} INVx2_ASAP7_75t_R",
                  f"xpfd_{copy} ref_{copy} fb_{copy} up_{copy} up_b_{copy} dn_{copy} dn_b_{copy} hold vdd 0 pfd",
                  f"xlockwin_{copy} up_{copy} dn_{copy} early_{copy} vdd 0 lockwin",
+                 f"xlockwin_load_{copy} up_b_{copy} dn_b_{copy} vdd 0 lockwin_load",
                  *[f"Cload_{node}_{copy} {node}_{copy} 0 1f" for node in ("up", "up_b", "dn", "dn_b")],
                  f"Cload_early_{copy} early_{copy} 0 0.5f", ""]
-    body.append(".options method=trap")
+    body.append(".options method=trap rshunt=1e10 chgtol=1e-18")
     control = ["save " + " ".join(save), f"tran 0.5p {stop:g} 0 {max_step:g} uic", "set wr_vecnames", "set wr_singlescale",
                "wrdata waves.txt " + " ".join(save)]
     return transistor_deck(where, "PFD and lock window", body, control, ["pfd.sp"])
@@ -831,6 +836,16 @@ def window_threshold(skews, verdicts):
     return float((skews[turns[0]] + skews[turns[0] + 1]) / 2)
 
 
+def lock_window(skews, verdicts, first):
+    """The lock window's threshold with UP or DN first, which must lie in LOCKWIN_RANGE."""
+    value = window_threshold(skews, verdicts)
+    low, high = LOCKWIN_RANGE
+    if not low <= value <= high:
+        raise FitError(f"the lock window turns at {value * 1e12:.1f} ps with {first} first, outside its "
+                       f"{low * 1e12:g} to {high * 1e12:g} ps")
+    return value
+
+
 def pfd_fit(where):
     level = where.corner.vdd / 2
 
@@ -843,7 +858,7 @@ def pfd_fit(where):
     reset = (pulse_width(data["time"], data["v(up_aligned)"], level, settled)
              + pulse_width(data["time"], data["v(dn_aligned)"], level, settled)) / 2
 
-    # lock window, fb walking 2 ps a cycle, late from 30 ps up and early from 50 ps down
+    # lock window, fb walking 2 ps a cycle, late from the first skew up and early from the last skew down
     fb_cycle = loop.T_REF + SKEW_STEP
     copies = {"late": (SKEW_FIRST, fb_cycle), "early": (-(SKEW_FIRST + (SKEW_CYCLES - 1) * SKEW_STEP), fb_cycle)}
     save = ["v(ref_late)", "v(early_late)", "v(early_early)"]
@@ -860,7 +875,7 @@ def pfd_fit(where):
     skews = SKEW_FIRST + np.arange(SKEW_CYCLES) * SKEW_STEP
     up_first = np.interp(sample, time, data["v(early_late)"]) > level
     dn_first = np.interp(sample, time, data["v(early_early)"]) > level
-    return reset, window_threshold(skews, up_first), window_threshold(skews, dn_first[::-1])
+    return reset, lock_window(skews, up_first, "UP"), lock_window(skews, dn_first[::-1], "DN")
 
 
 # design values read from the netlists

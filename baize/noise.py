@@ -853,7 +853,8 @@ def chain_deck(where, vctrl, code, pump_ports, divm_ports):
              f"Bref ref_source 0 V = {vdd / 2:g}*(1 + tanh(sin({2 * math.pi * F_REF:.9g}*(time - 1.0e-9))/{ref_width:.6g}))",
              "Rref ref_source ref_in 200", "xref1 0 vdd_aux ref_in ref_b INVx2_ASAP7_75t_R",
              "xref2 0 vdd_aux ref_b ref INVx2_ASAP7_75t_R", "xpfd ref ref up up_b dn dn_b hold vdd 0 pfd",
-             "xlockwin up dn early vdd 0 lockwin", "xbias vctrl vbp vbn vdd 0 bias"]
+             "xlockwin up dn early vdd 0 lockwin", "xlockwin_load up_b dn_b vdd 0 lockwin_load",
+             "xbias vctrl vbp vbn vdd 0 bias"]
     nets = {"up": "up", "up_b": "up_b", "dn": "dn", "dn_b": "dn_b", "vbn": "vbn", "vctrl": "vctrl", "vbp": "vbp",
             "isolate": "isolate", "vdd": "vdd", "vss": "0"} | code_nets(pump_ports, code)
     body.append(instance("xpump", "pump", pump_ports, nets))

@@ -269,6 +269,21 @@ def test_window_threshold_fails_when_the_verdict_flickers():
         fits.window_threshold(skews, np.zeros(skews.size))
 
 
+def test_lock_window_found_across_the_whole_sweep():
+    skews = fits.SKEW_FIRST + np.arange(fits.SKEW_CYCLES) * fits.SKEW_STEP
+    assert skews[0] <= 10 * PS and skews[-1] >= 100 * PS and fits.SKEW_STEP <= 2 * PS
+    assert fits.lock_window(skews, skews > 33.5 * PS, "UP") == pytest.approx(33 * PS)
+    assert fits.window_threshold(skews, skews > 71.5 * PS) == pytest.approx(71 * PS)
+    assert fits.window_threshold(skews, skews > 12.5 * PS) == pytest.approx(13 * PS)
+
+
+@pytest.mark.parametrize("turn, first", [(55.5, "UP"), (27.5, "DN")])
+def test_lock_window_outside_its_range_fails_with_its_figure(turn, first):
+    skews = fits.SKEW_FIRST + np.arange(fits.SKEW_CYCLES) * fits.SKEW_STEP
+    with pytest.raises(fits.FitError, match=rf"turns at {turn - 0.5:.1f} ps with {first} first, outside"):
+        fits.lock_window(skews, skews > turn * PS, first)
+
+
 # proportional kicks
 
 KICK_LAW = dict(f0=6.4e9, kp=-7.9e9, kq=240e9)

@@ -2,6 +2,7 @@
 .include ../spice/pfd_dff.sp
 .include ../spice/pfd.sp
 .include ../spice/lockwin.sp
+.include ../spice/lockwin_load.sp
 
 vdd vdd 0 {vdd}
 vhold hold 0 pwl(0 {vdd} 100p {vdd} 120p 0)
@@ -21,6 +22,7 @@ xref_lead_buf 0 vdd ref_lead_src ref_lead INVx2_ASAP7_75t_R
 xfb_lead_buf 0 vdd fb_lead_src fb_lead INVx2_ASAP7_75t_R
 xpfd_lead ref_lead fb_lead up_lead up_b_lead dn_lead dn_b_lead hold vdd 0 pfd
 xlockwin_lead up_lead dn_lead early_lead vdd 0 lockwin
+xlockwin_load_lead up_b_lead dn_b_lead vdd 0 lockwin_load
 Cl_up_lead up_lead 0 1f
 Cl_up_b_lead up_b_lead 0 1f
 Cl_dn_lead dn_lead 0 1f
@@ -32,6 +34,7 @@ xref_lag_buf 0 vdd ref_lag_src ref_lag INVx2_ASAP7_75t_R
 xfb_lag_buf 0 vdd fb_lag_src fb_lag INVx2_ASAP7_75t_R
 xpfd_lag ref_lag fb_lag up_lag up_b_lag dn_lag dn_b_lag hold vdd 0 pfd
 xlockwin_lag up_lag dn_lag early_lag vdd 0 lockwin
+xlockwin_load_lag up_b_lag dn_b_lag vdd 0 lockwin_load
 Cl_up_lag up_lag 0 1f
 Cl_up_b_lag up_b_lag 0 1f
 Cl_dn_lag dn_lag 0 1f
@@ -43,13 +46,14 @@ xref_zero_buf 0 vdd ref_zero_src ref_zero INVx2_ASAP7_75t_R
 xfb_zero_buf 0 vdd fb_zero_src fb_zero INVx2_ASAP7_75t_R
 xpfd_zero ref_zero fb_zero up_zero up_b_zero dn_zero dn_b_zero hold vdd 0 pfd
 xlockwin_zero up_zero dn_zero early_zero vdd 0 lockwin
+xlockwin_load_zero up_b_zero dn_b_zero vdd 0 lockwin_load
 Cl_up_zero up_zero 0 1f
 Cl_up_b_zero up_b_zero 0 1f
 Cl_dn_zero dn_zero 0 1f
 Cl_dn_b_zero dn_b_zero 0 1f
 Cl_early_zero early_zero 0 0.5f
 
-.options method=trap maxstep=1p
+.options method=trap maxstep=1p chgtol=1e-18
 .tran 1p 32.7n uic
 
 * window edges

@@ -2,6 +2,7 @@
 .include ../spice/pfd_dff.sp
 .include ../spice/pfd.sp
 .include ../spice/lockwin.sp
+.include ../spice/lockwin_load.sp
 
 vdd vdd 0 {vdd}
 vdd_pfd vdd_pfd 0 {vdd}
@@ -16,6 +17,7 @@ xfb_buf 0 vdd fb_src fb INVx2_ASAP7_75t_R
 
 xpfd ref fb up up_b dn dn_b hold vdd_pfd 0 pfd
 xlockwin up dn early vdd_lockwin 0 lockwin
+xlockwin_load up_b dn_b vdd_lockwin 0 lockwin_load
 Cl_early early 0 0.5f
 
 * pump switches
@@ -24,7 +26,7 @@ Cl_up_b up_b 0 1f
 Cl_dn dn 0 1f
 Cl_dn_b dn_b 0 1f
 
-.options method=trap maxstep=0.5p
+.options method=trap maxstep=0.5p chgtol=1e-18
 .tran 0.5p 7.8n uic
 
 * one cycle after settling

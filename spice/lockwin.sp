@@ -21,14 +21,18 @@ Nn_stop stop both_b vss vss nmos_lvt l=20n nfin=1
 Np_stop stop both_b vdd vdd pmos_lvt l=20n nfin=1
 * The stop delay grows faster than the ramp time from ff to ss, because it is a device driving a {cscale} capacitor.
 * Subtracting it from the ramp time holds the window over the corners.
-Cstop stop vss {1.9f*cscale} $ trimmed with Rramp against the corner spread
+Cstop stop vss {1.5f*cscale} $ trimmed with the ramp capacitor against the corner spread
 
 * ramp
 * The ramp charges from the first edge until the delayed stop and then floats, so the verdict does not depend on the
 * PFD reset width. The switches sit on the ramp side of the resistor to avoid charge sharing after the stop.
-Rramp vdd ramp_top {60k*rscale}
-Np_charge ramp_mid idle ramp_top vdd pmos_lvt l=20n nfin=1
-Np_charge_stop ramp stop ramp_mid vdd pmos_lvt l=20n nfin=1
+* The ramp's capacitance is a PMOS gate, so the wire loads on its nodes are a small part of it. Its time then
+* follows the switches, which slow with the devices as the stop delay does, and that also holds the window with ss
+* devices at -40 C, where a ramp through a 60 kohm resistor into its wire loads was slow and the stop was fast.
+Rramp vdd ramp_top {3k*rscale}
+Np_charge ramp_mid idle ramp_top vdd pmos_lvt l=20n nfin=2
+Np_charge_stop ramp stop ramp_mid vdd pmos_lvt l=20n nfin=2
+Np_ramp_cap vdd ramp vdd vdd pmos_lvt l=20n nfin=47 $ inverted over the whole ramp, sets the threshold
 Nn_clear ramp idle vss vss nmos_lvt l=20n nfin=1
 Nn_sense sense ramp vss vss nmos_lvt l=20n nfin=4 $ gate load of the ramp, low trip point
 Np_sense sense ramp vdd vdd pmos_lvt l=20n nfin=2

@@ -499,32 +499,59 @@ Ring kicks read as not linear at 125 C
 Doubled wire loads and crossings
 --------------------------------
 
-These were found by ``make wireloads`` (``doc/wire_loads.rst``) and ``make crossings`` (``doc/crossings.rst``), and
-none is mended yet. Each stands in ``signoff/pending``.
+These were found by ``make wireloads`` (``doc/wire_loads.rst``) and ``make crossings`` (``doc/crossings.rst``). The
+first four, and those met while mending them, are mended; the others stand in ``signoff/pending``.
 
-Runts on fb with doubled wire loads (open)
-   ``divm``'s output register pulls ``fb_b`` down until ``eval3`` has fallen, so ``fb`` carries a runt at each
-   ``div2`` edge. With 0.30 fF on every net, ``eval3`` falls in 21 ps instead of 16 ps at ss, and the runts reach
-   0.42 V against the PFD's 0.33 V threshold (0.18 V at 0.15 fF), so the PFD counts them and the loop bench loses
-   lock. A faster pull-down on ``eval3`` and a keeper from ``fb`` on ``fb_b`` are the fix to try.
+Runts on fb with doubled wire loads
+   ``divm``'s output register pulled ``fb_b`` down from each clock edge until ``eval3`` had fallen, since ``eval3``
+   is precharged high while the clock is low. So ``fb`` carried a runt at each ``div2`` edge, and with 0.30 fF on
+   every net ``eval3`` fell in 21 ps instead of 16 ps at ss and the runts reached 0.42 V against the PFD's 0.33 V
+   threshold. The PFD counted them and the loop bench lost lock. The pull-down of ``fb_b`` now has a third device at
+   its foot, driven by ``master3`` inverted, so ``fb_b`` can fall only when the sampled count has ended, whatever the
+   order of the clock edge and ``eval3``'s fall. At the foot it shares no charge with ``fb_b`` when the clock rises.
+   ``bench/divm_levels.sp`` (``python3 -m baize.divm``, development runs of 1fc4226 at tt, ss and ff, every N at
+   both loads) puts at most 20.9 mV on ``fb`` while it is low, in the first cycle after the release (ss, 0.30 fF;
+   under 1 mV after it), and at most 2.2 mV of droop while it is high. The old register gave 240 to 270 mV at ss
+   with 0.30 fF in a first version of that bench. The clock-to-``fb`` delay grew from 24.2 to 26.9 ps there.
 
-Lock window moves with its wire load (open)
-   The lock window is a 60 kohm ramp into a gate, so the wire load on its three ramp nodes moves its threshold: from
-   41, 39 and 37 ps (tt, ss, ff) at 0.15 fF to 55, 59 and 45 ps at 0.30 fF, and past 50 ps with ss devices at -40 C.
-   The model bench's fit sweeps 30 to 50 ps and stops there. A drawn ramp capacitor large enough to swamp the wire
-   load, with ``Rramp`` and ``Cstop`` trimmed again, is the fix to try.
+Lock window moves with its wire load
+   The window's ramp was 60 kohm into its own wire loads and the sense gate, so doubling the wire load moved the
+   threshold from 41, 39 and 35 ps (tt, ss, ff, UP first) to 55, 61 and 45 ps, and from 47 to 65 ps with ss
+   devices at 0.665 V and -40 °C (the model bench's fit, widened to 10 to 100 ps, development runs of the
+   schematic). The ramp now charges a 47-fin PMOS gate through 3 kohm and its two switches, at two fins each, and
+   ``Cstop`` is 1.5 fF. The fit then reads 37, 37 and 35 ps at 0.15 fF and 41, 41 and 37 ps at 0.30 fF, and 41 and
+   45 ps at the cold crossing, with UP or DN first alike (development runs of ad00ad1).
 
-PFD reset pulse grows with its wire load (open)
-   The reset delay is four one-fin inverters with a wire load on each node, so the UP pulse in lock grows from 49.5
-   to 68.5 ps at tt and from 68.1 to 96.0 ps at ss when the load doubles, past the 60 and 80 ps budgets. The
-   ``vbp`` ripple follows the pulse.
+Lock window widened when cold
+   With ss devices at 0.665 V and -40 °C the stop delay is 9 ps shorter than at 125 °C (41 against 50 ps), while a
+   ramp through an ideal resistor into wire loads keeps its time, so the threshold rose to 47 ps (52 ps before the
+   pump's matched sinks). The ramp's time now comes mostly from its switches, which speed up in the cold as the
+   stop does, and the threshold there is 41 ps at 0.15 fF and 45 ps at 0.30 fF.
 
-Lock window widens when cold (open)
-   With ss devices at 0.665 V and -40 C the lock window's threshold is 52 ps with UP first (44 ps with DN first; a
-   development run of the schematic with the fit's sweep widened),
-   past its 30 to 50 ps, because the ramp's resistor and the stop delay follow different temperature laws. The model
-   bench's fit sweeps 30 to 50 ps and stops. Trimming ``Rramp`` against temperature is the fix to try, and a wider
-   sweep in the fit would report the figure instead of stopping.
+Lock window ramp behind a resistor
+   The first mend kept a 20 kohm resistor ahead of a 32-fin PMOS gate. The threshold moved by only 6 to 8 ps with
+   the load, but it read 57 ps at tt and 45 ps at ss, because the ramp then grew 12% from tt to ss while the stop
+   delay grew 63%. The resistor is now 3 kohm, so the switches set most of the ramp's time.
+
+Lock window fit stopped at ff on its step
+   With the sweep widened to 10 to 100 ps, the fit's run at ff stopped with "Timestep too small" at a reference
+   inverter's input, at a different time in each run, with or without the matched load and with the old PFD too. A
+   2 ps largest step runs through where 4 ps did not, at about 2.5 CPU minutes more a fit.
+
+PFD bench stopped at the cold crossing
+   ``bench/pfd_reset.sp`` stopped with "Timestep too small" at the lock window's supply with ss devices at 0.665 V
+   and -40 °C and 0.30 fF. With ``chgtol=1e-18`` it runs through, so the PFD and lock-window benches and the fit's
+   deck now set it.
+
+PFD reset pulse grew with its wire load
+   The reset delay was four one-fin rvt inverters with a wire load on each node, so the UP pulse in lock grew from
+   49.5 to 68.5 ps at tt and from 68.1 to 96.0 ps at ss when the load doubled, past the 60 and 80 ps budgets, and
+   the ``vbp`` ripple followed the pulse. Four stages of three fins still moved it by 11 ps at tt and 16 ps at ss,
+   since the flip-flops' reset devices, the reset gate and the reset driver carried 7 to 10 ps of it. The delay is
+   now two stages of two rvt gates in series (4 and 15 fins), with a 6-fin reset gate, an 8-fin reset pull-up and
+   4-fin reset devices in the flip-flops. ``bench/pfd_reset.sp`` gives 50.3 and 55.3 ps at tt, 68.6 and 76.0 ps at
+   ss and 38.7 and 42.1 ps at ff (0.15 and 0.30 fF, development runs of ad00ad1). At ss that is at least three times
+   the pump's slowest switch-on time from its input, 22.1 and 23.5 ps (``bench/pump_pulse.sp``), so 66.2 and 70.4 ps.
 
 Fastest band slow at the preset when cold (open)
    With ss devices at 0.665 V and -40 C, band 0 gives 5.61 GHz at the 0.212 V preset, under 58/64 of 6.4 GHz (model

@@ -9,7 +9,7 @@ the loop bench's code and the sign-off logs, and ran the whole transistor loop a
 reviewer who was given the specification, the architecture and the plan for the control logic and the model before
 either was built, and who worked concrete cases through it. M1 to M10 come from the review of the finished loop
 with its logic, model, flow, standby controller and datasheet, which read the netlists, benches, pending list and
-sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M3 and M7 are not repaired yet and M8
+sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M7 is not repaired yet and M3 and M8
 only in part, and they stand in ``signoff/pending``. Each fault below is fixed in the plan or in the circuits,
 and each names the test or run that covers it. Where that test or run is not built yet, it is named all the same and
 stands in ``signoff/pending``.
@@ -242,6 +242,21 @@ stands in ``signoff/pending``.
        gates in series, the replica four units, and ``lockwin_load`` gives ``up_b`` and ``dn_b`` the window's load.
      - ``mismatch`` bench at tt, ss and ff, 20 seeds: worst spur -44.6, -51.3 and -41.7 dBc, offset sigma 4.86, 6.55
        and 3.45 ps, least margin to the window 18.9 ps at ss (sign-off run of a clean clone of 27af9bc)
+   * - M3
+     - Doubled wire loads stopped the loop at every corner: ``divm``'s output register pulled ``fb_b`` down before
+       ``eval3`` had fallen, so ``fb`` carried 0.42 V runts at ss, the lock window's threshold left its 30 to 50 ps
+       (55, 59 and 45 ps), and the PFD's reset pulse reached 68.5 ps at tt and 96 ps at ss.
+     - high
+     - ``fb_b``'s pull-down has a third device driven by the sampled count, so it cannot fall before the count has
+       ended. The reset delay is two stages of two gates in series, whose own capacitance swamps the wire load. The
+       lock window's ramp charges a 47-fin PMOS gate through its switches and 3 kohm, so its time follows the stop
+       delay across corners and temperature. The matched load ``lockwin_load`` is a cell of its own, and the model's
+       fit decks carry it. The window's fit sweeps 10 to 100 ps and refuses a threshold outside 30 to 50 ps.
+     - ``bench/divm_levels.sp`` at every N and both loads (at most 20.9 mV on a low ``fb``); ``bench/pfd_reset.sp``
+       50.3 and 55.3 ps at tt, 68.6 and 76.0 ps at ss; the lock window's fit 37, 37 and 35 ps at 0.15 fF and 41, 41
+       and 37 ps at 0.30 fF; ``loop``, ``model`` and ``pump`` benches with every row met at tt, ss and ff at both loads
+       (development runs of ad00ad1, schematic and model). ``make wireloads`` over every bench has not been run on
+       the redrawn blocks (``signoff/pending``).
    * - M4
      - Sign-off stayed open on its faults: ``prop_legs`` was voided at ff by the standby run's operating point, and no
        planted fault guarded the flow.

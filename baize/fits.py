@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from . import corners, cpu, loop, measure, spice, wave
+from . import band_search, corners, cpu, loop, measure, spice, wave
 
 BANDS = 8
 CODES = 8
@@ -47,6 +47,10 @@ BEND_LIMIT = 0.1
 # control window of the ring bench
 WINDOW = (0.10, 0.35)
 
+# In the crossing study band 7's run with ff devices and the passives 20% high stopped with "Timestep too small"
+# at a 4 ps largest step and ran through at 2 ps, so a ring run that stops on its step runs again at a smaller one.
+STEP_RETRIES = 2
+
 # The model has one proportional current for every code, so the measured ones must agree.
 PROP_SPREAD_LIMIT = 0.10
 
@@ -63,14 +67,17 @@ KICK_RESIDUAL_LIMIT = 0.01
 # The ring is near settled by KICK_START, so only the fast part of its start drift is fitted.
 KICK_DRIFT_LIMIT = 2e-9
 
-# PFD and lock window: fb walks 2 ps a cycle across the window in both directions
+# PFD and lock window: fb walks 2 ps a cycle from 10 to 100 ps of skew in both directions, so the fit finds the
+# threshold wherever it lies and then refuses one outside the window's 30 to 50 ps.
 PFD_START = 0.4e-9
-SKEW_FIRST = 30e-12
+SKEW_FIRST = 10e-12
 SKEW_STEP = 2e-12
-SKEW_CYCLES = 11
+SKEW_CYCLES = 46
+LOCKWIN_RANGE = (30e-12, 50e-12)
 VERDICT_AT = 1.5e-9
-# 4 ps steps move the thresholds by less than the 2 ps sweep step
-LOCKWIN_MAX_STEP = 4e-12
+# Over the sweep from 10 to 100 ps, a 4 ps largest step stopped at ff with "Timestep too small" at the reference
+# inverters' inputs, at a different time in each run, while 2 ps ran through.
+LOCKWIN_MAX_STEP = 2e-12
 
 
 class FitError(RuntimeError):
@@ -276,29 +283,18 @@ def band_fit(band, time, ring_p, ring_n, vbp, vbn, vbp_per_vbn, window_ends=True
     return Band(band, f0, kp, kn, kq, vbp0, vbn0, residual, tau, *window, drift_tau, drift)
 
 
-def search_ended(bands, refused):
-    """Whether the last of the bands fitted so far, fastest first, lies below refused and an earlier one above it."""
-    frequencies = [fit.f0 for fit in bands if fit]
-    return len(frequencies) > 1 and frequencies[-1] < refused and max(frequencies[:-1]) >= refused
-
-
-def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print, window_ends=True, refused=None):
+def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print, window_ends=True, search=None):
     """Fits of the bands asked for, fastest first, and None for the others.
 
-    Without window ends the runs stop after the held parts. With refused, a frequency, the fits stop after the first
-    band below it that follows one above it.
+    Without window ends the runs stop after the held parts. With search, a target frequency, the fits stop once they
+    hold every band that pll_ctrl's search for that target counts.
     """
     found = [None] * BANDS
     max_step = 1e-12
     for band in sorted(bands):
-        if refused is not None and search_ended(found, refused):
+        if search is not None and band_search.needed([fit.f0 if fit else None for fit in found], search) is None:
             break
-        text, save = ring_deck(where, band, vctrl, max_step, RING_STOP if window_ends else HELD_STOP)
-        with cpu.part(f"fit_ring_band{band}", report):
-            folder, _ = simulate(where, f"ring_band{band}", text)
-        data = wave.read(folder / "waves.txt", save)
-        fit = band_fit(band, data["time"], data["v(ring_p)"], data["v(ring_n)"], data["v(vbp)"], data["v(xring.vbn_ring)"], vbp_per_vbn,
-                       window_ends)
+        fit = ring_band(where, band, vctrl, vbp_per_vbn, max_step, report, window_ends)
         if window_ends and not fit.fmin < fit.f0 < fit.fmax:
             raise FitError(f"band {band}: {fit.f0 / 1e9:.3f} GHz at the preset lies outside its window ends, "
                            f"{fit.fmin / 1e9:.3f} to {fit.fmax / 1e9:.3f} GHz")
@@ -308,6 +304,27 @@ def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print, wind
         # at least 60 steps of the next, slower band's period, and never over 4 ps
         max_step = min(4e-12, max(0.5e-12, 1 / (60 * fit.f0)))
     return found
+
+
+def ring_band(where, band, vctrl, vbp_per_vbn, max_step, report=print, window_ends=True):
+    """One band's ring run and fit. A run that stops on its time step is run again at half the step, up to twice."""
+    for attempt in range(STEP_RETRIES + 1):
+        text, save = ring_deck(where, band, vctrl, max_step, RING_STOP if window_ends else HELD_STOP)
+        try:
+            with cpu.part(f"fit_ring_band{band}", report):
+                folder, _ = simulate(where, f"ring_band{band}", text)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == STEP_RETRIES:
+                raise
+            report(f"# band {band}: the ring run stopped with timestep too small at a {max_step * 1e12:.3g} ps largest "
+                   f"step, and runs again at half that")
+            max_step /= 2
+    if attempt:
+        report(f"ring_band{band}_max_step_ps = {max_step * 1e12:.3g}")
+    data = wave.read(folder / "waves.txt", save)
+    return band_fit(band, data["time"], data["v(ring_p)"], data["v(ring_n)"], data["v(vbp)"], data["v(xring.vbn_ring)"],
+                    vbp_per_vbn, window_ends)
 
 
 # dividers
@@ -378,7 +395,7 @@ class Pump:
     int_lock: float = 0.0
 
 
-def pump_deck(where, vctrl, ports):
+def pump_deck(where, vctrl, ports, rshunt=False):
     vdd = where.corner.vdd
     width = sum(1 for port in ports if re.fullmatch(r"code\d", port))
     if width != 3:
@@ -391,6 +408,8 @@ def pump_deck(where, vctrl, ports):
             "Vcode0 code0 0 {vdd*c0}", "Vcode1 code1 0 {vdd*c1}", "Vcode2 code2 0 {vdd*c2}", "Visolate isolate 0 0", "",
             "* the bias sits at the preset vctrl while both pump outputs are swept",
             "xbias bias_ctrl bias_vbp vbn vdd 0 bias", instance]
+    if rshunt:
+        body.append(".options rshunt=1e10")
     control = ["set wr_singlescale", "set wr_vecnames"]
     for code in range(CODES):
         control += [f"alterparam c{bit} = {on}" for bit, on in enumerate(bits(code, 3))]
@@ -465,9 +484,18 @@ def pump_fit(folder, vctrl, vdd):
                 fade_edge(current=switched["prop_up"], **sink), fade_edge(current=switched["prop_dn"], **source))
 
 
-def pump_currents(where, vctrl):
+def pump_currents(where, vctrl, report=print):
     ports = subckt_ports(pathlib.Path(where.netlist).read_text(), "pump")
-    folder, _ = simulate(where, "pump", pump_deck(where, vctrl, ports))
+    try:
+        folder, _ = simulate(where, "pump", pump_deck(where, vctrl, ports))
+    except spice.SimulationError as error:
+        # With ss devices at 0.665 V and -40 C no operating point was found for the first point of code 7's DN
+        # sweep, in the bias generator's reference. rshunt's 10 Gohm on every node draws tens of pA, against pump
+        # currents of tens of uA, and lets it converge.
+        if "Transient op failed" not in str(error):
+            raise
+        report("# the pump's sweeps found no operating point, and run again with rshunt")
+        folder, _ = simulate(where, "pump_rshunt", pump_deck(where, vctrl, ports, rshunt=True))
     return pump_fit(folder, vctrl, where.corner.vdd)
 
 
@@ -597,7 +625,8 @@ def kick_deck(where, band, code, vctrl, ports, max_step):
              "xref_driver 0 vdd ref_source ref_b INVx2_ASAP7_75t_R", "xref 0 vdd ref_b ref INVx2_ASAP7_75t_R",
              "xfb_driver 0 vdd fb_source fb_b INVx2_ASAP7_75t_R", "xfb 0 vdd fb_b fb INVx2_ASAP7_75t_R", "",
              "* PFD, lock window and pump, whose charge into vbp passes an ammeter",
-             "xpfd ref fb up up_b dn dn_b hold vdd 0 pfd", "xlockwin up dn early vdd 0 lockwin", pump, "Vprop pump_vbp vbp 0",
+             "xpfd ref fb up up_b dn dn_b hold vdd 0 pfd", "xlockwin up dn early vdd 0 lockwin",
+             "xlockwin_load up_b dn_b vdd 0 lockwin_load", pump, "Vprop pump_vbp vbp 0",
              *[f"Cw_{node} {node} 0 {{cwire}}" for node in ("up", "up_b", "dn", "dn_b", "vbp", "vbn", "ring_p", "ring_n")], "",
              "* bias, ring and the ring's loads",
              "xbias vctrl vbp vbn vdd 0 bias", "xring ring_p ring_n vbp vbn band0 band1 band2 run vdd 0 ring",
@@ -719,12 +748,12 @@ def target_vctrl(band, bias, vbp_per_vbn, target, near, points=251):
     return float((low + high) / 2)
 
 
-def kick_band(bands):
-    """The band that the band search finds at 6.4 GHz among those fitted: the slowest at 58/64 of it or more."""
-    kept = [fit for fit in bands if fit and fit.f0 >= loop.KEEP * loop.F_TARGET]
-    if not kept:
-        raise FitError(f"no fitted band reaches {loop.KEEP * loop.F_TARGET / 1e9:.3f} GHz at the preset")
-    return min(kept, key=lambda fit: fit.f0)
+def kick_band(bands, target=loop.F_TARGET):
+    """The fit of the band that pll_ctrl's search finds for the target among those fitted."""
+    try:
+        return bands[band_search.choose([fit.f0 if fit else None for fit in bands], target).band]
+    except band_search.SearchError as error:
+        raise FitError(str(error)) from None
 
 
 def kicks(where, band, bias, pump, vbp_per_vbn, preset):
@@ -798,9 +827,10 @@ def pfd_deck(where, copies, stop, max_step, save):
                  f"xfb_{copy} 0 vdd fb_{copy}_in fb_{copy} INVx2_ASAP7_75t_R",
                  f"xpfd_{copy} ref_{copy} fb_{copy} up_{copy} up_b_{copy} dn_{copy} dn_b_{copy} hold vdd 0 pfd",
                  f"xlockwin_{copy} up_{copy} dn_{copy} early_{copy} vdd 0 lockwin",
+                 f"xlockwin_load_{copy} up_b_{copy} dn_b_{copy} vdd 0 lockwin_load",
                  *[f"Cload_{node}_{copy} {node}_{copy} 0 1f" for node in ("up", "up_b", "dn", "dn_b")],
                  f"Cload_early_{copy} early_{copy} 0 0.5f", ""]
-    body.append(".options method=trap")
+    body.append(".options method=trap rshunt=1e10 chgtol=1e-18")
     control = ["save " + " ".join(save), f"tran 0.5p {stop:g} 0 {max_step:g} uic", "set wr_vecnames", "set wr_singlescale",
                "wrdata waves.txt " + " ".join(save)]
     return transistor_deck(where, "PFD and lock window", body, control, ["pfd.sp"])
@@ -831,6 +861,16 @@ def window_threshold(skews, verdicts):
     return float((skews[turns[0]] + skews[turns[0] + 1]) / 2)
 
 
+def lock_window(skews, verdicts, first):
+    """The lock window's threshold with UP or DN first, which must lie in LOCKWIN_RANGE."""
+    value = window_threshold(skews, verdicts)
+    low, high = LOCKWIN_RANGE
+    if not low <= value <= high:
+        raise FitError(f"the lock window turns at {value * 1e12:.1f} ps with {first} first, outside its "
+                       f"{low * 1e12:g} to {high * 1e12:g} ps")
+    return value
+
+
 def pfd_fit(where):
     level = where.corner.vdd / 2
 
@@ -843,7 +883,7 @@ def pfd_fit(where):
     reset = (pulse_width(data["time"], data["v(up_aligned)"], level, settled)
              + pulse_width(data["time"], data["v(dn_aligned)"], level, settled)) / 2
 
-    # lock window, fb walking 2 ps a cycle, late from 30 ps up and early from 50 ps down
+    # lock window, fb walking 2 ps a cycle, late from the first skew up and early from the last skew down
     fb_cycle = loop.T_REF + SKEW_STEP
     copies = {"late": (SKEW_FIRST, fb_cycle), "early": (-(SKEW_FIRST + (SKEW_CYCLES - 1) * SKEW_STEP), fb_cycle)}
     save = ["v(ref_late)", "v(early_late)", "v(early_early)"]
@@ -860,7 +900,7 @@ def pfd_fit(where):
     skews = SKEW_FIRST + np.arange(SKEW_CYCLES) * SKEW_STEP
     up_first = np.interp(sample, time, data["v(early_late)"]) > level
     dn_first = np.interp(sample, time, data["v(early_early)"]) > level
-    return reset, window_threshold(skews, up_first), window_threshold(skews, dn_first[::-1])
+    return reset, lock_window(skews, up_first, "UP"), lock_window(skews, dn_first[::-1], "DN")
 
 
 # design values read from the netlists
@@ -1044,16 +1084,18 @@ class Fits:
         return found
 
 
-def fit(where, report=print, bands=range(BANDS), transient=True, search=None):
+def fit(where, report=print, bands=range(BANDS), transient=True, search=None, band=None):
     """Every block's fit at the corner; the ring runs only in the bands asked for.
 
     Without transient, only what the phase-domain loop takes is fitted: the ring runs stop after their held parts,
     so no band has window ends, and the dividers, the PFD and the lock window are left out. The fits then serve the
     .ac alone, and Fits.parameters refuses them.
 
-    With search, a target frequency, the ring runs stop after the first band that a band search for that target
-    refuses below one that it keeps. The model's ring stops in the bands left out, so the search refuses them too,
-    as it refuses the slower bands on transistors.
+    With search, a target frequency, the ring runs stop once they hold every band that pll_ctrl's search for that
+    target counts. The model's ring stops in the bands left out, which that search never visits.
+
+    The kick run takes the band that the search finds at 6.4 GHz among the bands fitted, or band where the caller
+    has found it already and fits that band alone.
     """
     vdd = where.corner.vdd
     with cpu.part("fit_preset", report):
@@ -1072,14 +1114,15 @@ def fit(where, report=print, bands=range(BANDS), transient=True, search=None):
     vbp_per_vbn = bias.slope("vbp", preset) / bias.slope("vbn", preset)
     report(f"bias_vbp_per_vbn = {vbp_per_vbn:.4f}")
     with cpu.part("fit_ring", report):
-        bands = ring_bands(where, preset, vbp_per_vbn, bands, report, window_ends=transient,
-                           refused=None if search is None else loop.KEEP * search)
+        bands = ring_bands(where, preset, vbp_per_vbn, bands, report, window_ends=transient, search=search)
+    if band is not None and bands[band] is None:
+        raise FitError(f"band {band} is to be kicked but was not fitted")
     delay = count = reset = up_window = dn_window = None
     if transient:
         with cpu.part("fit_dividers", report):
             delay, count = divider_latency(where)
     with cpu.part("fit_pump", report):
-        pump = pump_currents(where, preset)
+        pump = pump_currents(where, preset, report)
     if transient:
         with cpu.part("fit_pfd", report):
             reset, up_window, dn_window = pfd_fit(where)
@@ -1087,7 +1130,7 @@ def fit(where, report=print, bands=range(BANDS), transient=True, search=None):
 
     # The band that 6.4 GHz uses takes its law and the pump its charges from the kick run.
     with cpu.part("fit_kick", report):
-        kick = kicks(where, kick_band(bands), bias, pump, vbp_per_vbn, preset)
+        kick = kicks(where, kick_band(bands) if band is None else bands[band], bias, pump, vbp_per_vbn, preset)
     bands[kick.band], pump = kicked(bands[kick.band], pump, kick, bias)
     fits = Fits(where.corner.name, vdd, preset, bands, delay, pump, bias, reset, up_window, dn_window,
                 loop_capacitor(netlist), corner_parameter(where, "cscale"), tap, vbp_per_vbn, kick)

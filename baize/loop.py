@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from . import corners, cpu, measure, spice, table, wave
+from . import band_search, corners, cpu, measure, spice, table, wave
 from .corners import F_REF, F_TARGET, N, T_REF
 CYCLES = 60
 STEP = 200e-12
@@ -21,12 +21,11 @@ Q = 1.2
 # corner under 30 CPU minutes.
 MAX_STEP = 2e-12
 
-CELLS = ["pfd_dff", "pump", "c1", "bias", "delay_cell", "band_bank", "outbuf", "div2", "divm", "lockwin", "preset_tap"]
+CELLS = ["pfd_dff", "pump", "c1", "bias", "delay_cell", "band_bank", "outbuf", "div2", "divm", "lockwin", "lockwin_load", "preset_tap"]
 KIT = ["INVx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
 LEVELS = ["pfd.sp", "ring.sp", "pll.sp"]
 TOP = corners.ROOT / "spice" / "pll.sp"
 TABLE = corners.ROOT / "model" / "pump_table.toml"
-KEEP = 58 / 64  # the band search keeps a bit at 58 counts of 64
 
 # control timing
 RUN_AT = 0.1e-9
@@ -34,6 +33,7 @@ RELEASE_AT = 2.0e-9
 FIRST_FB_BY = RELEASE_AT + 1.5 * T_REF
 SETTLE = 2.5e-9
 TREND = 1.0e-9
+TREND_RETRIES = 3
 FIT_STEP = 0.02  # vctrl step of the preset search
 
 # A sine through tanh gives the reference 20 ps edges (10 to 90%) with no breakpoints. The corners of a pulse
@@ -237,14 +237,22 @@ class Oscillation:
 
 
 def oscillator(where, name, *, band, vctrl):
-    stop = RUN_AT + SETTLE + TREND
-    text, save = ring_deck(where, band=band, vctrl=vctrl, stop=stop)
-    data = simulate(where, name, text, save)
-    rises = measure.crossings(data["time"], data["v(out)"], where.corner.vdd / 2, "rise")
-    late = rises[rises > stop - TREND]
-    if len(late) < 4:
-        raise LoopError(f"{name}: the ring gave {len(late)} edges in the last {TREND * 1e9:g} ns, so it does not oscillate")
-    return Oscillation((len(late) - 1) / (late[-1] - late[0]), mean_over(data["time"], data["v(vbp)"], stop - TREND))
+    """The ring's frequency over its last TREND, from four rising edges or more.
+
+    A slow band that the search counts holds fewer (band 4 gives 2.3 GHz with ss devices at -40 C), so its run is
+    made again with the reading twice as long, up to three times.
+    """
+    trend = TREND
+    for attempt in range(TREND_RETRIES + 1):
+        stop = RUN_AT + SETTLE + trend
+        text, save = ring_deck(where, band=band, vctrl=vctrl, stop=stop)
+        data = simulate(where, name if attempt == 0 else f"{name}_read{attempt}", text, save)
+        rises = measure.crossings(data["time"], data["v(out)"], where.corner.vdd / 2, "rise")
+        late = rises[rises > stop - trend]
+        if len(late) >= 4:
+            return Oscillation((len(late) - 1) / (late[-1] - late[0]), mean_over(data["time"], data["v(vbp)"], stop - trend))
+        trend *= 2
+    raise LoopError(f"{name}: the ring gave {len(late)} edges in the last {trend / 2 * 1e9:g} ns, so it does not oscillate")
 
 
 def node_voltages(text, prefixes):
@@ -281,17 +289,23 @@ def block_state(where, vctrl, code):
 
 
 def choose_band(where, tap):
-    """The band that the band search finds: the slowest whose frequency at the preset is 58/64 of the target or more."""
+    """The band that pll_ctrl's search finds, each band that it counts run on the transistor oscillator at the preset."""
     found = {}
-    for band in range(8):
-        found[band] = oscillator(where, f"band{band}", band=band, vctrl=tap)
-        print(f"preset_band{band}_ghz = {found[band].frequency / 1e9:.4f}")
-        if found[band].frequency < KEEP * F_TARGET:
-            break
-    kept = [band for band in found if found[band].frequency >= KEEP * F_TARGET]
-    if not kept:
-        raise LoopError(f"no band reaches {KEEP * F_TARGET / 1e9:.3f} GHz at the preset {tap:.4f} V")
-    return kept[-1], found[kept[-1]]
+
+    def count_of(band):
+        if band not in found:
+            found[band] = oscillator(where, f"band{band}", band=band, vctrl=tap)
+            print(f"preset_band{band}_ghz = {found[band].frequency / 1e9:.4f}")
+        return band_search.count(found[band].frequency, F_TARGET)
+
+    try:
+        search = band_search.check(band_search.walk(count_of), F_TARGET)
+    except band_search.SearchError as error:
+        raise LoopError(f"{error} at the preset {tap:.4f} V") from None
+    for band in search.unsure:
+        print(f"# band {band} lies within one count of a step that would go the other way, so pll_ctrl may end "
+              f"elsewhere by fb's phase in the window")
+    return search.band, found[search.band]
 
 
 def find_vctrl(where, band, start, at_start):

@@ -9,12 +9,11 @@ import re
 
 import numpy as np
 
-from . import corners, cpu, fits, logic, loop, measure, noise, spice, standby, table, vco, wave
+from . import band_search, corners, cpu, fits, logic, loop, measure, noise, spice, standby, table, vco, wave
 
 MODEL = corners.ROOT / "model"
 TABLE = MODEL / "pump_table.toml"
 RATIOS = table.RATIOS
-KEEP = 58 / 64  # the band search keeps a bit at 58 counts of 64
 HALF_POWER_DB = -10 * math.log10(2)
 
 # One fin of the kit's INVx8 (48 fins in 0.54 um by 0.27 um) is the densest the kit's own layout reaches,
@@ -61,17 +60,16 @@ def model_deck(where, library, values, body, stop, save, max_step=MAX_STEP, uic=
 
 # band and pump code at each N
 
+def search(preset_frequencies, target):
+    """pll_ctrl's search on the bands' preset frequencies; a band given as None never runs."""
+    try:
+        return band_search.choose(preset_frequencies, target)
+    except band_search.SearchError as error:
+        raise ModelError(str(error)) from None
+
+
 def choose_band(preset_frequencies, target):
-    """The slowest band whose preset frequency is at least 58/64 of the target; a band given as None is never kept."""
-    bands = np.array([band for band, frequency in enumerate(preset_frequencies) if frequency is not None], dtype=int)
-    frequencies = np.asarray([frequency for frequency in preset_frequencies if frequency is not None], dtype=float)
-    if frequencies.size == 0 or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise ModelError(f"the band table is empty or not positive: {list(preset_frequencies)}")
-    fast_enough = np.flatnonzero(frequencies >= KEEP * target)
-    if not fast_enough.size:
-        raise ModelError(f"no band reaches {KEEP:.3f} of {target / 1e9:g} GHz at the preset; the fastest gives "
-                         f"{frequencies.max() / 1e9:.3f} GHz")
-    return int(bands[fast_enough[np.argmin(frequencies[fast_enough])]])
+    return search(preset_frequencies, target).band
 
 
 def preset_frequencies(result):
@@ -230,6 +228,10 @@ def loop_figures(folder, result, codes, report=print):
         frequency, gain_db = closed_loop(folder, values)
         zeta, fn = values.natural()
         figures[n] = (bandwidth(frequency, gain_db), peaking(gain_db))
+        found = search(preset_frequencies(result), n * loop.F_REF)
+        for band in found.unsure:
+            report(f"# N = {n}: band {band} lies within one count of a step that would go the other way, so pll_ctrl "
+                   f"may end elsewhere by fb's phase in the window ({found.describe()})")
         report(f"band_n{n:02d} = {values.band}")
         report(f"code_n{n:02d} = {values.code}")
         report(f"vctrl_lock_n{n:02d}_v = {values.vctrl:.4f}")
@@ -396,8 +398,12 @@ def jitter(where, result, values, report=print):
     clock = noise.Clock()
     with cpu.part("jitter_ring", report):
         ring = noise.ring_noise(where, clock, band=values.band, vctrl=values.vctrl)
+    if ring.kicks.waited:
+        report(f"jitter_ring_wait_periods = {ring.kicks.waited}")
     with cpu.part("jitter_divider_pfd", report):
         edges = noise.divider_pfd_noise(where, clock, vctrl=values.vctrl, code=values.code)
+    if edges.figures.get("uic"):
+        report("# the dividers' and PFD's run found no operating point and started from uic")
     with cpu.part("jitter_pump_bias", report):
         pumps = noise.pump_bias_noise(where, clock, band=values.band, vctrl=values.vctrl, code=values.code,
                                       reset_pulse=edges.reset_pulse, kp=values.kp, kn=values.kn, kc=values.kc)

@@ -35,6 +35,10 @@ KICK_CYCLES = 4  # from kick to kick, plus an equal share of the cycle
 SETTLE = 2.5  # cycles from a kick to its reading window
 PERIOD_RUN = FIRST_KICK + 1e-9
 STEADY = 5e-4  # largest change of the period between the two halves of its reading
+# With ss devices at 0.735 V and -40 C the period still moved by 0.067% at 8 ns, so a ring that has not settled
+# is read again every 16 periods later, and the kicks start that much later, up to 160 periods.
+WAIT_PERIODS = 16
+WAIT_BOUND = 160
 
 # The ring's nodes hold only about 10 fC of charge swing (37 fF over 0.27 V at tt), and the tail node 2 fC, so the
 # kicks stay well under a fC. A 1.5 fC kick moved an output node by 40 mV and an edge by 4.6 ps.
@@ -470,19 +474,49 @@ class KickResult:
     spread: float
     states: list
     kicks: list
+    waited: int = 0
 
 
-def steady_period(rises, limit=STEADY):
-    """Mean period of a run of rising edges, which must not drift between its first and second half."""
+def period_change(rises):
+    """Mean period of a run of rising edges, and its change from the first to the second half of the run."""
     rises = np.asarray(rises, dtype=float)
     if rises.size < 8:
         raise NoiseError(f"the ring gave {rises.size} rising edges in the last 3 ns of its period run, so it does not oscillate")
     half = rises.size // 2
     first = (rises[half] - rises[0]) / half
     second = (rises[-1] - rises[half]) / (rises.size - 1 - half)
-    if abs(second - first) > limit * first:
-        raise NoiseError(f"the ring's period still moves by {(second - first) / first * 100:.3f}% before the first kick")
-    return (rises[-1] - rises[0]) / (rises.size - 1)
+    return (rises[-1] - rises[0]) / (rises.size - 1), (second - first) / first
+
+
+def reading(rises, first):
+    """The rising edges that a period reading for a first kick at `first` takes: 2 ns before it to 1 ns after."""
+    rises = np.asarray(rises, dtype=float)
+    return rises[(rises > first - 2e-9) & (rises <= first + 1e-9)]
+
+
+def settled_start(rises, stop, first=FIRST_KICK, limit=STEADY, wait=WAIT_PERIODS, bound=WAIT_BOUND):
+    """The first kick's time once the ring's period holds still over its reading, and the period there.
+
+    While the period moves, the first kick goes wait periods later, up to bound periods, on a run that stops at
+    stop. Returns the time, the period and the periods waited.
+    """
+    nominal, change = period_change(reading(rises, first))
+    for waited in range(0, bound + 1, wait):
+        start = first + waited * nominal
+        if start + 1e-9 > stop:
+            raise NoiseError(f"the period run stops at {stop * 1e9:.2f} ns, before its reading {waited} periods on")
+        period, change = period_change(reading(rises, start))
+        if abs(change) <= limit:
+            return start, period, waited
+    raise NoiseError(f"the ring's period still moves by {change * 100:.3f}% {bound} periods after the first kick's place")
+
+
+def period_run(where, clock, name, *, band, vctrl, stop, stage, kit):
+    body, control, save = isf_deck(where, band=band, vctrl=vctrl, kicks=[], stop=stop, stage=stage)
+    folder = where.folder / name
+    clock.run(name, wrap(where, body, control, f"ring period, band {band}, vctrl {vctrl:g} V", kit), folder)
+    data = wave.read(folder / "waves.txt", save)
+    return both_crossings(data["time"], data["v(quiet_ring_p)"] - data["v(quiet_ring_n)"])[0]
 
 
 def kicked_ring(where, clock, *, band, vctrl):
@@ -491,19 +525,21 @@ def kicked_ring(where, clock, *, band, vctrl):
     kit = library(where)[1]
 
     # Kicks are placed from the ring's own period. With the nominal one, 0.4% off at tt, 28 kicks fell on five phases.
-    body, control, save = isf_deck(where, band=band, vctrl=vctrl, kicks=[], stop=PERIOD_RUN, stage=stage)
-    folder = where.folder / "period"
-    clock.run("period", wrap(where, body, control, f"ring period, band {band}, vctrl {vctrl:g} V", kit), folder)
-    data = wave.read(folder / "waves.txt", save)
-    rises = both_crossings(data["time"], data["v(quiet_ring_p)"] - data["v(quiet_ring_n)"])[0]
-    period = steady_period(rises[rises > FIRST_KICK - 2e-9])
+    rises = period_run(where, clock, "period", band=band, vctrl=vctrl, stop=PERIOD_RUN, stage=stage, kit=kit)
+    period, change = period_change(reading(rises, FIRST_KICK))
+    first, waited = FIRST_KICK, 0
+    if abs(change) > STEADY:
+        # a longer run of the same deck, read on until the period holds
+        stop = PERIOD_RUN + 1.05 * WAIT_BOUND * period
+        rises = period_run(where, clock, "period_wait", band=band, vctrl=vctrl, stop=stop, stage=stage, kit=kit)
+        first, period, waited = settled_start(rises, stop)
 
-    kicks = schedule(period)
+    kicks = schedule(period, first=first)
     stop = kicks[-1].start + (KICK_CYCLES + 1) * period
     body, control, save = isf_deck(where, band=band, vctrl=vctrl, kicks=kicks, stop=stop, stage=stage)
     folder = where.folder / "isf"
     clock.run("isf", wrap(where, body, control, f"kicked ring, band {band}, vctrl {vctrl:g} V", kit), folder, minutes=30)
-    return analyse_kicks(wave.read(folder / "waves.txt", save), kicks, stage)
+    return dataclasses.replace(analyse_kicks(wave.read(folder / "waves.txt", save), kicks, stage), waited=waited)
 
 
 def analyse_kicks(data, kicks, stage):
@@ -512,7 +548,7 @@ def analyse_kicks(data, kicks, stage):
     quiet = data["v(quiet_ring_p)"] - data["v(quiet_ring_n)"]
 
     rises = both_crossings(time, quiet)[0]
-    rises = rises[rises > FIRST_KICK]
+    rises = rises[rises > kicks[0].start]
     if rises.size < 10:
         raise NoiseError("the quiet ring does not oscillate")
     period = float(np.median(np.diff(rises)))
@@ -830,8 +866,11 @@ def edge_jitter(white, flicker, current, edge_time, f_ref=F_REF):
     return 2 * variance / f_ref, (edge_time / current) ** 2 * flicker
 
 
-def chain_deck(where, vctrl, code, pump_ports, divm_ports):
-    """Clock into div2 and divm, and a PFD with aligned inputs driving the pump, bias and lock window."""
+def chain_deck(where, vctrl, code, pump_ports, divm_ports, uic=False):
+    """Clock into div2 and divm, and a PFD with aligned inputs driving the pump, bias and lock window.
+
+    With uic the run starts from the sources' levels at time 0 instead of an operating point.
+    """
     vdd = where.corner.vdd
     clock_width = CLOCK_EDGE * 2 * math.pi * F_OUT / (2 * math.atanh(0.8))
     ref_width = REF_EDGE * 2 * math.pi * F_REF / (2 * math.atanh(0.8))
@@ -853,14 +892,19 @@ def chain_deck(where, vctrl, code, pump_ports, divm_ports):
              f"Bref ref_source 0 V = {vdd / 2:g}*(1 + tanh(sin({2 * math.pi * F_REF:.9g}*(time - 1.0e-9))/{ref_width:.6g}))",
              "Rref ref_source ref_in 200", "xref1 0 vdd_aux ref_in ref_b INVx2_ASAP7_75t_R",
              "xref2 0 vdd_aux ref_b ref INVx2_ASAP7_75t_R", "xpfd ref ref up up_b dn dn_b hold vdd 0 pfd",
-             "xlockwin up dn early vdd 0 lockwin", "xbias vctrl vbp vbn vdd 0 bias"]
+             "xlockwin up dn early vdd 0 lockwin", "xlockwin_load up_b dn_b vdd 0 lockwin_load",
+             "xbias vctrl vbp vbn vdd 0 bias"]
     nets = {"up": "up", "up_b": "up_b", "dn": "dn", "dn_b": "dn_b", "vbn": "vbn", "vctrl": "vctrl", "vbp": "vbp",
             "isolate": "isolate", "vdd": "vdd", "vss": "0"} | code_nets(pump_ports, code)
     body.append(instance("xpump", "pump", pump_ports, nets))
+    if uic:
+        # a node left out of .ic starts at 0 V under uic, the supplies too
+        starts = {"vdd": vdd, "vdd_aux": vdd} | loop.source_starts(body)
+        body += [f".ic v({node})={value:.6g}" for node, value in starts.items()]
     save = ["v(half)", "v(fb)", "v(xpfd.q_up)", "v(up)", "v(dn)"]
     stop = math.ceil((0.3e-9 + (N + 6) / F_OUT) / 10e-12) * 10e-12
-    control = ["save " + " ".join(save), f"tran 0.5p {stop:g} 0 1p", "set wr_vecnames", "set wr_singlescale",
-               "wrdata waves.txt " + " ".join(save)]
+    control = ["save " + " ".join(save), f"tran 0.5p {stop:g} 0 1p" + " uic" * uic, "set wr_vecnames",
+               "set wr_singlescale", "wrdata waves.txt " + " ".join(save)]
     return body, control, save
 
 
@@ -894,7 +938,18 @@ def divider_pfd_noise(where, clock, *, vctrl, code):
     vdd = where.corner.vdd
     body, control, save = chain_deck(where, vctrl, code, pump_ports, divm_ports)
     folder = where.folder / "chain"
-    clock.run("chain", wrap(where, body, control, "dividers and PFD", kit), folder)
+    started = {}
+    try:
+        clock.run("chain", wrap(where, body, control, "dividers and PFD", kit), folder)
+    except spice.SimulationError as error:
+        # With ss devices at 0.735 V and -40 C no operating point was found on the clock's 200 ohm input node, so
+        # the run starts again from its sources' levels.
+        if "Transient op failed" not in str(error):
+            raise
+        body, control, save = chain_deck(where, vctrl, code, pump_ports, divm_ports, uic=True)
+        folder = where.folder / "chain_uic"
+        clock.run("chain_uic", wrap(where, body, control, "dividers and PFD from uic", kit), folder)
+        started = {"uic": True}
     data = wave.read(folder / "waves.txt", save)
     time = data["time"]
 
@@ -954,7 +1009,7 @@ def divider_pfd_noise(where, clock, *, vctrl, code):
         flicker += count / 2 * stage_flicker
         shares[key] = shares.get(key, 0.0) + count / 2 * stage_white
     return EdgeNoise(white, flicker, reset_pulse, {"edge_times": {prefix: value[2] for prefix, value in stages.items()},
-                                                   "white": shares})
+                                                   "white": shares} | started)
 
 
 # reference

@@ -9,8 +9,8 @@ the loop bench's code and the sign-off logs, and ran the whole transistor loop a
 reviewer who was given the specification, the architecture and the plan for the control logic and the model before
 either was built, and who worked concrete cases through it. M1 to M10 come from the review of the finished loop
 with its logic, model, flow, standby controller and datasheet, which read the netlists, benches, pending list and
-sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M3, M7 and M8 are not repaired yet, M10 only in part,
-and they stand in ``signoff/pending``. Each fault below is fixed in the plan or in the circuits,
+sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M7 is not repaired yet and M3 and M8
+only in part, and they stand in ``signoff/pending``. Each fault below is fixed in the plan or in the circuits,
 and each names the test or run that covers it. Where that test or run is not built yet, it is named all the same and
 stands in ``signoff/pending``.
 
@@ -242,6 +242,21 @@ stands in ``signoff/pending``.
        gates in series, the replica four units, and ``lockwin_load`` gives ``up_b`` and ``dn_b`` the window's load.
      - ``mismatch`` bench at tt, ss and ff, 20 seeds: worst spur -44.6, -51.3 and -41.7 dBc, offset sigma 4.86, 6.55
        and 3.45 ps, least margin to the window 18.9 ps at ss (sign-off run of a clean clone of 27af9bc)
+   * - M3
+     - Doubled wire loads stopped the loop at every corner: ``divm``'s output register pulled ``fb_b`` down before
+       ``eval3`` had fallen, so ``fb`` carried 0.42 V runts at ss, the lock window's threshold left its 30 to 50 ps
+       (55, 59 and 45 ps), and the PFD's reset pulse reached 68.5 ps at tt and 96 ps at ss.
+     - high
+     - ``fb_b``'s pull-down has a third device driven by the sampled count, so it cannot fall before the count has
+       ended. The reset delay is two stages of two gates in series, whose own capacitance swamps the wire load. The
+       lock window's ramp charges a 47-fin PMOS gate through its switches and 3 kohm, so its time follows the stop
+       delay across corners and temperature. The matched load ``lockwin_load`` is a cell of its own, and the model's
+       fit decks carry it. The window's fit sweeps 10 to 100 ps and refuses a threshold outside 30 to 50 ps.
+     - ``bench/divm_levels.sp`` at every N and both loads (at most 20.9 mV on a low ``fb``); ``bench/pfd_reset.sp``
+       50.3 and 55.3 ps at tt, 68.6 and 76.0 ps at ss; the lock window's fit 37, 37 and 35 ps at 0.15 fF and 41, 41
+       and 37 ps at 0.30 fF; ``loop``, ``model`` and ``pump`` benches with every row met at tt, ss and ff at both loads
+       (development runs of ad00ad1, schematic and model). ``make wireloads`` over every bench has not been run on
+       the redrawn blocks (``signoff/pending``).
    * - M4
      - Sign-off stayed open on its faults: ``prop_legs`` was voided at ff by the standby run's operating point, and no
        planted fault guarded the flow.
@@ -265,6 +280,26 @@ stands in ``signoff/pending``.
      - The bench starts the loop at the whole PLL's own lock ``vctrl``, runs on by 2 reference cycles at a time up to 30
        until it has settled, and fails only then. Its pending row is gone, since the stretch row is met.
      - ``ripple`` bench at ss and ff: 0.438 and 0.532 ps (sign-off run of a clean clone of 27af9bc)
+   * - M8
+     - With ss devices at 0.665 V and -40 °C, band 0 counted 56 at the preset against the 58 that keeps a bit, so
+       the benches that took the slowest band reaching the keep count found none, while the controller keeps band 0
+       (56 lies inside its 48 to 102 check). The pump bench's gain run, the jitter kicks and a band 7 ring run
+       stopped at other crossings, and the lock window reads 52 ps there.
+     - medium
+     - The loop, model, peaking, relock, ripple, mismatch and wake benches choose the band with ``pll_ctrl``'s own
+       search in ``baize/band_search.py`` and refuse plainly where it would raise ``cal_fail``. The pump bench's ring
+       runs wait for their edges by count, the jitter kicks wait whole periods for the ring to settle, and ring runs,
+       pump sweeps and the dividers' noise run that stop on a numerical fault run again at a smaller step, with
+       ``rshunt`` or from ``uic``. The lock window at that crossing is reworked apart (``signoff/pending``).
+     - ``tests/test_band_search.py``, the search against ``pll_ctrl`` in Icarus on 13 band tables with known answers;
+       ``signoff sim`` at the crossings (development runs of 5717cfe to 71d980c): at ss and -40 °C the loop bench
+       takes band 0 at a count of 55 and its transistor loop gives 0.705 ps and 9 cycles, the pump bench gives
+       -61.5 dBc and the peaking bench 1.59 dB; at ss, 0.735 V and -40 °C the model bench gives 4.15 ps of jitter
+       and 1.79 dB of peaking; at ff with the passives high the peaking bench gives 1.23 dB. The model bench at those
+       two crossings and the loop bench's model step stop in the lock window's fit. At tt the pump and model benches
+       gave every figure of a run of b25804d, before the change, and the ring, loop and relock benches the README's.
+       The loop bench at ss, which now counts band 4 first, gave the README's 1.217 ps, 7 cycles and 3.617%
+       (development run of 71d980c)
    * - M9
      - The logic bench's case reader refused a band table that does not fall from band 0 to band 7 and an ``fb`` that
        stops, so crossed adjacent bands and a dead ring could not be tested.
@@ -279,6 +314,12 @@ stands in ``signoff/pending``.
      - low
      - The oscillator's build is ``baize/vco.py``, the loop bench's model step is ``baize/loopbench.py``, the standby
        run by hand is gone (the relock bench makes it), and the loop's operating point sits in ``baize/corners.py``,
-       which imports nothing of the package. The studies' one runner is not built yet (``signoff/pending``).
-     - ``tests/test_imports.py``; ``loop`` bench at tt gave 2.266 ps, 7 cycles, 3.213% and 1.4724 mW before
-       (sign-off run of 27af9bc) and after (development run of 23fcb2e)
+       which imports nothing of the package. Both studies run ``signoff sim`` and read back their runs' records,
+       figures, stops and commits, the locked limits and the margins through ``baize/study.py``, which imports
+       neither study.
+     - ``tests/test_imports.py`` and ``tests/test_study.py``; ``loop`` bench at tt gave 2.266 ps, 7 cycles, 3.213%
+       and 1.4724 mW before (sign-off run of 27af9bc) and after (development run of 23fcb2e); ``doc/wire_loads.rst``
+       and the crossings page and record, written by the studies before and after the shared module from the same
+       made-up run folders, and the crossings page from ``doc/crossings.json`` came out the same byte for byte (no
+       simulation was run). Where a wire-load run's log names a folder of the machine or holds two errors, the page
+       now gives the first error with the folder cut, as the crossings page does

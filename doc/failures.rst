@@ -499,47 +499,114 @@ Ring kicks read as not linear at 125 C
 Doubled wire loads and crossings
 --------------------------------
 
-These were found by ``make wireloads`` (``doc/wire_loads.rst``) and ``make crossings`` (``doc/crossings.rst``), and
-none is mended yet. Each stands in ``signoff/pending``.
+These were found by ``make wireloads`` (``doc/wire_loads.rst``), ``make crossings`` (``doc/crossings.rst``) and the
+crossing runs that followed them. Each that is still open stands in ``signoff/pending``.
 
-Runts on fb with doubled wire loads (open)
-   ``divm``'s output register pulls ``fb_b`` down until ``eval3`` has fallen, so ``fb`` carries a runt at each
-   ``div2`` edge. With 0.30 fF on every net, ``eval3`` falls in 21 ps instead of 16 ps at ss, and the runts reach
-   0.42 V against the PFD's 0.33 V threshold (0.18 V at 0.15 fF), so the PFD counts them and the loop bench loses
-   lock. A faster pull-down on ``eval3`` and a keeper from ``fb`` on ``fb_b`` are the fix to try.
+Runts on fb with doubled wire loads
+   ``divm``'s output register pulled ``fb_b`` down from each clock edge until ``eval3`` had fallen, since ``eval3``
+   is precharged high while the clock is low. So ``fb`` carried a runt at each ``div2`` edge, and with 0.30 fF on
+   every net ``eval3`` fell in 21 ps instead of 16 ps at ss and the runts reached 0.42 V against the PFD's 0.33 V
+   threshold. The PFD counted them and the loop bench lost lock. The pull-down of ``fb_b`` now has a third device at
+   its foot, driven by ``master3`` inverted, so ``fb_b`` can fall only when the sampled count has ended, whatever the
+   order of the clock edge and ``eval3``'s fall. At the foot it shares no charge with ``fb_b`` when the clock rises.
+   ``bench/divm_levels.sp`` (``python3 -m baize.divm``, development runs of 1fc4226 at tt, ss and ff, every N at
+   both loads) puts at most 20.9 mV on ``fb`` while it is low, in the first cycle after the release (ss, 0.30 fF;
+   under 1 mV after it), and at most 2.2 mV of droop while it is high. The old register gave 240 to 270 mV at ss
+   with 0.30 fF in a first version of that bench. The clock-to-``fb`` delay grew from 24.2 to 26.9 ps there.
 
-Lock window moves with its wire load (open)
-   The lock window is a 60 kohm ramp into a gate, so the wire load on its three ramp nodes moves its threshold: from
-   41, 39 and 37 ps (tt, ss, ff) at 0.15 fF to 55, 59 and 45 ps at 0.30 fF, and past 50 ps with ss devices at -40 C.
-   The model bench's fit sweeps 30 to 50 ps and stops there. A drawn ramp capacitor large enough to swamp the wire
-   load, with ``Rramp`` and ``Cstop`` trimmed again, is the fix to try.
+Lock window moves with its wire load
+   The window's ramp was 60 kohm into its own wire loads and the sense gate, so doubling the wire load moved the
+   threshold from 41, 39 and 35 ps (tt, ss, ff, UP first) to 55, 61 and 45 ps, and from 47 to 65 ps with ss
+   devices at 0.665 V and -40 °C (the model bench's fit, widened to 10 to 100 ps, development runs of the
+   schematic). The ramp now charges a 47-fin PMOS gate through 3 kohm and its two switches, at two fins each, and
+   ``Cstop`` is 1.5 fF. The fit then reads 37, 37 and 35 ps at 0.15 fF and 41, 41 and 37 ps at 0.30 fF, and 41 and
+   45 ps at the cold crossing, with UP or DN first alike (development runs of ad00ad1).
 
-PFD reset pulse grows with its wire load (open)
-   The reset delay is four one-fin inverters with a wire load on each node, so the UP pulse in lock grows from 49.5
-   to 68.5 ps at tt and from 68.1 to 96.0 ps at ss when the load doubles, past the 60 and 80 ps budgets. The
-   ``vbp`` ripple follows the pulse.
+Lock window widened when cold
+   With ss devices at 0.665 V and -40 °C the stop delay is 9 ps shorter than at 125 °C (41 against 50 ps), while a
+   ramp through an ideal resistor into wire loads keeps its time, so the threshold rose to 47 ps (52 ps before the
+   pump's matched sinks). The ramp's time now comes mostly from its switches, which speed up in the cold as the
+   stop does, and the threshold there is 41 ps at 0.15 fF and 45 ps at 0.30 fF.
 
-Lock window widens when cold (open)
-   With ss devices at 0.665 V and -40 C the lock window's threshold is 52 ps with UP first (44 ps with DN first; a
-   development run of the schematic with the fit's sweep widened),
-   past its 30 to 50 ps, because the ramp's resistor and the stop delay follow different temperature laws. The model
-   bench's fit sweeps 30 to 50 ps and stops. Trimming ``Rramp`` against temperature is the fix to try, and a wider
-   sweep in the fit would report the figure instead of stopping.
+Lock window ramp behind a resistor
+   The first mend kept a 20 kohm resistor ahead of a 32-fin PMOS gate. The threshold moved by only 6 to 8 ps with
+   the load, but it read 57 ps at tt and 45 ps at ss, because the ramp then grew 12% from tt to ss while the stop
+   delay grew 63%. The resistor is now 3 kohm, so the switches set most of the ramp's time.
 
-Fastest band slow at the preset when cold (open)
-   With ss devices at 0.665 V and -40 C, band 0 gives 5.61 GHz at the 0.212 V preset, under 58/64 of 6.4 GHz (model
-   bench's ring fit, schematic, ``make crossings``). The
-   controller then keeps band 0, as it keeps no bit, but the model and loop benches take the slowest band that reaches
-   the keep count and find none. They should take the band that the search keeps.
+Lock window fit stopped at ff on its step
+   With the sweep widened to 10 to 100 ps, the fit's run at ff stopped with "Timestep too small" at a reference
+   inverter's input, at a different time in each run, with or without the matched load and with the old PFD too. A
+   2 ps largest step runs through where 4 ps did not, at about 2.5 CPU minutes more a fit.
 
-Pump bench gain run too short when cold (open)
-   The pump bench counts 13 edges between 2.5 and 5 ns, which needs 4.8 GHz, and band 0 at 0.235 V is slower with ss
-   devices at -40 C, so the bench stops. Ending the run on a count of edges, as the ring bench does, is the fix.
+PFD bench stopped at the cold crossing
+   ``bench/pfd_reset.sp`` stopped with "Timestep too small" at the lock window's supply with ss devices at 0.665 V
+   and -40 °C and 0.30 fF. With ``chgtol=1e-18`` it runs through, so the PFD and lock-window benches and the fit's
+   deck now set it.
 
-Band 7 fit stops on its time step (open)
+PFD reset pulse grew with its wire load
+   The reset delay was four one-fin rvt inverters with a wire load on each node, so the UP pulse in lock grew from
+   49.5 to 68.5 ps at tt and from 68.1 to 96.0 ps at ss when the load doubled, past the 60 and 80 ps budgets, and
+   the ``vbp`` ripple followed the pulse. Four stages of three fins still moved it by 11 ps at tt and 16 ps at ss,
+   since the flip-flops' reset devices, the reset gate and the reset driver carried 7 to 10 ps of it. The delay is
+   now two stages of two rvt gates in series (4 and 15 fins), with a 6-fin reset gate, an 8-fin reset pull-up and
+   4-fin reset devices in the flip-flops. ``bench/pfd_reset.sp`` gives 50.3 and 55.3 ps at tt, 68.6 and 76.0 ps at
+   ss and 38.7 and 42.1 ps at ff (0.15 and 0.30 fF, development runs of ad00ad1). At ss that is at least three times
+   the pump's slowest switch-on time from its input, 22.1 and 23.5 ps (``bench/pump_pulse.sp``), so 66.2 and 70.4 ps.
+
+Benches chose the band by their own rule
+   With ss devices at 0.665 V and -40 C, band 0 gave 5.61 GHz at the 0.212 V preset in the study's runs, a count of
+   56 against the 58 that keeps a bit. The controller keeps band 0 there, since it keeps no bit and 56 lies inside
+   its 48 to 102 check, but the model and loop benches took the slowest band that reached the keep count and found
+   none. Every bench that chooses a band now runs ``pll_ctrl``'s own search from ``baize/band_search.py``, which
+   refuses plainly where the controller would raise ``cal_fail``. On the present design the loop bench's oscillator
+   reads band 0 at 5.54 GHz there, a count of 55, where the old rule finds no band, and the bench now takes band 0
+   and runs the whole transistor loop (development run of 71d980c). The sampled count is the whole number of ``fb``
+   periods in the window or one more, by ``fb``'s phase, and the search takes the whole number, so a step one
+   count from turning is now named in the bench's output. With ss devices at 0.735 V and
+   -40 C band 1 counts 57 at N = 16, so the model's ``.ac`` takes band 0 while its cold lock, which runs
+   ``pll_ctrl``, ended on band 1 (development run of 4980e50). At tt band 3 counts 57 at N = 14.
+
+Loop bench's oscillator too short for the band counted first
+   Once the loop bench ran the bands that ``pll_ctrl``'s search counts, its first run was band 4, and with ss devices
+   at -40 C that band gave 2.3 GHz, two rising edges in the 1 ns over which the oscillator run reads its frequency,
+   so the bench stopped (development run of 642151f). Band 4 is near 2.7 GHz at the ss corner too. A run with fewer
+   than four edges in its reading is now made again with the reading twice as long, up to three times.
+
+Pump bench gain run too short when cold
+   The pump bench counted 13 edges between 2.5 and 5 ns, which needs 4.8 GHz, and band 0 at 0.235 V is slower with
+   ss devices at -40 C, so the bench stopped. Each of its ring runs now pauses at its old length, counts its rising
+   crossings and runs on a reference cycle at a time until it holds those it measures, up to 40 ns. There the gain
+   run to ``vctrl`` ran to 7.5 ns, and the operating-point run, whose 51 crossings after 5 ns need 5.1 GHz, read
+   5.19 GHz.
+
+Band 7 fit stops on its time step
    With ff devices and the passives 20% high, the model bench's band 7 ring run stopped with "Timestep too small" at
-   ``vbp`` 0.66 ns in, under trap with a 4 ps largest step. With 2 ps it runs through, and the ring bench runs through
-   at that crossing.
+   ``vbp`` 0.66 ns in, under trap with a 4 ps largest step, in the study's runs. A ring run that stops on its time
+   step now runs again at half the step, up to twice, and prints the step it ran at. On the present design band 7
+   ran through at 4 ps at that crossing (development run of 5717cfe).
+
+Lock window's fit stops on its time step at ff with the passives high (open)
+   With ff devices and the passives 20% high, the model bench stops in the lock window's fit with "Timestep too
+   small" 6.69 ns in, at the node between the fit's 200 ohm clock resistor and its kit inverter
+   (``ref_late_in``), under its 4 ps largest step (development run of 5717cfe). The loop bench once stopped on a
+   node of the same kind at ff (R20). The fit now runs at a 2 ps largest step, which ran through at ff (see "Lock
+   window fit stopped at ff on its step"), but it has not been run again at this crossing. The peaking bench,
+   which leaves that fit out, runs through at that crossing.
+
+Jitter kicks did not wait for the ring when cold at the high supply
+   With ss devices at 0.735 V and -40 C, the ring's period still moved by 0.067% between 6 and 9 ns, over the
+   0.05% that the kicks need, and the estimate stopped. The period is now read again 16 periods later, with the
+   first kick moved as far, until it holds, up to 160 periods. There it took 16 periods.
+
+Dividers' noise run without an operating point
+   At the same crossing the noise estimate's run of the dividers and the PFD found no operating point, with
+   trouble at the clock's 200 ohm input node (``clock_in``). The run now starts again under ``uic`` from its
+   sources' levels, and the bench notes it in its output.
+
+Pump sweeps without an operating point when cold
+   With ss devices at 0.665 V and -40 C, the first point of code 7's DN sweep in the model's pump fit found no
+   operating point in the bias generator's reference. The sweeps now run again with ``rshunt`` at 10 Gohm, which
+   draws tens of pA against pump currents of tens of uA.
 
 Cold lock at nominal supply and passives (open)
    The model's cold-lock deck sets the supply to 0.7 V and ``rscale`` and ``cscale`` to 1 and reads no corner header,

@@ -160,8 +160,9 @@ generated again on the new fits, so the codes are those chosen on the old ones.
 a run that fits in 30 minutes a corner:
 
 1. The preset tap's own operating point gives the preset `vctrl` (`preset_tap_v`). Each band is run on the
-   transistor oscillator (bias, ring, output buffer, div2 and its loads) at that voltage, and the band that the
-   search would find is kept: the slowest whose frequency is at least 58/64 of 6.4 GHz. A secant search then finds
+   transistor oscillator (bias, ring, output buffer, div2 and its loads) at that voltage, and the band is chosen by
+   `pll_ctrl`'s own binary search (`baize/band_search.py`: keep a bit at 58 of 64 counts, `cal_fail` outside 48 to
+   102), which runs only the bands that it counts. A secant search then finds
    the `vctrl` that gives 6.4 GHz in it, and the pump code comes from the table.
 2. A run of the whole PLL with the PFD held gives the first `fb` edge after the dividers' release and the reference
    chain's delay. The step run places the reference 200 ps after that edge, so the first error is 200 ps at every
@@ -244,8 +245,8 @@ dividers together on a reference edge (`rtl/README.md` gives every case). C1 and
 times, as review R4 asks, and the pump's isolation switch has its pump side driven to `vctrl`.
 
 The `relock` bench (`python3 -m baize.relock`), which sign-off runs at 125 °C at every corner, measures what standby
-costs. It fits the blocks as the model bench does, but the ring only down to the first band that its band search
-refuses, so the model's ring stops in the slower bands and the search refuses them as it would on transistors. A 5 us transistor run of the pump, C1, the bias, the
+costs. It fits the blocks as the model bench does, but the ring only in the bands that `pll_ctrl`'s search counts,
+so the model's ring stops in the others, as no search step reaches them. A 5 us transistor run of the pump, C1, the bias, the
 preset tap, the PFD and the lock window (`bench/standby.sp`) gives the droop of `vctrl` and the leakage of each path
 on it, and a restart run of the ring, the output buffer and the dividers gives the stopped ring's supply current and
 its restart. The model bench keeps the restart run alone, since the cold lock starts the ring too. At 125 °C the leakage is 0.16 to 0.34 nA against the architecture's 17 nA, and the droop over 5 us
@@ -327,12 +328,18 @@ printed figures. The datasheet names the run behind each PNG.
 
 ## Doubled wire loads and crossings
 
-No block is drawn yet, so two studies stand where a layout would. `make wireloads` runs the ring, pump, loop and
-model benches at tt, ss and ff with `cwire` at 0.15 and at 0.30 fF and writes `doc/wire_loads.rst`, with every
-row's margin at both loads and the runs named. At 0.15 fF every row is met. At 0.30 fF the ring and pump rows barely
-move, but the loop bench stops at every corner (runts on `fb` at ss, the lock window's threshold at tt and ff), the
-model bench stops in the lock window's fit, and the PFD's reset pulse and the `vbp` ripple pass their budgets. These
-stand in `signoff/pending` as `wire_loads_*`.
+No block is drawn yet, so two studies stand where a layout would. `make wireloads` runs every sign-off bench that
+simulates the blocks (ripple, loop, model, mismatch, relock, peaking, ring and pump) at tt, ss and ff with `cwire` at
+0.30 fF, relock at 125 °C as sign-off runs it, and writes `doc/wire_loads.rst` with the margin of every row of those
+benches at both loads and the runs named. Each bench and corner is one single-threaded `signoff sim` run, with `CORES`
+of them at once (default 8). The 0.15 fF side is run the same way (about 6 CPU hours a load), or read with
+`SIGNOFF_RUN=build/signoff/pll` from a `make signoff` run of the same commit, which records its commit beside the
+run's report. The page says which side came from which run. The rows of the logic and flow benches judge RTL and are
+out of the wire load's reach. The committed page still comes from the last run of the ring, pump, loop and model
+benches, before C1 returned to VDD and the pump's matched sinks. There every row is met at 0.15 fF. At 0.30 fF the ring
+and pump rows barely move, but the loop bench stops at every corner (runts on `fb` at ss, the lock window's threshold
+at tt and ff), the model bench stops in the lock window's fit, and the PFD's reset pulse and the `vbp` ripple pass
+their budgets. These stand in `signoff/pending` as `wire_loads_*`.
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (ss
 devices at 0.665 V and -40 °C, ff devices at 0.665 V and 125 °C, and the passives 20% against the devices' corner),
@@ -340,8 +347,10 @@ the tt crossing with the capacitors 20% low (review R5), and the drift run of re
 `doc/crossings.rst`. No row is missed where a figure was measured, but four runs stop (the lock window and the pump
 bench with ss devices at -40 °C, a ring run of the model bench with ff devices and passives 20% high, and the jitter
 estimate with ss devices at 0.735 V and -40 °C), and a sudden move between the extremes of supply and temperature
-loses lock in two of four cases, while a slow drift holds. These stand in `signoff/pending` as `crossing_*`. Neither
-study is part of CI.
+loses lock in two of four cases, while a slow drift holds. These stand in `signoff/pending` as `crossing_*`. The drift records predate the return of C1 to
+VDD, when the run held `vctrl` across the move, and the drift run has not been made again since (`doc/crossings.rst`
+says so where it quotes them). Both studies run `signoff sim` and read back their runs through `baize/study.py`.
+Neither study is part of CI.
 
 ## Running it
 
@@ -361,7 +370,8 @@ signoff sim signoff/pll.toml peaking --corner tt  # the model's .ac alone
 signoff sim signoff/pll.toml ripple --corner ss   # the supply-ripple bench at one corner
 make table               # the pump table from build/model/{tt,ss,ff}/fits.json
 make flow                # the logic's OpenROAD flow and its timing at both corners
-make wireloads           # doc/wire_loads.rst (about 7 CPU hours)
+make signoff             # the whole sign-off, with a record of its commit in build/signoff/pll
+make wireloads           # doc/wire_loads.rst (about 6 CPU hours a load; CORES=8, SIGNOFF_RUN=build/signoff/pll)
 make crossings           # doc/crossings.rst (about 2.5 CPU hours)
 make wake CORNER=tt      # the transistor wake against the model (after make model)
 make tuning              # the ring's tuning curves at tt, ss and ff (about 70 CPU minutes)
@@ -379,7 +389,7 @@ make plots RUNS=DIR      # doc/plots/*.png from a sign-off run folder
 | `spice/` | one block a file: `pfd_dff`, `pfd`, `lockwin`, `pump`, `c1`, `bias`, `preset_tap`, `delay_cell`, `band_bank`, `ring`, `outbuf`, `div2`, `divm` and the top `pll` |
 | `rtl/` | `pll_ctrl` and its modules, and the generated pump table |
 | `bench/` | the sign-off decks `ring.sp` and `pump.sp`, each block's development benches, and the logic's reset test and `d_cosim` wrapper in `bench/logic/` |
-| `baize/` | the corner runner, waveform reader and measurements, and the loop, model, peaking, relock, noise, standby, logic, table, flow, mismatch, ripple, wake, plot, wire-load, crossing and drift commands, and the CPU timer that every bench prints its parts with |
+| `baize/` | the corner runner, waveform reader and measurements, and the loop, model, peaking, relock, noise, standby, logic, table, flow, mismatch, ripple, wake, plot, wire-load, crossing and drift commands, the studies' shared runner and run readers, and the CPU timer that every bench prints its parts with |
 | `model/` | the behavioural loop, its Verilog-A oscillator, the phase-domain loop and the pump table |
 | `signoff/` | `pll.toml`, the locked `pll.limits.toml` and the pending list |
 | `flow/` | the logic's OpenROAD flow: configuration, constraints, the run script and the timing script |

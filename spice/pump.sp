@@ -258,8 +258,7 @@ Nservo_ctrl servo_diode vctrl servo_tail vdd pmos_slvt l=20n nfin=4
 Nservo_rep servo_out rep servo_tail vdd pmos_slvt l=20n nfin=4
 Nservo_diode servo_diode servo_diode vss vss nmos_slvt l=20n nfin=8 $ low and wide, to leave the pair room at vctrl = 0.1 V
 Nservo_mirror servo_out servo_diode vss vss nmos_slvt l=20n nfin=8
-Nservo_pass_n servo_out awake trim_gate vss nmos_sram l=20n nfin=1 $ SRAM threshold: an rvt pass let the held gate drift 3.4 mV in 5 us at tt and 125 C
-Nservo_pass_p servo_out awake_b trim_gate vdd pmos_sram l=20n nfin=1 $ so a servo output at VDD still reaches the gate, or the pump fit's operating point fails at ff and -40 C
+Nservo_pass servo_out awake trim_gate vss nmos_sram l=20n nfin=1 $ SRAM threshold: an rvt pass let the held gate drift 3.4 mV in 5 us at tt and 125 C
 Cservo trim_gate vss {500f*cscale} $ dominant pole of the servo loop
 
 * vctrl buffer
@@ -338,7 +337,6 @@ Nboost_nb_diode2 boost_nb_diode_mid boost_nb_gate vss vss nmos_lvt l=20n nfin=11
 Nboost_nb_tie_n boost_nb_gate enable boost_nb vss nmos_lvt l=20n nfin=1
 Nboost_nb_tie_p boost_nb_gate enable_b boost_nb vdd pmos_lvt l=20n nfin=1
 Nboost_nb_off boost_nb_gate enable_b vss vss nmos_lvt l=20n nfin=1
-Nboost_nb_mid_off boost_nb_diode_mid enable_b vss vss nmos_lvt l=20n nfin=1 $ gives the off stack's middle a level, without which the pump fit's operating point failed at ff and -40 C
 Nboost_nb_switch boost_nb window vnb vss nmos_lvt l=20n nfin=16
 
 * vpb boost
@@ -349,7 +347,6 @@ Nboost_pb_diode2 boost_pb_diode_mid boost_pb_gate vdd vdd pmos_lvt l=20n nfin=48
 Nboost_pb_tie_n boost_pb_gate enable boost_pb vss nmos_lvt l=20n nfin=1
 Nboost_pb_tie_p boost_pb_gate enable_b boost_pb vdd pmos_lvt l=20n nfin=1
 Nboost_pb_off boost_pb_gate enable vdd vdd pmos_lvt l=20n nfin=1
-Nboost_pb_mid_off boost_pb_diode_mid enable vdd vdd pmos_lvt l=20n nfin=1
 Nboost_pb_base1 boost_pb vnb boost_pb_base_mid vss nmos_lvt l=20n nfin=32
 Nboost_pb_base2 boost_pb_base_mid vnb vss vss nmos_lvt l=20n nfin=32
 Nboost_pb_trim boost_pb trim_gate vss vss nmos_slvt l=20n nfin=64

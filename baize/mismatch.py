@@ -400,6 +400,10 @@ def offset_body(vdd, band, code, vctrl, skews=SKEWS):
              "xfb_driver 0 vdd fb_source fb_b INVx2_ASAP7_75t_R", "xfb 0 vdd fb_b fb INVx2_ASAP7_75t_R", "",
              "* PFD, lock window, pump and bias, the pump's charge into vbp through an ammeter",
              "xpfd ref fb up up_b dn dn_b hold vdd 0 pfd", "xlockwin up dn early vdd 0 lockwin",
+             # The lock window's verdict latch is closed on itself while the PFD is held, so the operating point
+             # has two answers, and at ff and -40 C Newton found neither for one seed. The hint is the state after a
+             # pulse shorter than the threshold; the first comparison overwrites it.
+             f".nodeset v(xlockwin.hold)={vdd:g}",
              "xlockwin_load up_b dn_b vdd 0 lockwin_load",
              "xpump up up_b dn dn_b vbn code0 code1 code2 vctrl pump_vbp isolate vdd 0 pump", "Vprop pump_vbp vbp 0",
              "xbias vctrl vbp vbn vdd 0 bias",

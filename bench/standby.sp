@@ -6,6 +6,7 @@
 .include "../spice/c1.sp"
 .include "../spice/bias.sp"
 .include "../spice/preset_tap.sp"
+.include "../spice/lockwin_load.sp"
 .include "../spice/pll.sp"
 
 * vc0 is the lock vctrl at 6.4 GHz, code the loop's pump code there and trim0

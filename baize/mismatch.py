@@ -400,10 +400,6 @@ def offset_body(vdd, band, code, vctrl, skews=SKEWS):
              "xfb_driver 0 vdd fb_source fb_b INVx2_ASAP7_75t_R", "xfb 0 vdd fb_b fb INVx2_ASAP7_75t_R", "",
              "* PFD, lock window, pump and bias, the pump's charge into vbp through an ammeter",
              "xpfd ref fb up up_b dn dn_b hold vdd 0 pfd", "xlockwin up dn early vdd 0 lockwin",
-             # The lock window's verdict latch is closed on itself while the PFD is held, so the operating point
-             # has two answers, and at ff and -40 C Newton found neither for one seed. The hint is the state after a
-             # pulse shorter than the threshold; the first comparison overwrites it.
-             f".nodeset v(xlockwin.hold)={vdd:g}",
              "xlockwin_load up_b dn_b vdd 0 lockwin_load",
              "xpump up up_b dn dn_b vbn code0 code1 code2 vctrl pump_vbp isolate vdd 0 pump", "Vprop pump_vbp vbp 0",
              "xbias vctrl vbp vbn vdd 0 bias",
@@ -429,8 +425,26 @@ def simulate(where, name, title, cells, body, stop, save, max_step):
     folder = where.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(library_text)
-    spice.run(deck_text(where, title, top, stop, save, max_step), folder, name)
+    text = deck_text(where, title, top, stop, save, max_step)
+    try:
+        spice.run(text, folder, name)
+    except spice.SimulationError as error:
+        # At ff and -40 C the operating point of one seed's offset deck failed in every way ngspice tries it, and
+        # passed when Newton's first try at the bias point is left out and gmin stepping starts at once.
+        if "Transient op failed" not in str(error):
+            raise
+        spice.run(without_first_op_try(text), folder, name)
     return wave.read(folder / "waves.txt", save)
+
+
+def without_first_op_try(text):
+    """The deck with ngspice's noopiter option on its .options line."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.lower().startswith(".options ")]
+    if len(found) != 1:
+        raise MismatchError(f"the deck has {len(found)} .options lines, not one")
+    lines[found[0]] += " noopiter"
+    return "\n".join(lines) + "\n"
 
 
 # measurements

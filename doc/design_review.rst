@@ -9,8 +9,7 @@ the loop bench's code and the sign-off logs, and ran the whole transistor loop a
 reviewer who was given the specification, the architecture and the plan for the control logic and the model before
 either was built, and who worked concrete cases through it. M1 to M10 come from the review of the finished loop
 with its logic, model, flow, standby controller and datasheet, which read the netlists, benches, pending list and
-sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M7 is not repaired yet and M3 and M8
-only in part, and they stand in ``signoff/pending``. Each fault below is fixed in the plan or in the circuits,
+sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M3, M7 and M8 are repaired only in part, and they stand in ``signoff/pending``. Each fault below is fixed in the plan or in the circuits,
 and each names the test or run that covers it. Where that test or run is not built yet, it is named all the same and
 stands in ``signoff/pending``.
 
@@ -280,6 +279,18 @@ stands in ``signoff/pending``.
      - The bench starts the loop at the whole PLL's own lock ``vctrl``, runs on by 2 reference cycles at a time up to 30
        until it has settled, and fails only then. Its pending row is gone, since the stretch row is met.
      - ``ripple`` bench at ss and ff: 0.438 and 0.532 ps (sign-off run of a clean clone of 27af9bc)
+   * - M7
+     - Standby drew 0.52 mW at tt, 0.93 mW at ff and 125 °C, and 0.83 mW at ff and -40 °C against the 0.5 mW budget,
+       because the stopped ring's band bank conducted through its plate resistors and the pump's servo and ``vctrl``
+       buffer stayed on. The memory controller parks the clock between bursts, so this is the IP's idle power.
+     - medium
+     - The plate keepers return to decoded keep levels, low while their slice is on, so they carry no current running
+       or stopped. The pump parks while ``isolate`` is high: its reference leg loses its gate, the trim gate is held
+       behind a pass, ``vctrl_copy`` is tied to ``vbp``, and a balanced boost branch lands ``vnb`` and ``vpb`` before
+       the first comparison after a wake. The bias alone still draws 0.532 mW at ff and 125 °C (``signoff/pending``).
+     - ``relock`` bench at 125 °C: standby power 0.376, 0.273 and 0.600 mW at tt, ss and ff, the pump's bias back
+       within 3 mV 2.70, 4.30 and 3.79 ns after ``isolate`` falls, relock 49.9, 49.9 and 47.4 ns (development runs of
+       COMMIT); at ff and -40 °C FFCOLD
    * - M8
      - With ss devices at 0.665 V and -40 °C, band 0 counted 56 at the preset against the 58 that keeps a bit, so
        the benches that took the slowest band reaching the keep count found none, while the controller keeps band 0

@@ -336,13 +336,52 @@ The relock budget left out the logic's latency
    against the 27.5 ns that the budget gives (logic bench case ``standby_wake``, model at tt). No design change was
    made, since the whole relock is 47 to 50 ns against the 150 ns row (model bench at 125 °C).
 
-Standby power over its budget (open)
-   With the ring stopped, the PFD held and the dividers reset, the IP still draws 0.545 mW at tt and 25 °C and
-   0.930 mW at ff and 125 °C against the architecture's 0.5 mW for the bias alone (model bench's standby and restart
-   runs, schematic). The bias draws 0.53 mW by itself at ff and 125 °C, the stopped ring 148 to 365 uA through the
-   band bank's 100 kohm plate resistors on every slice that is switched on, and the pump's reference, servo and
-   ``vctrl`` buffer stay on in standby. Cutting the plate-resistor current and the pump's servo and buffer in standby
-   is the fix to try. None has been made.
+Standby power over its budget (open at ff)
+   With the ring stopped, the PFD held and the dividers reset, the IP drew 0.536, 0.371 and 0.962 mW at tt, ss and ff
+   and 125 °C against the architecture's 0.5 mW for the bias alone (sign-off run of a clean clone of 27af9bc). Each
+   band-bank plate keeper returned to VDD, so every slice that was switched on drew 7 uA through it, running or
+   stopped, and the pump's reference, servo, replica, ``vctrl`` buffer and steered integral current stayed on. The
+   keepers now return to decoded keep levels and the pump parks with ``isolate`` (the entries below), which gives
+   0.376, 0.273 and 0.600 mW (``relock`` bench at 125 °C, development runs). At ff the bias alone draws 0.532 mW, so
+   the miss stands there. The stopped ring's ``out_n`` sink and the output buffer's stop path through its input pair
+   add 51 and 39 uA at ff and have not been changed.
+
+Keepers returned to decoded levels
+   The seven keep levels come from one complementary gate each in ``spice/ring.sp``, high exactly while the slice is
+   off, and all six banks share them. With one-fin pull-ups the off plates of six banks recovered through several
+   series kohm after a restart, and the ring's drift took 1.26 ns to decay instead of 0.80 (ff, band 4, 125 °C,
+   restart run by hand). With 16, 12 and 8 fins by stack depth the ring bench's operating point failed at tt in band
+   5, while 8 fins everywhere converged in every band at tt, ss and ff, so every pull-up has 8 fins.
+
+Pump copy tied to vctrl leaked from C1
+   The first idle state tied ``vctrl_copy`` to ``vctrl``, since the isolation passes leak unless their pump side sits
+   at ``vctrl``. The stopped buffer's slvt mirror then drew 0.41 uA out of C1 at ff and 125 °C (86 mV of droop in 5 us,
+   development run of the standby deck). The copy is now tied to ``vbp``, which the bias holds at ``vctrl`` within a
+   few mV, and the pump's leakage on ``vctrl`` is 0.03 to 0.04 nA.
+
+Parked pump took 20 to 50 ns to wake
+   With every bias node dropped to its rail, one unit took 10 ns (tt) to 20 ns (ss) to bring ``vnb`` and its 300 fF
+   back, and the servo needed about 20 ns to bring the trim gate up from ground. ``vctrl_copy`` fell to 0.09 V on
+   the way, while the sinks came back before the sources (standby and wake by hand, 125 °C). The trim gate is now held
+   behind a pass, and a boost branch lands ``vnb`` and ``vpb`` in the first few ns.
+
+Boost branches glitched when they let go
+   Boosting ``vnb`` with a copy and a diode on separate switches moved it 3.6 to 4.7 mV at ff when the window closed,
+   since the two switches turned off at different thresholds. Feeding the ``vpb`` boost from ``vnb`` alone landed
+   ``vpb`` 14 mV low at tt, because the trim carries about 1.6 of the diode's 3 units there, not 2. Each boost is now
+   a balanced copy of its branch (the ``vpb`` one with a copy of the trim on the held gate) behind a single switch.
+   Letting the branches go at the end of the window still couples about 2 mV into the trim gate and ``vpb`` at ff
+   through the trim copy's drain, which is back within 3 mV before the first comparison.
+
+Held trim gate drifted behind an rvt pass
+   With an rvt pass between the servo and the held trim gate, the gate moved 3.4 mV in 5 us at tt and 125 °C, about 7%
+   of the trim current. An SRAM-threshold pass (10.5 kohm on, 32 pA off at tt) gives -0.33 mV at tt, -0.18 mV at ss
+   and -0.57 mV at ff (``relock`` bench at 125 °C).
+
+Wake delay stopped the simulator
+   The wake delay's RC and inverters, first drawn without wire loads, ended runs with "Timestep too small" on nodes
+   elsewhere in the pump. With a ``cwire`` load on every new node the delay alone runs, but a wake at steps of 0.2 to
+   1 ns still stops, so ``bench/pump_wake.sp`` takes steps of 10 ps over its 160 ns.
 
 The leakage budget does not protect relock
    The architecture allows 17 nA of leakage on ``vctrl`` at 125 °C. At ff and 125 °C, 17 nA gives a 3.5 mV droop

@@ -399,3 +399,12 @@ def test_vbp_gain_of_a_probe_that_moved_nothing_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "simulate", lambda *args, **kwargs: probe_waves(6.46e9, 0.2199, stop))
     with pytest.raises(mismatch.MismatchError):
         mismatch.vbp_gain(where, 2, 0.216, loop.Oscillation(6.40e9, 0.220))
+
+
+def test_the_retry_deck_adds_noopiter_to_its_one_options_line():
+    text = "* t\n.options method=trap rshunt=1e10\n.control\ntran 1p 1n\n.endc\n.end\n"
+    assert mismatch.without_first_op_try(text).splitlines()[1] == ".options method=trap rshunt=1e10 noopiter"
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.without_first_op_try("* t\n.end\n")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.without_first_op_try("* t\n.options a\n.options b\n.end\n")

@@ -167,33 +167,54 @@ and `fits.json` in the run folder keeps the whole set.
 
 ### Standby and restart
 
+The pump parks whenever `isolate` is high. Its reference leg loses its gate, so every bias branch stops and `vnb`,
+`vpb` and `vpr` go to their rails. The servo's trim gate keeps its value behind a pass, and `vctrl_copy` is tied to
+`vbp`, which sits at `vctrl` while the bias runs on. When `isolate` falls, a boost branch beside each of `vnb` and
+`vpb` lands them in a few ns, and the servo's pass closes after that. The model takes the pump as ready at once, and
+the pump wake run checks that it is.
+
+The pump wake run is `bench/pump_wake.sp`: the pump, C1, the bias and the preset tap at the lock `vctrl` and code,
+with the PFD's outputs as `hold` leaves them. It starts running, parks the pump at 20 ns and wakes it at 120 ns,
+with steps of 10 ps. `pump_wake_ns` runs from `isolate` falling to the last moment at which `vnb`, `vpb`, their
+proportional copies or the trim gate lies more than 3 mV (7% of the current at 125 °C) from its value before the
+park. The run fails when that is later than the first comparison after a wake, 5 ns after `isolate` falls, and
+`pump_wake_worst_mv` gives the largest departure after it. The trim gate's value before the park sets the standby
+run's start.
+
 The standby run is `bench/standby.sp`. It holds the pump (isolated, with the PFD's outputs as `hold` leaves them),
-C1, the bias, the preset tap with its switch off, the PFD and the lock window, which are every block on `vctrl` in
-the top. Each block reaches `vctrl` through a zero-volt probe, so the leakage of each path is measured. The run
-starts from the operating point at the lock `vctrl` of 6.4 GHz with the loop's code and lasts 5 us. Every input is
-static, so it takes steps of up to 50 ns and costs a few seconds. The run fails when the probes' sum and C1's droop
-differ by more than 10% above 0.1 nA, which would mean a path on `vctrl` that no probe sees. By hand,
-`python3 -m baize bench/standby.sp --corner ss` runs it at a corner's own temperature, and
-`python3 -m baize.standby FITS --corner ff --temp 125` runs it and the restart run at any temperature from the
-fits of a model bench.
+C1, the bias, the preset tap with its switch off, the PFD, the lock window and its matched load, which are every
+block on `vctrl` in the top. Each block reaches `vctrl` through a zero-volt probe, so the leakage of each path is
+measured, and each has a supply of its own. The run starts from the operating point at the lock `vctrl` of 6.4 GHz
+with the loop's code and the trim gate's running value, and lasts 5 us. Every input is static, so it takes steps of
+up to 50 ns and costs a few seconds. The run fails when the probes' sum and C1's droop differ by more than 10%
+above 0.1 nA, which would mean a path on `vctrl` that no probe sees. By hand,
+`python3 -m baize bench/standby.sp --corner ss` runs it at a corner's own temperature.
 
 The restart run has the bias, the ring in the band that 6.4 GHz uses, the output buffer and both dividers (held in
 reset), with `vctrl` at the lock value. It starts from the stopped ring's operating point, which is the state after
 a long standby, and `run` rises at 0.5 ns through a kit inverter. Every whole period after that is a sample. While
 the ring's swing builds up, for about 0.7 ns, its periods run up to half again as fast. The dividers are released
 two reference cycles after `run`, so the model leaves that part out. The drift is fitted from the largest departure
-after it on, with its time constant from a grid, and a law that leaves more than 0.2% rms fails the run. The run
-also gives the stopped ring's supply current, since the ring, the buffer and the dividers have their own supply.
+after it on, with its time constant from a grid, and a law that leaves more than 0.2% rms fails the run. The ring,
+the buffer and the dividers each have a supply of their own, so the run gives each stopped block's current too.
+
+The standby power sums every block's supply current from the two runs: the bias, the pump, the PFD with the lock
+window and its load, the preset tap and C1 from the standby run, and the stopped ring with its band banks, the
+output buffer and the dividers from the restart run. `pll_ctrl` is not simulated and is left out. A block that
+returns more than 0.1 uA to its supply fails the bench, since only leakage can flow that way.
 
 | Figure | Meaning |
 |---|---|
+| `pump_running_supply_ua`, `pump_idle_supply_ua` | the pump's supply current before the park and while parked |
+| `pump_wake_ns` | `isolate` falling to the last moment a pump bias lies more than 3 mV from its running value |
+| `pump_wake_worst_mv` | the largest such departure from 5 ns after `isolate` falls |
 | `standby_droop_mv` | fall of `vctrl` over 5 us (negative when it rises) |
 | `standby_leak_pump_na`, `standby_leak_bias_na`, `standby_leak_tap_na`, `standby_leak_na` | current out of `vctrl` into each block, and their sum |
 | `standby_leak_from_droop_na` | the current that C1's droop needs |
-| `standby_vbn_move_mv`, `standby_vbp_move_mv` | the bias outputs' move over 5 us |
-| `standby_supply_ua` | pump, bias, C1, preset tap, PFD and lock window |
-| `standby_ring_supply_ua` | stopped ring, output buffer and dividers |
-| `standby_power_mw` | both, times VDD (the control logic is not included) |
+| `standby_vbn_move_mv`, `standby_vbp_move_mv`, `standby_trim_move_mv` | the bias outputs' and the held trim gate's move over 5 us |
+| `standby_supply_bias_ua`, `_pump_ua`, `_ring_ua`, `_outbuf_ua`, `_dividers_ua`, `_pfd_lockwin_ua`, `_tap_ua`, `_c1_ua` | each block's supply current in standby |
+| `standby_supply_ua` | their sum |
+| `standby_bias_power_mw`, `standby_power_mw` | the bias alone and the whole IP in standby, times VDD |
 | `restart_ps` | `run` rising to the ring's first differential crossing |
 | `restart_drift_pct`, `restart_tau_ns` | the drift law after the start-up |
 | `restart_settle_ns` | `run` rising to the end of the last period more than 1% from the final frequency |

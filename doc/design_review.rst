@@ -289,8 +289,9 @@ stands in ``signoff/pending``.
        behind a pass, ``vctrl_copy`` is tied to ``vbp``, and a balanced boost branch lands ``vnb`` and ``vpb`` before
        the first comparison after a wake. The bias alone still draws 0.532 mW at ff and 125 °C (``signoff/pending``).
      - ``relock`` bench at 125 °C: standby power 0.376, 0.273 and 0.600 mW at tt, ss and ff, the pump's bias back
-       within 3 mV 2.70, 4.30 and 3.79 ns after ``isolate`` falls, relock 49.9, 49.9 and 47.4 ns (development runs of
-       COMMIT); at ff and -40 °C FFCOLD
+       within 3 mV 2.70, 4.31 and 3.79 ns after ``isolate`` falls, relock 47.4, 49.9 and 44.9 ns (development runs of
+       6e8d893, schematic); at ff and -40 °C the standby deck by hand with ``rshunt=1e10``, since its operating point
+       fails without: the bias 756 uA and the pump 0.013 uA (the stopped ring not run there)
    * - M8
      - With ss devices at 0.665 V and -40 °C, band 0 counted 56 at the preset against the 58 that keeps a bit, so
        the benches that took the slowest band reaching the keep count found none, while the controller keeps band 0

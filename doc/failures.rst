@@ -342,8 +342,8 @@ Standby power over its budget (open at ff)
    band-bank plate keeper returned to VDD, so every slice that was switched on drew 7 uA through it, running or
    stopped, and the pump's reference, servo, replica, ``vctrl`` buffer and steered integral current stayed on. The
    keepers now return to decoded keep levels and the pump parks with ``isolate`` (the entries below), which gives
-   0.376, 0.273 and 0.600 mW (``relock`` bench at 125 °C, development runs). At ff the bias alone draws 0.532 mW, so
-   the miss stands there. The stopped ring's ``out_n`` sink and the output buffer's stop path through its input pair
+   0.376, 0.273 and 0.600 mW (``relock`` bench at 125 °C, development runs of 6e8d893). At ff the bias alone draws
+   0.532 mW, so the miss stands there. The stopped ring's ``out_n`` sink and the output buffer's stop path through its input pair
    add 51 and 39 uA at ff and have not been changed.
 
 Keepers returned to decoded levels
@@ -377,6 +377,21 @@ Held trim gate drifted behind an rvt pass
    With an rvt pass between the servo and the held trim gate, the gate moved 3.4 mV in 5 us at tt and 125 °C, about 7%
    of the trim current. An SRAM-threshold pass (10.5 kohm on, 32 pA off at tt) gives -0.33 mV at tt, -0.18 mV at ss
    and -0.57 mV at ff (``relock`` bench at 125 °C).
+
+Pump devices added for one operating point broke another
+   The relock bench's pump fit found no operating point at ff and -40 °C. A PMOS beside the servo's held-gate pass
+   and pull-offs on the middles of the parked boost stacks were added for it, but the fit still failed with them
+   (development runs of the relock bench at ff and -40 °C with and without them), and with them the loop bench's
+   pump and bias operating point failed at ff, where it converged without. They were taken out. The relock bench
+   runs at 125 °C in sign-off, where its fit converges at every corner; at -40 °C the standby deck alone was run by
+   hand, with ``rshunt=1e10``.
+
+Mismatch seed without an operating point
+   After the pump's idle state added devices, one seed of the mismatch bench's offset decks at ff (seed 2) found no
+   operating point: Newton, gmin stepping and source stepping all failed, and a change of one device's random
+   threshold by 30 mV elsewhere in the pump decided it. Neither a hint for the lock window's verdict latch nor other
+   tolerances helped; leaving out Newton's first try (ngspice's ``noopiter``) converged. A deck whose operating
+   point fails now runs once more that way.
 
 Wake delay stopped the simulator
    The wake delay's RC and inverters, first drawn without wire loads, ended runs with "Timestep too small" on nodes

@@ -252,8 +252,33 @@ on it, and a restart run of the ring, the output buffer and the dividers gives t
 its restart. The model bench keeps the restart run alone, since the cold lock starts the ring too. At 125 °C the leakage is 0.16 to 0.34 nA against the architecture's 17 nA, and the droop over 5 us
 under 0.07 mV. The model then locks with `pll_ctrl` through d_cosim, stands by for 5 us with that leakage on
 `vctrl`, wakes, and gives `relock_ns` from the pin's fall to `locked`, with the leakage's sign reversed as well and
-the worse of the two taken. The ring's restart is in the model (`model/README.md`). Standby power is over its 0.5 mW
-budget at tt and ff (`signoff/pending`), because the stopped ring's band bank and the pump's servo stay biased.
+the worse of the two taken. The ring's restart is in the model (`model/README.md`).
+
+In standby the band bank's plate keepers return to decoded keep levels, so no keeper carries current with the ring
+running or stopped, and the pump parks while `isolate` is high: every bias branch stops, the servo's trim gate is held
+behind an SRAM-threshold pass, `vctrl_copy` is tied to `vbp`, and on wake a boost branch lands `vnb` and `vpb` within
+5 ns, before the first comparison (`doc/failures.rst` gives the steps that led there). The relock bench prints the
+standby supply of every block. Development runs of 6e8d893 (schematic, 125 °C, `signoff sim signoff/pll.toml relock
+--at temp=125`) give:
+
+| Standby supply at 125 °C | tt | ss | ff |
+|---|---|---|---|
+| bias (uA) | 469.8 | 362.3 | 723.1 |
+| pump, parked (uA; running 146 to 221) | 1.69 | 1.22 | 2.29 |
+| stopped ring with its band banks (uA) | 37.6 | 26.2 | 51.4 |
+| output buffer (uA) | 27.9 | 19.9 | 38.6 |
+| dividers, PFD with the lock window, preset tap, C1 (uA) | 0.72 | 0.50 | 1.00 |
+| whole IP without `pll_ctrl` (mW, budget 0.5) | 0.376 | 0.273 | 0.600 |
+| the bias alone (mW) | 0.329 | 0.241 | 0.532 |
+| pump's bias back within 3 mV after `isolate` falls (ns) | 2.70 | 4.31 | 3.79 |
+| relock, the `relock` row (ns, at most 150) | 47.4 | 49.9 | 44.9 |
+
+Before, the same bench gave 0.536, 0.371 and 0.962 mW (sign-off run of a clean clone of 27af9bc). The budget is met
+at tt and ss and missed at ff, where the bias alone draws 0.532 mW; the bias is left as it runs, and the miss stands
+in `signoff/pending` as `standby_power`. At ff and -40 °C the standby deck's operating point fails as drawn; with
+`rshunt=1e10` on every node (a hand run of `bench/standby.sp`, development run of 6e8d893) the bias draws 756 uA and
+the pump, PFD, lock window, preset tap and C1 0.024 uA together, 0.556 mW before the stopped ring and buffer, which
+were not run there. `pll_ctrl` is not simulated in standby.
 
 The logic bench holds a case for each way standby can meet the sequence (during the search, during a relock, twice
 in a row, a wake during the stop steps, in the failed state, a RATIO write while stopped), and `standby_100` runs 100

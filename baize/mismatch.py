@@ -429,9 +429,10 @@ def simulate(where, name, title, cells, body, stop, save, max_step):
     try:
         spice.run(text, folder, name)
     except spice.SimulationError as error:
-        # At ff and -40 C the operating point of one seed's offset deck failed in every way ngspice tries it, and
-        # passed when Newton's first try at the bias point is left out and gmin stepping starts at once.
-        if "Transient op failed" not in str(error):
+        # At ff and -40 C the operating point of two seeds' offset decks failed in every way ngspice tries it, and
+        # a third converged only by source stepping, to a state whose transient stopped at 53 ps on "Timestep too
+        # small". All three ran when Newton's first try at the bias point is left out and gmin stepping starts at once.
+        if "Transient op failed" not in str(error) and "Timestep too small" not in str(error):
             raise
         spice.run(without_first_op_try(text), folder, name)
     return wave.read(folder / "waves.txt", save)

@@ -389,9 +389,11 @@ Pump devices added for one operating point broke another
 Mismatch seed without an operating point
    After the pump's idle state added devices, one seed of the mismatch bench's offset decks at ff (seed 2) found no
    operating point: Newton, gmin stepping and source stepping all failed, and a change of one device's random
-   threshold by 30 mV elsewhere in the pump decided it. Neither a hint for the lock window's verdict latch nor other
-   tolerances helped; leaving out Newton's first try (ngspice's ``noopiter``) converged. A deck whose operating
-   point fails now runs once more that way.
+   threshold by 30 mV elsewhere in the pump decided it. Seed 9 failed the same way, and seed 19 converged only by
+   source stepping, to a state whose run stopped at 53 ps on "Timestep too small". Neither a hint for the lock
+   window's verdict latch, nor other tolerances, nor a 10 ohm strap on the lock window's ramp capacitor helped;
+   leaving out Newton's first try (ngspice's ``noopiter``) converged in all three. A deck that stops either way now
+   runs once more like that.
 
 Wake delay stopped the simulator
    The wake delay's RC and inverters, first drawn without wire loads, ended runs with "Timestep too small" on nodes

@@ -390,10 +390,11 @@ Mismatch seed without an operating point
    After the pump's idle state added devices, one seed of the mismatch bench's offset decks at ff (seed 2) found no
    operating point: Newton, gmin stepping and source stepping all failed, and a change of one device's random
    threshold by 30 mV elsewhere in the pump decided it. Seed 9 failed the same way, and seed 19 converged only by
-   source stepping, to a state whose run stopped at 53 ps on "Timestep too small". Neither a hint for the lock
-   window's verdict latch, nor other tolerances, nor a 10 ohm strap on the lock window's ramp capacitor helped;
-   leaving out Newton's first try (ngspice's ``noopiter``) converged in all three. A deck that stops either way now
-   runs once more like that.
+   source stepping, to a state whose run stopped at 53 ps on "Timestep too small". A hint for the lock window's
+   verdict latch and other tolerances did not help, and a 10 ohm strap between the source and drain of the lock
+   window's ramp capacitor (the one device whose source and drain share a node, named in ngspice's singular-matrix
+   warnings) mended seed 19 but not seed 2, so it was left out. Leaving out Newton's first try (ngspice's
+   ``noopiter``) converged in all three, by hand. A deck that stops either way now runs once more like that.
 
 Wake delay stopped the simulator
    The wake delay's RC and inverters, first drawn without wire loads, ended runs with "Timestep too small" on nodes

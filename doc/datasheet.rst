@@ -337,53 +337,57 @@ has no periodic noise analysis and its devices are silent in a transient.
 The area counts fins at the density of the kit's INVx8 and capacitors at 10 fF/um², so it is a floor for blocks that
 will need guard rings and spacing. Resistors and wire loads are left out.
 
-Standby figures of the ``relock`` bench at 125 °C at every corner, and of the model bench at tt and 25 °C in the
-sign-off run of a63763f, which still held the standby run and predates the pump's four-unit replica. The first edge
-and the frequency at restart come from the restart run of the ring alone, which the pump's rework does not touch. The leakage is the sum of the
+Standby figures of the ``relock`` bench at 125 °C at every corner (development runs of 6e8d893, schematic). The
+first edge and the frequency at restart come from the restart run of the ring alone. The leakage is the sum of the
 probes on every path to ``vctrl`` in a 5 us transistor run, a negative value flowing into ``vctrl``. The standby power
-covers every block of ``pll`` with the ring stopped, the PFD held and the dividers reset, and leaves out ``pll_ctrl``.
+covers every block of ``pll`` with the ring stopped, the PFD held, the pump parked and the dividers reset, and leaves
+out ``pll_ctrl``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 46 18 18 18
 
-   * - Figure
-     - tt, 25 °C
-     - tt, 125 °C
-     - ss, 125 °C
-     - ff, 125 °C
+   * - Figure, 125 °C
+     - tt
+     - ss
+     - ff
    * - Leakage on ``vctrl`` (nA)
-     - -0.007
-     - -0.161
-     - -0.353
-     - -0.320
+     - -0.254
+     - -0.483
+     - -0.481
    * - Droop of ``vctrl`` over 5 us (mV)
-     - -0.001
-     - -0.027
-     - -0.049
+     - -0.042
      - -0.067
+     - -0.100
    * - Standby power (mW, budget 0.5)
-     - 0.545
-     - 0.536
-     - 0.371
-     - 0.962
+     - 0.376
+     - 0.273
+     - 0.600
+   * - of which the bias (mW)
+     - 0.329
+     - 0.241
+     - 0.532
+   * - Pump's bias back within 3 mV after ``isolate`` falls (ns)
+     - 2.70
+     - 4.31
+     - 3.79
    * - Ring's first edge after ``run`` (ps)
-     - 190
      - 169
      - 211
      - 139
    * - Ring's frequency at restart, against lock (%)
-     - -3.4
-     - -4.3
+     - -4.9
      - -1.4
-     - -11.4
+     - -10.3
    * - Relock after 5 us (ns, limit 150)
-     -
      - 47.4
      - 49.9
-     - 47.4
+     - 44.9
 
-At ff and -40 °C the standby power is 0.833 mW (model bench of the sign-off run of a63763f). The relock takes the worse of the measured leakage and the same
+At tt and 25 °C the ring's first edge comes 190 ps after ``run`` at -4.0% (model bench, development run of 6e8d893).
+At ff and -40 °C the bias draws 756 uA in standby and the pump, PFD, lock window, preset tap and C1 0.024 uA together
+(the standby deck by hand with ``rshunt=1e10``, since its operating point fails without; the stopped ring was not run
+there). The relock takes the worse of the measured leakage and the same
 leakage with its sign reversed. At ff C1 is 20% low, which is review R11's case.
 
 Standby and wake
@@ -460,7 +464,7 @@ Reference
 
 Supply
    One 0.7 V supply feeds every block. The IP draws 1.0 to 2.1 mW in lock at 6.4 GHz (``loop`` bench) and
-   0.36 to 0.93 mW in standby. Supply ripple reaches the ring directly. The ``ripple`` bench gives the period
+   0.27 to 0.60 mW in standby at 125 °C. Supply ripple reaches the ring directly. The ``ripple`` bench gives the period
    jitter that 20 mV peak to peak at 10 MHz causes in lock.
 
 Loads
@@ -535,7 +539,8 @@ Block budgets of the architecture (the rows they protect are met)
    - The static phase offset without mismatch is -0.30 to -0.98 ps, inside the pump's 2 ps, but its spread under
      mismatch has a sigma of 3.5 to 6.6 ps. The least margin from any seed's offset to the lock window is 18.9 ps at
      ss.
-   - Standby power is over the 0.5 mW that the architecture gives the bias alone at tt and ff (0.37 to 0.96 mW).
+   - Standby power is over the architecture's 0.5 mW at ff (0.600 mW at 125 °C), where the bias alone draws
+     0.532 mW; tt and ss meet it (0.376 and 0.273 mW).
    - The jitter estimate is 3.8 to 4.2 ps against the architecture's 1.7 ps total (the row's 5 ps is met). The ring
      and the pumps and bias are each over their shares.
    - The ripple on ``vbp`` at 400 MHz is 0.158 mV at ff against 0.15 mV (tt and ss meet it). The reference spur row

@@ -28,10 +28,10 @@ wake: install
 	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.wake
 
 # each block's shortest bench at the crossings of the specification's ranges, then the drift run; not in CI
-# (about 2.5 CPU hours on two cores; finished runs under build/crossings are kept)
+# (about 2.5 CPU hours, one ngspice run a core; finished runs under build/crossings are kept)
 .PHONY: crossings
 crossings: install
-	$(PYTHON) -m baize.crossings
+	$(PYTHON) -m baize.crossings -j $(CORES)
 
 noise: install
 	BAIZE_CORNER=$(CORNER) $(PYTHON) -m baize.noise

@@ -740,7 +740,11 @@ def main(argv=None):
     parser.add_argument("--case", action="append", choices=sorted(CASES), help="run only these cases")
     parser.add_argument("--bench", action="append", choices=("ring", "pump", "model"), help="run only these benches")
     parser.add_argument("--build", type=pathlib.Path, default=BUILD)
+    parser.add_argument("-j", "--cores", type=int, default=WORKERS,
+                        help=f"single-threaded ngspice runs at once (default {WORKERS})")
     args = parser.parse_args(argv)
+    if args.cores < 1:
+        parser.error("-j needs at least one core")
     if args.page:
         try:
             record = json.loads(RECORD.read_text())
@@ -749,7 +753,7 @@ def main(argv=None):
         DOCUMENT.write_text(Document(record, study.row_limits()).render())
         return 0
     if not (args.rebuild or args.drift):
-        run_all(args.build, jobs(args.build, args.case, args.bench))
+        run_all(args.build, jobs(args.build, args.case, args.bench), args.cores)
     if not args.rebuild:
         run_drifts(args.build, collect(args.build)["runs"])
     write(collect(args.build))

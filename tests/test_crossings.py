@@ -284,3 +284,15 @@ def test_drift_records_that_held_vctrl_across_the_move_say_so():
     assert "before C1 returned to VDD" not in page
     assert "band 0, locked at 0.200 V, runs at 8.13 GHz once the supply step has carried vctrl to 0.270 V" in page
     assert "vctrl follows the supply across a sudden move" in page
+
+
+def test_main_passes_its_core_count_and_refuses_none(tmp_path, monkeypatch):
+    seen = {}
+    monkeypatch.setattr(crossings, "run_all", lambda build, chosen, cores: seen.setdefault("cores", cores))
+    monkeypatch.setattr(crossings, "run_drifts", lambda build, runs: None)
+    monkeypatch.setattr(crossings, "collect", lambda build: {"runs": []})
+    monkeypatch.setattr(crossings, "write", lambda record: None)
+    assert crossings.main(["--build", str(tmp_path), "-j", "5"]) == 0
+    assert seen["cores"] == 5
+    with pytest.raises(SystemExit):
+        crossings.main(["--build", str(tmp_path), "-j", "0"])

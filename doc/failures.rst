@@ -394,7 +394,11 @@ Mismatch seed without an operating point
    verdict latch and other tolerances did not help, and a 10 ohm strap between the source and drain of the lock
    window's ramp capacitor (the one device whose source and drain share a node, named in ngspice's singular-matrix
    warnings) mended seed 19 but not seed 2, so it was left out. Leaving out Newton's first try (ngspice's
-   ``noopiter``) converged in all three, by hand. A deck that stops either way now runs once more like that.
+   ``noopiter``) converged in all three, by hand. A deck that stops either way now runs once more like that. Seed
+   20 (the nominal one) then failed that way as well; it converged with the strap, and without it when gmin stepping
+   also takes 100 steps (``gminsteps=100``), which seed 2 in turn did not, so a deck that still stops runs a third
+   time with both options. Each try is the same deck, so any answer is an operating point of it. The ramp
+   capacitor's strap stays a candidate for the lock window's next redraw.
 
 Wake delay stopped the simulator
    The wake delay's RC and inverters, first drawn without wire loads, ended runs with "Timestep too small" on nodes

@@ -1,3 +1,4 @@
+import types
 import re
 
 import numpy as np
@@ -401,10 +402,40 @@ def test_vbp_gain_of_a_probe_that_moved_nothing_fails(tmp_path, monkeypatch):
         mismatch.vbp_gain(where, 2, 0.216, loop.Oscillation(6.40e9, 0.220))
 
 
-def test_the_retry_deck_adds_noopiter_to_its_one_options_line():
+def test_the_retry_decks_add_their_options_to_the_one_options_line():
     text = "* t\n.options method=trap rshunt=1e10\n.control\ntran 1p 1n\n.endc\n.end\n"
-    assert mismatch.without_first_op_try(text).splitlines()[1] == ".options method=trap rshunt=1e10 noopiter"
+    assert mismatch.with_options(text, "") == text
+    assert mismatch.with_options(text, "noopiter").splitlines()[1] == ".options method=trap rshunt=1e10 noopiter"
     with pytest.raises(mismatch.MismatchError):
-        mismatch.without_first_op_try("* t\n.end\n")
+        mismatch.with_options("* t\n.end\n", "noopiter")
     with pytest.raises(mismatch.MismatchError):
-        mismatch.without_first_op_try("* t\n.options a\n.options b\n.end\n")
+        mismatch.with_options("* t\n.options a\n.options b\n.end\n", "noopiter")
+
+
+def test_a_deck_runs_again_only_on_a_stop_of_the_solver_and_gives_up_after_the_last_try(tmp_path, monkeypatch):
+    from baize import spice
+    where = types.SimpleNamespace(folder=tmp_path, header="h.spice")
+    cells = types.SimpleNamespace(deck=lambda body: ("* cells\n", body))
+    decks = []
+
+    def run(fails, message):
+        def fake(text, folder, name, minutes=30):
+            decks.append(text)
+            if len(decks) <= fails:
+                raise spice.SimulationError(message)
+            (folder / "waves.txt").write_text("time v(a)\n0 0\n1e-9 0.7\n")
+        return fake
+
+    monkeypatch.setattr(spice, "run", run(1, "ngspice failed (Error: Transient op failed, timestep too small)"))
+    mismatch.simulate(where, "d", "t", cells, [".options method=trap"], 1e-9, ["v(a)"], 1e-12)
+    assert [deck.count("noopiter") for deck in decks] == [0, 1]
+    decks.clear()
+    monkeypatch.setattr(spice, "run", run(5, "doAnalyses: TRAN:  Timestep too small; time = 5.3e-11"))
+    with pytest.raises(spice.SimulationError):
+        mismatch.simulate(where, "d", "t", cells, [".options method=trap"], 1e-9, ["v(a)"], 1e-12)
+    assert len(decks) == 3 and "gminsteps=100" in decks[-1]
+    decks.clear()
+    monkeypatch.setattr(spice, "run", run(1, "ngspice ran past 30 minutes"))
+    with pytest.raises(spice.SimulationError):
+        mismatch.simulate(where, "d", "t", cells, [".options method=trap"], 1e-9, ["v(a)"], 1e-12)
+    assert len(decks) == 1

@@ -762,7 +762,10 @@ def kicks(where, band, bias, pump, vbp_per_vbn, preset):
     vctrl = target_vctrl(band, bias, vbp_per_vbn, loop.F_TARGET, preset)
     ports = subckt_ports(pathlib.Path(where.netlist).read_text(), "pump")
     text, save = kick_deck(where, band.band, code, vctrl, ports, loop.MAX_STEP)
-    folder, _ = simulate(where, "kick", text)
+    # At ff the patched pump of the prop_legs fault left this deck without an operating point, as some mismatch
+    # seeds left the mismatch bench's offset decks, and the same tries ran it.
+    folder = where.folder / "kick"
+    spice.run_with_op_tries(text, folder, "kick", minutes=15)
     data = wave.read(folder / "waves.txt", save)
     time = data["time"]
 

@@ -428,33 +428,10 @@ def simulate(where, name, title, cells, body, stop, save, max_step):
     text = deck_text(where, title, top, stop, save, max_step)
     # At ff and -40 C the operating point of some seeds' offset decks failed in every way ngspice tries it, and
     # another converged only by source stepping, to a state whose transient stopped at 53 ps on "Timestep too small".
-    # Leaving out Newton's first try at the bias point, so that gmin stepping starts at once, ran most of them, and
-    # the rest ran with gmin stepping in finer steps as well. Either answer is an operating point of the same deck.
-    for extra in OP_TRIES:
-        try:
-            spice.run(with_options(text, extra), folder, name)
-            break
-        except spice.SimulationError as error:
-            if extra == OP_TRIES[-1] or ("Transient op failed" not in str(error)
-                                         and "Timestep too small" not in str(error)):
-                raise
+    spice.run_with_op_tries(text, folder, name)
     return wave.read(folder / "waves.txt", save)
 
 
-# what each try adds to the deck's .options line
-OP_TRIES = ("", "noopiter", "noopiter gminsteps=100")
-
-
-def with_options(text, extra):
-    """The deck with more options on its one .options line."""
-    if not extra:
-        return text
-    lines = text.splitlines()
-    found = [index for index, line in enumerate(lines) if line.lower().startswith(".options ")]
-    if len(found) != 1:
-        raise MismatchError(f"the deck has {len(found)} .options lines, not one")
-    lines[found[0]] += " " + extra
-    return "\n".join(lines) + "\n"
 
 
 # measurements

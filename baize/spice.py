@@ -127,3 +127,33 @@ def corner_deck(deck_path, corner_name, seed=None, at=()):
     cells = kit_cells(used) if used else ""
     corner = corners.moved(corners.get(corner_name), at)
     return "\n".join([lines[0], header(corner, seed), cells, *body]) + "\n"
+
+
+# What each try adds to a deck's one .options line when its operating point fails or its first steps stop. Leaving
+# out Newton's first try at the bias point, so that gmin stepping starts at once, ran most such decks at ff and
+# -40 C (the lock window, PFD, pump and bias with kit clock drivers), and the rest ran with gmin stepping in finer
+# steps as well. Each try is the same deck, so any answer is an operating point of it.
+OP_TRIES = ("", "noopiter", "noopiter gminsteps=100")
+SOLVER_STOPS = ("Transient op failed", "Timestep too small")
+
+
+def with_options(text, extra):
+    """The deck with more options on its one .options line."""
+    if not extra:
+        return text
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.lower().startswith(".options ")]
+    if len(found) != 1:
+        raise SimulationError(f"the deck has {len(found)} .options lines, not one")
+    lines[found[0]] += " " + extra
+    return "\n".join(lines) + "\n"
+
+
+def run_with_op_tries(deck_text, folder, name="run", minutes=30):
+    """run(), again with each of OP_TRIES while the solver stops; any other error, or the last try's, is raised."""
+    for extra in OP_TRIES:
+        try:
+            return run(with_options(deck_text, extra), folder, name, minutes)
+        except SimulationError as error:
+            if extra == OP_TRIES[-1] or not any(stop in str(error) for stop in SOLVER_STOPS):
+                raise

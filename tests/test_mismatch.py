@@ -402,16 +402,6 @@ def test_vbp_gain_of_a_probe_that_moved_nothing_fails(tmp_path, monkeypatch):
         mismatch.vbp_gain(where, 2, 0.216, loop.Oscillation(6.40e9, 0.220))
 
 
-def test_the_retry_decks_add_their_options_to_the_one_options_line():
-    text = "* t\n.options method=trap rshunt=1e10\n.control\ntran 1p 1n\n.endc\n.end\n"
-    assert mismatch.with_options(text, "") == text
-    assert mismatch.with_options(text, "noopiter").splitlines()[1] == ".options method=trap rshunt=1e10 noopiter"
-    with pytest.raises(mismatch.MismatchError):
-        mismatch.with_options("* t\n.end\n", "noopiter")
-    with pytest.raises(mismatch.MismatchError):
-        mismatch.with_options("* t\n.options a\n.options b\n.end\n", "noopiter")
-
-
 def test_a_deck_runs_again_only_on_a_stop_of_the_solver_and_gives_up_after_the_last_try(tmp_path, monkeypatch):
     from baize import spice
     where = types.SimpleNamespace(folder=tmp_path, header="h.spice")

@@ -124,3 +124,13 @@ def test_corner_deck_with_moved_settings(tmp_path):
     lines = spice.corner_deck(deck, "ss", at=["temp=-40", "cwire=0.3e-15"]).splitlines()
     assert ".temp -40" in lines and ".temp 125" not in lines
     assert ".param cwire=3e-16" in lines and ".param vdd=0.665" in lines
+
+
+def test_the_retry_decks_add_their_options_to_the_one_options_line():
+    text = "* t\n.options method=trap rshunt=1e10\n.control\ntran 1p 1n\n.endc\n.end\n"
+    assert spice.with_options(text, "") == text
+    assert spice.with_options(text, "noopiter").splitlines()[1] == ".options method=trap rshunt=1e10 noopiter"
+    with pytest.raises(spice.SimulationError):
+        spice.with_options("* t\n.end\n", "noopiter")
+    with pytest.raises(spice.SimulationError):
+        spice.with_options("* t\n.options a\n.options b\n.end\n", "noopiter")

@@ -254,8 +254,10 @@ stands in ``signoff/pending``.
      - ``bench/divm_levels.sp`` at every N and both loads (at most 20.9 mV on a low ``fb``); ``bench/pfd_reset.sp``
        50.3 and 55.3 ps at tt, 68.6 and 76.0 ps at ss; the lock window's fit 37, 37 and 35 ps at 0.15 fF and 41, 41
        and 37 ps at 0.30 fF; ``loop``, ``model`` and ``pump`` benches with every row met at tt, ss and ff at both loads
-       (development runs of ad00ad1, schematic and model). ``make wireloads`` over every bench has not been run on
-       the redrawn blocks (``signoff/pending``).
+       (development runs of ad00ad1, schematic and model). ``make wireloads`` of 3abbfad ran every bench at tt, ss and
+       ff at 0.30 fF with every gating row met (lock 4.03, 0.73 and 6.37 ps, spur under mismatch -40.1 dBc at ff,
+       relock 47.4 to 49.9 ns, supply ripple 0.33 to 0.61 ps); ``doc/wire_loads.rst`` was not written again from it
+       (``wire_loads_page`` in ``signoff/pending``).
    * - M4
      - Sign-off stayed open on its faults: ``prop_legs`` was voided at ff by the standby run's operating point, and no
        planted fault guarded the flow.

@@ -400,6 +400,21 @@ Mismatch seed without an operating point
    time with both options. Each try is the same deck, so any answer is an operating point of it. The ramp
    capacitor's strap stays a candidate for the lock window's next redraw.
 
+Pump and bias operating point failed with doubled wire loads at ff
+   With ``cwire`` at 0.30 fF the ripple bench at ff stopped in its first deck, the pump's and the bias generator's
+   operating point at the lock ``vctrl`` ("Transient op failed", ``nan`` on ``vbp``; ``make wireloads`` run of
+   2afa6a7). The loop bench builds the same deck. Neither ``noopiter``, a larger ``gmin`` nor gear integration found
+   it, while ``rshunt=1e10`` did, at 0.2514 V on ``vbp``; the pump's parked boost branches hold nodes that reach
+   their rails only through off devices at -40 °C. The deck now runs once more with ``rshunt`` when it fails, as the
+   pump's sweeps already did; the state only starts the loop's runs, and the shunts draw tens of pA.
+
+The prop_legs fault went uncaught on a stopped kick deck
+   In the ``make signoff`` run of a clean clone of 3abbfad the ``prop_legs`` fault raised the peaking bench to 2.89 dB
+   at tt and 2.8 dB at ss, but at ff its kick deck, with the fault's half-sized proportional legs, found no operating
+   point, so the row had no value at ff and signoff counted the fault as not caught. The kick deck is the mismatch
+   offset deck's circuit with the ring added, and ``noopiter`` ran it by hand. The kick deck now takes the same tries
+   as the mismatch decks (``spice.run_with_op_tries``).
+
 Wake delay stopped the simulator
    The wake delay's RC and inverters, first drawn without wire loads, ended runs with "Timestep too small" on nodes
    elsewhere in the pump. With a ``cwire`` load on every new node the delay alone runs, but a wake at steps of 0.2 to

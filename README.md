@@ -360,11 +360,7 @@ benches at both loads and the runs named. Each bench and corner is one single-th
 of them at once (default 8). The 0.15 fF side is run the same way (about 6 CPU hours a load), or read with
 `SIGNOFF_RUN=build/signoff/pll` from a `make signoff` run of the same commit, which records its commit beside the
 run's report. The page says which side came from which run. The rows of the logic and flow benches judge RTL and are
-out of the wire load's reach. The committed page still comes from the last run of the ring, pump, loop and model
-benches, before C1 returned to VDD and the pump's matched sinks. There every row is met at 0.15 fF. At 0.30 fF the ring
-and pump rows barely move, but the loop bench stops at every corner (runts on `fb` at ss, the lock window's threshold
-at tt and ff), the model bench stops in the lock window's fit, and the PFD's reset pulse and the `vbp` ripple pass
-their budgets. These stand in `signoff/pending` as `wire_loads_*`.
+out of the wire load's reach. The committed page still comes from the last run of the ring, pump, loop and model benches, before C1 returned to VDD and the pump's matched sinks. Since then `divm`'s output stage, the PFD's reset delay and the lock window were redrawn for the load, and the `make wireloads` runs of 3abbfad (schematic and model) met every gating row at 0.30 fF at tt, ss and ff: lock 4.03, 0.73 and 6.37 ps, settling 6, 7 and 31 cycles, cold lock 976.3, 1123.8 and 1241.3 ns, jitter estimate 3.74, 4.21 and 3.80 ps, spur -55.6, -63.1 and -47.4 dBc, -43.4, -51.0 and -40.1 dBc under mismatch, relock 47.4, 49.9 and 47.4 ns at 125 °C, supply ripple 0.33, 0.60 and 0.61 ps. The `vbp` ripple at ff (0.186 mV) stays over its budget as at 0.15 fF. The page was not written again from those runs, because the 0.15 fF side, a `make signoff` run of a clean clone of the same commit made beside them on the same cores, lost its three ripple runs to signoff's 60-minute time-out (`wire_loads_page` in `signoff/pending`).
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (ss
 devices at 0.665 V and -40 °C, ff devices at 0.665 V and 125 °C, and the passives 20% against the devices' corner),
@@ -397,7 +393,7 @@ make table               # the pump table from build/model/{tt,ss,ff}/fits.json
 make flow                # the logic's OpenROAD flow and its timing at both corners
 make signoff             # the whole sign-off, with a record of its commit in build/signoff/pll
 make wireloads           # doc/wire_loads.rst (about 6 CPU hours a load; CORES=8, SIGNOFF_RUN=build/signoff/pll)
-make crossings           # doc/crossings.rst (about 2.5 CPU hours)
+make crossings           # doc/crossings.rst (about 2.5 CPU hours, CORES runs at once)
 make wake CORNER=tt      # the transistor wake against the model (after make model)
 make tuning              # the ring's tuning curves at tt, ss and ff (about 70 CPU minutes)
 make plots RUNS=DIR      # doc/plots/*.png from a sign-off run folder

@@ -413,7 +413,8 @@ The prop_legs fault went uncaught on a stopped kick deck
    at tt and 2.8 dB at ss, but at ff its kick deck, with the fault's half-sized proportional legs, found no operating
    point, so the row had no value at ff and signoff counted the fault as not caught. The kick deck is the mismatch
    offset deck's circuit with the ring added, and ``noopiter`` ran it by hand. The kick deck now takes the same tries
-   as the mismatch decks (``spice.run_with_op_tries``).
+   as the mismatch decks (``spice.run_with_op_tries``), and with the fault applied the peaking bench at ff now reads
+   3.627 dB on its second try (development run of 4498197 with the patch).
 
 Wake delay stopped the simulator
    The wake delay's RC and inverters, first drawn without wire loads, ended runs with "Timestep too small" on nodes

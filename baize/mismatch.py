@@ -426,26 +426,12 @@ def simulate(where, name, title, cells, body, stop, save, max_step):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(library_text)
     text = deck_text(where, title, top, stop, save, max_step)
-    try:
-        spice.run(text, folder, name)
-    except spice.SimulationError as error:
-        # At ff and -40 C the operating point of two seeds' offset decks failed in every way ngspice tries it, and
-        # a third converged only by source stepping, to a state whose transient stopped at 53 ps on "Timestep too
-        # small". All three ran when Newton's first try at the bias point is left out and gmin stepping starts at once.
-        if "Transient op failed" not in str(error) and "Timestep too small" not in str(error):
-            raise
-        spice.run(without_first_op_try(text), folder, name)
+    # At ff and -40 C the operating point of some seeds' offset decks failed in every way ngspice tries it, and
+    # another converged only by source stepping, to a state whose transient stopped at 53 ps on "Timestep too small".
+    spice.run_with_op_tries(text, folder, name)
     return wave.read(folder / "waves.txt", save)
 
 
-def without_first_op_try(text):
-    """The deck with ngspice's noopiter option on its .options line."""
-    lines = text.splitlines()
-    found = [index for index, line in enumerate(lines) if line.lower().startswith(".options ")]
-    if len(found) != 1:
-        raise MismatchError(f"the deck has {len(found)} .options lines, not one")
-    lines[found[0]] += " noopiter"
-    return "\n".join(lines) + "\n"
 
 
 # measurements

@@ -394,7 +394,27 @@ Mismatch seed without an operating point
    verdict latch and other tolerances did not help, and a 10 ohm strap between the source and drain of the lock
    window's ramp capacitor (the one device whose source and drain share a node, named in ngspice's singular-matrix
    warnings) mended seed 19 but not seed 2, so it was left out. Leaving out Newton's first try (ngspice's
-   ``noopiter``) converged in all three, by hand. A deck that stops either way now runs once more like that.
+   ``noopiter``) converged in all three, by hand. A deck that stops either way now runs once more like that. Seed
+   20 (the nominal one) then failed that way as well; it converged with the strap, and without it when gmin stepping
+   also takes 100 steps (``gminsteps=100``), which seed 2 in turn did not, so a deck that still stops runs a third
+   time with both options. Each try is the same deck, so any answer is an operating point of it. The ramp
+   capacitor's strap stays a candidate for the lock window's next redraw.
+
+Pump and bias operating point failed with doubled wire loads at ff
+   With ``cwire`` at 0.30 fF the ripple bench at ff stopped in its first deck, the pump's and the bias generator's
+   operating point at the lock ``vctrl`` ("Transient op failed", ``nan`` on ``vbp``; ``make wireloads`` run of
+   2afa6a7). The loop bench builds the same deck. Neither ``noopiter``, a larger ``gmin`` nor gear integration found
+   it, while ``rshunt=1e10`` did, at 0.2514 V on ``vbp``; the pump's parked boost branches hold nodes that reach
+   their rails only through off devices at -40 °C. The deck now runs once more with ``rshunt`` when it fails, as the
+   pump's sweeps already did; the state only starts the loop's runs, and the shunts draw tens of pA.
+
+The prop_legs fault went uncaught on a stopped kick deck
+   In the ``make signoff`` run of a clean clone of 3abbfad the ``prop_legs`` fault raised the peaking bench to 2.89 dB
+   at tt and 2.8 dB at ss, but at ff its kick deck, with the fault's half-sized proportional legs, found no operating
+   point, so the row had no value at ff and signoff counted the fault as not caught. The kick deck is the mismatch
+   offset deck's circuit with the ring added, and ``noopiter`` ran it by hand. The kick deck now takes the same tries
+   as the mismatch decks (``spice.run_with_op_tries``), and with the fault applied the peaking bench at ff now reads
+   3.627 dB on its second try (development run of 4498197 with the patch).
 
 Wake delay stopped the simulator
    The wake delay's RC and inverters, first drawn without wire loads, ended runs with "Timestep too small" on nodes

@@ -91,6 +91,7 @@ runs at 125 °C at every corner.
 | `loop` | 25.3 | 22.8 | 25.6 | step run 17.6, model fit 5.4 (kicks 3.3), band search 1.4, alignment 0.7, model step 0.1 |
 | `model` | 15.6 | 14.6 | 18.2 | fit 8.4 (ring bands 3.9, kicks 3.5), jitter 6.3 (charge kicks 4.8), restart 0.4, cold lock 0.4 |
 | `relock` (125 °C) | 9.0 | 7.5 | 11.9 | fit 6.5 (ring bands 0 to 3 2.7, kicks 2.8), standby and restart 0.5, two relocks 1.8 |
+| `relock` (125 °C), development runs of 6e8d893 | 12.9 | 11.2 | 15.8 | fit of the bands that `pll_ctrl`'s search counts (tt: ring bands 0 to 4 3.1, kicks 3.0, PFD 2.5), pump wake, standby and restart, two relocks |
 | `mismatch` | 10.1 | 8.9 | 11.0 | 20 seeds |
 | `peaking` | 5.6 | 4.9 | 6.7 | fit of what `.ac` takes (kicks 2.4 to 3.3) |
 | `ring` (wall) | 7.3 | 7.9 | 7.7 | |

@@ -432,8 +432,6 @@ def simulate(where, name, title, cells, body, stop, save, max_step):
     return wave.read(folder / "waves.txt", save)
 
 
-
-
 # measurements
 
 @dataclasses.dataclass

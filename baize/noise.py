@@ -41,8 +41,12 @@ WAIT_PERIODS = 16
 WAIT_BOUND = 160
 
 # The ring's nodes hold only about 10 fC of charge swing (37 fF over 0.27 V at tt), and the tail node 2 fC, so the
-# kicks stay well under a fC. A 1.5 fC kick moved an output node by 40 mV and an edge by 4.6 ps.
-KICKS = (("out", 0.25e-15, 16), ("tail", 0.25e-15, 12))
+# kicks stay well under a fC. A 1.5 fC kick moved an output node by 40 mV and an edge by 4.6 ps. A tail kick of
+# 0.25 fC is an eighth of the tail's swing and its repeat a quarter: the step per unit charge grew by 11.6% from one
+# size to the other with ss devices and the passives 20% low, and by 4.6% at ss. At 0.125 fC the growth halves
+# (4.7% and 2.5%), as a second-order term does, and the steps of about 6 mrad still stand 17 to 25 times over the
+# 0.23 to 0.34 mrad that the edges spread by between kicks.
+KICKS = (("out", 0.25e-15, 16), ("tail", 0.125e-15, 12))
 PAIRS = 4  # kicks of each node repeated at twice the charge, for the linearity check
 HARMONICS = {"out": 4, "tail": 4}
 LINEARITY_LIMIT = 0.05

@@ -579,6 +579,20 @@ Doubled wire loads and crossings
 These were found by ``make wireloads`` (``doc/wire_loads.rst``), ``make crossings`` (``doc/crossings.rst``) and the
 crossing runs that followed them. Each that is still open stands in ``signoff/pending``.
 
+Tail kicks read as not linear with the passives low
+   With ss devices and the passives 20% low, the model bench's jitter estimate stopped because the ring's phase
+   step per unit charge from a tail kick and from its repeat at twice the charge differed by 11.6%, over the 5%
+   that the estimate allows (``make crossings`` run of 3abbfad). At ss itself it read 4.6%, close to the limit
+   (``make signoff`` run of a clean clone of 3abbfad). The growth was the same sign at every repeat (8 to 21%), so it
+   was the ring's own second-order answer, not the reading: 0.25 fC is an eighth of the tail node's charge swing
+   of about 2 fC and the repeat a quarter. The tail kicks are now 0.125 fC. On the kick deck alone from those runs'
+   headers and cells (development runs of the ss and tt corners, ff and ss with the passives low) the growth reads
+   4.7% with the passives low, 2.5% at ss, 1.1% at tt and 0.6% at ff, and the tail's ISF rms at ss rose from 0.0508
+   to 0.0529 as its small-kick limit is neared. The tail's ISF rms is about a twentieth of the output node's, so the
+   ring's jitter line moves little. The repeats fall a quarter cycle apart and the tail's ISF is mostly a second
+   harmonic, so with the passives low all four repeats landed near its zeros, where a small change is a large part
+   of the value; the check was left as it is.
+
 Runts on fb with doubled wire loads
    ``divm``'s output register pulled ``fb_b`` down from each clock edge until ``eval3`` had fallen, since ``eval3``
    is precharged high while the clock is low. So ``fb`` carried a runt at each ``div2`` edge, and with 0.30 fF on

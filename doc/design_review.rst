@@ -122,8 +122,8 @@ stands in ``signoff/pending``.
      - Each band must tune 12% plus the drift measured over the supply and temperature range, and a run must find the
        band at one extreme and hold lock at the other.
      - drift run of the model, band found at one extreme and held at the other (``make crossings``,
-       ``doc/crossings.rst``; a sudden move loses lock in two of four, ``crossing_drift_sudden`` in
-       ``signoff/pending``). Each band's tuning either side of its preset point comes from the model bench's fits
+       ``doc/crossings.rst``, runs of a clean clone of 0e068e2, model: a slow drift and a sudden move both hold
+       lock in four of four moves). Each band's tuning either side of its preset point comes from the model bench's fits
        (``doc/crossings.rst``)
    * - R16
      - The plan writes fn² = I_cp·K_V/(2π·N·C1) with K_V in Hz/V. Its own C1 of about 35 pF follows from
@@ -304,7 +304,8 @@ stands in ``signoff/pending``.
        search in ``baize/band_search.py`` and refuse plainly where it would raise ``cal_fail``. The pump bench's ring
        runs wait for their edges by count, the jitter kicks wait whole periods for the ring to settle, and ring runs,
        pump sweeps and the dividers' noise run that stop on a numerical fault run again at a smaller step, with
-       ``rshunt`` or from ``uic``. The lock window at that crossing is reworked apart (``signoff/pending``).
+       ``rshunt`` or from ``uic``. The lock window's ramp was redrawn for doubled wire loads (M3), and the ring's
+       tail kick of the jitter estimate is 0.125 fC, small enough to stay linear with ss devices and the passives low.
      - ``tests/test_band_search.py``, the search against ``pll_ctrl`` in Icarus on 13 band tables with known answers;
        ``signoff sim`` at the crossings (development runs of 5717cfe to 71d980c): at ss and -40 °C the loop bench
        takes band 0 at a count of 55 and its transistor loop gives 0.705 ps and 9 cycles, the pump bench gives
@@ -313,7 +314,9 @@ stands in ``signoff/pending``.
        two crossings and the loop bench's model step stop in the lock window's fit. At tt the pump and model benches
        gave every figure of a run of b25804d, before the change, and the ring, loop and relock benches the README's.
        The loop bench at ss, which now counts band 4 first, gave the README's 1.217 ps, 7 cycles and 3.617%
-       (development run of 71d980c)
+       (development run of 71d980c). ``make crossings`` of a clean clone of 0e068e2: all 18 runs and the drift
+       run ran through, so every crossing gives a figure; the lock window reads 41 ps with ss devices at -40 °C, no
+       row is missed, and the budgets and aims missed there stand as ``crossing_*`` in ``signoff/pending``
    * - M9
      - The logic bench's case reader refused a band table that does not fall from band 0 to band 7 and an ``fb`` that
        stops, so crossed adjacent bands and a dead ring could not be tested.

@@ -366,12 +366,13 @@ out of the wire load's reach. The committed page still comes from the last run o
 `make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (ss
 devices at 0.665 V and -40 °C, ff devices at 0.665 V and 125 °C, and the passives 20% against the devices' corner),
 the tt crossing with the capacitors 20% low (review R5), and the drift run of review R15, and writes
-`doc/crossings.rst`. No row is missed where a figure was measured, but four runs stop (the lock window and the pump
-bench with ss devices at -40 °C, a ring run of the model bench with ff devices and passives 20% high, and the jitter
-estimate with ss devices at 0.735 V and -40 °C), and a sudden move between the extremes of supply and temperature
-loses lock in two of four cases, while a slow drift holds. These stand in `signoff/pending` as `crossing_*`. The drift records predate the return of C1 to
-VDD, when the run held `vctrl` across the move, and the drift run has not been made again since (`doc/crossings.rst`
-says so where it quotes them). Both studies run `signoff sim` and read back their runs through `baize/study.py`.
+`doc/crossings.rst`. In the runs of a clean clone of 0e068e2 (schematic for the blocks, model and estimate for the
+loop) every bench ran through at every crossing and no row of the specification is missed. Block budgets and design
+aims missed there stand in `signoff/pending` as `crossing_*`: the least tuning of a band either side of its preset
+(7.6% against 15% with ss devices at -40 °C), the greatest bandwidth (39.4 MHz against the 38 MHz aim with ss devices
+and the passives low), the cold lock against its 960 ns budget (1214 ns with ss devices and the passives low) and the
+jitter budgets, as at the corners. In the drift run, with C1 on VDD, a slow drift and a sudden move between the
+extremes of supply and temperature both held lock in four of four moves. Both studies run `signoff sim` and read back their runs through `baize/study.py`.
 Neither study is part of CI.
 
 ## Running it

@@ -439,9 +439,21 @@ class Window:
     error_pp: float
 
 
+def least_periods(span):
+    """Whole periods that the window must hold, of the output and of the ring alike, in lock.
+
+    A window of k periods holds k or k + 1 rising edges of a clock that keeps its phase, and k - 1 when it starts
+    just after an edge and the phase lags by more than that gap at its end. The window is placed half an output
+    period from the output's edges, but the ring's edges lead the output's by the buffer's delay, so one of them can
+    fall just before the start: at tt it fell 1.2 ps before it, and the ring's window held 638 periods (the ripple
+    run of a make signoff run of 3abbfad). k - 1 edges give k - 2 periods.
+    """
+    return round((span[1] - span[0]) / T_OUT) - 2
+
+
 def window(where, data, plan):
     span = plan.window
-    least = round((span[1] - span[0]) / T_OUT) - 1
+    least = least_periods(span)
     periods = edge_periods(data["time"], data["v(out)"], where.corner.vdd / 2, *span)
     period_pp, period_mean = spread(periods, least)
     if abs(period_mean / T_OUT - 1) > LOCK_TOLERANCE:

@@ -579,6 +579,15 @@ Doubled wire loads and crossings
 These were found by ``make wireloads`` (``doc/wire_loads.rst``), ``make crossings`` (``doc/crossings.rst``) and the
 crossing runs that followed them. Each that is still open stands in ``signoff/pending``.
 
+Ripple bench short of one ring period at tt
+   In the make signoff run of a clean clone of 3abbfad, on an otherwise idle machine, the ripple bench at tt stopped
+   with "638 periods in the window, 639 needed" and ``supply_ripple`` had no figure at tt. The window of 640 output
+   periods is placed half a period from the output's edges and also reads the ring's period, but the ring's edges
+   lead the output's by the output buffer's delay: one fell 1.2 ps before the window's start, and with the phase
+   lagging at the end the window held 639 of the ring's edges. The bench now asks for one period fewer, which any
+   window of whole periods holds in lock. Read again from that run's waveform, the output's period spreads by
+   0.287 ps and the ring's by 0.155 ps over 639 and 638 periods.
+
 Tail kicks read as not linear with the passives low
    With ss devices and the passives 20% low, the model bench's jitter estimate stopped because the ring's phase
    step per unit charge from a tail kick and from its repeat at twice the charge differed by 11.6%, over the 5%

@@ -83,6 +83,22 @@ def test_too_few_periods_fail():
         ripple.spread(found[:600], 639)
 
 
+def test_a_window_starting_just_after_an_edge_with_the_phase_lagging():
+    # every period 0.01 ps long, so the phase lags 6.4 ps over the window, and the window starts 0.05 ps after an
+    # edge: the 100 ns window then holds 639 edges, 638 periods, which is enough
+    rises = np.cumsum(np.full(700, T0 + 0.01 * PS))
+    time, value = clock(rises, rises + T0 / 2, step=1 * PS)
+    start = rises[19] + 0.05 * PS
+    stop = start + 100 * NS
+    found = ripple.edge_periods(time, value, 0.35, start, stop)
+    assert found.size == 638
+    assert ripple.least_periods((start, stop)) == 638
+    pp, mean = ripple.spread(found, ripple.least_periods((start, stop)))
+    assert mean == pytest.approx(T0 + 0.01 * PS, abs=0.005 * PS)
+    with pytest.raises(measure.MeasureError):
+        ripple.spread(found[:637], ripple.least_periods((start, stop)))
+
+
 def test_a_record_short_of_the_window_fails():
     rises = T0 * np.arange(1, 401)
     time, value = clock(rises, rises + T0 / 2)

@@ -40,7 +40,7 @@ noise: install
 signoff: install
 	$(PYTHON) -m baize.study signoff -j $(CORES)
 
-# every margin at cwire = 0.15 and 0.30 fF into doc/wire_loads.rst, one ngspice run a core; not in CI (about 6 CPU
+# every margin at cwire = 0.15 and 0.30 fF into doc/wire_loads.rst, one ngspice run a core; not in CI (about 7.3 CPU
 # hours a load). SIGNOFF_RUN=build/signoff/pll takes the 0.15 fF side from a make signoff run of the same commit.
 SIGNOFF_RUN ?=
 .PHONY: wireloads

@@ -485,43 +485,46 @@ def budget_result(row, runs):
 # Why each margin that moves does so. A note may quote a printed figure as {bench.name@corner/load}; other figures
 # come from development runs outside the benches and say so.
 NOTES = {
-    ("lock_typical", "lock", "settling", "model_agreement", "power", "settling_aim", "power_budget"): """
-        At ss the step lost lock within 12 reference cycles, because the output register of ``divm`` puts a runt on
-        ``fb`` at every ``div2`` edge and the PFD counts it. ``fb_b`` is pulled down until ``eval3`` has fallen, and
-        with the doubled load ``eval3`` falls in 21 ps instead of 16 ps at ss (divider chain, development run), so in
-        the loop bench's alignment run the runts reach 0.42 V against a 0.33 V threshold (0.18 V at 0.15 fF). At tt
-        and ff the step ran through (the starred figures) before the bench stopped in the lock window's fit, as the
-        model bench did, and the overshoot at tt rose from {loop.transistor_overshoot_ps@tt/0.15} to
-        {loop.transistor_overshoot_ps@tt/0.30} ps, which takes its settling from {loop.settle_cycles@tt/0.15} to
-        {loop.settle_cycles@tt/0.30} cycles, for a cause no run has separated.
-        """,
-    ("cold_lock", "bandwidth_low", "bandwidth_high", "peaking", "jitter", "reset_pulse_low", "reset_pulse_high",
-     "reset_pulse_ss", "bandwidth_aim_low", "bandwidth_aim_high", "peaking_aim", "cold_lock_budget", "jitter_budget",
-     "jitter_ring", "jitter_pump_bias", "jitter_divider_pfd", "jitter_reference"): """
-        The model bench stopped at every corner in its fit of the lock window, which needs the verdict to turn
-        between 30 and 50 ps of UP-DN skew. A development run of the same bench on the same 0.30 fF header and cells,
-        with the sweep widened to 20 to 84 ps and its first two comparisons dropped, put the UP-first threshold at
-        55, 59 and 45 ps (tt, ss, ff) against {model.lockwin_up_first_ps@tt/0.15}, {model.lockwin_up_first_ps@ss/0.15}
-        and {model.lockwin_up_first_ps@ff/0.15} ps at 0.15 fF, most likely through the load on the three nodes of the
-        window's 60 kohm ramp, which no run has separated. That run fitted at every corner. Bandwidth, peaking and
-        total jitter moved by 6% or less (19.8 to 34.8 MHz, at most 1.49 dB and 4.32 ps), the dividers' and PFD's
-        jitter share rose by 14% to 0.23 ps at ss, the PFD reset pulse came out 68.4, 95.6 and 50.1 ps, and cold lock
-        moved by 5 ns or less except at ff, where one more 77-cycle count made it 192.5 ns longer (1039 ns).
-        """,
-    ("up_pulse_low", "up_pulse_high", "up_pulse_ss"): """
-        The PFD's reset path is four one-fin inverters with a wire load on every node, so its delay follows ``cwire``
-        closely. The UP pulse in lock grows from {pump.up_pulse_ps@tt/0.15} to {pump.up_pulse_ps@tt/0.30} ps at tt and
-        from {pump.up_pulse_ps@ss/0.15} to {pump.up_pulse_ps@ss/0.30} ps at ss, past the architecture's 60 and 80 ps,
-        which is also why the lower bound gains margin. The static offset moves only from {pump.offset_ps@ff/0.15} to
-        {pump.offset_ps@ff/0.30} ps at ff, since the pumps' mismatch is small.
+    ("reset_pulse_low", "reset_pulse_high", "reset_pulse_ss", "up_pulse_low", "up_pulse_high", "up_pulse_ss"): """
+        The PFD's reset delay is two stages of two gates in series, drawn so that their own capacitance outweighs the
+        wire load, and the pulse still grows by about a tenth with the load: the reset pulse of the model bench's fit
+        from {model.pfd_reset_ps@tt/0.15} to {model.pfd_reset_ps@tt/0.30} ps at tt and from
+        {model.pfd_reset_ps@ss/0.15} to {model.pfd_reset_ps@ss/0.30} ps at ss, and the UP pulse in lock on the pump
+        bench from {pump.up_pulse_ps@tt/0.15} to {pump.up_pulse_ps@tt/0.30} ps at tt and from
+        {pump.up_pulse_ps@ss/0.15} to {pump.up_pulse_ps@ss/0.30} ps at ss. Each stays inside the architecture's 40 to
+        60 ps at tt and 80 ps at ss, and the lower bound gains the margin that the upper one loses.
         """,
     ("ripple_vbp",): """
         Both pumps conduct for the whole reset pulse in every reference cycle and the proportional drains are not
         steered, so the 400 MHz ripple on ``vbp`` grows with the pulse, from {pump.ripple_vbp_mv@ff/0.15} to
-        {pump.ripple_vbp_mv@ff/0.30} mV at ff and from {pump.ripple_vbp_mv@ss/0.15} to {pump.ripple_vbp_mv@ss/0.30} mV
-        at ss, which now misses the budget as well. The spur follows, from {pump.spur_dbc@ff/0.15} to
-        {pump.spur_dbc@ff/0.30} dBc at ff. We read the cause from the pump bench alone, and no run held the pulse
-        fixed while the load changed.
+        {pump.ripple_vbp_mv@ff/0.30} mV at ff, over the 0.15 mV budget at both loads (``vbp_ripple`` in
+        ``signoff/pending``). The margin moves because it is small: the ripple itself grows by about 4%, and the spur
+        stays at {pump.spur_dbc@ff/0.30} dBc at ff against {pump.spur_dbc@ff/0.15} dBc. No run held the pulse fixed
+        while the load changed.
+        """,
+    ("settling_aim",): """
+        At ff the transistor loop's step overshoots {loop.transistor_overshoot_ps@ff/0.15} ps at 0.15 fF and
+        {loop.transistor_overshoot_ps@ff/0.30} ps at 0.30 fF, and settles in {loop.settle_cycles@ff/0.15} and
+        {loop.settle_cycles@ff/0.30} cycles against the 34-cycle aim and the 40-cycle row. At tt and ss the settling
+        is unchanged within a cycle. No run has separated which block's load adds the two cycles.
+        """,
+    ("bandwidth_aim_high",): """
+        The greatest bandwidth over N at ss falls from {model.bw_max_mhz@ss/0.15} to {model.bw_max_mhz@ss/0.30} MHz,
+        so a margin of under 1 MHz to the 38 MHz aim grows by more than a quarter of itself; at tt the greatest
+        bandwidth rises from {model.bw_max_mhz@tt/0.15} to {model.bw_max_mhz@tt/0.30} MHz and stays the further from
+        the aim.
+        """,
+    ("cold_lock_budget",): """
+        At ff both loads find band 4 and code 1 by the same three counts, and the search ends 731.3 ns after ``rst_n``
+        rises at both (read from ``pll_ctrl``'s outputs in the cold-lock decks of these two runs). ``locked`` then
+        rises 210.0 ns later at 0.15 fF and 510.0 ns later at 0.30 fF, so the cold lock reads
+        {model.cold_lock_ns@ff/0.15} and {model.cold_lock_ns@ff/0.30} ns against the 960 ns budget and the 2 us row.
+        The lock detector asks for 16 reference cycles in a row with ``early`` low, and the lock window's fit at ff reads
+        {model.lockwin_up_first_ps@ff/0.15} and {model.lockwin_up_first_ps@ff/0.30} ps; no run has yet traced the
+        phase error through the 120 extra cycles. At tt the cold lock moves from {model.cold_lock_ns@tt/0.15} to
+        {model.cold_lock_ns@tt/0.30} ns, just over the budget, and at ss, already over it, from
+        {model.cold_lock_ns@ss/0.15} to {model.cold_lock_ns@ss/0.30} ns (``cold_lock_budget`` in
+        ``signoff/pending``).
         """,
 }
 

@@ -548,10 +548,13 @@ Block budgets of the architecture (the rows they protect are met)
    - The cold lock takes 1104 ns at ss and 961 ns at ff against the 960 ns budget (the 2 us row is met).
 
 Margins outside the corners
-   With the wire loads doubled to 0.30 fF the transistor loop stops at every corner and the PFD's reset pulse passes
-   its budget (``doc/wire_loads.rst``). At crossings of the ranges that the corners do not reach, the lock window's
-   threshold leaves its 30 to 50 ps aim with ss devices at 0.665 V and -40 °C, and a sudden move of supply and
-   temperature between the extremes lost lock in 2 of 4 cases and relocked within 98 cycles (``doc/crossings.rst``).
+   With the wire loads doubled to 0.30 fF, every row that gates is met at tt, ss and ff, and the PFD's reset pulse
+   stays inside its budget (55.3 ps at tt, 76.1 ps at ss). The cold lock at ff takes 1241 ns against the 960 ns budget
+   (941 ns at 0.15 fF), and the ``vbp`` ripple at ff 0.186 mV (``doc/wire_loads.rst``, the ``make wireloads`` runs
+   of ab55dd8, schematic and model). At the crossings of the ranges that the corners do not reach, every bench runs
+   through and every row is met; the least tuning of a band either side of its preset is 7.6% with ss devices at
+   -40 °C against the ring's 15% budget, and a slow drift or a sudden move of supply and temperature between the
+   extremes holds lock in four of four moves (``doc/crossings.rst``, the ``make crossings`` runs of 0e068e2, model).
 
 Flow
    The planted fault that drops the fast corner from the flow's repair is not caught, because this block's hold

@@ -9,7 +9,7 @@ the loop bench's code and the sign-off logs, and ran the whole transistor loop a
 reviewer who was given the specification, the architecture and the plan for the control logic and the model before
 either was built, and who worked concrete cases through it. M1 to M10 come from the review of the finished loop
 with its logic, model, flow, standby controller and datasheet, which read the netlists, benches, pending list and
-sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M3, M7 and M8 are repaired only in part, and they stand in ``signoff/pending``. Each fault below is fixed in the plan or in the circuits,
+sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M7 is repaired only in part (standby power at ff), and budgets that M3's and M8's runs miss stand in ``signoff/pending`` as ``wire_loads_*`` and ``crossing_*``. Each fault below is fixed in the plan or in the circuits,
 and each names the test or run that covers it. Where that test or run is not built yet, it is named all the same and
 stands in ``signoff/pending``.
 
@@ -254,10 +254,11 @@ stands in ``signoff/pending``.
      - ``bench/divm_levels.sp`` at every N and both loads (at most 20.9 mV on a low ``fb``); ``bench/pfd_reset.sp``
        50.3 and 55.3 ps at tt, 68.6 and 76.0 ps at ss; the lock window's fit 37, 37 and 35 ps at 0.15 fF and 41, 41
        and 37 ps at 0.30 fF; ``loop``, ``model`` and ``pump`` benches with every row met at tt, ss and ff at both loads
-       (development runs of ad00ad1, schematic and model). ``make wireloads`` of 3abbfad ran every bench at tt, ss and
-       ff at 0.30 fF with every gating row met (lock 4.03, 0.73 and 6.37 ps, spur under mismatch -40.1 dBc at ff,
-       relock 47.4 to 49.9 ns, supply ripple 0.33 to 0.61 ps); ``doc/wire_loads.rst`` was not written again from it
-       (``wire_loads_page`` in ``signoff/pending``).
+       (development runs of ad00ad1, schematic and model). ``make wireloads`` of ab55dd8 ran all eight benches at tt, ss and
+       ff at both loads, and ``doc/wire_loads.rst`` gives every row met at both, no row's margin moving by a quarter
+       of itself (lock 4.03, 0.73 and 6.37 ps, spur under mismatch -40.1 dBc at ff, relock 47.4 to 49.9 ns, supply
+       ripple 0.33 to 0.61 ps at 0.30 fF), the reset pulse 55.3 ps at tt and 76.1 ps at ss, and two budgets missed,
+       ``vbp`` ripple and the cold lock at ff (``wire_loads_*`` in ``signoff/pending``).
    * - M4
      - Sign-off stayed open on its faults: ``prop_legs`` was voided at ff by the standby run's operating point, and no
        planted fault guarded the flow.
@@ -265,7 +266,7 @@ stands in ``signoff/pending``.
      - The standby run left the model bench for the ``relock`` bench, and ``prop_legs`` now reruns the short ``peaking``
        bench. The planted fault ``fb_carry`` leaves the ``fb`` counter's low-half carry unregistered, which the flow
        catches as a setup miss at the slow corner (-11.60 ps against +20.73 ps, development runs of the flow bench).
-     - ``signoff run`` with every planted fault caught but ``flow_fast_corner``: ``band_slice``, ``search_compare`` and ``fb_carry`` caught and ``flow_fast_corner`` listed (sign-off run of a clean clone of 27af9bc); ``prop_legs`` did not apply there to the reworked pump, and the mended patch gives 2.79 and 3.64 dB on the ``peaking`` bench at tt and ff (development runs); no whole run on the mended commit yet
+     - ``signoff run`` with every planted fault caught but ``flow_fast_corner``: ``band_slice``, ``search_compare`` and ``fb_carry`` caught and ``flow_fast_corner`` listed (sign-off run of a clean clone of 27af9bc); ``prop_legs`` did not apply there to the reworked pump, and the mended patch gives 2.79 and 3.64 dB on the ``peaking`` bench at tt and ff (development runs). In the ``make signoff`` run of a clean clone of 3abbfad, ``band_slice``, ``search_compare`` and ``fb_carry`` were caught, and ``prop_legs`` failed to run: its pump left the ``peaking`` bench's kick deck at ff without an operating point. The kick deck now takes the same operating-point tries as the mismatch decks (4498197); no whole run of the faults on that commit was made outside CI
    * - M5
      - CI took 76 to 81 minutes on 8 cores: the model bench ran twice a corner, the ripple bench 30 to 35 minutes a
        corner, and ``prop_legs`` reran the whole model bench.

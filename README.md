@@ -79,6 +79,29 @@ same figure on it in development runs before the pump's rework). Its effect is o
 
 ## CI time
 
+CPU minutes of each bench at each corner in the `make wireloads` runs of ab55dd8 at 0.15 fF, the sign-off load, each
+one single-threaded `signoff sim` run, eight at once on 8 cores (`doc/wire_loads.rst` names each run). They add up to
+438.6 CPU minutes for the rows of these benches (437.9 at 0.30 fF). The logic and flow benches are not part of that
+study; the table further below gives them.
+
+| Bench | tt | ss | ff | Longest parts (ff) |
+|---|---|---|---|---|
+| `ripple` | 44.8 | 41.8 | 48.7 | run at 0.78 ps over the settling and one ripple period |
+| `loop` | 27.2 | 28.4 | 40.1 | step run 20.7, model fit 17.1 (pump currents 10.2, kicks 3.1) |
+| `model` | 21.3 | 18.6 | 31.5 | fit with the pump currents' 10 minutes at ff, jitter |
+| `mismatch` | 12.0 | 11.1 | 13.5 | 20 seeds |
+| `relock` (125 °C) | 11.8 | 10.5 | 13.9 | fit of the bands the search counts (tt: ring 2.9, kicks 2.9, PFD 2.4), pump wake, standby and restart, two relocks |
+| `peaking` | 6.5 | 5.0 | 17.1 | fit 17.0 (pump currents 10.5, ring bands 3.4, kicks 3.2) |
+| `ring` | 5.7 | 6.3 | 6.0 | |
+| `pump` | 5.4 | 5.2 | 6.4 | |
+
+At ff the pump's current sweeps find no operating point in 16 of their 24 sweeps and the fit runs them all again with
+`rshunt` (`baize/fits.py`), which costs about 10 CPU minutes in each of the loop, model and peaking benches there, and
+in each corner that the `prop_legs` fault reruns on the peaking bench. The `make signoff` run of a clean clone of
+3abbfad, alone on the machine with the rows in the locked order (longest bench first), took 84.8 minutes of wall time
+and 460 CPU minutes for the rows and the faults, against the 45 minutes that CI must keep inside (`ci_time` in
+`signoff/pending`).
+
 Minutes of each bench at each corner in the sign-off run of a clean clone of 27af9bc (`.ci/run`), each bench one
 single-threaded ngspice process at a time, with up to eight runs sharing 8 cores. Two development runs of the ripple
 bench shared the machine for the first 40 minutes of that run. The command benches print `cpu_minutes`, and the deck
@@ -358,10 +381,10 @@ No block is drawn yet, so two studies stand where a layout would. `make wireload
 simulates the blocks (ripple, loop, model, mismatch, relock, peaking, ring and pump) at tt, ss and ff with `cwire` at
 0.30 fF, relock at 125 °C as sign-off runs it, and writes `doc/wire_loads.rst` with the margin of every row of those
 benches at both loads and the runs named. Each bench and corner is one single-threaded `signoff sim` run, with `CORES`
-of them at once (default 8). The 0.15 fF side is run the same way (about 6 CPU hours a load), or read with
+of them at once (default 8). The 0.15 fF side is run the same way (about 7.3 CPU hours a load), or read with
 `SIGNOFF_RUN=build/signoff/pll` from a `make signoff` run of the same commit, which records its commit beside the
 run's report. The page says which side came from which run. The rows of the logic and flow benches judge RTL and are
-out of the wire load's reach. The committed page still comes from the last run of the ring, pump, loop and model benches, before C1 returned to VDD and the pump's matched sinks. Since then `divm`'s output stage, the PFD's reset delay and the lock window were redrawn for the load, and the `make wireloads` runs of 3abbfad (schematic and model) met every gating row at 0.30 fF at tt, ss and ff: lock 4.03, 0.73 and 6.37 ps, settling 6, 7 and 31 cycles, cold lock 976.3, 1123.8 and 1241.3 ns, jitter estimate 3.74, 4.21 and 3.80 ps, spur -55.6, -63.1 and -47.4 dBc, -43.4, -51.0 and -40.1 dBc under mismatch, relock 47.4, 49.9 and 47.4 ns at 125 °C, supply ripple 0.33, 0.60 and 0.61 ps. The `vbp` ripple at ff (0.186 mV) stays over its budget as at 0.15 fF. The page was not written again from those runs, because the 0.15 fF side, a `make signoff` run of a clean clone of the same commit made beside them on the same cores, lost its three ripple runs to signoff's 60-minute time-out (`wire_loads_page` in `signoff/pending`).
+out of the wire load's reach. The page comes from the `make wireloads` runs of ab55dd8 at both loads (schematic for the blocks, model and estimate for the loop). Every row that gates is met at tt, ss and ff at 0.30 fF as at 0.15 fF, and no row's margin moves by more than a quarter of itself: at 0.30 fF lock reads 4.03, 0.73 and 6.37 ps, settling 6, 7 and 31 cycles, peaking 0.94, 1.02 and 1.31 dB, the jitter estimate 3.74, 4.20 and 3.80 ps, the spur under mismatch -43.4, -51.0 and -40.1 dBc, relock at 125 °C 47.4, 49.9 and 47.4 ns and the supply ripple 0.33, 0.60 and 0.61 ps. Of the architecture's budgets the PFD's reset pulse keeps inside 60 ps at tt and 80 ps at ss (55.3 and 76.1 ps), the `vbp` ripple at ff stays over its 0.15 mV (0.186 mV), and the cold lock at ff grows from 941 to 1241 ns against its 960 ns budget (the 2 us row is met), with the same band search and 300 ns more before `locked` rises (`wire_loads_vbp_ripple` and `wire_loads_cold_lock` in `signoff/pending`).
 
 `make crossings` runs each block's shortest bench once at the crossings that the specification's ranges allow (ss
 devices at 0.665 V and -40 °C, ff devices at 0.665 V and 125 °C, and the passives 20% against the devices' corner),
@@ -394,7 +417,7 @@ signoff sim signoff/pll.toml ripple --corner ss   # the supply-ripple bench at o
 make table               # the pump table from build/model/{tt,ss,ff}/fits.json
 make flow                # the logic's OpenROAD flow and its timing at both corners
 make signoff             # the whole sign-off, with a record of its commit in build/signoff/pll
-make wireloads           # doc/wire_loads.rst (about 6 CPU hours a load; CORES=8, SIGNOFF_RUN=build/signoff/pll)
+make wireloads           # doc/wire_loads.rst (about 7.3 CPU hours a load; CORES=8, SIGNOFF_RUN=build/signoff/pll)
 make crossings           # doc/crossings.rst (about 2.5 CPU hours, CORES runs at once)
 make wake CORNER=tt      # the transistor wake against the model (after make model)
 make tuning              # the ring's tuning curves at tt, ss and ff (about 70 CPU minutes)

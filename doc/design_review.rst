@@ -266,7 +266,7 @@ stands in ``signoff/pending``.
      - The standby run left the model bench for the ``relock`` bench, and ``prop_legs`` now reruns the short ``peaking``
        bench. The planted fault ``fb_carry`` leaves the ``fb`` counter's low-half carry unregistered, which the flow
        catches as a setup miss at the slow corner (-11.60 ps against +20.73 ps, development runs of the flow bench).
-     - ``signoff run`` with every planted fault caught but ``flow_fast_corner``: ``band_slice``, ``search_compare`` and ``fb_carry`` caught and ``flow_fast_corner`` listed (sign-off run of a clean clone of 27af9bc); ``prop_legs`` did not apply there to the reworked pump, and the mended patch gives 2.79 and 3.64 dB on the ``peaking`` bench at tt and ff (development runs). In the ``make signoff`` run of a clean clone of 3abbfad, ``band_slice``, ``search_compare`` and ``fb_carry`` were caught, and ``prop_legs`` failed to run: its pump left the ``peaking`` bench's kick deck at ff without an operating point. The kick deck now takes the same operating-point tries as the mismatch decks (4498197); no whole run of the faults on that commit was made outside CI
+     - ``signoff run`` with every planted fault caught but ``flow_fast_corner``: ``band_slice``, ``search_compare`` and ``fb_carry`` caught and ``flow_fast_corner`` listed (sign-off run of a clean clone of 27af9bc); ``prop_legs`` did not apply there to the reworked pump, and the mended patch gives 2.79 and 3.64 dB on the ``peaking`` bench at tt and ff (development runs). In the ``make signoff`` run of a clean clone of 3abbfad, ``band_slice``, ``search_compare`` and ``fb_carry`` were caught, and ``prop_legs`` failed to run: its pump left the ``peaking`` bench's kick deck at ff without an operating point. The kick deck now takes the same operating-point tries as the mismatch decks (4498197). ``.ci/run`` of a clean clone of da1a314: ``prop_legs`` caught by ``loop_peaking`` (2.82 to 3.63 dB), ``band_slice``, ``search_compare`` (36 cases) and ``fb_carry`` (-2.55 ps) caught, ``flow_fast_corner`` listed
    * - M5
      - CI took 76 to 81 minutes on 8 cores: the model bench ran twice a corner, the ripple bench 30 to 35 minutes a
        corner, and ``prop_legs`` reran the whole model bench.

@@ -100,7 +100,12 @@ At ff the pump's current sweeps find no operating point in 16 of their 24 sweeps
 in each corner that the `prop_legs` fault reruns on the peaking bench. The `make signoff` run of a clean clone of
 3abbfad, alone on the machine with the rows in the locked order (longest bench first), took 84.8 minutes of wall time
 and 460 CPU minutes for the rows and the faults, against the 45 minutes that CI must keep inside (`ci_time` in
-`signoff/pending`).
+`signoff/pending`). `.ci/run` in a clean clone of da1a314 with an empty HOME, alone on the machine, passed (exit 0,
+`SIGNOFF OPEN` with `flow_fast_corner` the one open item) in 102.9 minutes of wall time: the rows took 70.9 minutes
+and the five planted faults 31.5 minutes after them, one run at a time. `prop_legs` reruns the peaking bench at tt,
+ss and ff (6.5, 5.0 and 17.1 CPU minutes unpatched, the pump's sweeps run twice at ff) and `search_compare` the whole logic bench. Every row
+that gates was met at every corner there, with the figures of the 0.15 fF side of `doc/wire_loads.rst`, and four of
+the five faults were caught (`prop_legs` by `loop_peaking` at 2.82 to 3.63 dB).
 
 Minutes of each bench at each corner in the sign-off run of a clean clone of 27af9bc (`.ci/run`), each bench one
 single-threaded ngspice process at a time, with up to eight runs sharing 8 cores. Two development runs of the ripple

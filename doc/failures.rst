@@ -707,6 +707,11 @@ Pump sweeps without an operating point when cold
    With ss devices at 0.665 V and -40 C, the first point of code 7's DN sweep in the model's pump fit found no
    operating point in the bias generator's reference. The sweeps now run again with ``rshunt`` at 10 Gohm, which
    draws tens of pA against pump currents of tens of uA.
+   At the ff corner itself 16 of the 24 sweeps fail the same way and run again (``make wireloads`` runs of ab55dd8,
+   at both loads), which costs about 10 CPU minutes in each of the loop, model and peaking benches at ff. One failing
+   sweep run by hand on a copy of that deck (code 0, both pumps off) fails at node ``xbias.ref`` whether it sweeps
+   up or down, and also with ``rshunt`` at 1 Tohm. A start from the bias fit's own operating point was not tried;
+   the cost stays open under ``ci_time`` in ``signoff/pending``.
 
 Cold lock at nominal supply and passives (open)
    The model's cold-lock deck sets the supply to 0.7 V and ``rscale`` and ``cscale`` to 1 and reads no corner header,

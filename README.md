@@ -95,7 +95,8 @@ study; the table further below gives them.
 | `ring` | 5.7 | 6.3 | 6.0 | |
 | `pump` | 5.4 | 5.2 | 6.4 | |
 
-At ff the pump's current sweeps find no operating point in 16 of their 24 sweeps and the fit runs them all again with
+At ff the pump's current sweeps find no operating point, at the bias generator's reference node, in 16 of their 24
+sweeps, and the fit runs them all again with
 `rshunt` (`baize/fits.py`), which costs about 10 CPU minutes in each of the loop, model and peaking benches there, and
 in each corner that the `prop_legs` fault reruns on the peaking bench. The `make signoff` run of a clean clone of
 3abbfad, alone on the machine with the rows in the locked order (longest bench first), took 84.8 minutes of wall time

@@ -1,18 +1,26 @@
-PYTHON ?= python3
+# Every target runs from the project's own virtual environment under build/, so that a system Python that is
+# externally managed (PEP 668) is never installed into. SYSTEM_PYTHON makes the environment and nothing else.
+SYSTEM_PYTHON ?= python3
+VENV ?= build/venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= tt
 CORES ?= 8
 CASES ?= tests/cases/logic
 
 .PHONY: install test loop model noise ring pump logic logic-smoke rtl reset-test table signoff clean
 
-install:
+$(PYTHON):
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+
+install: $(PYTHON)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 test: install
 	$(PYTHON) -m pytest -q
 
 # sign-off benches at one corner
-ring pump:
+ring pump: install
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 loop: install
@@ -58,7 +66,7 @@ RTL_FILES = $(addprefix rtl/,pump_table.sv sync2.sv fb_counter.sv fb_sampler.sv 
 SYNTH_CHECK = read_slang $(RTL_FILES) --top pll_ctrl; hierarchy -check -top pll_ctrl; proc; \
 	select -assert-none t:$$dlatch t:$$adlatch t:$$sr; synth -top pll_ctrl; check -assert
 
-rtl:
+rtl: install
 	$(PYTHON) -m baize.table
 	verilator --lint-only -Wall --top-module pll_ctrl $(RTL_FILES)
 	yosys -q -p '$(SYNTH_CHECK)'
@@ -82,7 +90,7 @@ flow: install
 # ring frequency against vctrl in every band at tt, ss and ff for the tuning plot; not in CI
 # (one ngspice run at a time: 20, 25 and 25 CPU minutes at tt, ss and ff)
 .PHONY: tuning
-tuning:
+tuning: install
 	for corner in tt ss ff; do \
 		$(PYTHON) -m baize bench/tuning.sp --corner $$corner --out build/tuning/$$corner || exit 1; \
 	done
@@ -92,7 +100,7 @@ tuning:
 RUNS ?= build/signoff/pll
 MODEL_COMMIT ?= HEAD
 .PHONY: plots
-plots:
+plots: install
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[plots]'
 	$(PYTHON) -m baize.plots --runs $(RUNS) --model-commit $(MODEL_COMMIT)
 

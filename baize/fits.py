@@ -149,7 +149,7 @@ def ring_deck(where, band, vctrl, max_step, stop=RING_STOP):
              "xload 0 vdd out out_load BUFx4_ASAP7_75t_R", "Cwire out 0 5f", "Cload out_load 0 1f", "Chalf half 0 0.5f",
              "Cw_ring_p ring_p 0 {cwire}", "Cw_ring_n ring_n 0 {cwire}", "Vsupply vdd 0 {vdd}",
              # rshunt gives the floating slice plates a DC path, so the stopped ring's operating point converges.
-             ".options method=trap rshunt=1e10"]
+             ".options method=trap rshunt=1e10 chgtol=1e-18"]
     # The ring's tails see vbn through its run switches, behind the tail gates' own capacitance.
     save = ["v(ring_p)", "v(ring_n)", "v(vbp)", "v(xring.vbn_ring)"]
     control = ["save " + " ".join(save), f"tran 0.5p {stop:g} 0 {max_step:g}", "set wr_vecnames", "set wr_singlescale",
@@ -344,7 +344,7 @@ def divider_deck(where, frequency):
              "* output buffer, its loads and the dividers",
              "xoutbuf ring_p ring_n run out vdd 0 outbuf", "xload 0 vdd out out_load BUFx4_ASAP7_75t_R", "Cwire out 0 5f",
              "Cload out_load 0 1f", "xdiv2 out divrst half vdd 0 div2", "xdivm half divrst ratio0 ratio1 ratio2 fb vdd 0 divm",
-             "Cfb fb 0 1f", "Vsupply vdd 0 {vdd}", ".options method=trap"]
+             "Cfb fb 0 1f", "Vsupply vdd 0 {vdd}", ".options method=trap chgtol=1e-18"]
     stop = DIVIDER_RELEASE + 16 / frequency + 0.4e-9
     save = ["v(out)", "v(fb)"]
     # The dividers' dynamic nodes leave the operating point nowhere to go at ff, so the run starts from zero
@@ -632,7 +632,7 @@ def kick_deck(where, band, code, vctrl, ports, max_step):
              "xbias vctrl vbp vbn vdd 0 bias", "xring ring_p ring_n vbp vbn band0 band1 band2 run vdd 0 ring",
              "xoutbuf ring_p ring_n run out vdd 0 outbuf", "xdiv2 out divrst half vdd 0 div2",
              "xload 0 vdd out out_load BUFx4_ASAP7_75t_R", "Cwire out 0 5f", "Cload out_load 0 1f", "Chalf half 0 0.5f",
-             "Vsupply vdd 0 {vdd}", ".options method=trap rshunt=1e10"]
+             "Vsupply vdd 0 {vdd}", ".options method=trap rshunt=1e10 chgtol=1e-18"]
     save = ["v(ring_p)", "v(ring_n)", "v(vbp)", "i(vprop)", "i(vctrl)"]
     stop = KICK_START + len(KICK_SKEWS) * loop.T_REF
     control = ["save " + " ".join(save), f"tran 0.5p {stop:g} 0 {max_step:g}", "set wr_vecnames", "set wr_singlescale",

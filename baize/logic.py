@@ -709,7 +709,7 @@ def case_deck(case, cosim_text, bus_text, loop=PLACEHOLDER_LOOP, vdd=VDD, saves=
     osdi = [f"pre_osdi {pathlib.Path(loop.library).resolve()}"] if loop.library and not case.clock else []
     clocks = ("ref_clk", "fb_clk") if case.slips else ()
     keep = [f"save {' '.join(saves)}"] if saves else []
-    lines += [cosim_text, bus_text, ".options method=trap minbreak=1f",
+    lines += [cosim_text, bus_text, ".options method=trap minbreak=1f chgtol=1e-18",
               f".tran 1p {case.stop_ns:g}n 0 {case.max_step_ps:g}p", ".control", *osdi, *keep, "run", *END,
               record(inputs=clocks), "rusage time", ".endc", ".end", ""]
     return "\n".join(lines)

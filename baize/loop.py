@@ -160,7 +160,7 @@ def wrap(where, body, stop, save, models=(), uic=False, max_step=1e-12, supply="
     lines += [f'.include "{corners.ROOT / "spice" / level}"' for level in LEVELS if level[:-3] not in models]
     # rshunt is a solver aid: 10 Gohm on every node lets the ring's operating point converge by gmin stepping,
     # and its 70 pA moves C1 by under 0.4 mV in a whole run.
-    lines += [".options method=trap rshunt=1e10", "", "* supplies", f"Vsupply vdd 0 {supply}", "Vauxiliary vdd_aux 0 {vdd}", ""]
+    lines += [".options method=trap rshunt=1e10 chgtol=1e-18", "", "* supplies", f"Vsupply vdd 0 {supply}", "Vauxiliary vdd_aux 0 {vdd}", ""]
     lines += body
     lines += ["", ".control", "save " + " ".join(save), f"tran 0.5p {stop:g} 0 {max_step:g}" + " uic" * uic,
               "set wr_vecnames", "set wr_singlescale", "wrdata waves.txt " + " ".join(save), "quit", ".endc", ".end"]

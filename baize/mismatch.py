@@ -362,7 +362,7 @@ def duty_body(vdd, band, vctrl):
             "xoutbuf ring_p ring_n run out vdd 0 outbuf", "xdiv2 out divrst half vdd 0 div2",
             "xload 0 vdd out out_load BUFx4_ASAP7_75t_R", "Cwire out 0 5f", "Cload out_load 0 1f", "Chalf half 0 0.5f",
             *wire_loads(["vctrl", "vbp", "vbn", "ring_p", "ring_n", "half"]), "",
-            "Vsupply vdd 0 {vdd}", ".options method=trap rshunt=1e10"]
+            "Vsupply vdd 0 {vdd}", ".options method=trap rshunt=1e10 chgtol=1e-18"]
     return body, stop, ["v(out)"]
 
 

@@ -48,7 +48,7 @@ def parameter_lines(values):
 def model_deck(where, library, values, body, stop, save, max_step=MAX_STEP, uic=True):
     """The header, the fitted parameters and pll_model around a body, and a transient that writes the saved vectors."""
     lines = ["* baize-clock behavioural loop run", f'.include "{where.header}"', *parameter_lines(values),
-             f'.include "{MODEL / "pll_model.sp"}"', ".options method=trap minbreak=1f", "", "Vsupply vdd 0 {vdd}",
+             f'.include "{MODEL / "pll_model.sp"}"', ".options method=trap minbreak=1f chgtol=1e-18", "", "Vsupply vdd 0 {vdd}",
              # Under uic a node left out of .ic starts at 0 V, the supply too, and C1 and the vbp capacitor return
              # to it, so vctrl and vbp would start a whole supply above their .ic.
              ".ic v(vdd)={vdd}", *body]

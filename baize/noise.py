@@ -442,7 +442,7 @@ def isf_deck(where, *, band, vctrl, kicks, stop, stage):
     """The kicked oscillator and its quiet twin on one time grid, or the quiet one alone when there are no kicks."""
     vdd = where.corner.vdd
     # minbreak: the kicks' many breakpoints once stopped a run with "Timestep too small" at a kick's start
-    body = [".options method=trap rshunt=1e10 minbreak=1f", "", "* supplies and controls", "Vsupply vdd 0 {vdd}",
+    body = [".options method=trap rshunt=1e10 minbreak=1f chgtol=1e-18", "", "* supplies and controls", "Vsupply vdd 0 {vdd}",
             "Vauxiliary vdd_aux 0 {vdd}"]
     body += [f"Vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(3)]
     body += [f"Vrun run 0 pwl(0 0 {RUN_AT:g} 0 {RUN_AT + 20e-12:g} {vdd:g})",
@@ -879,7 +879,7 @@ def chain_deck(where, vctrl, code, pump_ports, divm_ports, uic=False):
     clock_width = CLOCK_EDGE * 2 * math.pi * F_OUT / (2 * math.atanh(0.8))
     ref_width = REF_EDGE * 2 * math.pi * F_REF / (2 * math.atanh(0.8))
     ratio = N // 2 - 4
-    body = [".options method=trap rshunt=1e10", "Vsupply vdd 0 {vdd}", "Vauxiliary vdd_aux 0 {vdd}",
+    body = [".options method=trap rshunt=1e10 chgtol=1e-18", "Vsupply vdd 0 {vdd}", "Vauxiliary vdd_aux 0 {vdd}",
             f"Vctrl vctrl 0 {vctrl:.6g}", f"Vhold hold 0 pwl(0 {vdd:g} 0.1n {vdd:g} 0.12n 0)",
             f"Vdivrst divrst 0 pwl(0 {vdd:g} 0.3n {vdd:g} 0.32n 0)", "Visolate isolate 0 0", "",
             "* clock through kit cells",

@@ -259,7 +259,7 @@ def restart_deck(where, band, vctrl):
              "xload 0 vdd_aux out out_load BUFx4_ASAP7_75t_R", "Cwire out 0 5f", "Cload out_load 0 1f", "Cfb fb 0 1f",
              *[f"Cw_{node} {node} 0 {{cwire}}" for node in ("ring_p", "ring_n", "vbp", "vbn", "half", "run")],
              # rshunt gives the stopped ring's floating slice plates a DC path, so its operating point converges.
-             ".options method=trap rshunt=1e10"]
+             ".options method=trap rshunt=1e10 chgtol=1e-18"]
     save = ["v(ring_p)", "v(ring_n)", "v(run)", *(f"i({source})" for source in RESTART_SUPPLIES.values())]
     control = ["save " + " ".join(save), f"tran 0.5p {RESTART_STOP:g} 0 {RESTART_MAX_STEP:g}", "set wr_vecnames",
                "set wr_singlescale", "wrdata waves.txt " + " ".join(save)]

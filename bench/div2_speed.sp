@@ -1,6 +1,6 @@
 * div2 at 2, 6.4 and 10 GHz
 .include ../spice/div2.sp
-.options method=trap maxstep=0.5p
+.options method=trap maxstep=0.5p chgtol=1e-18
 
 vsup vdd 0 {vdd}
 vreset reset 0 pwl(0 {vdd} 300p {vdd} 320p 0)

@@ -2,7 +2,7 @@
 .include ../spice/outbuf.sp
 .include ../spice/div2.sp
 .include ../spice/divm.sp
-.options method=trap
+.options method=trap chgtol=1e-18
 
 vsup vdd 0 {vdd}
 vbuf vdd_buf 0 {vdd}

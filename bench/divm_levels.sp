@@ -3,7 +3,7 @@
 .include ../spice/div2.sp
 .include ../spice/divm.sp
 .include ../spice/pfd_dff.sp
-.options method=trap
+.options method=trap chgtol=1e-18
 
 vsup vdd 0 {vdd}
 vrun run 0 pwl(0 0 0.3n 0 0.32n {vdd})

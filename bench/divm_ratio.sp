@@ -1,6 +1,6 @@
 * divm at every ratio code, 3.2 GHz clock
 .include ../spice/divm.sp
-.options method=trap maxstep=1p
+.options method=trap maxstep=1p chgtol=1e-18
 
 vsup vdd 0 {vdd}
 vhigh high 0 {vdd}

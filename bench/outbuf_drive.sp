@@ -2,7 +2,7 @@
 .include ../spice/outbuf.sp
 .include ../spice/div2.sp
 .param freq=6.4g vlow=0.25
-.options method=trap maxstep=0.5p
+.options method=trap maxstep=0.5p chgtol=1e-18
 
 vsup vdd 0 {vdd}
 vbuf vdd_buf 0 {vdd}

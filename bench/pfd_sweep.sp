@@ -125,7 +125,7 @@ Cl_dn_held dn_held 0 1f
 Cl_dn_b_held dn_b_held 0 1f
 Cl_early_held early_held 0 0.5f
 
-.options method=trap maxstep=0.5p
+.options method=trap maxstep=0.5p chgtol=1e-18
 .tran 0.5p 7.8n uic
 
 * widths in the third cycle

@@ -24,7 +24,7 @@ xidle vforced preset_low vdd_idle 0 preset_tap
 
 * At ff trap rang on the head node at the preset edge until ngspice stopped with "Timestep too small";
 * xmu = 0.45 damps that ringing and moves the ss settling by 0.02 ns.
-.options method=trap xmu=0.45
+.options method=trap xmu=0.45 chgtol=1e-18
 .control
 op
 let leak_na = 1e9*abs(i(vforce))

@@ -10,7 +10,7 @@
 .include "../spice/outbuf.sp"
 * The initial operating point stalls in the kit inverters at ff without rshunt.
 * Its 10 G to ground costs C1 about 22 pA, far below the pump's own leakage.
-.options method=trap maxstep=1p rshunt=1e10
+.options method=trap maxstep=1p rshunt=1e10 chgtol=1e-18
 
 * operating point and run settings
 * vc0 is the preset control voltage, vstep raises it, skew moves fb late, probe

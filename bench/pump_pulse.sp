@@ -1,7 +1,7 @@
 * pump charge per pulse, switch-on time and injection
 .include "../spice/pump.sp"
 .include "../spice/bias.sp"
-.options method=trap maxstep=0.5p
+.options method=trap maxstep=0.5p chgtol=1e-18
 
 * supplies and held outputs
 .param vout=0.2 upw=50p dnw=50p upon=1 dnon=1 c0=1 c1=1 c2=1

@@ -27,7 +27,7 @@ cwire clock 0 {5f*cscale}
 * The OP is metastable, so one inner node is kicked to start the ring. rshunt
 * gives every node a DC path, without which the OP fails at ff.
 .ic v(xring.mid1_p)=0.2 v(xring.mid1_n)=0.6
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9 chgtol=1e-18
 .save v(ring_p) v(ring_n)
 
 .control

@@ -16,7 +16,7 @@ xring out_p out_n vbp vbn band0 band1 band2 run vdd 0 ring
 cload_p out_p 0 {2f*cscale}
 cload_n out_n 0 {2f*cscale}
 .ic v(xring.mid1_p)=0.2 v(xring.mid1_n)=0.6
-.options method=trap maxstep=1p rshunt=1e9
+.options method=trap maxstep=1p rshunt=1e9 chgtol=1e-18
 .control
 let bands = vector(8)
 foreach control_v 0.1 0.225 0.35

@@ -17,7 +17,7 @@ xring out_p out_n vbp vbn band0 band1 band2 run vdd_ring 0 ring
 cload_p out_p 0 {2f*cscale}
 cload_n out_n 0 {2f*cscale}
 .ic v(xring.mid1_p)=0.2 v(xring.mid1_n)=0.6
-.options method=trap maxstep=1p rshunt=1e9
+.options method=trap maxstep=1p rshunt=1e9 chgtol=1e-18
 .tran 0.5p 2n
 .meas tran t_first when v(out_p)=v(out_n) td=0.8n rise=1
 .meas tran t_last when v(out_p)=v(out_n) td=0.8n rise=7

@@ -19,7 +19,7 @@ xring out_p out_n vbp vbn band0 band1 band2 run vdd_ring 0 ring
 cload_p out_p 0 {2f*cscale}
 cload_n out_n 0 {2f*cscale}
 .ic v(xring.mid1_p)=0.2 v(xring.mid1_n)=0.6
-.options method=trap maxstep=1p rshunt=1e9
+.options method=trap maxstep=1p rshunt=1e9 chgtol=1e-18
 .tran 0.5p 6n
 .meas tran stopped_ma avg i(vring) from=3.5n to=4n
 .meas tran stopped_p avg v(out_p) from=3.5n to=4n

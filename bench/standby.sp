@@ -56,7 +56,7 @@ Cw_vbn vbn 0 {cwire}
 Cload_early early 0 0.5f
 
 .ic v(vctrl)={vc0} v(xpump.trim_gate)={trim0}
-.options method=trap
+.options method=trap chgtol=1e-18
 
 .control
 tran 10n 5u 0 50n

@@ -26,7 +26,7 @@ cwire clock 0 {5f*cscale}
 
 * start kick and DC paths, as in the ring bench
 .ic v(xring.mid1_p)=0.2 v(xring.mid1_n)=0.6
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9 chgtol=1e-18
 .save v(ring_p) v(ring_n)
 
 .control

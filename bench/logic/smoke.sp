@@ -9,7 +9,7 @@ Vref ref 0 PULSE(0 {vdd} 2490p 20p 20p 1230p 2500p)
 Vfb fb 0 PULSE(0 {vdd} 2530p 20p 20p 1230p 2500p)
 Vearly early 0 0
 
-.options method=trap
+.options method=trap chgtol=1e-18
 .tran 1p 1.2u 0 10p
 
 .control

@@ -118,17 +118,47 @@ class _Unknown(Exception):
     pass
 
 
-def needed(frequencies, target):
-    """The first band that the search counts and the table does not hold yet (None), or None once it holds them all."""
+def branches(count_of, both_ways=False):
+    """Every band that the search counts, in the order it counts them.
+
+    With both_ways, a step whose band counts one under the keep count is also followed as kept, since fb's phase in
+    the window can give that band one count more (Search.unsure).
+    """
+    counted = []
+
+    def go(band, index):
+        if index == len(BITS):
+            if band == 0:
+                counted.append(0)
+                count_of(0)
+            return
+        trial = band | BITS[index]
+        counted.append(trial)
+        value = count_of(trial)
+        go(trial if value >= KEEP_COUNT else band, index + 1)
+        if both_ways and value == KEEP_COUNT - 1:
+            go(trial, index + 1)
+
+    go(0, 0)
+    return list(dict.fromkeys(counted))
+
+
+def needed(frequencies, targets, both_ways=False):
+    """The first band that a search for any of the targets counts and the table does not hold yet (None), or None once
+    it holds them all. targets is one frequency or several."""
     frequencies = list(frequencies) + [None] * (BANDS - len(frequencies))
+    targets = [targets] if isinstance(targets, (int, float)) else list(targets)
+    if not targets:
+        raise SearchError("no target frequency to search for")
 
-    def count_of(band):
-        if frequencies[band] is None:
-            raise _Unknown(band)
-        return count(frequencies[band], target)
+    for target in targets:
+        def count_of(band):
+            if frequencies[band] is None:
+                raise _Unknown(band)
+            return count(frequencies[band], target)
 
-    try:
-        walk(count_of)
-    except _Unknown as unknown:
-        return unknown.args[0]
+        try:
+            branches(count_of, both_ways)
+        except _Unknown as unknown:
+            return unknown.args[0]
     return None

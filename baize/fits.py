@@ -283,17 +283,28 @@ def band_fit(band, time, ring_p, ring_n, vbp, vbn, vbp_per_vbn, window_ends=True
     return Band(band, f0, kp, kn, kq, vbp0, vbn0, residual, tau, *window, drift_tau, drift)
 
 
-def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print, window_ends=True, search=None):
-    """Fits of the bands asked for, fastest first, and None for the others.
+def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print, window_ends=True, search=None, both_ways=False):
+    """Fits of the bands asked for, and None for the others.
 
-    Without window ends the runs stop after the held parts. With search, a target frequency, the fits stop once they
-    hold every band that pll_ctrl's search for that target counts.
+    Without window ends the runs stop after the held parts. With search, one target frequency or several, only the
+    bands that pll_ctrl's searches for them count are fitted, both ways of an unsure step with both_ways.
     """
     found = [None] * BANDS
-    max_step = 1e-12
-    for band in sorted(bands):
-        if search is not None and band_search.needed([fit.f0 if fit else None for fit in found], search) is None:
-            break
+    order = sorted(bands)
+    while order:
+        if search is None:
+            band = order.pop(0)
+        else:
+            band = band_search.needed([fit.f0 if fit else None for fit in found], search, both_ways)
+            if band is None:
+                break
+            if band not in order:
+                raise FitError(f"the search counts band {band}, which is not among the bands to fit")
+            order.remove(band)
+
+        # at least 60 steps of the nearest faster band's period, and never over 4 ps
+        faster = [fit for fit in found[:band] if fit]
+        max_step = min(4e-12, max(0.5e-12, 1 / (60 * faster[-1].f0))) if faster else 1e-12
         fit = ring_band(where, band, vctrl, vbp_per_vbn, max_step, report, window_ends)
         if window_ends and not fit.fmin < fit.f0 < fit.fmax:
             raise FitError(f"band {band}: {fit.f0 / 1e9:.3f} GHz at the preset lies outside its window ends, "
@@ -301,8 +312,6 @@ def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print, wind
         if fit.residual > RESIDUAL_LIMIT:
             raise FitError(f"band {band}: the line leaves {fit.residual * 100:.2f}% rms of the frequency unexplained")
         found[band] = fit
-        # at least 60 steps of the next, slower band's period, and never over 4 ps
-        max_step = min(4e-12, max(0.5e-12, 1 / (60 * fit.f0)))
     return found
 
 
@@ -874,7 +883,8 @@ def lock_window(skews, verdicts, first):
     return value
 
 
-def pfd_fit(where):
+def pfd_fit(where, lock_window=True):
+    """The PFD's reset pulse, and the lock window's thresholds with UP and with DN first (None without lock_window)."""
     level = where.corner.vdd / 2
 
     # reset pulse with aligned inputs, one cycle after settling
@@ -885,6 +895,8 @@ def pfd_fit(where):
     settled = PFD_START + 2.5 * loop.T_REF
     reset = (pulse_width(data["time"], data["v(up_aligned)"], level, settled)
              + pulse_width(data["time"], data["v(dn_aligned)"], level, settled)) / 2
+    if not lock_window:
+        return reset, None, None
 
     # lock window, fb walking 2 ps a cycle, late from the first skew up and early from the last skew down
     fb_cycle = loop.T_REF + SKEW_STEP
@@ -1044,8 +1056,11 @@ class Fits:
         values["vco_running_step"] = 0.0
         values["vctrl_leak"] = self.standby.leak if self.standby else 0.0
         values["pfd_reset_ps"] = self.pfd_reset * 1e12
-        values["lockwin_up_ps"] = self.lockwin_up * 1e12
-        values["lockwin_dn_ps"] = self.lockwin_dn * 1e12
+        # Fits made for the phase step leave the lock window out, and its early output goes unread there, so the
+        # model's window takes the middle of the range that the fit accepts.
+        middle = sum(LOCKWIN_RANGE) / 2
+        values["lockwin_up_ps"] = (middle if self.lockwin_up is None else self.lockwin_up) * 1e12
+        values["lockwin_dn_ps"] = (middle if self.lockwin_dn is None else self.lockwin_dn) * 1e12
         for code in range(CODES):
             values[f"pump_int_up_{code}"] = self.pump.int_up[code]
             values[f"pump_int_dn_{code}"] = self.pump.int_dn[code]
@@ -1087,15 +1102,19 @@ class Fits:
         return found
 
 
-def fit(where, report=print, bands=range(BANDS), transient=True, search=None, band=None):
+def fit(where, report=print, bands=range(BANDS), transient=True, search=None, band=None, both_ways=False,
+        lock_window=True):
     """Every block's fit at the corner; the ring runs only in the bands asked for.
 
     Without transient, only what the phase-domain loop takes is fitted: the ring runs stop after their held parts,
     so no band has window ends, and the dividers, the PFD and the lock window are left out. The fits then serve the
     .ac alone, and Fits.parameters refuses them.
 
-    With search, a target frequency, the ring runs stop once they hold every band that pll_ctrl's search for that
-    target counts. The model's ring stops in the bands left out, which that search never visits.
+    With search, one target frequency or several, the ring runs only in the bands that pll_ctrl's searches for them
+    count, both ways of an unsure step with both_ways. The model's ring stops in the bands left out, which those
+    searches never visit.
+
+    Without lock_window, the PFD's run gives its reset pulse alone, for a loop that reads no early.
 
     The kick run takes the band that the search finds at 6.4 GHz among the bands fitted, or band where the caller
     has found it already and fits that band alone.
@@ -1117,7 +1136,8 @@ def fit(where, report=print, bands=range(BANDS), transient=True, search=None, ba
     vbp_per_vbn = bias.slope("vbp", preset) / bias.slope("vbn", preset)
     report(f"bias_vbp_per_vbn = {vbp_per_vbn:.4f}")
     with cpu.part("fit_ring", report):
-        bands = ring_bands(where, preset, vbp_per_vbn, bands, report, window_ends=transient, search=search)
+        bands = ring_bands(where, preset, vbp_per_vbn, bands, report, window_ends=transient, search=search,
+                           both_ways=both_ways)
     if band is not None and bands[band] is None:
         raise FitError(f"band {band} is to be kicked but was not fitted")
     delay = count = reset = up_window = dn_window = None
@@ -1128,7 +1148,7 @@ def fit(where, report=print, bands=range(BANDS), transient=True, search=None, ba
         pump = pump_currents(where, preset, report)
     if transient:
         with cpu.part("fit_pfd", report):
-            reset, up_window, dn_window = pfd_fit(where)
+            reset, up_window, dn_window = pfd_fit(where, lock_window)
     tap = preset_tap([netlist])
 
     # The band that 6.4 GHz uses takes its law and the pump its charges from the kick run.
@@ -1181,7 +1201,8 @@ def fit(where, report=print, bands=range(BANDS), transient=True, search=None, ba
     report(f"pump_int_lock_ps = {kick.int_lock * 1e12:.2f}")
     if transient:
         report(f"pfd_reset_ps = {reset * 1e12:.2f}")
-        report(f"lockwin_up_first_ps = {up_window * 1e12:.1f}")
-        report(f"lockwin_dn_first_ps = {dn_window * 1e12:.1f}")
+        if lock_window:
+            report(f"lockwin_up_first_ps = {up_window * 1e12:.1f}")
+            report(f"lockwin_dn_first_ps = {dn_window * 1e12:.1f}")
     report(f"c1_pf = {fits.c1 * 1e12:.2f}")
     return fits

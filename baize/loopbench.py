@@ -10,7 +10,7 @@ from . import corners, cpu, fits, loop, measure, model, spice, wave
 def model_agreement(where, start, transistor):
     """The model, fitted at this corner to its own transistor block runs, on the same step from the same preset."""
     with cpu.part("model_fit"):
-        result = fits.fit(where, bands=[start.band], band=start.band)
+        result = fits.fit(where, bands=[start.band], band=start.band, lock_window=False)
     with cpu.part("model_step"):
         errors = model.step(where, result, start)
     loop.report(errors, "model")

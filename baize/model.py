@@ -451,7 +451,7 @@ def main(argv=None):
             raise ModelError(f"{args.fits}: {error}") from None
     else:
         with cpu.part("fit"):
-            result = fits.fit(where)
+            result = fits.fit(where, search=[n * loop.F_REF for n in RATIOS], both_ways=True)
         (where.folder / "fits.json").write_text(json.dumps(result.to_json(), indent=1))
 
     # The ring's restart on transistors at the band and vctrl of 6.4 GHz, which the cold lock's start takes.

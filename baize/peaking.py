@@ -7,7 +7,7 @@ def main():
     where = loop.setup(kind="peaking")
     codes = model.load_table()
     with cpu.part("fit"):
-        result = fits.fit(where, transient=False)
+        result = fits.fit(where, transient=False, search=[n * loop.F_REF for n in model.RATIOS])
     with cpu.part("ac"):
         model.loop_figures(where.folder, result, codes)
     print(f"cpu_minutes = {cpu.minutes():.2f}")

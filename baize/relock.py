@@ -126,7 +126,7 @@ def main():
         print(f"# relock at {where.corner.temp:g} C; the specification sets it at {TEMP} C")
     codes = model.load_table()
     with cpu.part("fit"):
-        result = fits.fit(where, search=loop.F_TARGET)
+        result = fits.fit(where, search=loop.F_TARGET, both_ways=True)
 
     # pump wake, standby and restart on transistors at the band, code and vctrl that the loop locks to at 6.4 GHz
     values = model.loop_values(result, codes, loop.N)

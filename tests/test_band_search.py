@@ -127,6 +127,36 @@ def test_the_bands_needed_follow_the_search():
     assert band_search.needed(tt, 3.2e9) is None
 
 
+
+def test_the_bands_counted_are_those_of_the_walk_in_order():
+    tt = [9.4e9, 7.83e9, 6.43e9, 5.21e9, 4.27e9, 3.45e9, 2.8e9, 2.27e9]
+    counts = band_search.counts(tt, 6.4e9)
+    assert band_search.branches(counts.__getitem__) == [4, 2, 3]
+    # every bit refused: band 0 is counted last
+    assert band_search.branches(([40] * 8).__getitem__) == [4, 2, 1, 0]
+
+
+def test_both_ways_follows_a_step_one_count_short_as_kept():
+    # band 4 counts 57, one short of the keep count: kept, the search goes on to 6 and 5 (or 7)
+    counts = [94, 80, 70, 60, 57, 40, 30, 20]
+    assert band_search.branches(counts.__getitem__) == [4, 2, 3]
+    assert band_search.branches(counts.__getitem__, both_ways=True) == [4, 2, 3, 6, 5]
+    # a count of exactly the keep count is never one short, so nothing is added
+    counts[4] = 58
+    assert band_search.branches(counts.__getitem__, both_ways=True) == [4, 6, 5]
+
+
+def test_the_bands_needed_cover_every_target_given():
+    tt = [9.4e9, 7.83e9, 6.43e9, 5.21e9, 4.27e9, 3.45e9, 2.8e9, 2.27e9]
+    held = tt[:5] + [None] * 3
+    # 6.4 GHz is satisfied by bands 2 to 4, 3.2 GHz still needs band 6, in either order of the targets
+    assert band_search.needed(held, [6.4e9, 3.2e9]) == 6
+    assert band_search.needed(held, [3.2e9, 6.4e9]) == 6
+    assert band_search.needed(tt, [3.2e9, 4.0e9, 4.8e9, 5.6e9, 6.4e9]) is None
+    with pytest.raises(band_search.SearchError, match="no target"):
+        band_search.needed(tt, [])
+
+
 # against the RTL
 
 @pytest.fixture(scope="module")

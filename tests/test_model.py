@@ -167,16 +167,22 @@ def fake_ring_band(run, frequencies=TT_BANDS):
     return ring_band
 
 
-def test_a_search_fit_stops_once_it_holds_every_band_the_search_counts(monkeypatch):
+def test_a_search_fit_runs_only_the_bands_the_search_counts(monkeypatch):
     run = []
     monkeypatch.setattr(fits, "ring_band", fake_ring_band(run))
     found = fits.ring_bands(None, 0.216, -2.5, report=lambda line: None, search=6.4e9)
-    # the search counts bands 4, 2 and 3, and the fits go fastest first
-    assert [band for band, _ in run] == [0, 1, 2, 3, 4]
-    assert [fit is not None for fit in found] == [True] * 5 + [False] * 3
+    # the search counts bands 4, 2 and 3, in that order, and the first takes the 1 ps step of a band with no
+    # faster band fitted
+    assert [band for band, _ in run] == [4, 2, 3]
+    assert [fit is not None for fit in found] == [False, False, True, True, True, False, False, False]
+    assert dict(run)[4] == 1e-12
+    assert dict(run)[3] == pytest.approx(1 / (60 * 6.43e9))
     run.clear()
     fits.ring_bands(None, 0.216, -2.5, report=lambda line: None, search=3.2e9)
-    assert [band for band, _ in run] == [0, 1, 2, 3, 4, 5, 6]
+    assert [band for band, _ in run] == [4, 6, 5]
+    run.clear()
+    fits.ring_bands(None, 0.216, -2.5, report=lambda line: None, search=[6.4e9, 3.2e9])
+    assert [band for band, _ in run] == [4, 2, 3, 6, 5]
 
 
 def test_each_band_takes_its_step_from_the_band_before(monkeypatch):

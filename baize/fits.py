@@ -883,8 +883,8 @@ def lock_window(skews, verdicts, first):
     return value
 
 
-def pfd_fit(where, lock_window=True):
-    """The PFD's reset pulse, and the lock window's thresholds with UP and with DN first (None without lock_window)."""
+def pfd_fit(where, thresholds=True):
+    """The PFD's reset pulse, and the lock window's thresholds with UP and with DN first (None without thresholds)."""
     level = where.corner.vdd / 2
 
     # reset pulse with aligned inputs, one cycle after settling
@@ -895,7 +895,7 @@ def pfd_fit(where, lock_window=True):
     settled = PFD_START + 2.5 * loop.T_REF
     reset = (pulse_width(data["time"], data["v(up_aligned)"], level, settled)
              + pulse_width(data["time"], data["v(dn_aligned)"], level, settled)) / 2
-    if not lock_window:
+    if not thresholds:
         return reset, None, None
 
     # lock window, fb walking 2 ps a cycle, late from the first skew up and early from the last skew down

@@ -67,15 +67,16 @@ KICK_RESIDUAL_LIMIT = 0.01
 # The ring is near settled by KICK_START, so only the fast part of its start drift is fitted.
 KICK_DRIFT_LIMIT = 2e-9
 
-# PFD and lock window: fb walks 2 ps a cycle from 10 to 100 ps of skew in both directions, so the fit finds the
-# threshold wherever it lies and then refuses one outside the window's 30 to 50 ps.
+# PFD and lock window: fb walks 2 ps a cycle from 20 to 60 ps of skew in both directions, 10 ps either side of the
+# window's 30 to 50 ps, so a threshold a little outside is still found and named before it is refused, and one far
+# outside fails for want of a turn.
 PFD_START = 0.4e-9
-SKEW_FIRST = 10e-12
+SKEW_FIRST = 20e-12
 SKEW_STEP = 2e-12
-SKEW_CYCLES = 46
+SKEW_CYCLES = 21
 LOCKWIN_RANGE = (30e-12, 50e-12)
 VERDICT_AT = 1.5e-9
-# Over the sweep from 10 to 100 ps, a 4 ps largest step stopped at ff with "Timestep too small" at the reference
+# Over a sweep from 10 to 100 ps, a 4 ps largest step stopped at ff with "Timestep too small" at the reference
 # inverters' inputs, at a different time in each run, while 2 ps ran through.
 LOCKWIN_MAX_STEP = 2e-12
 

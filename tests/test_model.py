@@ -371,10 +371,14 @@ def test_window_threshold_fails_when_the_verdict_flickers():
 
 def test_lock_window_found_across_the_whole_sweep():
     skews = fits.SKEW_FIRST + np.arange(fits.SKEW_CYCLES) * fits.SKEW_STEP
-    assert skews[0] <= 10 * PS and skews[-1] >= 100 * PS and fits.SKEW_STEP <= 2 * PS
+    low, high = fits.LOCKWIN_RANGE
+    assert skews[0] <= low - 10 * PS and skews[-1] >= high + 10 * PS and fits.SKEW_STEP <= 2 * PS
     assert fits.lock_window(skews, skews > 33.5 * PS, "UP") == pytest.approx(33 * PS)
-    assert fits.window_threshold(skews, skews > 71.5 * PS) == pytest.approx(71 * PS)
-    assert fits.window_threshold(skews, skews > 12.5 * PS) == pytest.approx(13 * PS)
+    assert fits.window_threshold(skews, skews > 57.5 * PS) == pytest.approx(57 * PS)
+    assert fits.window_threshold(skews, skews > 22.5 * PS) == pytest.approx(23 * PS)
+    # a threshold beyond the sweep gives no turn, and fails
+    with pytest.raises(fits.FitError, match="does not turn once"):
+        fits.lock_window(skews, skews > 71.5 * PS, "UP")
 
 
 @pytest.mark.parametrize("turn, first", [(55.5, "UP"), (27.5, "DN")])

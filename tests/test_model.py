@@ -167,16 +167,22 @@ def fake_ring_band(run, frequencies=TT_BANDS):
     return ring_band
 
 
-def test_a_search_fit_stops_once_it_holds_every_band_the_search_counts(monkeypatch):
+def test_a_search_fit_runs_only_the_bands_the_search_counts(monkeypatch):
     run = []
     monkeypatch.setattr(fits, "ring_band", fake_ring_band(run))
     found = fits.ring_bands(None, 0.216, -2.5, report=lambda line: None, search=6.4e9)
-    # the search counts bands 4, 2 and 3, and the fits go fastest first
-    assert [band for band, _ in run] == [0, 1, 2, 3, 4]
-    assert [fit is not None for fit in found] == [True] * 5 + [False] * 3
+    # the search counts bands 4, 2 and 3, in that order, and the first takes the 1 ps step of a band with no
+    # faster band fitted
+    assert [band for band, _ in run] == [4, 2, 3]
+    assert [fit is not None for fit in found] == [False, False, True, True, True, False, False, False]
+    assert dict(run)[4] == 1e-12
+    assert dict(run)[3] == pytest.approx(1 / (60 * 6.43e9))
     run.clear()
     fits.ring_bands(None, 0.216, -2.5, report=lambda line: None, search=3.2e9)
-    assert [band for band, _ in run] == [0, 1, 2, 3, 4, 5, 6]
+    assert [band for band, _ in run] == [4, 6, 5]
+    run.clear()
+    fits.ring_bands(None, 0.216, -2.5, report=lambda line: None, search=[6.4e9, 3.2e9])
+    assert [band for band, _ in run] == [4, 2, 3, 6, 5]
 
 
 def test_each_band_takes_its_step_from_the_band_before(monkeypatch):
@@ -365,10 +371,14 @@ def test_window_threshold_fails_when_the_verdict_flickers():
 
 def test_lock_window_found_across_the_whole_sweep():
     skews = fits.SKEW_FIRST + np.arange(fits.SKEW_CYCLES) * fits.SKEW_STEP
-    assert skews[0] <= 10 * PS and skews[-1] >= 100 * PS and fits.SKEW_STEP <= 2 * PS
+    low, high = fits.LOCKWIN_RANGE
+    assert skews[0] <= low - 10 * PS and skews[-1] >= high + 10 * PS and fits.SKEW_STEP <= 2 * PS
     assert fits.lock_window(skews, skews > 33.5 * PS, "UP") == pytest.approx(33 * PS)
-    assert fits.window_threshold(skews, skews > 71.5 * PS) == pytest.approx(71 * PS)
-    assert fits.window_threshold(skews, skews > 12.5 * PS) == pytest.approx(13 * PS)
+    assert fits.window_threshold(skews, skews > 57.5 * PS) == pytest.approx(57 * PS)
+    assert fits.window_threshold(skews, skews > 22.5 * PS) == pytest.approx(23 * PS)
+    # a threshold beyond the sweep gives no turn, and fails
+    with pytest.raises(fits.FitError, match="does not turn once"):
+        fits.lock_window(skews, skews > 71.5 * PS, "UP")
 
 
 @pytest.mark.parametrize("turn, first", [(55.5, "UP"), (27.5, "DN")])

@@ -995,14 +995,28 @@ def reset_test(folder):
     return int(found[0])
 
 
-def bench(folder):
-    """The sign-off logic bench: the reset test, then every case around the recorded model fit."""
+def select(paths, names):
+    """The paths of the named cases, each once; a name with no case fails."""
+    found = {path.stem: path for path in paths}
+    if missing := [name for name in names if name not in found]:
+        raise LogicError(f"no case {', '.join(map(repr, missing))} in {CASES}")
+    return [found[name] for name in dict.fromkeys(names)]
+
+
+def bench(folder, only=()):
+    """The sign-off logic bench: the reset test, then every case around the recorded model fit.
+
+    only names the cases of a short bench, which runs them alone, without the reset test.
+    """
     folder = pathlib.Path(folder)
-    print(f"unknown_outputs = {reset_test(folder / 'reset')}")
-    library = vco.build(folder / "vco")
     paths = sorted(CASES.glob("*.toml"))
     if not paths:
         raise LogicError(f"no cases in {CASES}")
+    if only:
+        paths = select(paths, only)
+    else:
+        print(f"unknown_outputs = {reset_test(folder / 'reset')}")
+    library = vco.build(folder / "vco")
     run_cases(paths, folder / "cases", fitted_loop(RECORD, library))
     return 0
 
@@ -1028,12 +1042,14 @@ def main(argv=None):
     command.add_argument("--out", default=str(ROOT / "build" / "logic" / "cases"))
     command.add_argument("--placeholder", action="store_true", help="run the model cases on the placeholder loop")
     command = commands.add_parser("bench", help="the reset test and every case, as sign-off runs them")
+    command.add_argument("--case", action="append", default=[], metavar="NAME",
+                         help="run only this case, without the reset test (repeatable)")
     command = commands.add_parser("record", help="take a model bench's fits.json as the logic cases' loop")
     command.add_argument("fits")
     args = parser.parse_args(argv)
     try:
         if args.command == "bench":
-            return bench(pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench")))
+            return bench(pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench")), args.case)
         if args.command == "record":
             record_fit(args.fits)
             return 0

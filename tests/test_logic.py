@@ -602,6 +602,61 @@ def test_a_missing_tool_fails_the_build(tmp_path, monkeypatch):
         logic.build(tmp_path)
 
 
+# the short bench
+
+def test_named_cases_are_taken_once_in_the_order_given():
+    paths = sorted(CASES.glob("*.toml"))
+    chosen = logic.select(paths, ["count_low", "cold_n16_tt", "count_low"])
+    assert chosen == [CASES / "count_low.toml", CASES / "cold_n16_tt.toml"]
+
+
+@pytest.mark.parametrize("names", [["cold_n16_tt", "cold_n16_xx"], ["cold_n16_tt.toml"], [""]])
+def test_a_name_with_no_case_fails(names):
+    with pytest.raises(logic.LogicError, match="no case"):
+        logic.select(sorted(CASES.glob("*.toml")), names)
+
+
+@pytest.fixture
+def bench_parts(tmp_path, monkeypatch):
+    """The bench with its tools replaced: what it ran is recorded, and the reset test finds one unknown output."""
+    ran = {"reset": 0, "cases": None}
+
+    def reset_test(folder):
+        ran["reset"] += 1
+        return 1
+
+    def run_cases(paths, folder, loop):
+        ran["cases"] = [path.stem for path in paths]
+        return 0
+
+    monkeypatch.setattr(logic, "reset_test", reset_test)
+    monkeypatch.setattr(logic, "run_cases", run_cases)
+    monkeypatch.setattr(logic.vco, "build", lambda folder: tmp_path / "vco.osdi")
+    monkeypatch.setattr(logic, "fitted_loop", lambda record, library: logic.PLACEHOLDER_LOOP)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
+    return ran
+
+
+def test_the_whole_bench_runs_the_reset_test_and_every_case(bench_parts, capsys):
+    assert logic.main(["bench"]) == 0
+    assert bench_parts["reset"] == 1
+    assert "unknown_outputs = 1" in capsys.readouterr().out
+    assert bench_parts["cases"] == sorted(path.stem for path in CASES.glob("*.toml"))
+    assert len(bench_parts["cases"]) > 30
+
+
+def test_a_short_bench_runs_its_cases_alone(bench_parts, capsys):
+    assert logic.main(["bench", "--case", "crossed_34", "--case", "count_low"]) == 0
+    assert bench_parts == {"reset": 0, "cases": ["crossed_34", "count_low"]}
+    assert "unknown_outputs" not in capsys.readouterr().out
+
+
+def test_a_short_bench_with_an_unknown_case_runs_nothing(bench_parts, capsys):
+    assert logic.main(["bench", "--case", "count_low", "--case", "count_lo"]) == 1
+    assert bench_parts == {"reset": 0, "cases": None}
+    assert "no case 'count_lo'" in capsys.readouterr().err
+
+
 STANDBY_CASE = CLOCK_CASE.replace("[fb]", "[[standby]]\nat_ns = 900\nlevel = 1\n[[standby]]\nat_ns = 1000\nlevel = 0\n"
                                    "[[slips]]\nfrom_ns = 800\nto_ns = 1200\nslips = 0\nlocks = 1\n"
                                    "[[check]]\nfrom_ns = 913\nto_ns = 1007\nrun = 0\nhold = 1\n[fb]")

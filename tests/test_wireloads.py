@@ -156,7 +156,7 @@ def write_config(path, benches, spec=""):
 
 
 def test_benches_of_the_configuration():
-    assert wireloads.rtl_benches() == ["logic", "flow"]
+    assert wireloads.rtl_benches() == ["logic", "flow", "search"]
 
 
 def test_a_bench_the_study_does_not_run_fails(tmp_path):
@@ -192,7 +192,8 @@ def test_every_row_of_the_analog_benches_is_judged():
     assert found["loop_peaking"].own and found["loop_peaking"].label() == "``loop_peaking`` (own)"
     assert found["duty_low"].stretch and found["duty_low"].sense == "min" and found["supply_ripple"].stretch
     assert not found["reference_spur_mismatch"].stretch
-    assert [entry["name"] for entry in others["rtl"]] == ["logic_bench", "reset_test", "flow_violations", "flow_slack"]
+    assert [entry["name"] for entry in others["rtl"]] == ["logic_bench", "reset_test", "flow_violations", "flow_slack",
+                                                           "band_search"]
     assert [entry["name"] for entry in others["reported"]] == ["area"]
 
 

@@ -37,11 +37,35 @@ let settle = 5e-9
 * The slowest end (0.74 GHz, band 7 at ss) has its three crossings by about 9 ns,
 * so a ring without them by 20 ns has stopped, and the run ends there.
 let run_limit = 20e-9
+let start_limit = 9e-9
 let f_low = vector(8)
 let f_high = vector(8)
 let period_fast = 40e-12
 set low = _low_ghz
 set high = _high_ghz
+
+* start check, band 7 at the fast end
+* Band 7 switches in every slice. One short run checks that the ring starts there
+* before the sweep, which reaches band 7 only after fifteen runs, so a slice that
+* stops the ring in band 7 fails the bench after one short run. Three cycles after
+* settling fit in the window for periods up to 1.33 ns, about three times the
+* longest found there (0.456 ns at ss, ring bench of c415fd2, schematic). The step
+* stays at 1 ps: with 2 ps the clean ring failed there at ff with "Timestep too
+* small" on xring.mid1_p. Its vectors are dropped, and the sweep runs as without it.
+alterparam vc = $&vlow
+alterparam band = 7
+reset
+tran 1p $&start_limit 0 1p
+let start_first = -1
+let start_last = -1
+meas tran start_first when v(ring_p)=v(ring_n) td=$&settle rise=1
+meas tran start_last when v(ring_p)=v(ring_n) td=$&settle rise=3
+if (start_first < 0) or (start_last <= start_first)
+  echo "no ring period at band 7, vctrl = $&vlow V: under three cycles after settling in the start check"
+  quit
+end
+setplot const
+destroy all
 
 * one run per band and window end
 * The fast end of each band runs first. Its period is a lower bound for the slow

@@ -996,7 +996,7 @@ def reset_test(folder):
 
 
 def select(paths, names):
-    """The paths of the named cases, each once; a name with no case fails."""
+    """The paths of the named cases, each once. A name with no case fails."""
     found = {path.stem: path for path in paths}
     if missing := [name for name in names if name not in found]:
         raise LogicError(f"no case {', '.join(map(repr, missing))} in {CASES}")

@@ -47,16 +47,14 @@ BEND_LIMIT = 0.1
 # control window of the ring bench
 WINDOW = (0.10, 0.35)
 
-# In the crossing study band 7's run with ff devices and the passives 20% high stopped with "Timestep too small"
-# at a 4 ps largest step and ran through at 2 ps, so a ring run that stops on its step runs again at a smaller one.
-STEP_RETRIES = 2
-
 # The model has one proportional current for every code, so the measured ones must agree.
 PROP_SPREAD_LIMIT = 0.10
 
 # static maps of the bias on a 20 mV grid, as model/blocks/bias.sp reads them
 MAP_GRID = [round(0.04 + 0.02 * index, 3) for index in range(29)]
 SWEEP_STEP = 0.005
+# points of the pump's sweeps either side of the preset vctrl, below the top code
+PUMP_WINDOW_STEPS = 2
 
 # Kick run: fb moves against ref by these skews, one reference cycle each, from KICK_START. A negative skew puts fb
 # first, so DN leads and vbp rises. The cycles of zero skew are the loop in lock.
@@ -66,6 +64,7 @@ KICK_START = 4e-9
 KICK_RESIDUAL_LIMIT = 0.01
 # The ring is near settled by KICK_START, so only the fast part of its start drift is fitted.
 KICK_DRIFT_LIMIT = 2e-9
+KICK_BIAS = "xbias vctrl vbp vbn vdd 0 bias"
 
 # PFD and lock window: fb walks 2 ps a cycle from 10 to 100 ps of skew in both directions, so the fit finds the
 # threshold wherever it lies and then refuses one outside the window's 30 to 50 ps.
@@ -307,21 +306,10 @@ def ring_bands(where, vctrl, vbp_per_vbn, bands=range(BANDS), report=print, wind
 
 
 def ring_band(where, band, vctrl, vbp_per_vbn, max_step, report=print, window_ends=True):
-    """One band's ring run and fit. A run that stops on its time step is run again at half the step, up to twice."""
-    for attempt in range(STEP_RETRIES + 1):
-        text, save = ring_deck(where, band, vctrl, max_step, RING_STOP if window_ends else HELD_STOP)
-        try:
-            with cpu.part(f"fit_ring_band{band}", report):
-                folder, _ = simulate(where, f"ring_band{band}", text)
-            break
-        except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or attempt == STEP_RETRIES:
-                raise
-            report(f"# band {band}: the ring run stopped with timestep too small at a {max_step * 1e12:.3g} ps largest "
-                   f"step, and runs again at half that")
-            max_step /= 2
-    if attempt:
-        report(f"ring_band{band}_max_step_ps = {max_step * 1e12:.3g}")
+    """One band's ring run and fit."""
+    text, save = ring_deck(where, band, vctrl, max_step, RING_STOP if window_ends else HELD_STOP)
+    with cpu.part(f"fit_ring_band{band}", report):
+        folder, _ = simulate(where, f"ring_band{band}", text)
     data = wave.read(folder / "waves.txt", save)
     return band_fit(band, data["time"], data["v(ring_p)"], data["v(ring_n)"], data["v(vbp)"], data["v(xring.vbn_ring)"],
                     vbp_per_vbn, window_ends)
@@ -395,7 +383,16 @@ class Pump:
     int_lock: float = 0.0
 
 
-def pump_deck(where, vctrl, ports, rshunt=False):
+def pump_window(vctrl, vdd, steps=PUMP_WINDOW_STEPS):
+    """Start and stop of a sweep on the SWEEP_STEP grid from 0 V, steps points either side of vctrl."""
+    low = max(0, math.floor(vctrl / SWEEP_STEP + 1e-9) - steps)
+    high = min(round(vdd / SWEEP_STEP), math.ceil(vctrl / SWEEP_STEP - 1e-9) + steps)
+    if not low * SWEEP_STEP <= vctrl <= high * SWEEP_STEP:
+        raise FitError(f"vctrl = {vctrl:g} V lies outside 0 to {vdd:g} V")
+    return round(low * SWEEP_STEP, 6), round(high * SWEEP_STEP, 6)
+
+
+def pump_deck(where, vctrl, ports):
     vdd = where.corner.vdd
     width = sum(1 for port in ports if re.fullmatch(r"code\d", port))
     if width != 3:
@@ -407,15 +404,22 @@ def pump_deck(where, vctrl, ports, rshunt=False):
             "Vup up 0 {vdd*upon}", "Vup_b up_b 0 {vdd*(1-upon)}", "Vdn dn 0 {vdd*dnon}", "Vdn_b dn_b 0 {vdd*(1-dnon)}",
             "Vcode0 code0 0 {vdd*c0}", "Vcode1 code1 0 {vdd*c1}", "Vcode2 code2 0 {vdd*c2}", "Visolate isolate 0 0", "",
             "* the bias sits at the preset vctrl while both pump outputs are swept",
-            "xbias bias_ctrl bias_vbp vbn vdd 0 bias", instance]
-    if rshunt:
-        body.append(".options rshunt=1e10")
+            "xbias bias_ctrl bias_vbp vbn vdd 0 bias", instance,
+            # With ff devices at -40 C the pump alone, vbn held by a source, has no operating point by any of
+            # ngspice's methods, while it converges at 27 C and the bias alone converges at once. 10 Gohm on every
+            # node gives each a path to ground, and moves no fitted current by more than 0.02% at tt and ss.
+            ".options rshunt=1e10"]
     control = ["set wr_singlescale", "set wr_vecnames"]
+    window = pump_window(vctrl, vdd)
     for code in range(CODES):
+        # The fit reads codes below the top only at the preset vctrl, and the top code's fade edges over the
+        # whole range.
+        start, stop = (0, vdd) if code == CODES - 1 else window
         control += [f"alterparam c{bit} = {on}" for bit, on in enumerate(bits(code, 3))]
         for state, (up, dn) in {"off": (0, 0), "up": (1, 0), "dn": (0, 1)}.items():
             control += [f"alterparam upon = {up}", f"alterparam dnon = {dn}", "reset",
-                        f"dc vout 0 {vdd:g} {SWEEP_STEP:g}", f"wrdata pump_code{code}_{state}.txt i(vint) i(vprop)"]
+                        f"dc vout {start:g} {stop:g} {SWEEP_STEP:g}",
+                        f"wrdata pump_code{code}_{state}.txt i(vint) i(vprop)"]
     return transistor_deck(where, "pump currents against the output voltage", body, control, [])
 
 
@@ -456,6 +460,10 @@ def pump_fit(folder, vctrl, vdd):
         sweeps = {state: wave.read(folder / f"pump_code{code}_{state}.txt", ["i(vint)", "i(vprop)"])
                   for state in ("off", "up", "dn")}
         voltage = sweeps["off"]["time"]
+        if any(sweep["time"].shape != voltage.shape or np.any(sweep["time"] != voltage) for sweep in sweeps.values()):
+            raise FitError(f"code {code}: the pump's sweeps do not share their voltages")
+        if voltage.size < 2 or not voltage[0] <= vctrl <= voltage[-1]:
+            raise FitError(f"code {code}: the sweep does not reach the preset vctrl of {vctrl:.4f} V")
         switched = {
             "int_up": sweeps["up"]["i(vint)"] - sweeps["off"]["i(vint)"],
             "int_dn": sweeps["off"]["i(vint)"] - sweeps["dn"]["i(vint)"],
@@ -486,16 +494,7 @@ def pump_fit(folder, vctrl, vdd):
 
 def pump_currents(where, vctrl, report=print):
     ports = subckt_ports(pathlib.Path(where.netlist).read_text(), "pump")
-    try:
-        folder, _ = simulate(where, "pump", pump_deck(where, vctrl, ports))
-    except spice.SimulationError as error:
-        # With ss devices at 0.665 V and -40 C no operating point was found for the first point of code 7's DN
-        # sweep, in the bias generator's reference. rshunt's 10 Gohm on every node draws tens of pA, against pump
-        # currents of tens of uA, and lets it converge.
-        if "Transient op failed" not in str(error):
-            raise
-        report("# the pump's sweeps found no operating point, and run again with rshunt")
-        folder, _ = simulate(where, "pump_rshunt", pump_deck(where, vctrl, ports, rshunt=True))
+    folder, _ = simulate(where, "pump", pump_deck(where, vctrl, ports))
     return pump_fit(folder, vctrl, where.corner.vdd)
 
 
@@ -607,7 +606,7 @@ def clock_source(name, vdd, shifts):
             f"pwl(time, {table})))/{width:.6g}))")
 
 
-def kick_deck(where, band, code, vctrl, ports, max_step):
+def kick_deck(where, band, code, vctrl, ports, max_step, nodesets=()):
     vdd = where.corner.vdd
     nodes = {"vbp": "pump_vbp", "vss": "0"}
     pump = "xpump " + " ".join(nodes.get(port, port) for port in ports) + " pump"
@@ -629,10 +628,10 @@ def kick_deck(where, band, code, vctrl, ports, max_step):
              "xlockwin_load up_b dn_b vdd 0 lockwin_load", pump, "Vprop pump_vbp vbp 0",
              *[f"Cw_{node} {node} 0 {{cwire}}" for node in ("up", "up_b", "dn", "dn_b", "vbp", "vbn", "ring_p", "ring_n")], "",
              "* bias, ring and the ring's loads",
-             "xbias vctrl vbp vbn vdd 0 bias", "xring ring_p ring_n vbp vbn band0 band1 band2 run vdd 0 ring",
+             KICK_BIAS, "xring ring_p ring_n vbp vbn band0 band1 band2 run vdd 0 ring",
              "xoutbuf ring_p ring_n run out vdd 0 outbuf", "xdiv2 out divrst half vdd 0 div2",
              "xload 0 vdd out out_load BUFx4_ASAP7_75t_R", "Cwire out 0 5f", "Cload out_load 0 1f", "Chalf half 0 0.5f",
-             "Vsupply vdd 0 {vdd}", ".options method=trap rshunt=1e10 chgtol=1e-18"]
+             "Vsupply vdd 0 {vdd}", ".options method=trap rshunt=1e10 chgtol=1e-18", *nodesets]
     save = ["v(ring_p)", "v(ring_n)", "v(vbp)", "i(vprop)", "i(vctrl)"]
     stop = KICK_START + len(KICK_SKEWS) * loop.T_REF
     control = ["save " + " ".join(save), f"tran 0.5p {stop:g} 0 {max_step:g}", "set wr_vecnames", "set wr_singlescale",
@@ -761,11 +760,12 @@ def kicks(where, band, bias, pump, vbp_per_vbn, preset):
     code = loop.pump_code(loop.N, band.band)
     vctrl = target_vctrl(band, bias, vbp_per_vbn, loop.F_TARGET, preset)
     ports = subckt_ports(pathlib.Path(where.netlist).read_text(), "pump")
-    text, save = kick_deck(where, band.band, code, vctrl, ports, loop.MAX_STEP)
-    # At ff the patched pump of the prop_legs fault left this deck without an operating point, as some mismatch
-    # seeds left the mismatch bench's offset decks, and the same tries ran it.
     folder = where.folder / "kick"
-    spice.run_with_op_tries(text, folder, "kick", minutes=15)
+    # At ff the patched pump of the prop_legs fault left this deck without an operating point, as some mismatch
+    # seeds left the mismatch bench's offset decks, which the bias generator's own operating point mends.
+    nodesets = spice.bias_nodesets(where.header, where.netlist, KICK_BIAS, vctrl, folder / "bias")
+    text, save = kick_deck(where, band.band, code, vctrl, ports, loop.MAX_STEP, nodesets)
+    spice.run(text, folder, "kick", minutes=15)
     data = wave.read(folder / "waves.txt", save)
     time = data["time"]
 

@@ -280,18 +280,12 @@ def block_state(where, vctrl, code):
              "Vdn_b dn_b 0 {vdd}", "Visolate isolate 0 0"]
     lines += [f"Vcode{bit} code{bit} 0 {vdd * on:g}" for bit, on in enumerate(bits(code, 3))]
     lines += ["xpump up up_b dn dn_b vbn code0 code1 code2 vctrl vbp isolate vdd 0 pump", "xbias vctrl vbp vbn vdd 0 bias",
-              ".control", "op", "print all", "quit", ".endc", ".end"]
-    try:
-        text = spice.run("\n".join(lines) + "\n", where.folder / "block_state", "block_state", minutes=5)
-    except spice.SimulationError as error:
-        # At ff and -40 C with cwire at 0.30 fF this operating point failed every way ngspice tries it (nan on
-        # vbp), and converged with rshunt's 10 Gohm on every node. Those draw tens of pA against the pump's and the
-        # bias's tens of uA, and the state only starts the step runs.
-        if "Transient op failed" not in str(error):
-            raise
-        print("# the pump and bias operating point failed, and runs again with rshunt")
-        lines.insert(lines.index(".control"), ".options rshunt=1e10")
-        text = spice.run("\n".join(lines) + "\n", where.folder / "block_state_rshunt", "block_state", minutes=5)
+              # With ff devices at -40 C the pump has no operating point by any of ngspice's methods at the lock
+              # vctrl (nan on vbp), and 10 Gohm on every node gives each a path to ground. The step runs that start
+              # from this state carry the same shunts. They move every node that carries current by under 70 uV,
+              # and only the middles of stacks that are off by more.
+              ".options rshunt=1e10", ".control", "op", "print all", "quit", ".endc", ".end"]
+    text = spice.run("\n".join(lines) + "\n", where.folder / "block_state", "block_state", minutes=5)
     state = node_voltages(text, ("xpump.", "xbias.", "vbp", "vbn"))
     if "vbp" not in state or "vbn" not in state or not any(node.startswith("xpump.") for node in state):
         raise LoopError("the pump and bias operating point has no vbp, vbn or pump node")

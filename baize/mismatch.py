@@ -425,10 +425,15 @@ def simulate(where, name, title, cells, body, stop, save, max_step):
     folder = where.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(library_text)
-    text = deck_text(where, title, top, stop, save, max_step)
-    # At ff and -40 C the operating point of some seeds' offset decks failed in every way ngspice tries it, and
-    # another converged only by source stepping, to a state whose transient stopped at 53 ps on "Timestep too small".
-    spice.run_with_op_tries(text, folder, name)
+    # With ff devices at -40 C Newton, gmin stepping and source stepping each failed on some seeds' decks, with
+    # trouble named at the bias generator's reference, and which seeds failed changed with every solver option
+    # tried. Started from the seed's own bias operating point, every deck converges.
+    bias = [line for line in top if line.startswith("xbias ")]
+    vctrl = [spice.number(line.split()[3]) for line in top if line.startswith("Vctrl vctrl 0 ")]
+    if len(bias) != 1 or len(vctrl) != 1:
+        raise MismatchError(f"{name}: the deck needs one bias generator xbias and one Vctrl source")
+    top = [*top, *spice.bias_nodesets(where.header, (folder / "cells.spice").resolve(), bias[0], vctrl[0], folder / "bias")]
+    spice.run(deck_text(where, title, top, stop, save, max_step), folder, name)
     return wave.read(folder / "waves.txt", save)
 
 

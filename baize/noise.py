@@ -870,11 +870,8 @@ def edge_jitter(white, flicker, current, edge_time, f_ref=F_REF):
     return 2 * variance / f_ref, (edge_time / current) ** 2 * flicker
 
 
-def chain_deck(where, vctrl, code, pump_ports, divm_ports, uic=False):
-    """Clock into div2 and divm, and a PFD with aligned inputs driving the pump, bias and lock window.
-
-    With uic the run starts from the sources' levels at time 0 instead of an operating point.
-    """
+def chain_deck(where, vctrl, code, pump_ports, divm_ports):
+    """Clock into div2 and divm, and a PFD with aligned inputs driving the pump, bias and lock window."""
     vdd = where.corner.vdd
     clock_width = CLOCK_EDGE * 2 * math.pi * F_OUT / (2 * math.atanh(0.8))
     ref_width = REF_EDGE * 2 * math.pi * F_REF / (2 * math.atanh(0.8))
@@ -883,7 +880,10 @@ def chain_deck(where, vctrl, code, pump_ports, divm_ports, uic=False):
             f"Vctrl vctrl 0 {vctrl:.6g}", f"Vhold hold 0 pwl(0 {vdd:g} 0.1n {vdd:g} 0.12n 0)",
             f"Vdivrst divrst 0 pwl(0 {vdd:g} 0.3n {vdd:g} 0.32n 0)", "Visolate isolate 0 0", "",
             "* clock through kit cells",
-            f"Bclock clock_source 0 V = {vdd / 2:g}*(1 + tanh(sin({2 * math.pi * F_OUT:.9g}*time)/{clock_width:.6g}))",
+            # The clock starts low and flat. Started at half supply on a sine's zero, it held the kit inverter
+            # behind its 200 ohm resistor at its switching point, where the operating point found no solution
+            # with ss devices at 0.735 V and -40 C.
+            f"Bclock clock_source 0 V = {vdd / 2:g}*(1 - tanh(cos({2 * math.pi * F_OUT:.9g}*time)/{clock_width:.6g}))",
             "Rclock clock_source clock_in 200", "xclock1 0 vdd_aux clock_in clock_b INVx2_ASAP7_75t_R",
             "xclock2 0 vdd_aux clock_b out BUFx4_ASAP7_75t_R", "xload 0 vdd_aux out out_load BUFx4_ASAP7_75t_R",
             "Cwire out 0 5f", "Cload out_load 0 1f", "", "* dividers",
@@ -901,13 +901,9 @@ def chain_deck(where, vctrl, code, pump_ports, divm_ports, uic=False):
     nets = {"up": "up", "up_b": "up_b", "dn": "dn", "dn_b": "dn_b", "vbn": "vbn", "vctrl": "vctrl", "vbp": "vbp",
             "isolate": "isolate", "vdd": "vdd", "vss": "0"} | code_nets(pump_ports, code)
     body.append(instance("xpump", "pump", pump_ports, nets))
-    if uic:
-        # a node left out of .ic starts at 0 V under uic, the supplies too
-        starts = {"vdd": vdd, "vdd_aux": vdd} | loop.source_starts(body)
-        body += [f".ic v({node})={value:.6g}" for node, value in starts.items()]
     save = ["v(half)", "v(fb)", "v(xpfd.q_up)", "v(up)", "v(dn)"]
     stop = math.ceil((0.3e-9 + (N + 6) / F_OUT) / 10e-12) * 10e-12
-    control = ["save " + " ".join(save), f"tran 0.5p {stop:g} 0 1p" + " uic" * uic, "set wr_vecnames",
+    control = ["save " + " ".join(save), f"tran 0.5p {stop:g} 0 1p", "set wr_vecnames",
                "set wr_singlescale", "wrdata waves.txt " + " ".join(save)]
     return body, control, save
 
@@ -942,18 +938,7 @@ def divider_pfd_noise(where, clock, *, vctrl, code):
     vdd = where.corner.vdd
     body, control, save = chain_deck(where, vctrl, code, pump_ports, divm_ports)
     folder = where.folder / "chain"
-    started = {}
-    try:
-        clock.run("chain", wrap(where, body, control, "dividers and PFD", kit), folder)
-    except spice.SimulationError as error:
-        # With ss devices at 0.735 V and -40 C no operating point was found on the clock's 200 ohm input node, so
-        # the run starts again from its sources' levels.
-        if "Transient op failed" not in str(error):
-            raise
-        body, control, save = chain_deck(where, vctrl, code, pump_ports, divm_ports, uic=True)
-        folder = where.folder / "chain_uic"
-        clock.run("chain_uic", wrap(where, body, control, "dividers and PFD from uic", kit), folder)
-        started = {"uic": True}
+    clock.run("chain", wrap(where, body, control, "dividers and PFD", kit), folder)
     data = wave.read(folder / "waves.txt", save)
     time = data["time"]
 
@@ -1013,7 +998,7 @@ def divider_pfd_noise(where, clock, *, vctrl, code):
         flicker += count / 2 * stage_flicker
         shares[key] = shares.get(key, 0.0) + count / 2 * stage_white
     return EdgeNoise(white, flicker, reset_pulse, {"edge_times": {prefix: value[2] for prefix, value in stages.items()},
-                                                   "white": shares} | started)
+                                                   "white": shares})
 
 
 # reference

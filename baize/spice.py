@@ -129,31 +129,36 @@ def corner_deck(deck_path, corner_name, seed=None, at=()):
     return "\n".join([lines[0], header(corner, seed), cells, *body]) + "\n"
 
 
-# What each try adds to a deck's one .options line when its operating point fails or its first steps stop. Leaving
-# out Newton's first try at the bias point, so that gmin stepping starts at once, ran most such decks at ff and
-# -40 C (the lock window, PFD, pump and bias with kit clock drivers), and the rest ran with gmin stepping in finer
-# steps as well. Each try is the same deck, so any answer is an operating point of it.
-OP_TRIES = ("", "noopiter", "noopiter gminsteps=100")
-SOLVER_STOPS = ("Transient op failed", "Timestep too small")
+def node_voltages(text, names=(), prefixes=()):
+    """Node voltages that ngspice's 'print all' gave after an operating point, for the names and the prefixes."""
+    state = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or "#" in words[0]:
+            continue
+        if words[0] in names or words[0].startswith(tuple(prefixes)):
+            try:
+                state[words[0]] = float(words[2])
+            except ValueError:
+                raise SimulationError(f"unreadable node voltage: {line.strip()}") from None
+    return state
 
 
-def with_options(text, extra):
-    """The deck with more options on its one .options line."""
-    if not extra:
-        return text
-    lines = text.splitlines()
-    found = [index for index, line in enumerate(lines) if line.lower().startswith(".options ")]
-    if len(found) != 1:
-        raise SimulationError(f"the deck has {len(found)} .options lines, not one")
-    lines[found[0]] += " " + extra
-    return "\n".join(lines) + "\n"
+BIAS_PORTS = ["vctrl", "vbp", "vbn", "vdd", "0"]
 
 
-def run_with_op_tries(deck_text, folder, name="run", minutes=30):
-    """run(), again with each of OP_TRIES while the solver stops; any other error, or the last try's, is raised."""
-    for extra in OP_TRIES:
-        try:
-            return run(with_options(deck_text, extra), folder, name, minutes)
-        except SimulationError as error:
-            if extra == OP_TRIES[-1] or not any(stop in str(error) for stop in SOLVER_STOPS):
-                raise
+def bias_nodesets(header, library, instance, vctrl, folder):
+    """.nodeset lines for a bias generator's outputs and inner nodes, from its own operating point at vctrl.
+
+    instance is the deck's own bias line, `NAME vctrl vbp vbn vdd 0 SUBCKT`, and library the netlist that defines
+    SUBCKT.
+    """
+    words = instance.split()
+    if len(words) != 7 or words[1:6] != BIAS_PORTS:
+        raise SimulationError(f"{instance!r} is not a bias generator between vctrl, vbp, vbn, vdd and ground")
+    lines = ["* bias generator alone", f'.include "{header}"', f'.include "{library}"', "Vsupply vdd 0 {vdd}",
+             f"Vctrl vctrl 0 {vctrl:.9g}", instance, ".control", "op", "print all", "quit", ".endc", ".end"]
+    state = node_voltages(run("\n".join(lines) + "\n", folder, "bias", minutes=5), ("vbp", "vbn"), (f"{words[0]}.",))
+    if "vbp" not in state or "vbn" not in state or len(state) < 3:
+        raise SimulationError("the bias generator's operating point gave no vbp, vbn or inner node")
+    return [f".nodeset v({node})={value:.9g}" for node, value in state.items()]

@@ -168,27 +168,28 @@ def test_a_slow_band_is_read_again_over_a_longer_window(monkeypatch):
         loop.oscillator(where, "band7", band=7, vctrl=0.212)
 
 
-def test_block_state_runs_again_with_rshunt_only_when_its_operating_point_fails(tmp_path, monkeypatch):
+def test_block_state_runs_once_with_shunts_from_the_start(tmp_path, monkeypatch):
     from baize import spice
     where = types.SimpleNamespace(folder=tmp_path, header="h.spice", netlist="n.spice",
                                   corner=types.SimpleNamespace(vdd=0.7))
     decks = []
-    answer = "vbp = 2.5e-01\nvbn = 3.4e-01\nxpump.vnb = 3.0e-01\n"
+    answer = "vbp = 2.5e-01\nvbn = 3.4e-01\nxpump.vnb = 3.0e-01\nxbias.ref = 2.9e-01\nn.xbias.nref1#t = 2.9e-01\n"
 
-    def failing_once(text, folder, name, minutes=30):
+    def run(text, folder, name, minutes=30):
         decks.append(text)
-        if len(decks) == 1:
-            raise spice.SimulationError("block_state.sp: ngspice failed (Error: Transient op failed, timestep too small)")
         return answer
 
-    monkeypatch.setattr(spice, "run", failing_once)
+    monkeypatch.setattr(spice, "run", run)
     state = loop.block_state(where, 0.25, 3)
-    assert state["vbp"] == pytest.approx(0.25) and state["vbn"] == pytest.approx(0.34)
-    assert "rshunt" not in decks[0] and ".options rshunt=1e10\n.control" in decks[1]
+    assert state == pytest.approx({"vbp": 0.25, "vbn": 0.34, "xpump.vnb": 0.30, "xbias.ref": 0.29})
+    assert len(decks) == 1 and ".options rshunt=1e10\n.control\nop\n" in decks[0]
 
-    def other_error(text, folder, name, minutes=30):
-        raise spice.SimulationError("block_state.sp: ngspice ran past 5 minutes")
+    def fails(text, folder, name, minutes=30):
+        decks.append(text)
+        raise spice.SimulationError("block_state.sp: ngspice failed (Error: Transient op failed, timestep too small)")
 
-    monkeypatch.setattr(spice, "run", other_error)
-    with pytest.raises(spice.SimulationError):
+    decks.clear()
+    monkeypatch.setattr(spice, "run", fails)
+    with pytest.raises(spice.SimulationError, match="Transient op failed"):
         loop.block_state(where, 0.25, 3)
+    assert len(decks) == 1

@@ -402,30 +402,44 @@ def test_vbp_gain_of_a_probe_that_moved_nothing_fails(tmp_path, monkeypatch):
         mismatch.vbp_gain(where, 2, 0.216, loop.Oscillation(6.40e9, 0.220))
 
 
-def test_a_deck_runs_again_only_on_a_stop_of_the_solver_and_gives_up_after_the_last_try(tmp_path, monkeypatch):
+def test_a_deck_starts_from_the_seeds_bias_operating_point_and_runs_once(tmp_path, monkeypatch):
     from baize import spice
     where = types.SimpleNamespace(folder=tmp_path, header="h.spice")
-    cells = types.SimpleNamespace(deck=lambda body: ("* cells\n", body))
-    decks = []
+    cells = types.SimpleNamespace(deck=lambda body: ("* cells\n", [line.replace(" bias", " bias__xbias") for line in body]))
+    body = ["Vctrl vctrl 0 0.25243", "xbias vctrl vbp vbn vdd 0 bias", ".options method=trap"]
+    runs = []
 
-    def run(fails, message):
-        def fake(text, folder, name, minutes=30):
-            decks.append(text)
-            if len(decks) <= fails:
-                raise spice.SimulationError(message)
-            (folder / "waves.txt").write_text("time v(a)\n0 0\n1e-9 0.7\n")
-        return fake
+    def run(text, folder, name, minutes=30):
+        runs.append((name, text))
+        if name == "bias":
+            assert "xbias vctrl vbp vbn vdd 0 bias__xbias" in text and "Vctrl vctrl 0 0.25243" in text
+            assert f'.include "{tmp_path / "d" / "cells.spice"}"' in text
+            return "vbp = 2.5e-01\nvbn = 3.4e-01\nxbias.ref = 2.9e-01\n"
+        (folder / "waves.txt").write_text("time v(a)\n0 0\n1e-9 0.7\n")
+        return ""
 
-    monkeypatch.setattr(spice, "run", run(1, "ngspice failed (Error: Transient op failed, timestep too small)"))
-    mismatch.simulate(where, "d", "t", cells, [".options method=trap"], 1e-9, ["v(a)"], 1e-12)
-    assert [deck.count("noopiter") for deck in decks] == [0, 1]
-    decks.clear()
-    monkeypatch.setattr(spice, "run", run(5, "doAnalyses: TRAN:  Timestep too small; time = 5.3e-11"))
-    with pytest.raises(spice.SimulationError):
-        mismatch.simulate(where, "d", "t", cells, [".options method=trap"], 1e-9, ["v(a)"], 1e-12)
-    assert len(decks) == 3 and "gminsteps=100" in decks[-1]
-    decks.clear()
-    monkeypatch.setattr(spice, "run", run(1, "ngspice ran past 30 minutes"))
-    with pytest.raises(spice.SimulationError):
-        mismatch.simulate(where, "d", "t", cells, [".options method=trap"], 1e-9, ["v(a)"], 1e-12)
-    assert len(decks) == 1
+    monkeypatch.setattr(spice, "run", run)
+    mismatch.simulate(where, "d", "t", cells, body, 1e-9, ["v(a)"], 1e-12)
+    assert [name for name, _ in runs] == ["bias", "d"]
+    deck = runs[1][1].splitlines()
+    assert ".nodeset v(vbp)=0.25" in deck and ".nodeset v(vbn)=0.34" in deck and ".nodeset v(xbias.ref)=0.29" in deck
+    assert not any("noopiter" in line or "gminsteps" in line for line in deck)
+
+    # a stop of the solver is not run again
+    def stops(text, folder, name, minutes=30):
+        if name == "bias":
+            return "vbp = 2.5e-01\nvbn = 3.4e-01\nxbias.ref = 2.9e-01\n"
+        runs.append(name)
+        raise spice.SimulationError("ngspice failed (Error: Transient op failed, timestep too small)")
+
+    runs.clear()
+    monkeypatch.setattr(spice, "run", stops)
+    with pytest.raises(spice.SimulationError, match="Transient op failed"):
+        mismatch.simulate(where, "d", "t", cells, body, 1e-9, ["v(a)"], 1e-12)
+    assert runs == ["d"]
+
+    # a deck without its bias generator or its vctrl source fails before any run
+    for missing in (body[:1] + body[2:], body[1:]):
+        with pytest.raises(mismatch.MismatchError, match="one bias generator"):
+            mismatch.simulate(where, "d", "t", cells, missing, 1e-9, ["v(a)"], 1e-12)
+    assert runs == ["d"]

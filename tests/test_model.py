@@ -189,14 +189,12 @@ def test_each_band_takes_its_step_from_the_band_before(monkeypatch):
     assert steps[7] == 4e-12
 
 
-def test_a_ring_run_that_stops_on_its_step_runs_again_at_half_the_step(monkeypatch, tmp_path):
+def test_a_ring_run_runs_once_at_its_step_and_a_stop_is_raised(monkeypatch, tmp_path):
     time, ring_p, ring_n, vbp, vbn = synthetic_ring()
     steps = []
 
     def simulate(where, name, text, minutes=15):
         steps.append(float(text.split("tran 0.5p ")[1].split()[2]))
-        if len(steps) < 3:
-            raise spice.SimulationError("run.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 6.6e-10)")
         return tmp_path, ""
 
     monkeypatch.setattr(fits, "simulate", simulate)
@@ -205,46 +203,117 @@ def test_a_ring_run_that_stops_on_its_step_runs_again_at_half_the_step(monkeypat
     where = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7), header="h.spice", netlist="cells.spice")
     lines = []
     found = fits.ring_band(where, 7, 0.216, -2.5, 4e-12, lines.append)
-    assert steps == pytest.approx([4e-12, 2e-12, 1e-12])
-    assert "ring_band7_max_step_ps = 1" in lines
+    assert steps == pytest.approx([4e-12])
     assert found.f0 == pytest.approx(6.4e9, rel=2e-4)
 
-    # a third stop, or any other failure, is not run again
-    steps.clear()
-    monkeypatch.setattr(fits, "simulate", lambda *args, **kwargs: (_ for _ in ()).throw(
-        spice.SimulationError("run.sp: ngspice failed (Timestep too small)")))
-    with pytest.raises(spice.SimulationError):
+    calls = []
+
+    def stops(*args, **kwargs):
+        calls.append(args)
+        raise spice.SimulationError("run.sp: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 6.6e-10)")
+
+    monkeypatch.setattr(fits, "simulate", stops)
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
         fits.ring_band(where, 7, 0.216, -2.5, 4e-12, lines.append)
-    monkeypatch.setattr(fits, "simulate", lambda *args, **kwargs: (_ for _ in ()).throw(
-        spice.SimulationError("run.sp: ngspice failed (singular matrix)")))
-    with pytest.raises(spice.SimulationError, match="singular"):
-        fits.ring_band(where, 7, 0.216, -2.5, 4e-12, lines.append)
+    assert len(calls) == 1
 
 
-def test_pump_sweeps_without_an_operating_point_run_again_with_rshunt(monkeypatch, tmp_path):
+PUMP_PORTS = ".subckt pump up up_b dn dn_b vbn code0 code1 code2 vctrl vbp isolate vdd vss\n.ends\n"
+
+
+@pytest.mark.parametrize("vctrl, window", [(0.2352, (0.225, 0.25)), (0.225, (0.215, 0.235)), (0.003, (0.0, 0.015)),
+                                           (0.732, (0.72, 0.735))])
+def test_pump_window_holds_two_grid_points_either_side_of_vctrl(vctrl, window):
+    assert fits.pump_window(vctrl, 0.735) == pytest.approx(window)
+
+
+def test_pump_window_refuses_a_vctrl_outside_the_supply():
+    with pytest.raises(fits.FitError):
+        fits.pump_window(0.8, 0.735)
+    with pytest.raises(fits.FitError):
+        fits.pump_window(-0.01, 0.735)
+
+
+def test_pump_deck_sweeps_the_top_code_whole_and_the_others_near_vctrl_with_shunts(tmp_path):
+    where = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.735), header="h.spice", netlist="cells.spice")
+    text = fits.pump_deck(where, 0.2352, PUMP_PORTS.split()[2:])
+    lines = text.splitlines()
+    assert ".options rshunt=1e10" in lines and lines.index(".options rshunt=1e10") < lines.index(".control")
+    sweeps = [line for line in lines if line.startswith("dc vout ")]
+    assert sweeps == ["dc vout 0.225 0.25 0.005"] * 21 + ["dc vout 0 0.735 0.005"] * 3
+    writes = [line.split()[1] for line in lines if line.startswith("wrdata ")]
+    assert writes[-3:] == ["pump_code7_off.txt", "pump_code7_up.txt", "pump_code7_dn.txt"]
+
+
+def write_sweeps(folder, voltages_of, currents):
+    """Sweep files of every code and state, each current a function of code, state, pump and voltage."""
+    for code in range(fits.CODES):
+        voltage = voltages_of(code)
+        for state in ("off", "up", "dn"):
+            rows = ["v-sweep i(vint) i(vprop)"]
+            rows += [f"{v:.6g} {currents(code, state, 'int', v):.9g} {currents(code, state, 'prop', v):.9g}" for v in voltage]
+            (folder / f"pump_code{code}_{state}.txt").write_text("\n".join(rows) + "\n")
+
+
+def fading(code, state, pump, voltage, vdd=0.735):
+    """Switched currents into the output: up sinks fade toward ground, dn sources toward the supply."""
+    unit = (1 + code) * 10e-6 if pump == "int" else 200e-6 * (1 + 0.01 * code)
+    if state == "up":
+        return unit * 0.5 * (1 + math.tanh((voltage - 0.04) / 0.03))
+    if state == "dn":
+        return -(0.8 if pump == "int" else 0.97) * unit * 0.5 * (1 + math.tanh((vdd - voltage - 0.25) / 0.04))
+    return 0.0
+
+
+def test_pump_fit_reads_the_window_sweeps_at_vctrl_and_the_top_codes_edges(tmp_path):
+    vdd, vctrl = 0.735, 0.2352
+    low, high = fits.pump_window(vctrl, vdd)
+    whole = np.round(np.arange(0, vdd + 1e-9, fits.SWEEP_STEP), 6)
+    window = np.round(np.arange(low, high + 1e-9, fits.SWEEP_STEP), 6)
+    write_sweeps(tmp_path, lambda code: whole if code == fits.CODES - 1 else window, fading)
+    pump = fits.pump_fit(tmp_path, vctrl, vdd)
+    for code in range(fits.CODES):
+        up = np.interp(vctrl, window, [fading(code, "up", "int", v) for v in window])
+        dn = np.interp(vctrl, window, [-fading(code, "dn", "int", v) for v in window])
+        assert pump.int_up[code] == pytest.approx(up, rel=1e-6)
+        assert pump.int_dn[code] == pytest.approx(dn, rel=1e-6)
+    assert pump.int_dn[3] == pytest.approx(0.8 * 40e-6, rel=1e-3) and pump.int_up[3] == pytest.approx(40e-6, rel=1e-3)
+    assert pump.int_sink[0] == pytest.approx(0.04, abs=2e-3) and pump.int_source[0] == pytest.approx(0.25, abs=2e-3)
+    assert pump.prop_up == pytest.approx(np.mean([200e-6 * (1 + 0.01 * code) for code in range(fits.CODES)]), rel=1e-3)
+    assert pump.prop_dn == pytest.approx(0.97 * pump.prop_up, rel=1e-3)
+
+
+def test_pump_fit_refuses_a_sweep_short_of_vctrl_or_states_on_other_voltages(tmp_path):
+    vdd, vctrl = 0.735, 0.2352
+    whole = np.round(np.arange(0, vdd + 1e-9, fits.SWEEP_STEP), 6)
+    short = np.round(np.arange(0.15, 0.23 + 1e-9, fits.SWEEP_STEP), 6)
+    write_sweeps(tmp_path, lambda code: short if code == 2 else whole, fading)
+    with pytest.raises(fits.FitError, match="code 2: the sweep does not reach"):
+        fits.pump_fit(tmp_path, vctrl, vdd)
+    write_sweeps(tmp_path, lambda code: whole, fading)
+    rows = (tmp_path / "pump_code4_dn.txt").read_text().splitlines()
+    (tmp_path / "pump_code4_dn.txt").write_text("\n".join(rows[:-1]) + "\n")
+    with pytest.raises(fits.FitError, match="code 4: the pump's sweeps do not share"):
+        fits.pump_fit(tmp_path, vctrl, vdd)
+    (tmp_path / "pump_code4_dn.txt").unlink()
+    with pytest.raises(Exception, match="no such file"):
+        fits.pump_fit(tmp_path, vctrl, vdd)
+
+
+def test_pump_sweeps_run_once_and_a_failure_is_raised(monkeypatch, tmp_path):
     decks = []
 
     def simulate(where, name, text, minutes=15):
         decks.append(text)
-        if len(decks) == 1:
-            raise spice.SimulationError("pump.sp: ngspice failed (Error: Transient op failed, timestep too small)")
-        return tmp_path, ""
+        raise spice.SimulationError("pump.sp: ngspice failed (Error: Transient op failed, timestep too small)")
 
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt pump up up_b dn dn_b vbn code0 code1 code2 vctrl vbp isolate vdd vss\n.ends\n")
+    netlist.write_text(PUMP_PORTS)
     where = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.665), header="h.spice", netlist=netlist)
     monkeypatch.setattr(fits, "simulate", simulate)
-    monkeypatch.setattr(fits, "pump_fit", lambda folder, vctrl, vdd: (folder, vctrl, vdd))
-    lines = []
-    assert fits.pump_currents(where, 0.212, lines.append) == (tmp_path, 0.212, 0.665)
-    assert "rshunt" not in decks[0] and ".options rshunt=1e10" in decks[1]
-    assert lines == ["# the pump's sweeps found no operating point, and run again with rshunt"]
-
-    # any other failure stops the fit
-    monkeypatch.setattr(fits, "simulate", lambda *args, **kwargs: (_ for _ in ()).throw(
-        spice.SimulationError("pump.sp: ngspice failed (no such vector i(vint))")))
-    with pytest.raises(spice.SimulationError):
-        fits.pump_currents(where, 0.212, lines.append)
+    with pytest.raises(spice.SimulationError, match="Transient op failed"):
+        fits.pump_currents(where, 0.212, print)
+    assert len(decks) == 1 and ".options rshunt=1e10" in decks[0]
 
 
 def test_the_kick_band_is_the_band_the_search_finds():

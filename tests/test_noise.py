@@ -1,4 +1,5 @@
 import math
+import types
 
 import numpy as np
 import pytest
@@ -364,3 +365,29 @@ def test_transfers_must_be_numbers():
         noise.budget(transfers, reference=noise.Reference())
     with pytest.raises(noise.NoiseError):
         noise.budget(reference_transfers())
+
+
+def test_chain_clock_starts_low_and_flat_and_the_run_starts_from_its_operating_point():
+    from baize import corners
+    pump = noise.subckt((corners.ROOT / "spice" / "pump.sp").read_text(), "pump")[0]
+    divm = noise.subckt((corners.ROOT / "spice" / "divm.sp").read_text(), "divm")[0]
+    where = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7))
+    body, control, save = noise.chain_deck(where, 0.22, 2, pump, divm)
+    line = next(line for line in body if line.startswith("Bclock "))
+    expression = line.split("V = ", 1)[1]
+
+    def clock(time):
+        return eval(expression, {"tanh": math.tanh, "cos": math.cos, "sin": math.sin, "time": time})
+
+    period = 1 / noise.F_OUT
+    assert clock(0.0) < 0.01 * 0.7 and abs(clock(1e-13) - clock(0.0)) < 1e-4
+    assert clock(period / 4) == pytest.approx(0.35, abs=1e-6)
+    assert clock(period / 2) == pytest.approx(0.7, rel=1e-3)
+    assert clock(3 * period / 4) == pytest.approx(0.35, abs=1e-6)
+    times = np.linspace(0, period / 2, 20001)
+    levels = np.array([clock(time) for time in times])
+    rise = times[np.argmax(levels > 0.9 * 0.7)] - times[np.argmax(levels > 0.1 * 0.7)]
+    assert rise == pytest.approx(noise.CLOCK_EDGE, rel=0.02)
+    assert not any(line.startswith(".ic") for line in body)
+    tran = next(line for line in control if line.startswith("tran "))
+    assert "uic" not in tran

@@ -126,11 +126,40 @@ def test_corner_deck_with_moved_settings(tmp_path):
     assert ".param cwire=3e-16" in lines and ".param vdd=0.665" in lines
 
 
-def test_the_retry_decks_add_their_options_to_the_one_options_line():
-    text = "* t\n.options method=trap rshunt=1e10\n.control\ntran 1p 1n\n.endc\n.end\n"
-    assert spice.with_options(text, "") == text
-    assert spice.with_options(text, "noopiter").splitlines()[1] == ".options method=trap rshunt=1e10 noopiter"
-    with pytest.raises(spice.SimulationError):
-        spice.with_options("* t\n.end\n", "noopiter")
-    with pytest.raises(spice.SimulationError):
-        spice.with_options("* t\n.options a\n.options b\n.end\n", "noopiter")
+def test_node_voltages_of_a_print_all():
+    text = ("vbp = 2.5000000000e-01\nvbp_copy = 9.0e-01\nvbn = 3.4e-01\nxbias.ref = 2.9e-01\n"
+            "n.xbias.nref1#di = 7.3e-01\nxpump.vnb = 3.1e-01\nvsupply#branch = -7.2e-04\n")
+    state = spice.node_voltages(text, ("vbp", "vbn"), ("xbias.",))
+    assert state == pytest.approx({"vbp": 0.25, "vbn": 0.34, "xbias.ref": 0.29})
+    with pytest.raises(spice.SimulationError, match="unreadable"):
+        spice.node_voltages("vbp = nan(x)\n", ("vbp",))
+
+
+BIAS = """.subckt fakebias vctrl vbp vbn vdd vss
+Rtop vdd mid 1k
+Rbottom mid vss 3k
+Rout mid vbp 1
+Rin vctrl vbn 1k
+Rdown vbn vss 1k
+.ends
+"""
+
+
+def test_bias_nodesets_from_the_bias_alone(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=0.7\n")
+    (tmp_path / "cells.spice").write_text(BIAS)
+    lines = spice.bias_nodesets(tmp_path / "header.spice", tmp_path / "cells.spice", "xbias vctrl vbp vbn vdd 0 fakebias",
+                                0.3, tmp_path / "bias")
+    found = {line.split("(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
+    assert all(line.startswith(".nodeset v(") for line in lines)
+    assert found == pytest.approx({"vbp": 0.525, "vbn": 0.15, "xbias.mid": 0.525})
+
+
+def test_bias_nodesets_refuse_another_instance_or_a_missing_output(tmp_path, monkeypatch):
+    with pytest.raises(spice.SimulationError, match="not a bias generator"):
+        spice.bias_nodesets("h.spice", "c.spice", "xbias vbp vctrl vbn vdd 0 bias", 0.3, tmp_path)
+    with pytest.raises(spice.SimulationError, match="not a bias generator"):
+        spice.bias_nodesets("h.spice", "c.spice", "xbias vctrl vbp vbn vdd 0", 0.3, tmp_path)
+    monkeypatch.setattr(spice, "run", lambda text, folder, name, minutes=30: "vbn = 3.4e-01\nxbias.ref = 2.9e-01\n")
+    with pytest.raises(spice.SimulationError, match="no vbp"):
+        spice.bias_nodesets("h.spice", "c.spice", "xbias vctrl vbp vbn vdd 0 bias", 0.3, tmp_path)

@@ -64,7 +64,6 @@ KICK_START = 4e-9
 KICK_RESIDUAL_LIMIT = 0.01
 # The ring is near settled by KICK_START, so only the fast part of its start drift is fitted.
 KICK_DRIFT_LIMIT = 2e-9
-KICK_BIAS = "xbias vctrl vbp vbn vdd 0 bias"
 
 # PFD and lock window: fb walks 2 ps a cycle from 10 to 100 ps of skew in both directions, so the fit finds the
 # threshold wherever it lies and then refuses one outside the window's 30 to 50 ps.
@@ -606,7 +605,7 @@ def clock_source(name, vdd, shifts):
             f"pwl(time, {table})))/{width:.6g}))")
 
 
-def kick_deck(where, band, code, vctrl, ports, max_step, nodesets=()):
+def kick_deck(where, band, code, vctrl, ports, max_step):
     vdd = where.corner.vdd
     nodes = {"vbp": "pump_vbp", "vss": "0"}
     pump = "xpump " + " ".join(nodes.get(port, port) for port in ports) + " pump"
@@ -628,10 +627,10 @@ def kick_deck(where, band, code, vctrl, ports, max_step, nodesets=()):
              "xlockwin_load up_b dn_b vdd 0 lockwin_load", pump, "Vprop pump_vbp vbp 0",
              *[f"Cw_{node} {node} 0 {{cwire}}" for node in ("up", "up_b", "dn", "dn_b", "vbp", "vbn", "ring_p", "ring_n")], "",
              "* bias, ring and the ring's loads",
-             KICK_BIAS, "xring ring_p ring_n vbp vbn band0 band1 band2 run vdd 0 ring",
+             "xbias vctrl vbp vbn vdd 0 bias", "xring ring_p ring_n vbp vbn band0 band1 band2 run vdd 0 ring",
              "xoutbuf ring_p ring_n run out vdd 0 outbuf", "xdiv2 out divrst half vdd 0 div2",
              "xload 0 vdd out out_load BUFx4_ASAP7_75t_R", "Cwire out 0 5f", "Cload out_load 0 1f", "Chalf half 0 0.5f",
-             "Vsupply vdd 0 {vdd}", ".options method=trap rshunt=1e10 chgtol=1e-18", *nodesets]
+             "Vsupply vdd 0 {vdd}", ".options method=trap rshunt=1e10 chgtol=1e-18"]
     save = ["v(ring_p)", "v(ring_n)", "v(vbp)", "i(vprop)", "i(vctrl)"]
     stop = KICK_START + len(KICK_SKEWS) * loop.T_REF
     control = ["save " + " ".join(save), f"tran 0.5p {stop:g} 0 {max_step:g}", "set wr_vecnames", "set wr_singlescale",
@@ -760,11 +759,10 @@ def kicks(where, band, bias, pump, vbp_per_vbn, preset):
     code = loop.pump_code(loop.N, band.band)
     vctrl = target_vctrl(band, bias, vbp_per_vbn, loop.F_TARGET, preset)
     ports = subckt_ports(pathlib.Path(where.netlist).read_text(), "pump")
+    text, save = kick_deck(where, band.band, code, vctrl, ports, loop.MAX_STEP)
+    # The bias generator's operating point as a nodeset, as the mismatch decks take it, moved kq by 5% at ss
+    # through the operating point's tolerance, and the deck converges without it.
     folder = where.folder / "kick"
-    # At ff the patched pump of the prop_legs fault left this deck without an operating point, as some mismatch
-    # seeds left the mismatch bench's offset decks, which the bias generator's own operating point mends.
-    nodesets = spice.bias_nodesets(where.header, where.netlist, KICK_BIAS, vctrl, folder / "bias")
-    text, save = kick_deck(where, band.band, code, vctrl, ports, loop.MAX_STEP, nodesets)
     spice.run(text, folder, "kick", minutes=15)
     data = wave.read(folder / "waves.txt", save)
     time = data["time"]

@@ -25,8 +25,11 @@ def main(argv=None):
     parser.add_argument("--max-step", type=spice.number, default=loop.MAX_STEP,
                         help="largest time step of the phase-step run (default 2p)")
     parser.add_argument("--code", type=int, choices=range(8), help="a pump code in place of the table's (by hand only)")
+    parser.add_argument("--folder", default="loop",
+                        help="folder under build/ for the runs outside sign-off, so that runs at one corner can share the "
+                             "machine (default loop)")
     args = parser.parse_args(argv)
-    where = loop.setup()
+    where = loop.setup(kind=args.folder)
     with cpu.part("search"):
         start = loop.preset(where, args.code)
     errors = loop.transistor_loop(where, start, args.max_step)

@@ -399,6 +399,11 @@ def step_errors(where, data, ref_first):
     return ref, measure.phase_errors(ref, fb, T_REF)
 
 
+def step_minutes(max_step):
+    """Wall-clock limit of a step run, longer for a finer step than the bench's, which costs time in proportion."""
+    return 55 * max(1.0, MAX_STEP / max_step)
+
+
 def step_run(where, start, run, models=(), max_step=MAX_STEP):
     """The reference moved 200 ps late against the first fb edge, then CYCLES reference cycles."""
     with cpu.part(f"{run}_align"):
@@ -409,7 +414,7 @@ def step_run(where, start, run, models=(), max_step=MAX_STEP):
                     ref_edge=ref_first - chain, hold_release=ref_first - 0.4 * T_REF,
                     stop=ref_first + CYCLES * T_REF + 0.1e-9, save=save, models=models, max_step=max_step)
     with cpu.part(f"{run}_step"):
-        data = simulate(where, run, text, save)
+        data = simulate(where, run, text, save, minutes=step_minutes(max_step))
     ref, errors = step_errors(where, data, ref_first)
     if abs(abs(errors[0]) - STEP) > STEP_TOLERANCE:
         raise LoopError(f"{run}: the first phase error is {errors[0] * 1e12:.1f} ps, not {STEP * 1e12:g} ps")

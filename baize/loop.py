@@ -8,13 +8,16 @@ import re
 
 import numpy as np
 
-from . import band_search, corners, cpu, measure, spice, table, wave
+from . import band_search, corners, measure, spice, table, wave
 from .corners import F_REF, F_TARGET, N, T_REF
 CYCLES = 60
 STEP = 200e-12
 STEP_TOLERANCE = 5e-12
 BOUND = 20e-12
 LAST = 10
+# The step run is read every READ_EVERY cycles and ends once settled() holds, or after CYCLES.
+READ_EVERY = 5
+SETTLED_MOVE = 0.2e-12
 Q = 1.2
 # At tt the phase error 10 cycles after the step read 23.3 ps with steps of at most 3 ps, 15.9 ps with 2 ps and
 # 12.0 ps with 1 ps, so 3 ps was too coarse for the reworked pump's edges. 2 ps (78 steps a 6.4 GHz cycle) keeps a
@@ -391,10 +394,10 @@ def align(where, start, name, models=(), max_step=MAX_STEP):
     return fb[0], chain
 
 
-def step_errors(where, data, ref_first):
-    ref = rising(where, data, "v(ref)", ref_first - T_REF / 4)[:CYCLES]
-    if len(ref) < CYCLES:
-        raise LoopError(f"the run gave {len(ref)} reference edges of {CYCLES}")
+def step_errors(where, data, ref_first, cycles=CYCLES):
+    ref = rising(where, data, "v(ref)", ref_first - T_REF / 4)[:cycles]
+    if len(ref) < cycles:
+        raise LoopError(f"the run gave {len(ref)} reference edges of {cycles}")
     fb = rising(where, data, "v(fb)", RELEASE_AT)
     return ref, measure.phase_errors(ref, fb, T_REF)
 
@@ -404,21 +407,27 @@ def step_minutes(max_step):
     return 55 * max(1.0, MAX_STEP / max_step)
 
 
-def step_run(where, start, run, models=(), max_step=MAX_STEP):
-    """The reference moved 200 ps late against the first fb edge, then CYCLES reference cycles."""
-    with cpu.part(f"{run}_align"):
-        first_fb, chain = align(where, start, f"{run}_align", models, max_step)
-    ref_first = first_fb + STEP
-    save = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vbp)", "i(vsupply)"]
-    text = pll_deck(where, band=start.band, code=start.code, vctrl=start.vctrl, bias=start.bias,
-                    ref_edge=ref_first - chain, hold_release=ref_first - 0.4 * T_REF,
-                    stop=ref_first + CYCLES * T_REF + 0.1e-9, save=save, models=models, max_step=max_step)
-    with cpu.part(f"{run}_step"):
-        data = simulate(where, run, text, save, minutes=step_minutes(max_step))
-    ref, errors = step_errors(where, data, ref_first)
-    if abs(abs(errors[0]) - STEP) > STEP_TOLERANCE:
-        raise LoopError(f"{run}: the first phase error is {errors[0] * 1e12:.1f} ps, not {STEP * 1e12:g} ps")
-    return ref, errors, data
+def part_end(ref_first, cycles):
+    """Where a step run that reads `cycles` reference cycles stops, a whole period and 0.1 ns after the last."""
+    return ref_first + cycles * T_REF + 0.1e-9
+
+
+def settled(errors, bound=BOUND, last=LAST, every=READ_EVERY, move=SETTLED_MOVE):
+    """Whether the step run may end: the last `last` + `every` errors inside bound, and the largest over the last
+    `last` moved by at most `move` since the read `every` cycles before."""
+    try:
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise LoopError("phase errors must be a list of numbers") from None
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise LoopError("phase errors must be a list of numbers")
+    if errors.size < last + every:
+        return False
+    if np.any(np.abs(errors[-(last + every):]) >= bound):
+        return False
+    now = measure.final_error(errors, last)
+    before = measure.final_error(errors[:-every], last)
+    return abs(now - before) <= move
 
 
 def report(errors, run):
@@ -426,14 +435,3 @@ def report(errors, run):
     for index in range(0, len(errors), 5):
         print(f"{run}_error_cycle{index}_ps = {errors[index] * 1e12:.3f}")
     print(f"{run}_overshoot_ps = {measure.overshoot(errors) * 1e12:.3f}")
-
-
-def transistor_loop(where, start, max_step=MAX_STEP):
-    ref, errors, data = step_run(where, start, "transistor", max_step=max_step)
-    report(errors, "transistor")
-    print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
-    print(f"final_error_ps = {measure.final_error(errors, LAST) * 1e12:.3f}")
-    print(f"power_mw = {where.corner.vdd * -mean_over(data['time'], data['i(vsupply)'], ref[-LAST]) * 1e3:.4f}")
-    print(f"vctrl_final_v = {data['v(xpll.vctrl)'][-1]:.5f}")
-    print(f"settle_cycles = {measure.settle_cycles(errors, BOUND)}")
-    return errors

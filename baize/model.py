@@ -335,8 +335,8 @@ def model_run(where, library, values, name, body, stop, save):
     return wave.read(folder / "waves.txt", save)
 
 
-def step(where, result, start, library=None):
-    """Phase error (fb minus ref) of each of 60 reference cycles after the reference is moved 200 ps late."""
+def step(where, result, start, library=None, cycles=loop.CYCLES):
+    """Phase error (fb minus ref) of each of the first reference cycles after the reference is moved 200 ps late."""
     values = result.parameters() if hasattr(result, "parameters") else dict(result)
     library = library or build_vco(where.folder)
     level = where.corner.vdd / 2
@@ -352,13 +352,13 @@ def step(where, result, start, library=None):
     ref_first = fb[0] + loop.STEP
 
     save = ["v(ref)", "v(fb)", "v(xmodel.vctrl)", "v(xmodel.vbp)"]
-    stop = ref_first + loop.CYCLES * loop.T_REF + 0.1e-9
+    stop = loop.part_end(ref_first, cycles)
     data = model_run(where, library, values, "model_step", step_body(where, start, ref_first, ref_first - 0.4 * loop.T_REF), stop,
                      save)
     ref = measure.crossings(data["time"], data["v(ref)"], level, "rise")
-    ref = ref[ref > ref_first - loop.T_REF / 4][:loop.CYCLES]
-    if ref.size < loop.CYCLES:
-        raise ModelError(f"the model run gave {ref.size} reference edges of {loop.CYCLES}")
+    ref = ref[ref > ref_first - loop.T_REF / 4][:cycles]
+    if ref.size < cycles:
+        raise ModelError(f"the model run gave {ref.size} reference edges of {cycles}")
     fb = measure.crossings(data["time"], data["v(fb)"], level, "rise")
     errors = measure.phase_errors(ref, fb[fb > loop.RELEASE_AT], loop.T_REF)
     if abs(abs(errors[0]) - loop.STEP) > loop.STEP_TOLERANCE:

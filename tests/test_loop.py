@@ -192,3 +192,132 @@ def test_block_state_runs_again_with_rshunt_only_when_its_operating_point_fails(
     monkeypatch.setattr(spice, "run", other_error)
     with pytest.raises(spice.SimulationError):
         loop.block_state(where, 0.25, 3)
+
+
+# early end of the step run
+
+PS = 1e-12
+
+
+def settling(cycles, tail):
+    """A 200 ps step that rings down inside 20 ps by cycle 7, then holds `tail`."""
+    errors = np.full(cycles, tail)
+    errors[:7] = [-200, -120, -60, 40, 45, 30, 22]
+    return errors * PS
+
+
+def test_settled_needs_the_last_fifteen_cycles_inside_the_bound():
+    errors = settling(25, 5.0)
+    assert loop.settled(errors, move=0.2 * PS)
+    assert not loop.settled(errors[:21], move=0.2 * PS)  # cycle 6 at 22 ps lies in the last 15
+    late = errors.copy()
+    late[10] = 20.0 * PS
+    assert not loop.settled(late, move=0.2 * PS)
+    late[10] = -20.0 * PS
+    assert not loop.settled(late, move=0.2 * PS)
+    assert not loop.settled(errors[:14], move=1.0)
+
+
+def test_settled_reads_the_move_of_the_last_ten_maximum_both_ways():
+    falling = settling(25, 5.0)
+    falling[10:15] = 5.3 * PS  # in the window before, not in the last 10
+    assert not loop.settled(falling, move=0.2 * PS)
+    assert loop.settled(falling, move=0.4 * PS)
+    rising = settling(25, 5.0)
+    rising[20:] = -5.3 * PS  # a last-10 maximum that grows, and of the other sign
+    assert not loop.settled(rising, move=0.2 * PS)
+    assert loop.settled(rising, move=0.4 * PS)
+
+
+def test_settled_refuses_garbled_errors():
+    for garbled in ([5 * PS] * 14 + [float("nan")], [[5 * PS] * 15], ["5p"] * 15, None):
+        with pytest.raises(loop.LoopError):
+            loop.settled(garbled)
+
+
+def test_part_end_lies_a_period_and_a_tenth_of_a_nanosecond_after_the_last_cycle():
+    assert loop.part_end(4e-9, 15) == pytest.approx(4e-9 + 15 * 2.5e-9 + 0.1e-9)
+
+
+def step_record(errors, ref_first, end):
+    """Waves up to end of a reference with edges each period from ref_first and fb edges the errors away from them."""
+    ref = ref_first + loop.T_REF * np.arange(len(errors) + 2)
+    fb = ref[:len(errors)] + np.asarray(errors)
+    edges = np.concatenate([ref, fb, ref + loop.T_REF / 2, fb + loop.T_REF / 2])
+    grid = np.append(np.arange(0, end, 10 * PS), end)
+    grid = grid[np.min(np.abs(grid[:, None] - edges[None, :]), axis=1) > 1.5 * PS]
+    time = np.unique(np.concatenate([edges - 1 * PS, edges + 1 * PS, grid]))
+    time = time[(time >= 0) & (time <= end)]
+
+    def clock(rises):
+        last = np.searchsorted(rises, time, side="right") - 1
+        return np.where((last >= 0) & (time - rises[np.maximum(last, 0)] < loop.T_REF / 2), 0.7, 0.0)
+
+    return {"time": time, "v(ref)": clock(ref), "v(fb)": clock(fb)}
+
+
+class FakeSession:
+    """Hands back the waves of a step up to the time of each stop asked for."""
+
+    def __init__(self, errors, ref_first, stop_at=None):
+        self.errors = errors
+        self.ref_first = ref_first
+        self.stop_at = stop_at
+        self.sent = []
+        self.stops = []
+
+    def send(self, *commands):
+        self.sent.append(commands)
+        for command in commands:
+            if command.startswith("stop when time > "):
+                self.stops.append(float(command.split()[-1]))
+
+    def waves(self, names):
+        end = self.stops[-1] + 0.5 * PS if self.stop_at is None else self.stop_at
+        return step_record(self.errors, self.ref_first, end)
+
+
+def test_the_step_run_ends_at_the_first_read_that_has_settled(capsys):
+    from baize import loopbench
+    where = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7))
+    # the last-10 maximum moves 1.0, 1.0, 0.4 and then 0.1 ps between reads
+    errors = settling(loop.CYCLES, 5.5)
+    for first, tail in ((7, 8.0), (15, 7.0), (20, 6.0), (25, 5.6)):
+        errors[first:first + 5 if first > 7 else 15] = -tail * PS if first == 20 else tail * PS
+    session = FakeSession(errors, 4e-9)
+    ref, found, _ = loopbench.read_until_settled(where, session, "tran 0.5p 1u 0 1p uic", 4e-9)
+    assert len(found) == len(ref) == 40 and found == pytest.approx(errors[:40], abs=0.01 * PS)
+    assert session.stops == pytest.approx([loop.part_end(4e-9, cycles) for cycles in (15, 20, 25, 30, 35, 40)])
+    assert session.sent[0][-1] == "tran 0.5p 1u 0 1p uic" and session.sent[1] == ("delete all", session.sent[1][1], "resume")
+    assert "read35_final_error_ps = 5.600" in capsys.readouterr().out
+
+
+def test_a_step_run_that_never_settles_runs_every_cycle():
+    from baize import loopbench
+    where = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7))
+    errors = settling(loop.CYCLES, 5.0)
+    errors[::7] = 30 * PS
+    session = FakeSession(errors, 4e-9)
+    _, found, _ = loopbench.read_until_settled(where, session, "tran 0.5p 1u 0 1p uic", 4e-9)
+    assert len(found) == loop.CYCLES and session.stops[-1] == pytest.approx(loop.part_end(4e-9, loop.CYCLES))
+
+
+def test_a_step_run_that_stops_short_fails():
+    from baize import loopbench
+    where = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7))
+    session = FakeSession(settling(loop.CYCLES, 5.0), 4e-9, stop_at=20e-9)
+    with pytest.raises(loop.LoopError, match="ended at 20.000 ns"):
+        loopbench.read_until_settled(where, session, "tran 0.5p 1u 0 1p uic", 4e-9)
+
+
+def test_the_session_deck_keeps_the_circuit_and_the_one_tran(tmp_path):
+    from baize import loopbench
+    where = loop.Setup(tmp_path, loop.corners.get("tt"), tmp_path / "header.spice", tmp_path / "cells.spice")
+    text = loop.pll_deck(where, band=2, code=3, vctrl=0.22, bias={"vbp": 0.23}, ref_edge=4e-9, hold_release=3e-9,
+                         stop=150e-9, save=["v(fb)"], max_step=1e-12)
+    circuit, analysis = loopbench.session_deck(text)
+    assert analysis == "tran 0.5p 1.5e-07 0 1e-12 uic"
+    assert ".control" not in circuit and "wrdata" not in circuit and circuit.endswith("\n.end\n")
+    assert "xpll " in circuit and ".options method=trap rshunt=1e10 chgtol=1e-18" in circuit
+    with pytest.raises(loop.LoopError):
+        loopbench.session_deck(circuit)

@@ -15,9 +15,11 @@ STEP = 200e-12
 STEP_TOLERANCE = 5e-12
 BOUND = 20e-12
 LAST = 10
-# The step run is read every READ_EVERY cycles and ends once settled() holds, or after CYCLES.
+# The step run is read every READ_EVERY cycles and ends once settled() holds, or after CYCLES. After the overshoot
+# the error falls on the loop's slow pole, by a ratio of 0.75 to 0.88 each five cycles in the 60-cycle runs at 1 ps
+# (tt and ff), so a last-10 maximum that moves by SETTLED_MOVE in five cycles has under 0.5 ps still to fall.
 READ_EVERY = 5
-SETTLED_MOVE = 0.2e-12
+SETTLED_MOVE = 0.08e-12
 Q = 1.2
 # At tt the phase error 10 cycles after the step read 23.3 ps with steps of at most 3 ps, 15.9 ps with 2 ps and
 # 12.0 ps with 1 ps, so 3 ps was too coarse for the reworked pump's edges. 2 ps (78 steps a 6.4 GHz cycle) keeps a
@@ -413,8 +415,12 @@ def part_end(ref_first, cycles):
 
 
 def settled(errors, bound=BOUND, last=LAST, every=READ_EVERY, move=SETTLED_MOVE):
-    """Whether the step run may end: the last `last` + `every` errors inside bound, and the largest over the last
-    `last` moved by at most `move` since the read `every` cycles before."""
+    """Whether the step run may end after these errors.
+
+    The last `last` + `every` errors must lie inside bound, and three largest errors within `move` of each other:
+    over the last `last` cycles, over the `last` before the read `every` cycles earlier, and over the newest `every`.
+    The newest cycles are needed as well, since an overshoot's peak in both windows of the two reads moves neither.
+    """
     try:
         errors = np.asarray(errors, dtype=float)
     except (TypeError, ValueError):
@@ -425,9 +431,8 @@ def settled(errors, bound=BOUND, last=LAST, every=READ_EVERY, move=SETTLED_MOVE)
         return False
     if np.any(np.abs(errors[-(last + every):]) >= bound):
         return False
-    now = measure.final_error(errors, last)
-    before = measure.final_error(errors[:-every], last)
-    return abs(now - before) <= move
+    largest = [measure.final_error(errors, last), measure.final_error(errors[:-every], last), measure.final_error(errors, every)]
+    return max(largest) - min(largest) <= move
 
 
 def report(errors, run):

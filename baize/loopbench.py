@@ -21,7 +21,7 @@ def session_deck(text):
     return text[:match.start()] + "\n.end\n", analysis[0]
 
 
-def read_until_settled(where, session, analysis, ref_first):
+def read_until_settled(where, session, analysis, ref_first, early=True):
     """Run the step in parts of READ_EVERY cycles and read the phase errors after each, until settled or CYCLES."""
     cycles = loop.LAST + loop.READ_EVERY
     session.send("save " + " ".join(SAVE), f"stop when time > {loop.part_end(ref_first, cycles):.6g}", analysis)
@@ -32,13 +32,13 @@ def read_until_settled(where, session, analysis, ref_first):
             raise loop.LoopError(f"the step run ended at {data['time'][-1] * 1e9:.3f} ns, before {end * 1e9:.3f} ns")
         ref, errors = loop.step_errors(where, data, ref_first, cycles)
         print(f"read{cycles}_final_error_ps = {measure.final_error(errors, loop.LAST) * 1e12:.3f}")
-        if cycles == loop.CYCLES or loop.settled(errors):
+        if cycles == loop.CYCLES or early and loop.settled(errors):
             return ref, errors, data
         cycles = min(cycles + loop.READ_EVERY, loop.CYCLES)
         session.send("delete all", f"stop when time > {loop.part_end(ref_first, cycles):.6g}", "resume")
 
 
-def step_run(where, start, max_step):
+def step_run(where, start, max_step, early=True):
     """The reference moved 200 ps late against the first fb edge, then reference cycles until the loop has settled."""
     with cpu.part("transistor_align"):
         first_fb, chain = loop.align(where, start, "transistor_align", max_step=max_step)
@@ -50,7 +50,7 @@ def step_run(where, start, max_step):
     with cpu.part("transistor_step"):
         session = ripple.Session(circuit, where.folder / "transistor", "transistor", loop.step_minutes(max_step))
         try:
-            ref, errors, data = read_until_settled(where, session, analysis, ref_first)
+            ref, errors, data = read_until_settled(where, session, analysis, ref_first, early)
         finally:
             session.close()
     if abs(abs(errors[0]) - loop.STEP) > loop.STEP_TOLERANCE:
@@ -58,8 +58,8 @@ def step_run(where, start, max_step):
     return ref, errors, data
 
 
-def transistor_loop(where, start, max_step):
-    ref, errors, data = step_run(where, start, max_step)
+def transistor_loop(where, start, max_step, early=True):
+    ref, errors, data = step_run(where, start, max_step, early)
     loop.report(errors, "transistor")
     print(f"step_cycles = {len(errors)}")
     print(f"initial_error_ps = {errors[0] * 1e12:.3f}")
@@ -91,11 +91,12 @@ def main(argv=None):
     parser.add_argument("--folder", default="loop",
                         help="folder under build/ for the runs outside sign-off, so that runs at one corner can share the "
                              "machine (default loop)")
+    parser.add_argument("--full", action="store_true", help=f"run all {loop.CYCLES} cycles of the step (by hand only)")
     args = parser.parse_args(argv)
     where = loop.setup(kind=args.folder)
     with cpu.part("search"):
         start = loop.preset(where, args.code)
-    errors = transistor_loop(where, start, args.max_step)
+    errors = transistor_loop(where, start, args.max_step, not args.full)
     model_agreement(where, start, errors)
     print(f"cpu_minutes = {cpu.minutes():.2f}")
     return 0

@@ -229,6 +229,16 @@ def test_settled_reads_the_move_of_the_last_ten_maximum_both_ways():
     assert loop.settled(rising, move=0.4 * PS)
 
 
+def test_settled_sees_an_overshoot_peak_in_both_windows():
+    errors = settling(25, 5.0)
+    errors[17] = 6.0 * PS  # in the last 10 and in the 10 before the read five cycles earlier, not in the newest 5
+    assert not loop.settled(errors, move=0.5 * PS)
+    assert loop.settled(errors, move=1.01 * PS)
+    errors = settling(25, 5.0)
+    errors[22] = -6.0 * PS  # in the newest 5 and the last 10, not in the 10 before
+    assert not loop.settled(errors, move=0.5 * PS)
+
+
 def test_settled_refuses_garbled_errors():
     for garbled in ([5 * PS] * 14 + [float("nan")], [[5 * PS] * 15], ["5p"] * 15, None):
         with pytest.raises(loop.LoopError):
@@ -280,14 +290,14 @@ class FakeSession:
 def test_the_step_run_ends_at_the_first_read_that_has_settled(capsys):
     from baize import loopbench
     where = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7))
-    # the last-10 maximum moves 1.0, 1.0, 0.4 and then 0.1 ps between reads
+    # the last-10 maximum moves 1.0, 1.0, 0.4, 0.1 and then 0 ps between reads
     errors = settling(loop.CYCLES, 5.5)
     for first, tail in ((7, 8.0), (15, 7.0), (20, 6.0), (25, 5.6)):
         errors[first:first + 5 if first > 7 else 15] = -tail * PS if first == 20 else tail * PS
     session = FakeSession(errors, 4e-9)
     ref, found, _ = loopbench.read_until_settled(where, session, "tran 0.5p 1u 0 1p uic", 4e-9)
-    assert len(found) == len(ref) == 40 and found == pytest.approx(errors[:40], abs=0.01 * PS)
-    assert session.stops == pytest.approx([loop.part_end(4e-9, cycles) for cycles in (15, 20, 25, 30, 35, 40)])
+    assert len(found) == len(ref) == 45 and found == pytest.approx(errors[:45], abs=0.01 * PS)
+    assert session.stops == pytest.approx([loop.part_end(4e-9, cycles) for cycles in (15, 20, 25, 30, 35, 40, 45)])
     assert session.sent[0][-1] == "tran 0.5p 1u 0 1p uic" and session.sent[1] == ("delete all", session.sent[1][1], "resume")
     assert "read35_final_error_ps = 5.600" in capsys.readouterr().out
 
@@ -300,6 +310,14 @@ def test_a_step_run_that_never_settles_runs_every_cycle():
     session = FakeSession(errors, 4e-9)
     _, found, _ = loopbench.read_until_settled(where, session, "tran 0.5p 1u 0 1p uic", 4e-9)
     assert len(found) == loop.CYCLES and session.stops[-1] == pytest.approx(loop.part_end(4e-9, loop.CYCLES))
+
+
+def test_a_full_step_run_reads_every_cycle_though_settled():
+    from baize import loopbench
+    where = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7))
+    session = FakeSession(settling(loop.CYCLES, 5.0), 4e-9)
+    _, found, _ = loopbench.read_until_settled(where, session, "tran 0.5p 1u 0 1p uic", 4e-9, early=False)
+    assert len(found) == loop.CYCLES and len(session.stops) == 10
 
 
 def test_a_step_run_that_stops_short_fails():

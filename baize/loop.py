@@ -16,8 +16,9 @@ STEP_TOLERANCE = 5e-12
 BOUND = 20e-12
 LAST = 10
 # The step run is read every READ_EVERY cycles and ends once settled() holds, or after CYCLES. After the overshoot
-# the error falls on the loop's slow pole, by a ratio of 0.75 to 0.88 each five cycles in the 60-cycle runs at 1 ps
-# (tt and ff), so a last-10 maximum that moves by SETTLED_MOVE in five cycles has under 0.5 ps still to fall.
+# the error falls on the loop's slow pole, by a ratio of 0.74 to 0.88 each five cycles in the 60-cycle runs at 1 ps
+# at tt and ff. The maxima that settled() compares then span ten cycles of that fall, and a spread of SETTLED_MOVE
+# leaves at most 0.88 / (1 - 0.88 ** 2) times as much, 0.31 ps, still to fall from the final error read.
 READ_EVERY = 5
 SETTLED_MOVE = 0.08e-12
 Q = 1.2

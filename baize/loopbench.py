@@ -24,18 +24,19 @@ def session_deck(text):
 def read_until_settled(where, session, analysis, ref_first, early=True):
     """Run the step in parts of READ_EVERY cycles and read the phase errors after each, until settled or CYCLES."""
     cycles = loop.LAST + loop.READ_EVERY
-    session.send("save " + " ".join(SAVE), f"stop when time > {loop.part_end(ref_first, cycles):.6g}", analysis)
+    session.send("save " + " ".join(SAVE), f"stop when time > {loop.part_end(ref_first, cycles):.9g}", analysis)
     while True:
         data = session.waves(SAVE)
         end = loop.part_end(ref_first, cycles)
-        if data["time"][-1] < end - 1e-15:
+        # The tran line gives its stop to six digits, which puts the last part's end up to 0.5 ps early.
+        if data["time"][-1] < end - 1e-12:
             raise loop.LoopError(f"the step run ended at {data['time'][-1] * 1e9:.3f} ns, before {end * 1e9:.3f} ns")
         ref, errors = loop.step_errors(where, data, ref_first, cycles)
         print(f"read{cycles}_final_error_ps = {measure.final_error(errors, loop.LAST) * 1e12:.3f}")
         if cycles == loop.CYCLES or early and loop.settled(errors):
             return ref, errors, data
         cycles = min(cycles + loop.READ_EVERY, loop.CYCLES)
-        session.send("delete all", f"stop when time > {loop.part_end(ref_first, cycles):.6g}", "resume")
+        session.send("delete all", f"stop when time > {loop.part_end(ref_first, cycles):.9g}", "resume")
 
 
 def step_run(where, start, max_step, early=True):

@@ -269,8 +269,9 @@ def step_record(errors, ref_first, end):
 class FakeSession:
     """Hands back the waves of a step up to the time of each stop asked for."""
 
-    def __init__(self, errors, ref_first, stop_at=None):
+    def __init__(self, errors, ref_first, stop_at=None, short=0.0):
         self.errors = errors
+        self.short = short
         self.ref_first = ref_first
         self.stop_at = stop_at
         self.sent = []
@@ -283,7 +284,7 @@ class FakeSession:
                 self.stops.append(float(command.split()[-1]))
 
     def waves(self, names):
-        end = self.stops[-1] + 0.5 * PS if self.stop_at is None else self.stop_at
+        end = self.stops[-1] + 0.5 * PS - self.short if self.stop_at is None else self.stop_at
         return step_record(self.errors, self.ref_first, end)
 
 
@@ -318,6 +319,18 @@ def test_a_full_step_run_reads_every_cycle_though_settled():
     session = FakeSession(settling(loop.CYCLES, 5.0), 4e-9)
     _, found, _ = loopbench.read_until_settled(where, session, "tran 0.5p 1u 0 1p uic", 4e-9, early=False)
     assert len(found) == loop.CYCLES and len(session.stops) == 10
+
+
+def test_a_step_run_read_to_the_six_digits_of_its_tran_line():
+    from baize import loopbench
+    where = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=0.7))
+    session = FakeSession(settling(loop.CYCLES, 5.0), 4.00000012345e-9, short=0.9 * PS)
+    _, found, _ = loopbench.read_until_settled(where, session, "tran 0.5p 1u 0 1p uic", 4.00000012345e-9, early=False)
+    assert len(found) == loop.CYCLES
+    assert f"stop when time > {loop.part_end(4.00000012345e-9, 15):.9g}" in session.sent[0]
+    session = FakeSession(settling(loop.CYCLES, 5.0), 4e-9, short=1.6 * PS)
+    with pytest.raises(loop.LoopError, match="before"):
+        loopbench.read_until_settled(where, session, "tran 0.5p 1u 0 1p uic", 4e-9)
 
 
 def test_a_step_run_that_stops_short_fails():

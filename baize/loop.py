@@ -23,9 +23,11 @@ READ_EVERY = 5
 SETTLED_MOVE = 0.08e-12
 Q = 1.2
 # At tt the phase error 10 cycles after the step read 23.3 ps with steps of at most 3 ps, 15.9 ps with 2 ps and
-# 12.0 ps with 1 ps, so 3 ps was too coarse for the reworked pump's edges. 2 ps (78 steps a 6.4 GHz cycle) keeps a
-# corner under 30 CPU minutes.
+# 12.0 ps with 1 ps, so 3 ps was too coarse for the reworked pump's edges. The loop's other decks keep 2 ps.
 MAX_STEP = 2e-12
+# Against 60-cycle runs at half the step, 2 ps moved model_error_pct by more than a point at tt and ff, and 1 ps by
+# under one (README, "The loop bench"), so the step run takes 1 ps.
+STEP_RUN_MAX_STEP = 1e-12
 
 CELLS = ["pfd_dff", "pump", "c1", "bias", "delay_cell", "band_bank", "outbuf", "div2", "divm", "lockwin", "lockwin_load", "preset_tap"]
 KIT = ["INVx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"]
@@ -406,7 +408,7 @@ def step_errors(where, data, ref_first, cycles=CYCLES):
 
 
 def step_minutes(max_step):
-    """Wall-clock limit of a step run, longer for a finer step than the bench's, which costs time in proportion."""
+    """Wall-clock limit of a step run, longer in proportion for a step under 2 ps."""
     return 55 * max(1.0, MAX_STEP / max_step)
 
 

@@ -86,8 +86,8 @@ def model_agreement(where, start, transistor):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m baize.loopbench")
-    parser.add_argument("--max-step", type=spice.number, default=loop.MAX_STEP,
-                        help="largest time step of the phase-step run (default 2p)")
+    parser.add_argument("--max-step", type=spice.number, default=loop.STEP_RUN_MAX_STEP,
+                        help="largest time step of the phase-step run (default 1p)")
     parser.add_argument("--code", type=int, choices=range(8), help="a pump code in place of the table's (by hand only)")
     parser.add_argument("--folder", default="loop",
                         help="folder under build/ for the runs outside sign-off, so that runs at one corner can share the "

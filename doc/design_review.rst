@@ -9,7 +9,7 @@ the loop bench's code and the sign-off logs, and ran the whole transistor loop a
 reviewer who was given the specification, the architecture and the plan for the control logic and the model before
 either was built, and who worked concrete cases through it. M1 to M10 come from the review of the finished loop
 with its logic, model, flow, standby controller and datasheet, which read the netlists, benches, pending list and
-sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M7 is repaired only in part (standby power at ff), and budgets that M3's and M8's runs miss stand in ``signoff/pending`` as ``wire_loads_*`` and ``crossing_*``. Each fault below is fixed in the plan or in the circuits,
+sign-off logs, ran CI in a clean clone and ran four measurements outside CI. M7 is repaired only in part (standby power at ff), and budgets that M3's and M8's runs miss stand in ``signoff/pending`` as ``wire_loads_*`` and ``crossing_*``. T1 to T8 come from the review of the signed loop and U1 to U7 from the review of the wire-load work, each of which read the netlists, benches and logs of a clean-clone CI run and ran checks outside CI. T5, T8, U1, U3 and U7 are below; the others stand in ``signoff/pending`` until they are repaired. Each fault below is fixed in the plan or in the circuits,
 and each names the test or run that covers it. Where that test or run is not built yet, it is named all the same and
 stands in ``signoff/pending``.
 
@@ -341,3 +341,42 @@ stands in ``signoff/pending``.
        made-up run folders, and the crossings page from ``doc/crossings.json`` came out the same byte for byte (no
        simulation was run). Where a wire-load run's log names a folder of the machine or holds two errors, the page
        now gives the first error with the folder cut, as the crossings page does
+   * - T5
+     - The loop, ripple and fit decks kept ngspice's default charge tolerance of 10 fC, far above a fin's charge or a
+       0.15 fF wire load, so the largest step alone set their accuracy, and the loop bench's step table disagreed by
+       8 ps of overshoot between 3 and 1 ps.
+     - medium
+     - ``chgtol=1e-18`` in every transient deck, the benches' own and the development decks in ``bench/``. The loop
+       bench's step run was run at 2, 1 and 0.5 ps at tt and ff (README, "The loop bench"), and takes 1 ps.
+     - ``loop`` bench at tt and ff at 2, 1 and 0.5 ps (development runs of 6fe88de); the ripple bench's half-step
+       run was not made (``ripple_half_step`` in ``signoff/pending``)
+   * - T8, U1
+     - CI grew to 103 to 110 minutes in a clean clone, 10 minutes from the 120 at which a landing is lost. At ff the
+       pump deck's 24 DC sweeps found no operating point in 16 and all ran again with ``rshunt`` (about 10 CPU minutes
+       in each of the loop, model and peaking benches), the fits covered more than the rows read, and the faults
+       reran whole benches.
+     - high
+     - The pump sweeps carry ``rshunt`` from the start, since the pump itself has no operating point at ff and -40
+       °C, and the sweeps below the top code span only the preset ``vctrl``. No bench runs a deck again for want of
+       an operating point (``doc/failures.rst``). The model, peaking and relock benches fit only the bands that their
+       searches count, the loop bench leaves the lock window out of its fit, and the window's sweep spans 20 to 60 ps.
+       The loop bench's step run ends by count once its reading has settled. The ``search_compare`` fault reruns a
+       three-case search bench and the ``band_slice`` fault fails the ring bench's start check in under half a
+       minute. The ripple bench was not cut, and ``chgtol`` and the 1 ps step run cost more than the cuts saved, so
+       CI still misses its 50 minutes (``ci_time`` in ``signoff/pending``).
+     - ``.ci/run`` in a clean clone with an empty HOME, each bench's CPU minutes in the README
+   * - U3
+     - ``make install`` installed into the first ``python3`` on the path, which on a Debian system Python stops with
+       "externally-managed-environment".
+     - medium
+     - ``make install`` makes a virtual environment under ``build/venv`` and installs into it, every target runs from
+       it, and ``.ci/run`` puts it first on the path for the benches and installs ``python3-venv``.
+     - ``make install`` and ``make test`` in a fresh clone with the system's Python 3.13 and an empty HOME: 680
+       tests passed
+   * - U7
+     - The loop bench's accuracy at ff was never shown. With ``chgtol`` at 2 ps the model's agreement moved from 2.44
+       to 4.11%, and a 1 ps run moved it to 2.88%.
+     - medium
+     - The step run takes 1 ps, the step at which a run at half of it agrees within 0.5 ps of final error, one cycle
+       of settling and one point of the model's agreement at tt and ff. The other decks keep 2 ps.
+     - ``loop`` bench at tt and ff at 2, 1 and 0.5 ps (README, "The loop bench")

@@ -700,18 +700,27 @@ Jitter kicks did not wait for the ring when cold at the high supply
 
 Dividers' noise run without an operating point
    At the same crossing the noise estimate's run of the dividers and the PFD found no operating point, with
-   trouble at the clock's 200 ohm input node (``clock_in``). The run now starts again under ``uic`` from its
-   sources' levels, and the bench notes it in its output.
+   trouble at the clock's 200 ohm input node (``clock_in``). The run then started again under ``uic``. The clock
+   now starts low and flat instead of at half supply, so the deck has one start at every corner and the rerun is
+   gone.
 
 Pump sweeps without an operating point when cold
-   With ss devices at 0.665 V and -40 C, the first point of code 7's DN sweep in the model's pump fit found no
-   operating point in the bias generator's reference. The sweeps now run again with ``rshunt`` at 10 Gohm, which
-   draws tens of pA against pump currents of tens of uA.
-   At the ff corner itself 16 of the 24 sweeps fail the same way and run again (``make wireloads`` runs of ab55dd8,
-   at both loads), which costs about 10 CPU minutes in each of the loop, model and peaking benches at ff. One failing
-   sweep run by hand on a copy of that deck (code 0, both pumps off) fails at node ``xbias.ref`` whether it sweeps
-   up or down, and also with ``rshunt`` at 1 Tohm. A start from the bias fit's own operating point was not tried;
-   the cost stays open under ``ci_time`` in ``signoff/pending``.
+   With ss devices at 0.665 V and -40 C, and at the ff corner itself (16 of the 24 sweeps, ``make wireloads`` runs of
+   ab55dd8), the pump fit's DC sweeps found no operating point and ran again with ``rshunt``. That cost about 10 CPU
+   minutes in each of the loop, model and peaking benches at ff. The failure is in the pump, not the bias: with ff
+   devices at -40 C the pump alone, ``vbn`` held by a source, has no operating point by any of ngspice's methods,
+   while it converges at 27 C and the bias generator alone converges at once. A nodeset from the bias generator's own
+   operating point did not help. The deck now sets ``rshunt`` at 10 Gohm from the start, which gives every node a
+   path to ground and moves no fitted pump current by more than 0.02% at tt and ss. The sweeps below the top code
+   now span only two 5 mV points either side of the preset ``vctrl``, where the fit reads them.
+
+Decks run again on a solver stop
+   The pump and bias state of the step runs, the kick deck, the mismatch decks and the ring fits each ran a second
+   time when ngspice stopped (``rshunt`` added, gmin stepping forced, or half the step). The state deck now carries
+   ``rshunt`` from the start, as the step runs it starts already do. The mismatch decks carry ``.nodeset`` lines from
+   the bias generator's own operating point at their ``vctrl``, on the seed's netlist. The kick deck and the ring
+   fits run as drawn, since the stops they answered do not occur on the present netlists. No bench runs a deck again
+   for want of an operating point.
 
 Cold lock at nominal supply and passives (open)
    The model's cold-lock deck sets the supply to 0.7 V and ``rscale`` and ``cscale`` to 1 and reads no corner header,

@@ -197,9 +197,11 @@ a run that fits in 30 minutes a corner:
 2. A run of the whole PLL with the PFD held gives the first `fb` edge after the dividers' release and the reference
    chain's delay. The step run places the reference 200 ps after that edge, so the first error is 200 ps at every
    corner; the bench prints `initial_error_ps` and fails if it is off by more than 5 ps.
-3. The whole transistor loop runs 60 reference cycles at N = 16 with trap steps of at most 2 ps (78 a 6.4 GHz
-   cycle). It gives `final_error_ps` (the largest error over the last 10 cycles), `settle_cycles`, the overshoot and
-   `power_mw` (supply power over the last 10 cycles).
+3. The whole transistor loop runs at N = 16 with trap steps of at most 1 ps (156 a 6.4 GHz cycle) and a charge
+   tolerance of 1e-18 C. It runs in parts of five reference cycles through `ngspice -p` and ends once the error has
+   stayed inside 20 ps and the largest error of the last 10 cycles moves by under 0.08 ps between reads, or after
+   60 cycles. It gives `final_error_ps` (the largest error over the last 10 cycles), `settle_cycles`, the overshoot
+   and `power_mw` (supply power over the last 10 cycles).
 4. The model is fitted at the corner to its own transistor block runs, runs the same step from the same preset, and
    gives `model_error_pct`. The ring's law in the band found and the pump's charges per pulse come from a transistor
    run of single proportional kicks of both signs at that band's 6.4 GHz `vctrl` (`model/README.md`).
@@ -209,20 +211,27 @@ stepping without a path), so the runs start with `uic` from the pump's and bias 
 the preset `vctrl`. The reference is a smooth source with 20 ps edges into a kit inverter that stands for the clock
 driver, then two more kit inverters.
 
-The step run's largest time step was checked once at tt, on the design before `vbp` went to 2 pF, by running the same
-step with steps of at most 3, 2 and 1 ps (that run also predates the initial conditions on the supplies, see
-`doc/failures.rst`). The errors did not agree within 0.5 ps, as they had on the first pump:
+The step run's largest time step was chosen from runs of the whole 60 cycles at 2, 1 and 0.5 ps, all with
+`chgtol=1e-18` (development runs of 6fe88de, `python3 -m baize.loopbench --full --max-step`, schematic). The
+transistor errors on every fifth cycle, in ps:
 
-| Cycle | 0 | 5 | 10 | 15 | 20 | 30 | 40 | 50 | Overshoot | Settling | CPU |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 3 ps | -199.6 | -40.3 | 23.3 | 34.4 | 32.3 | 22.9 | 16.6 | 12.2 | 34.7 ps | 35 cycles | 16 min |
-| 2 ps | -199.7 | -47.9 | 15.9 | 28.5 | 27.8 | 20.4 | 14.6 | 10.7 | 29.0 ps | 31 cycles | 21 min |
-| 1 ps | -204.1 | -53.9 | 12.0 | 25.7 | 25.5 | 18.8 | 13.5 | 10.0 | 26.3 ps | 29 cycles | 40 min |
+| Corner, step | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 40 | 50 | 55 | Final | Settling | Agreement | Step run CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 2 ps | -199.5 | -49.3 | 1.0 | 8.0 | 6.7 | 5.2 | 4.1 | 2.3 | 1.3 | 1.0 | 1.345 | 7 | 1.613% | 26.8 min |
+| tt, 1 ps | -199.5 | -51.8 | -1.9 | 5.9 | 5.6 | 4.4 | 3.5 | 2.0 | 1.1 | 0.7 | 1.059 | 8 | 2.869% | 31.5 min |
+| tt, 0.5 ps | -199.5 | -52.8 | -2.8 | 5.2 | 5.0 | 4.0 | 3.1 | 1.7 | 0.9 | 0.5 | 0.858 | 8 | 3.373% | 53.2 min |
+| ff, 2 ps | -199.5 | -69.5 | 23.1 | 35.2 | 29.5 | 22.9 | 17.6 | 9.9 | 5.1 | 3.6 | 5.076 | 28 | 2.926% | 31.4 min |
+| ff, 1 ps | -199.6 | -73.1 | 20.2 | 33.6 | 28.7 | 22.5 | 17.2 | 9.5 | 4.7 | 3.2 | 4.749 | 28 | 4.679% | 35.4 min |
+| ff, 0.5 ps | -199.5 | -74.6 | 19.2 | 33.0 | 28.4 | 22.3 | 17.0 | 9.3 | 4.6 | 3.1 | 4.649 | 28 | 5.423% | 57.0 min |
 
-The errors are in ps. The 1 ps run placed its reference from a 3 ps alignment run, so its first error is 4 ps larger.
-The reworked pump's sharp switch edges make the coarse step overstate the overshoot, so the bench runs at 2 ps, which
-lies within 6 ps of the 1 ps run on every fifth cycle and within 3 ps from cycle 15 on. The CPU minutes are those of
-the step run alone, with other runs sharing the machine.
+The model's trace is the same in every run of a corner (its fit runs at its own steps): -46.8, 2.8, 10.0, 9.1, 8.3,
+6.2, 3.8, 2.6 and 2.3 ps at tt and -63.7, 26.2, 39.5, 33.9, 26.3, 20.0, 10.6, 5.7 and 3.6 ps at ff on cycles 5 to
+55 as above. Against the run at half its step, 2 ps moves the model's agreement by 1.26 points at tt and 1.75 at
+ff, over the one point asked, while 1 ps keeps the final error within 0.21 ps, the settling within a cycle and the
+agreement within 0.50 points at tt and 0.74 at ff, and its trace lies within 1.5 ps of the 0.5 ps run on every
+fifth cycle. The step run therefore takes 1 ps, which costs 17% (tt) and 13% (ff) more CPU than 2 ps on a whole
+run. `chgtol=1e-18` itself cost 29% in the step run at ff at 2 ps (28.6 against 22.2 CPU minutes in a review run
+of 4f14415). The loop's other decks (the search, the alignment and the fits' kick run) keep 2 ps.
 
 ## The model
 
@@ -408,10 +417,16 @@ Neither study is part of CI.
 
 The project needs ngspice 45 with OSDI support and `vlnggen`, OpenVAF, Verilator, Icarus Verilog, Yosys with
 `read_slang`, g++, the ASAP7 kit under `$PDK_ROOT` (`asap7/models` and `asap7/netlist`), OpenROAD and KLayout with
-OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with NumPy, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/pll.toml` is signed off.
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 or later with `venv` (NumPy and pytest come from PyPI into `build/venv`), and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/pll.toml` is signed off.
 `SIGNOFF OPEN` means that every miss stands in `signoff/pending`.
 
+`make install` makes a virtual environment under `build/venv` with the machine's `python3` (3.11 or later, an
+externally managed system Python included) and installs the project into it, and every target runs from there. The
+command benches call `python3`, so put `build/venv/bin` first on the path before running `signoff` by hand, as
+`.ci/run` does: `export PATH=$PWD/build/venv/bin:$PATH`.
+
 ```
+make install             # build/venv, with the project and pytest
 make test                # unit tests
 make rtl                 # pump table, lint and synthesis check of pll_ctrl
 make loop CORNER=ss      # the loop bench at one corner

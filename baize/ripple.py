@@ -22,6 +22,7 @@ WINDOW = 1 / RIPPLE_FREQUENCY
 WINDOW_CYCLES = round(WINDOW / loop.T_REF)
 # 200 steps a 6.4 GHz cycle, as period jitter needs
 MAX_STEP = 0.78e-12
+STEP_READ_TOLERANCE = 1e-4
 
 # settling
 SETTLE_CYCLES = 6
@@ -519,7 +520,10 @@ def main(argv=None):
     print(f"window_start_ns = {plan.window[0] * 1e9:.3f}")
     step = largest_step(data["time"], *plan.window)
     print(f"window_largest_step_ps = {step * 1e12:.4f}")
-    if step > args.max_step * (1 + 1e-6):
+    # The times are read back from ngspice's printed vectors, whose ten digits leave about 1e-5 of a 0.78 ps step
+    # at 50 ns, so a step taken at the limit can read a few fs over it. At ss a run at exactly 0.78 ps read 0.780 ps
+    # and was refused with a tolerance of 1e-6.
+    if step > args.max_step * (1 + STEP_READ_TOLERANCE):
         raise RippleError(f"the window's largest step is {step * 1e12:.3f} ps, over the {args.max_step * 1e12:g} ps asked")
     report(window(where, data, plan))
     print(f"cpu_minutes = {cpu_minutes():.2f}")

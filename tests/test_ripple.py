@@ -388,3 +388,7 @@ def test_a_session_command_that_fails_raises(tmp_path):
             session.send("tran 1p 6n 0 10p", "wrdata broken.txt v(nosuchnode)")
     finally:
         session.close()
+
+
+def test_the_step_read_tolerance_stays_under_a_tenth_of_a_femtosecond():
+    assert 0 < ripple.STEP_READ_TOLERANCE * ripple.MAX_STEP < 0.1e-15

@@ -364,7 +364,7 @@ stands in ``signoff/pending``.
        three-case search bench and the ``band_slice`` fault fails the ring bench's start check in under half a
        minute. The ripple bench was not cut, and ``chgtol`` and the 1 ps step run cost more than the cuts saved, so
        CI still misses its 50 minutes (``ci_time`` in ``signoff/pending``).
-     - ``.ci/run`` in a clean clone with an empty HOME, each bench's CPU minutes in the README
+     - ``.ci/run`` in a clean clone of 6e91b71 with an empty HOME: rows 73.2 minutes (about 490 CPU minutes), faults 25.7 minutes, 99.7 minutes in all, exit 0; each bench's CPU minutes in the README
    * - U3
      - ``make install`` installed into the first ``python3`` on the path, which on a Debian system Python stops with
        "externally-managed-environment".

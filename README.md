@@ -100,7 +100,7 @@ of this run.
 | `flow` (no corners) | 9.3 | | | |
 
 The rows took 73.2 minutes of wall time and about 490 CPU minutes, against the 280 asked, and the five
-planted faults FAULTS_WALL minutes. The whole `.ci/run` took CI_WALL minutes (CI_RESULT). Three things keep it over 50
+planted faults 25.7 minutes, since the `prop_legs` fault reruns the peaking bench at tt, ss and ff one after another. The whole `.ci/run` took 99.7 minutes (exit 0, `SIGNOFF OPEN`, faults 4 of 5 caught with `flow_fast_corner` the listed miss). Three things keep it over 50
 minutes. `chgtol=1e-18` in every transient deck costs 30 to 70% in the fits' decks (the kick run took 4.5 CPU minutes
 at tt where it took 2.4 to 3.3 before), and 1 ps in the loop bench's step run, which the half-step runs below ask
 for, costs 13 to 17% more again. The step run ends early only at ss, since at tt and ff the error still falls on

@@ -263,19 +263,6 @@ def oscillator(where, name, *, band, vctrl):
     raise LoopError(f"{name}: the ring gave {len(late)} edges in the last {trend / 2 * 1e9:g} ns, so it does not oscillate")
 
 
-def node_voltages(text, prefixes):
-    """Node voltages that ngspice's 'print all' gave after an operating point, for nodes under the prefixes."""
-    state = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and words[0].startswith(prefixes):
-            try:
-                state[words[0]] = float(words[2])
-            except ValueError:
-                raise LoopError(f"unreadable node voltage: {line.strip()}") from None
-    return state
-
-
 def block_state(where, vctrl, code):
     """The pump's and the bias generator's operating point at vctrl with the PFD held.
 
@@ -294,7 +281,7 @@ def block_state(where, vctrl, code):
               # and only the middles of stacks that are off by more.
               ".options rshunt=1e10", ".control", "op", "print all", "quit", ".endc", ".end"]
     text = spice.run("\n".join(lines) + "\n", where.folder / "block_state", "block_state", minutes=5)
-    state = node_voltages(text, ("xpump.", "xbias.", "vbp", "vbn"))
+    state = spice.node_voltages(text, prefixes=("xpump.", "xbias.", "vbp", "vbn"))
     if "vbp" not in state or "vbn" not in state or not any(node.startswith("xpump.") for node in state):
         raise LoopError("the pump and bias operating point has no vbp, vbn or pump node")
     return state

@@ -1,24 +1,12 @@
 """The loop bench: the whole transistor loop's phase step at N = 16, and the fitted model's step beside it."""
 
 import argparse
-import re
 
 import numpy as np
 
-from . import corners, cpu, fits, loop, measure, model, ripple, spice, wave
+from . import corners, cpu, fits, loop, measure, model, spice, wave
 
 SAVE = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vbp)", "i(vsupply)"]
-
-
-def session_deck(text):
-    """The deck without its control section, for a session, and its one tran line."""
-    match = re.search(r"(?s)\n\.control\n(.*?)\n\.endc\n", text)
-    if not match:
-        raise loop.LoopError("the PLL deck has no control section")
-    analysis = [line for line in match[1].splitlines() if line.startswith("tran ")]
-    if len(analysis) != 1:
-        raise loop.LoopError(f"the PLL deck's control section has {len(analysis)} tran lines")
-    return text[:match.start()] + "\n.end\n", analysis[0]
 
 
 def read_until_settled(where, session, analysis, ref_first, early=True):
@@ -47,9 +35,9 @@ def step_run(where, start, max_step, early=True):
     text = loop.pll_deck(where, band=start.band, code=start.code, vctrl=start.vctrl, bias=start.bias,
                          ref_edge=ref_first - chain, hold_release=ref_first - 0.4 * loop.T_REF,
                          stop=loop.part_end(ref_first, loop.CYCLES), save=SAVE, max_step=max_step)
-    circuit, analysis = session_deck(text)
+    circuit, analysis = spice.session_deck(text)
     with cpu.part("transistor_step"):
-        session = ripple.Session(circuit, where.folder / "transistor", "transistor", loop.step_minutes(max_step))
+        session = spice.Session(circuit, where.folder / "transistor", "transistor", loop.step_minutes(max_step))
         try:
             ref, errors, data = read_until_settled(where, session, analysis, ref_first, early)
         finally:

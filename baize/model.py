@@ -402,8 +402,6 @@ def jitter(where, result, values, report=print):
         report(f"jitter_ring_wait_periods = {ring.kicks.waited}")
     with cpu.part("jitter_divider_pfd", report):
         edges = noise.divider_pfd_noise(where, clock, vctrl=values.vctrl, code=values.code)
-    if edges.figures.get("uic"):
-        report("# the dividers' and PFD's run found no operating point and started from uic")
     with cpu.part("jitter_pump_bias", report):
         pumps = noise.pump_bias_noise(where, clock, band=values.band, vctrl=values.vctrl, code=values.code,
                                       reset_pulse=edges.reset_pulse, kp=values.kp, kn=values.kn, kc=values.kc)

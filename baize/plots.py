@@ -135,8 +135,8 @@ def draw_tuning(plt, curves):
 
 # phase step
 
-def step_errors(folder, prefix, vdd):
-    """Phase error of each reference cycle of a kept step run, placed as the loop bench places its reference."""
+def step_errors(folder, prefix, vdd, cycles=loop.CYCLES):
+    """Phase error of each of the step run's cycles, placed as the loop bench places its reference."""
     align = waves(folder / f"{prefix}_align" / "waves.txt", ["v(fb)"] if prefix == "model" else
                   ["v(ref_source)", "v(ref)", "v(fb)"])
     level = vdd / 2
@@ -151,9 +151,9 @@ def step_errors(folder, prefix, vdd):
     data = waves(run / "waves.txt", names + ["v(xmodel.vctrl)", "v(xmodel.vbp)"] if prefix == "model" else
                  names + ["v(xpll.vctrl)", "v(xpll.vbp)", "i(vsupply)"])
     ref = measure.crossings(data["time"], data["v(ref)"], level, "rise")
-    ref = ref[ref > ref_first - loop.T_REF / 4][:loop.CYCLES]
-    if ref.size < loop.CYCLES:
-        raise PlotError(f"{run}: {ref.size} reference edges of {loop.CYCLES}")
+    ref = ref[ref > ref_first - loop.T_REF / 4][:cycles]
+    if ref.size < cycles:
+        raise PlotError(f"{run}: {ref.size} reference edges of {cycles}")
     fb = measure.crossings(data["time"], data["v(fb)"], level, "rise")
     return measure.phase_errors(ref, fb[fb > loop.RELEASE_AT], loop.T_REF) * 1e12
 
@@ -172,9 +172,11 @@ def read_step(runs, corner):
     log = folder / "command.log"
     found = figures(log)
     vdd = header_vdd(folder)
-    transistor = step_errors(folder, "transistor", vdd)
+    # the step run ends once settled, so it holds as many cycles as the bench printed
+    cycles = int(figure(found, "step_cycles", log))
+    transistor = step_errors(folder, "transistor", vdd, cycles)
     check_errors(transistor, found, "transistor", log)
-    model_errors = step_errors(folder, "model", vdd)
+    model_errors = step_errors(folder, "model", vdd, cycles)
     check_errors(model_errors, found, "model", log)
     facts = {name: figure(found, name, log) for name in ("band", "pump_code", "settle_cycles", "model_error_pct")}
     return transistor, model_errors, facts, folder

@@ -2,13 +2,8 @@
 
 import argparse
 import dataclasses
-import os
-import re
 import resource
-import select
-import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -282,69 +277,6 @@ def lock_start(where, start, found, slope):
 
 # the run
 
-PROMPT = re.compile(r"^(?:ngspice \d+ -> )+")
-
-
-class Session:
-    """One ngspice run that pauses, writes its waves and resumes under our control, through a pipe."""
-
-    def __init__(self, circuit, folder, name, minutes):
-        self.folder = folder
-        self.deadline = time.monotonic() + 60 * minutes
-        folder.mkdir(parents=True, exist_ok=True)
-        spice.spiceinit(folder)
-        (folder / f"{name}.sp").write_text(circuit)
-        self.log = folder / f"{name}.log"
-        self.text = ""
-        self.count = 0
-        env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, env=env, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.send("set noaskquit")
-
-    def send(self, *commands):
-        """Each command, then an echoed mark that shows it has finished; any fatal line fails."""
-        self.count += 1
-        mark = f"@@done{self.count}@@"
-        self.process.stdin.write(("\n".join(commands) + f"\necho {mark}\n").encode())
-        self.process.stdin.flush()
-        output = self.read(mark)
-        self.text += output
-        self.log.write_text(self.text)
-        # ngspice puts its prompt in front of whatever it prints next
-        lines = [PROMPT.sub("", line) for line in output.splitlines()]
-        problems = [line.strip() for line in lines if spice.FATAL.search(line)]
-        if problems:
-            raise spice.SimulationError(f"{self.log}: ngspice failed ({problems[0]})")
-        return output
-
-    def read(self, mark):
-        received = b""
-        descriptor = self.process.stdout.fileno()
-        while mark.encode() + b"\n" not in received:
-            left = self.deadline - time.monotonic()
-            if left <= 0 or not select.select([descriptor], [], [], left)[0]:
-                raise spice.SimulationError(f"{self.log}: ngspice ran past its minutes")
-            chunk = os.read(descriptor, 1 << 16)
-            if not chunk:
-                self.text += received.decode(errors="replace")
-                self.log.write_text(self.text)
-                raise spice.SimulationError(f"{self.log}: ngspice ended before '{mark}'")
-            received += chunk
-        return received.decode(errors="replace")
-
-    def waves(self, names):
-        self.send("wrdata waves.txt " + " ".join(names))
-        return wave.read(self.folder / "waves.txt", names)
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write(b"quit\n")
-            self.process.stdin.flush()
-            self.process.stdin.close()
-            self.process.wait()
-
-
 @dataclasses.dataclass
 class Plan:
     first_ref: float
@@ -369,13 +301,7 @@ def deck(where, start, chain, first_ref, amplitude, max_step):
     text = loop.pll_deck(where, band=start.band, code=start.code, vctrl=start.vctrl, bias=start.bias,
                          ref_edge=first_ref - chain, hold_release=first_ref - 0.4 * loop.T_REF, stop=bound,
                          save=SAVE, max_step=max_step, supply=supply)
-    match = re.search(r"(?s)\n\.control\n(.*?)\n\.endc\n", text)
-    if not match:
-        raise RippleError("the PLL deck has no control section")
-    analysis = [line for line in match[1].splitlines() if line.startswith("tran ")]
-    if len(analysis) != 1:
-        raise RippleError(f"the PLL deck's control section has {len(analysis)} tran lines")
-    return text[:match.start()] + "\n.end\n", analysis[0]
+    return spice.session_deck(text)
 
 
 @dataclasses.dataclass
@@ -510,7 +436,7 @@ def main(argv=None):
 
     spent = cpu_minutes()
     circuit, analysis = deck(where, locked, chain, first_ref, args.ripple_pp / 2, args.max_step)
-    session = Session(circuit, where.folder / "ripple", "ripple", minutes=55)
+    session = spice.Session(circuit, where.folder / "ripple", "ripple", minutes=55)
     try:
         plan, data = settle(where, session, analysis, first_ref)
     finally:

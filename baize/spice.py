@@ -3,9 +3,11 @@
 import os
 import pathlib
 import re
+import select
 import subprocess
+import time
 
-from . import corners
+from . import corners, wave
 
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -162,3 +164,79 @@ def bias_nodesets(header, library, instance, vctrl, folder):
     if "vbp" not in state or "vbn" not in state or len(state) < 3:
         raise SimulationError("the bias generator's operating point gave no vbp, vbn or inner node")
     return [f".nodeset v({node})={value:.9g}" for node, value in state.items()]
+
+
+# runs paused and resumed
+
+def session_deck(text):
+    """A deck without its control section, for a Session, and its one tran line."""
+    match = re.search(r"(?s)\n\.control\n(.*?)\n\.endc\n", text)
+    if not match:
+        raise SimulationError("the deck has no control section")
+    analysis = [line for line in match[1].splitlines() if line.startswith("tran ")]
+    if len(analysis) != 1:
+        raise SimulationError(f"the deck's control section has {len(analysis)} tran lines")
+    return text[:match.start()] + "\n.end\n", analysis[0]
+
+
+PROMPT = re.compile(r"^(?:ngspice \d+ -> )+")
+
+
+class Session:
+    """One ngspice run that pauses, writes its waves and resumes under our control, through a pipe."""
+
+    def __init__(self, circuit, folder, name, minutes):
+        self.folder = folder
+        self.deadline = time.monotonic() + 60 * minutes
+        folder.mkdir(parents=True, exist_ok=True)
+        spiceinit(folder)
+        (folder / f"{name}.sp").write_text(circuit)
+        self.log = folder / f"{name}.log"
+        self.text = ""
+        self.count = 0
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, env=env, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.send("set noaskquit")
+
+    def send(self, *commands):
+        """Each command, then an echoed mark that shows it has finished; any fatal line fails."""
+        self.count += 1
+        mark = f"@@done{self.count}@@"
+        self.process.stdin.write(("\n".join(commands) + f"\necho {mark}\n").encode())
+        self.process.stdin.flush()
+        output = self.read(mark)
+        self.text += output
+        self.log.write_text(self.text)
+        # ngspice puts its prompt in front of whatever it prints next
+        lines = [PROMPT.sub("", line) for line in output.splitlines()]
+        problems = [line.strip() for line in lines if FATAL.search(line)]
+        if problems:
+            raise SimulationError(f"{self.log}: ngspice failed ({problems[0]})")
+        return output
+
+    def read(self, mark):
+        received = b""
+        descriptor = self.process.stdout.fileno()
+        while mark.encode() + b"\n" not in received:
+            left = self.deadline - time.monotonic()
+            if left <= 0 or not select.select([descriptor], [], [], left)[0]:
+                raise SimulationError(f"{self.log}: ngspice ran past its minutes")
+            chunk = os.read(descriptor, 1 << 16)
+            if not chunk:
+                self.text += received.decode(errors="replace")
+                self.log.write_text(self.text)
+                raise SimulationError(f"{self.log}: ngspice ended before '{mark}'")
+            received += chunk
+        return received.decode(errors="replace")
+
+    def waves(self, names):
+        self.send("wrdata waves.txt " + " ".join(names))
+        return wave.read(self.folder / "waves.txt", names)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write(b"quit\n")
+            self.process.stdin.flush()
+            self.process.stdin.close()
+            self.process.wait()

@@ -215,7 +215,7 @@ devices at -40 °C, for example) are in ``doc/crossings.rst``, and the margins w
 Electrical characteristics
 --------------------------
 
-Every figure below is from the sign-off run ``pll`` of a clean clone of commit 27af9bc (``.ci/run``), unless the
+Every figure below is from ``.ci/run`` in a clean clone of commit 6e91b71 (the sign-off run ``pll``), unless the
 row names another run. "Transistors" is the schematic netlist of every block on the kit's models, "model" the
 behavioural loop fitted at the same corner to that corner's transistor block runs, and "estimate" the model's noise
 budget. The jitter is an estimate from the ring's impulse sensitivity and the devices' ``.noise``, because ngspice
@@ -249,75 +249,76 @@ has no periodic noise analysis and its devices are silent in a transient.
      - 84.7
      - 90.1
      - ``ring``, transistors
-   * - Phase error over the last 10 of 60 cycles after a 200 ps step, N = 16 (ps)
-     - ≤ 20
-     - 2.27
-     - 1.22
+   * - Phase error over the last 10 cycles of the step run (up to 60 cycles, ended once settled) after a 200 ps
+       step, N = 16 (ps)
+     - 1.02
+     - 2.30
+     - 4.77
      - 6.00
      - ``loop``, transistors
    * - Cycles to settle within 20 ps after a 200 ps step (cycles)
      - ≤ 40
-     - 7
-     - 7
-     - 30
+     - 8
+     - 8
+     - 28
      - ``loop``, transistors
    * - Model against transistors on the step (% of the step)
      - ≤ 20
-     - 3.21
-     - 3.62
-     - 3.25
+     - 2.85
+     - 4.54
+     - 4.68
      - ``loop``, model against transistors
    * - Supply power in lock at 6.4 GHz (mW)
      - ≤ 20 at tt
-     - 1.472
-     - 0.996
-     - 2.098
+     - 1.414
+     - 0.995
+     - 1.937
      - ``loop``, transistors
    * - Reference spur (dBc)
      - ≤ -30
-     - -56.6
-     - -64.0
-     - -48.4
+     - -56.0
+     - -63.7
+     - -47.7
      - ``pump``, transistors
    * - Reference spur under mismatch, each seed at its own lock offset (dBc)
      - ≤ -30
-     - -44.6
-     - -51.3
-     - -41.7
+     - -44.3
+     - -51.0
+     - -41.2
      - ``mismatch``, transistors, worst of 20 seeds
    * - Relock after a 5 us standby at 125 °C (ns)
      - ≤ 150
      - 47.4
      - 49.9
-     - 47.4
+     - 44.9
      - ``relock`` at 125 °C, model with ``pll_ctrl`` through d_cosim
    * - Cold lock from reset, N = 16 (ns)
      - ≤ 2000
-     - 948.8
-     - 1104
-     - 961.3
+     - 936.3
+     - 1094
+     - 921.3
      - ``model``, model with ``pll_ctrl`` through d_cosim
    * - Closed-loop bandwidth over N = 8 to 16 (MHz)
      - 10 to 40
-     - 25.5 to 31.7
-     - 30.3 to 36.9
-     - 21.1 to 29.6
+     - 25.6 to 32.0
+     - 30.5 to 37.4
+     - 21.2 to 29.8
      - ``model``, ``.ac`` of the fitted loop
    * - Closed-loop peaking over N = 8 to 16 (dB)
      - ≤ 2
-     - 0.90
-     - 0.98
+     - 0.94
+     - 0.99
      - 1.32
      - ``model``, ``.ac`` of the fitted loop
    * - Integrated jitter, 10 kHz to 200 MHz, 6.4 GHz (ps rms)
      - ≤ 5
      - 3.79
-     - 4.20
+     - 4.19
      - 3.86
      - ``model``, estimate
    * - Area (um²)
      - reported
-     - 3456
+     - 3468
      -
      -
      - ``model``, estimate from fins and capacitors
@@ -325,13 +326,13 @@ has no periodic noise analysis and its devices are silent in a transient.
      - 48 to 52 (stretch)
      - 46.3 to 54.3
      - 45.7 to 54.5
-     - 46.6 to 54.1
+     - 46.6 to 54.2
      - ``mismatch``, transistors
    * - Period jitter, 20 mV peak to peak of 10 MHz on the supply (ps peak to peak)
      - ≤ 1 (stretch)
-     - 0.285
-     - 0.438
-     - 0.532
+     - 0.279
+     - 0.442 (``make wireloads`` run of ab55dd8)
+     - 0.555
      - ``ripple``, transistors, deterministic
 
 The area counts fins at the density of the kit's INVx8 and capacitors at 10 fF/um², so it is a floor for blocks that

@@ -137,7 +137,7 @@ stands in ``signoff/pending``.
        to ``vctrl``, so its proportional path was about twice the transistor ring's (13.1 of 35.9 GHz/V reach
        ``vbp`` alone at tt). It settled without overshoot where the transistor loop overshot.
      - high
-     - The whole transistor loop runs at every corner, with steps of at most 2 ps (78 a 6.4 GHz cycle; 3 ps overstated the overshoot, see the README). The lock,
+     - The whole transistor loop runs at every corner, with steps of at most 1 ps (156 a 6.4 GHz cycle; 3 ps overstated the overshoot, and 2 ps moved the model's agreement by over a point against 1 ps, see T5 and the README). The lock,
        settling and power rows come from it, and the fitted model is used only for the model's own rows.
      - ``loop`` bench at tt, ss and ff
    * - R18

@@ -740,3 +740,14 @@ Waveform reader took one layout only
 
 Memory report read as a figure
    ``spice.figures`` took ngspice's closing line ``Stack = 0 bytes.`` as a figure. The memory report is now skipped.
+
+Ripple window's step read over its limit
+   In the CI run of a clean clone of 6e91b71 the ripple bench at ss refused its own run, reading the window's
+   largest step as 0.780 ps against 0.78 ps. The times come back from ngspice's printed vectors with ten digits,
+   which leaves about 1e-5 of a 0.78 ps step at 50 ns, while the check allowed 1e-6. It now allows 1e-4 (0.08 fs).
+
+Step run's parts ending early
+   The loop bench's paused step run first gave each part's stop time through SPICE's six-digit form, so a part could
+   end up to 0.5 ps before the cycle it was to read, and a 0.5 ps run stopped on it at its 40th cycle. The stops now
+   go with nine digits, and a part may end within 1 ps of its reading's end.
+

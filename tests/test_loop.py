@@ -3,7 +3,7 @@ import types
 import numpy as np
 import pytest
 
-from baize import loop
+from baize import loop, spice
 
 PRINT_ALL = """
 n.xpump.nbuf_diode#di = 3.0710645244e-09
@@ -35,13 +35,13 @@ def test_mean_over_empty_window_fails():
 
 
 def test_node_voltages_take_the_prefixed_nodes_only():
-    state = loop.node_voltages(PRINT_ALL, ("xpump.", "xbias.", "vbp", "vbn"))
+    state = spice.node_voltages(PRINT_ALL, prefixes=("xpump.", "xbias.", "vbp", "vbn"))
     assert state == {"vbn": 0.30031167779, "vbp": 0.21686109689, "xbias.ref": 0.25410937927, "xpump.vpb": 0.41}
 
 
 def test_node_voltages_garbled_value_fails():
-    with pytest.raises(loop.LoopError):
-        loop.node_voltages("xpump.vpb = 0.4x\n", ("xpump.",))
+    with pytest.raises(spice.SimulationError):
+        spice.node_voltages("xpump.vpb = 0.4x\n", prefixes=("xpump.",))
 
 
 def test_top_ports_read_from_the_netlist(tmp_path):
@@ -343,13 +343,12 @@ def test_a_step_run_that_stops_short_fails():
 
 
 def test_the_session_deck_keeps_the_circuit_and_the_one_tran(tmp_path):
-    from baize import loopbench
     where = loop.Setup(tmp_path, loop.corners.get("tt"), tmp_path / "header.spice", tmp_path / "cells.spice")
     text = loop.pll_deck(where, band=2, code=3, vctrl=0.22, bias={"vbp": 0.23}, ref_edge=4e-9, hold_release=3e-9,
                          stop=150e-9, save=["v(fb)"], max_step=1e-12)
-    circuit, analysis = loopbench.session_deck(text)
+    circuit, analysis = spice.session_deck(text)
     assert analysis == "tran 0.5p 1.5e-07 0 1e-12 uic"
     assert ".control" not in circuit and "wrdata" not in circuit and circuit.endswith("\n.end\n")
     assert "xpll " in circuit and ".options method=trap rshunt=1e10 chgtol=1e-18" in circuit
-    with pytest.raises(loop.LoopError):
-        loopbench.session_deck(circuit)
+    with pytest.raises(spice.SimulationError, match="no control section"):
+        spice.session_deck(circuit)

@@ -87,6 +87,9 @@ def test_missing_waves_are_named(tmp_path):
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(".param vdd=0.7\n")
     (folder / "command.log").write_text("band = 2\n")
+    with pytest.raises(plots.PlotError, match="no step_cycles"):
+        plots.read_step(tmp_path, "tt")
+    (folder / "command.log").write_text("band = 2\nstep_cycles = 30\n")
     with pytest.raises(plots.PlotError, match="transistor_align/waves.txt: no such file"):
         plots.read_step(tmp_path, "tt")
 

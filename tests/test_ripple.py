@@ -364,7 +364,7 @@ C1 out 0 100f
 
 
 def test_a_paused_run_matches_one_run_through(tmp_path):
-    session = ripple.Session(RC, tmp_path / "paused", "rc", minutes=2)
+    session = spice.Session(RC, tmp_path / "paused", "rc", minutes=2)
     try:
         session.send("stop when time > 2.5n", "tran 1p 6n 0 10p")
         first = session.waves(["v(out)"])
@@ -382,7 +382,7 @@ def test_a_paused_run_matches_one_run_through(tmp_path):
 
 
 def test_a_session_command_that_fails_raises(tmp_path):
-    session = ripple.Session(RC, tmp_path / "broken", "rc", minutes=2)
+    session = spice.Session(RC, tmp_path / "broken", "rc", minutes=2)
     try:
         with pytest.raises(spice.SimulationError):
             session.send("tran 1p 6n 0 10p", "wrdata broken.txt v(nosuchnode)")

@@ -88,7 +88,7 @@ of this run.
 | Bench | tt | ss | ff | Longest parts |
 |---|---|---|---|---|
 | `ripple` | 36.7 | 43.9 (stopped on its step check) | 51.9 | run over the settling and one ripple period at 0.78 ps: 30.0, 36.2, 43.7 |
-| `loop` | 43.9 | 22.7 | 51.1 | step run at 1 ps: 33.7 (60 cycles), 15.3 (ended at 25), 39.2 (60); model fit 7.8, 4.9, 9.1 |
+| `loop` | 43.9 | 22.7 | 51.1 | step run at 1 ps: 33.7 (60 cycles), 15.3 (ended at 30), 39.2 (60); model fit 7.8, 4.9, 9.1 |
 | `model` | 19.5 | 17.7 | 23.4 | fit 10.6, 9.6, 11.3 (kicks 4.5, 3.6, 4.9); jitter 7.7, 7.2, 10.7 |
 | `mismatch` | 14.8 | 12.4 | 16.7 | 20 seeds |
 | `relock` (125 °C) | 12.7 | 13.9 | 14.7 | fit 8.8 at tt (kicks 4.1, ring bands 2.7), standby 1.3, two relocks 2.4 |
@@ -159,9 +159,9 @@ a run that fits in 30 minutes a corner:
    chain's delay. The step run places the reference 200 ps after that edge, so the first error is 200 ps at every
    corner; the bench prints `initial_error_ps` and fails if it is off by more than 5 ps.
 3. The whole transistor loop runs at N = 16 with trap steps of at most 1 ps (156 a 6.4 GHz cycle) and a charge
-   tolerance of 1e-18 C. It runs in parts of five reference cycles through `ngspice -p` and ends once the error has
-   stayed inside 20 ps and the largest error of the last 10 cycles moves by under 0.08 ps between reads, or after
-   60 cycles. It gives `final_error_ps` (the largest error over the last 10 cycles), `settle_cycles`, the overshoot
+   tolerance of 1e-18 C. It runs in parts of five reference cycles through `ngspice -p` and ends once the last 15
+   cycles lie inside 20 ps and the largest errors over the last 10 cycles, over the 10 before the previous read and
+   over the newest 5 agree within 0.08 ps, or after 60 cycles. It gives `final_error_ps` (the largest error over the last 10 cycles), `settle_cycles`, the overshoot
    and `power_mw` (supply power over the last 10 cycles).
 4. The model is fitted at the corner to its own transistor block runs, runs the same step from the same preset, and
    gives `model_error_pct`. The ring's law in the band found and the pump's charges per pulse come from a transistor

@@ -250,19 +250,19 @@ has no periodic noise analysis and its devices are silent in a transient.
      - 90.1
      - ``ring``, transistors
    * - Phase error over the last 10 cycles of the step run (up to 60 cycles, ended once settled) after a 200 ps
-       step, N = 16 (ps)
+       step with ``fb`` ahead of the reference, N = 16 (ps)
+     - ≤ 20
      - 1.02
      - 2.30
      - 4.77
-     - 6.00
      - ``loop``, transistors
-   * - Cycles to settle within 20 ps after a 200 ps step (cycles)
+   * - Cycles to settle within 20 ps after a 200 ps step with ``fb`` ahead of the reference (cycles)
      - ≤ 40
      - 8
      - 8
      - 28
      - ``loop``, transistors
-   * - Model against transistors on the step (% of the step)
+   * - Model against transistors on the 200 ps step with ``fb`` ahead of the reference (% of the step)
      - ≤ 20
      - 2.85
      - 4.54
@@ -552,10 +552,11 @@ Margins outside the corners
    With the wire loads doubled to 0.30 fF, every row that gates is met at tt, ss and ff, and the PFD's reset pulse
    stays inside its budget (55.3 ps at tt, 76.1 ps at ss). The cold lock at ff takes 1241 ns against the 960 ns budget
    (941 ns at 0.15 fF), and the ``vbp`` ripple at ff 0.186 mV (``doc/wire_loads.rst``, the ``make wireloads`` runs
-   of ab55dd8, schematic and model). At the crossings of the ranges that the corners do not reach, every bench runs
-   through and every row is met; the least tuning of a band either side of its preset is 7.6% with ss devices at
-   -40 °C against the ring's 15% budget, and a slow drift or a sudden move of supply and temperature between the
-   extremes holds lock in four of four moves (``doc/crossings.rst``, the ``make crossings`` runs of 0e068e2, model).
+   of ab55dd8, schematic and model). At the crossings of the ranges that the corners do not reach, the ring, pump and
+   model benches run through and every row measured there is met (the transistor loop's step was run at the three
+   corners only); the least tuning of a band either side of its preset is 7.6% with ss devices at -40 °C against the
+   ring's 15% budget, and a slow drift or a sudden move of supply and temperature between the extremes holds lock in
+   four of four moves (``doc/crossings.rst``, the ``make crossings`` runs of 0e068e2, model).
 
 Flow
    The planted fault that drops the fast corner from the flow's repair is not caught, because this block's hold

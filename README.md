@@ -34,6 +34,9 @@ wireloads` runs of ab55dd8 at 0.15 fF, whose figures the CI run of da1a314 repea
 deck took `chgtol=1e-18`, the loop bench's step run went from 2 ps to 1 ps, and the fits changed as "CI time"
 describes. Every row that gates is met at every corner. The duty-cycle stretch rows are missed, and the ripple
 bench at ss stopped on its own step check (a rounding of the printed times, mended in 0ac1297 after the run).
+`.ci/run` in a clean clone of a8903e4, alone on the machine, printed the same figure for every row but
+`supply_ripple`: 0.2788 ps at tt and 0.4388 ps at ss, and no value at ff, where the ripple bench's ngspice run
+passed the 55 wall-clock minutes that `baize/ripple.py` gives it (`supply_ripple_ff` in `signoff/pending`).
 
 | Row | Limit | tt | ss | ff | Before, tt / ss / ff | Bench |
 |---|---|---|---|---|---|---|
@@ -80,33 +83,38 @@ same figure on it in development runs before the pump's rework). Its effect is o
 
 ## CI time
 
-CPU minutes of each bench at each corner in `.ci/run` of a clean clone of 6e91b71 with an empty HOME (`CI=true`,
-8 cores). Each bench prints its own CPU minutes, its ngspice runs included; the deck benches (`ring`, `pump`) and
-the logic benches are timed from their run folders. Development runs shared the machine during the first 22 minutes
-of this run.
+CPU minutes of each bench at each corner in `.ci/run` of a clean clone of a8903e4 with an empty HOME (`CI=true`,
+8 cores), alone on the machine. Each bench prints its own CPU minutes, its ngspice runs included; the deck benches
+(`ring`, `pump`) and the logic benches are timed from their run folders.
 
 | Bench | tt | ss | ff | Longest parts |
 |---|---|---|---|---|
-| `ripple` | 36.7 | 43.9 (stopped on its step check) | 51.9 | run over the settling and one ripple period at 0.78 ps: 30.0, 36.2, 43.7 |
-| `loop` | 43.9 | 22.7 | 51.1 | step run at 1 ps: 33.7 (60 cycles), 15.3 (ended at 30), 39.2 (60); model fit 7.8, 4.9, 9.1 |
-| `model` | 19.5 | 17.7 | 23.4 | fit 10.6, 9.6, 11.3 (kicks 4.5, 3.6, 4.9); jitter 7.7, 7.2, 10.7 |
-| `mismatch` | 14.8 | 12.4 | 16.7 | 20 seeds |
-| `relock` (125 °C) | 12.7 | 13.9 | 14.7 | fit 8.8 at tt (kicks 4.1, ring bands 2.7), standby 1.3, two relocks 2.4 |
-| `peaking` | 8.7 | 7.5 | 9.4 | kicks and ring bands |
-| `ring` (wall) | 8.0 | 7.8 | 9.5 | |
-| `pump` (wall) | 6.7 | 6.2 | 8.6 | |
-| `logic` (wall, no corners) | 12.8 | | | 39 cases and the reset test |
-| `search` (wall, no corners) | 1.0 | | | three cases of the band search |
-| `flow` (no corners) | 9.3 | | | |
+| `ripple` | 47.5 | 55.9 | over 65 (stopped at its run's 55 wall-clock minutes) | run over the settling and one ripple period at 0.78 ps: 38.8, 48.0, stopped |
+| `loop` | 58.4 | 29.5 | 63.8 | step run at 1 ps: 46.2 (60 cycles), 19.7 (ended at 30), 49.5 (60); model fit 9.0, 6.2, 10.7 |
+| `model` | 24.6 | 21.7 | 28.1 | fit 13.5, 12.0, 14.7 (kicks 5.7, 4.4, 6.4); jitter of the ring 8.1, 7.2, 9.7 |
+| `mismatch` | 15.8 | 14.3 | 18.4 | 20 seeds |
+| `relock` (125 °C) | 16.7 | 14.3 | 15.6 | fit 12.2 at tt (kicks 5.6, ring bands 4.0), standby 1.8, two relocks 2.6 |
+| `peaking` | 9.2 | 7.6 | 10.7 | kicks and ring bands |
+| `ring` (wall) | 8.9 | 8.9 | 9.7 | |
+| `pump` (wall) | 7.3 | 6.5 | 9.2 | |
+| `logic` (wall, no corners) | 14.9 | | | 39 cases and the reset test |
+| `search` (wall, no corners) | 0.9 | | | three cases of the band search |
+| `flow` (no corners) | 9.5 | | | |
 
-The rows took 73.2 minutes of wall time and about 490 CPU minutes, against the 280 asked, and the five
-planted faults 25.7 minutes, since the `prop_legs` fault reruns the peaking bench at tt, ss and ff one after another. The whole `.ci/run` took 99.7 minutes (exit 0, `SIGNOFF OPEN`, faults 4 of 5 caught with `flow_fast_corner` the listed miss). Three things keep it over 50
-minutes. `chgtol=1e-18` in every transient deck costs 30 to 70% in the fits' decks (the kick run took 4.5 CPU minutes
-at tt where it took 2.4 to 3.3 before), and 1 ps in the loop bench's step run, which the half-step runs below ask
-for, costs 13 to 17% more again. The step run ends early only at ss, since at tt and ff the error still falls on
-the loop's slow pole by more than its 0.08 ps rule between reads up to the 60th cycle. The ripple bench was not cut
-and takes 37 to 52 CPU minutes a corner, so the ripple and loop benches at ff alone run about 52 minutes each.
-Every figure of these runs is in the results table above.
+The rows took 81.8 minutes of wall time and about 590 CPU minutes (the ripple bench at ff counted as the 10.3 it
+printed before its run and the 55 its run was given), against the 280 asked, and the five planted faults 27.2
+minutes, since the `prop_legs` fault reruns the peaking bench at tt, ss and ff one after another. The whole
+`.ci/run` took 109.9 minutes (exit 0, `SIGNOFF OPEN`, faults 4 of 5 caught with `flow_fast_corner` the listed miss).
+The same benches took 73.2 minutes and about 490 CPU minutes for the rows in `.ci/run` of a clean clone of 6e91b71,
+which shared the machine with development runs in its first 22 minutes; the model, mismatch, relock and peaking
+benches, whose decks and fits are the same in both commits, took 1 to 31% more CPU minutes in the later run, and the
+cause was not looked into. Three things keep CI over 50 minutes. `chgtol=1e-18` in every transient deck costs 30 to 70% in
+the fits' decks (the kick run took 4.5 CPU minutes at tt in the run of 6e91b71 where it took 2.4 to 3.3 before), and
+1 ps in the loop bench's step run, which the half-step runs below ask for, costs 13 to 17% more again. The step run
+ends early only at ss, since at tt and ff the error still falls on the loop's slow pole by more than its 0.08 ps rule
+between reads up to the 60th cycle. The ripple bench was not cut and takes 47 to over 65 CPU minutes a corner, so
+the ripple and loop benches at ff alone run about an hour each. The rows' figures of both runs are those of the
+results table above, but `supply_ripple` in the later run, given beside that table.
 
 What the cuts saved: the pump sweeps, which ran twice at ff with `rshunt` and swept all eight codes over the whole
 supply, take 0.3 to 1.0 CPU minutes a fit instead of 1 to 10.5; the model, peaking and relock benches fit only the
@@ -366,7 +374,8 @@ out of the wire load's reach. The page comes from the `make wireloads` runs of a
 devices at 0.665 V and -40 °C, ff devices at 0.665 V and 125 °C, and the passives 20% against the devices' corner),
 the tt crossing with the capacitors 20% low (review R5), and the drift run of review R15, and writes
 `doc/crossings.rst`. In the runs of a clean clone of 0e068e2 (schematic for the blocks, model and estimate for the
-loop) every bench ran through at every crossing and no row of the specification is missed. Block budgets and design
+loop) the ring, pump and model benches ran through at every crossing and no row measured there is missed; the
+transistor loop's step was run at the three corners only. Block budgets and design
 aims missed there stand in `signoff/pending` as `crossing_*`: the least tuning of a band either side of its preset
 (7.6% against 15% with ss devices at -40 °C), the greatest bandwidth (39.4 MHz against the 38 MHz aim with ss devices
 and the passives low), the cold lock against its 960 ns budget (1214 ns with ss devices and the passives low) and the
